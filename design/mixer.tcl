@@ -1,0 +1,77 @@
+# Mixer sizes, chosen by hand
+#
+# Every size is in um. A transistor group is drawn as units of the given
+# number of fingers, each finger_width wide. Resistors are rppd bars and
+# capacitors cap_cmim plates of the given width and length.
+
+cell mixer
+kit ihp-sg13g2
+
+input {
+    finger_width 5.0
+    length 1.5
+    fingers 2
+    units 15
+}
+switch {
+    finger_width 4.0
+    length 0.13
+    fingers 2
+    units 2
+}
+bleed {
+    finger_width 3.3
+    length 1.0
+    fingers 2
+    units 9
+}
+bias_nmos {
+    finger_width 5.0
+    length 1.5
+    fingers 1
+    units 1
+}
+replica {
+    finger_width 4.0
+    length 0.13
+    fingers 1
+    units 1
+}
+bias_pmos {
+    finger_width 3.3
+    length 1.0
+    fingers 2
+    units 1
+}
+match {
+    width 2.0
+    length 0.5
+}
+gate_bias {
+    width 0.5
+    length 40.0
+}
+lo_bias {
+    width 0.5
+    length 10.0
+}
+load {
+    width 1.0
+    length 5.5
+}
+coupling {
+    width 30.0
+    length 30.0
+}
+vbn_bypass {
+    width 30.0
+    length 30.0
+}
+vbp_bypass {
+    width 20.0
+    length 20.0
+}
+vlo_bypass {
+    width 20.0
+    length 20.0
+}

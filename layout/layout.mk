@@ -1,0 +1,16 @@
+# Layout build
+
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_SCRIPTS = $(wildcard layout/*.tcl)
+
+.PHONY: layout
+layout: build/layout/mixer.gds
+
+# Magic quits with status 0 even when its script fails, so the rule checks
+# that the GDS was written before it finishes the file.
+build/layout/mixer.gds: $(LAYOUT_SCRIPTS) $(DESIGN) corbleed/lib/design.tcl corbleed/lib/netlist.tcl
+	rm -f $@
+	DESIGN=$(DESIGN) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/mixer.tcl </dev/null
+	test -f $@
+	$(TCLSH) layout/finish_gds.tcl $@

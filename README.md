@@ -1,0 +1,76 @@
+# corbleed
+
+corbleed is a double-balanced Gilbert up-conversion mixer with PMOS current-reuse bleeding, for a coin-cell 2.45 GHz transmitter on IHP SG13G2, together with the Tcl tool that sizes it and writes its netlist. The mixer takes a 350 MHz IF and a 2.1 GHz LO and delivers the upper sideband at 2.45 GHz to a differential resistive load, from a 1.2 V supply. The topology follows section II and Fig. 2 of "2.45GHz CMOS Up-conversion Mixer & LO Buffer Design" (Choi, Lee, Hyun, Park and Park), without its cascode, inductors and output balun.
+
+## The mixer
+
+The transconductors M1 and M2 are NMOS devices with grounded sources, driven at their gates by the IF pins. The bleed devices MP1 and MP2 feed part of the transconductor current from VDD, so less of it flows through the switching quad. Their gates are coupled to the IF pin on their own side through MIM capacitors (current reuse), so they add to the transconductance. The cross-coupled quad M3 to M6 commutates the two currents at the LO rate into the rppd loads. Every device is an sg13_lv_nmos, sg13_lv_pmos, rppd or cap_cmim of the kit, and no ideal element is part of the cell.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.2 V supply |
+| VSS | ground | ground and substrate |
+| IFP, IFN | input | IF, 350 MHz, differential, matched to 200 ohm. Biased inside the block at VBN, so they must be AC coupled from outside, with at least 100 pF per pin |
+| LOP, LON | input | LO, 2.1 GHz, 0.6 V peak differential, biased inside the block, AC coupled from outside |
+| RFP, RFN | output | RF, 2.45 GHz, differential, resistive loads to VDD |
+| IBIAS | input | 10 uA reference current sunk by the block |
+
+Note that a DC path from an IF pin to another potential overrides the bias of M1 and M2. A 200 ohm balun with a grounded centre tap, connected straight to the pins, pulls VBN to ground, and the block then draws only the reference current and gives no gain. The coupling capacitors of 100 pF per pin are part of every IF testbench, so the match and the bias are measured as you would connect the block.
+
+The bias is derived from IBIAS. The reference flows into the diode-connected NMOS at VBN, which sets the current of M1 and M2 through the two 100 ohm match resistors. A copy of it feeds the diode-connected PMOS at VBP, which the bleed devices mirror through large rppd resistors. A second PMOS copy feeds a stack of a replica switch on a diode-connected NMOS, which sets the LO common mode VLO one switch gate-source voltage above VBN. The switch sources then sit near VBN at every corner, which keeps M1 and M2 in saturation.
+
+The sizes are in design/mixer.tcl, in um. The first netlist is sized by hand.
+
+| Device | Group in design/mixer.tcl | Size |
+|---|---|---|
+| M1, M2 | input | 15 units of 2 fingers, 6 um by 1.5 um (270 um2 of gate each) |
+| M3 to M6 | switch | 2 units of 2 fingers, 4 um by 0.13 um |
+| MP1, MP2 | bleed | 9 units of 2 fingers, 3.3 um by 1 um (59.4 um2 of gate each) |
+| MB1 to MB3 | bias_nmos | 1 finger, 6 um by 1.5 um |
+| MB4 | replica | 1 finger, 4 um by 0.13 um |
+| MP3, MP4 | bias_pmos | 1 unit of 2 fingers, 3.3 um by 1 um |
+| R1, R2 | match | rppd, 2 um by 0.5 um, 100 ohm |
+| R3, R4 | gate_bias | rppd, 0.5 um by 40 um |
+| R5, R6 | lo_bias | rppd, 0.5 um by 10 um |
+| R7, R8 | load | rppd, 1 um by 5.5 um, about 1.5 kohm |
+| C1, C2 | coupling | cap_cmim, 30 um by 30 um |
+| C3, C4, C5 | vbn_bypass, vbp_bypass, vlo_bypass | cap_cmim, 30, 20 and 20 um square |
+
+The specification, with its corners and limits, is signoff/mixer.limits.toml. The figures of the latest whole sign-off run are in reports/first-signoff.md.
+
+## Using it
+
+You need Tcl 8.6 with tcllib, ngspice, Magic, netgen, KLayout, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`.
+
+    make          # write the netlist and draw the layout of the default design
+    make test     # run the unit tests, then sign off what was just built
+
+`make` writes build/netlist/mixer.spice with `corbleed netlist design/mixer.tcl` and build/layout/mixer.gds with the Magic scripts in layout/. The netlist is committed as netlist/mixer.spice, and sign-off holds the two equal. A design file with a missing or unknown key, a size that is not a positive number inside the kit's range, or a kit that is not installed is refused with a message that names it, and the old netlist is left as it was.
+
+    corbleed/corbleed netlist DESIGN [-o FILE]
+
+## Sign-off
+
+The block is judged by `signoff`, a sign-off tool that this project needs and does not contain. `make test` runs `signoff run signoff/mixer.toml`, which runs the kit's KLayout DRC, LVS by Magic and netgen, RC extraction, the testbenches in benches/ on the extracted netlist at every corner and over 40 mismatch samples, and compares the committed views with the ones just built. Its reports are in build/signoff/mixer/.
+
+Only a last line of SIGNOFF PASS means that the block is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending with its reason, and `make test` prints that list on every run. SIGNOFF FAIL and SIGNOFF ERROR make `make test` fail.
+
+| Testbench | Figure | Method |
+|---|---|---|
+| benches/dc.sp | `idd_ua` | operating point, current from the supply and the 10 uA reference |
+| benches/s11.sp | `s11_db` | AC at 350 MHz against 200 ohm differential, through the coupling capacitors |
+| benches/loft.sp | `lo_mvpk` | LO only, two whole LO periods after settling, read at the exact 2.1 GHz bin |
+
+## Repository
+
+| Folder | What it holds |
+|---|---|
+| corbleed/ | the Tcl tool |
+| design/ | the design file |
+| netlist/ | the committed netlist, generated from the design file |
+| layout/ | the Magic Tcl layout scripts |
+| benches/ | the ngspice testbenches |
+| signoff/ | the sign-off configuration, the copy of the specification and the list of open items |
+| tests/ | the unit tests, with their cases in tests/cases/ and their planted faults in tests/faults/ |
+| docs/ | the design review table |
+| reports/ | reports of sign-off runs |
