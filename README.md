@@ -23,10 +23,10 @@ The sizes are in design/mixer.tcl, in um. The first netlist is sized by hand.
 
 | Device | Group in design/mixer.tcl | Size |
 |---|---|---|
-| M1, M2 | input | 15 units of 2 fingers, 6 um by 1.5 um (270 um2 of gate each) |
+| M1, M2 | input | 15 units of 2 fingers, 5 um by 1.5 um (225 um2 of gate each) |
 | M3 to M6 | switch | 2 units of 2 fingers, 4 um by 0.13 um |
 | MP1, MP2 | bleed | 9 units of 2 fingers, 3.3 um by 1 um (59.4 um2 of gate each) |
-| MB1 to MB3 | bias_nmos | 1 finger, 6 um by 1.5 um |
+| MB1 to MB3 | bias_nmos | 1 finger, 5 um by 1.5 um |
 | MB4 | replica | 1 finger, 4 um by 0.13 um |
 | MP3, MP4 | bias_pmos | 1 unit of 2 fingers, 3.3 um by 1 um |
 | R1, R2 | match | rppd, 2 um by 0.5 um, 100 ohm |
@@ -35,6 +35,10 @@ The sizes are in design/mixer.tcl, in um. The first netlist is sized by hand.
 | R7, R8 | load | rppd, 1 um by 5.5 um, about 1.5 kohm |
 | C1, C2 | coupling | cap_cmim, 30 um by 30 um |
 | C3, C4, C5 | vbn_bypass, vbp_bypass, vlo_bypass | cap_cmim, 30, 20 and 20 um square |
+
+## Layout
+
+The layout is drawn by the Magic Tcl scripts in layout/, one for each device group and one for the top, from the kit's device generators and with the sizes of design/mixer.tcl. The two halves are mirrored about the block's vertical axis. From the bottom up, the block holds the IF ports and the match pair on the axis beside the bias mirrors and the bypass capacitors, the interdigitated input pair with the coupling capacitors on either side, the interdigitated bleed pair in its n-well, the common-centroid switching quad, and the loads and LO bias resistors with the RF and LO ports at the top edge. Both pairs have dummy devices at both ends of every row, and one p-tap guard ring on VSS encloses the core. A post-step (layout/finish_gds.tcl) adds the EXTBlock layer over every rppd body, which Magic does not write, and fixes the GDS dates so that the file is the same on every build.
 
 The specification, with its corners and limits, is signoff/mixer.limits.toml. The figures of the latest whole sign-off run are in reports/first-signoff.md.
 
