@@ -18,7 +18,7 @@ Each finding of the design review of the architecture, and each case of the seco
 
 | Case | Shortest run | Result | State |
 |---|---|---|---|
-| 1. LO feedthrough is sampled at tt only, but its limit binds at all 13 corners | 40 samples at each of the 13 corners on the schematic, then on the extracted netlist | The case held. On the extracted netlist the worst of 40 is 3.71 mV at tt and 4.65 mV at ff_cold_high, and the sample sigma rises from 1.55 mV to 1.97 mV in the cold | Fixed. The project's row lo_feedthrough_corners draws the 40 samples at every corner on every sign-off run, and the input pair is sized against the cold corners |
+| 1. LO feedthrough is sampled at tt only, but its limit binds at all 13 corners | 40 samples at each of the 13 corners on the schematic, then on the extracted netlist | The case held. On the extracted netlist the worst of 40 is 3.71 mV at tt and 4.65 mV at ff_cold_high, and the sample sigma rises from 1.55 mV to 1.97 mV in the cold | Fixed. The project's row lo_feedthrough_corners draws the 40 samples at every corner on every sign-off run, and the input pair was chosen on the schematic from 40 samples at tt and at three cold corners, then narrowed to 5 um fingers for the IF match |
 | 2. A DC-coupled IF source overrides the mixer's bias | Operating point at tt on the schematic of the first hand netlist (6 um input fingers), with a 200 ohm grounded centre-tap source connected straight to the pins | The case held. VBN fell to 1 mV, M1 carried 43 nA, and the block drew only the 10 uA reference | Fixed. The port table says that IFP and IFN are biased inside and must be AC coupled with at least 100 pF per pin, every IF bench has those capacitors, and the project's stretch row if_pin_bias prints the pins' DC level with the source attached |
 
 The cold-corner sigma of case 1 puts three sigma at about 5.9 mV against the 6 mV limit, so the margin of the LO feedthrough rests on the 40 fixed samples rather than on the distribution. Larger input devices would cost IF match, whose worst corner is at -12.7 dB.

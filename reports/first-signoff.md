@@ -37,7 +37,7 @@ The 40 samples use the same seeds at every corner, so the worst sample (39) is t
 | tt_hot_high | 3.22 mV | 1.08 mV | 0.76 mV | 1.32 mV |
 | ff_hot_high | 3.29 mV | 1.11 mV | 0.78 mV | 1.35 mV |
 
-The feedthrough is a DC current mismatch chopped by the quad, so its reading is the absolute value of a zero-mean Gaussian, and the RMS of the samples estimates its sigma. At tt that is 1.55 mV, so three sigma is about 4.7 mV. In the cold corners it is 1.97 mV, so three sigma is about 5.9 mV, which leaves little margin against 6 mV. The cold corners bind, because gm in moderate inversion rises by about a quarter at -40 C while the mirrors hold the current.
+The feedthrough is a DC current mismatch chopped by the quad, so its reading is the absolute value of a zero-mean Gaussian, and the RMS of the samples estimates its sigma. At tt that is 1.55 mV, so three sigma is about 4.7 mV. In the cold corners it is 1.97 mV, so three sigma is about 5.9 mV, which leaves little margin against 6 mV. The cold corners bind, because gm in moderate inversion rose by 20 % to 26 % at -40 C in schematic operating points, while the mirrors hold the current.
 
 ## Time
 
