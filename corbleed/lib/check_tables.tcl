@@ -1,0 +1,313 @@
+# Check of the device tables against separate ngspice runs
+
+namespace eval tablecheck {
+    # Tolerances as fractions: probe points, cross-checks and mismatch
+    variable tolerance {
+        gm/ID 0.03
+        ID/W 0.05
+        fT 0.15
+        Cgg/W 0.03
+        Cgd/W 0.03
+        Cdd/W 0.03
+        gds/W 0.03
+        VTH 0.03
+        AVT 0.30
+    }
+
+    # Frequency of the admittance runs, in Hz
+    variable frequency 1e8
+}
+
+# Relative error of a table value against a simulated one
+proc tablecheck::error_of {table simulated} {
+    if {![string is double -strict $table] || ![string is double -strict $simulated]} {
+        error "a value to compare is not a number: table '$table', simulated '$simulated'"
+    }
+    if {$simulated == 0} {
+        error "the simulated value is zero, so no relative error exists"
+    }
+    return [expr {($table - $simulated) / double($simulated)}]
+}
+
+# Pass when the error lies within the figure's tolerance
+proc tablecheck::within {figure error} {
+    variable tolerance
+    if {![dict exists $tolerance $figure]} {
+        error "no tolerance for $figure"
+    }
+    return [expr {abs($error) <= [dict get $tolerance $figure] + 1e-12}]
+}
+
+# Result with the greatest error, from a list of dicts with an error key
+proc tablecheck::worst {results} {
+    if {![llength $results]} {
+        error "no results to pick the worst from"
+    }
+    set worst [lindex $results 0]
+    foreach result [lrange $results 1 end] {
+        if {abs([dict get $result error]) > abs([dict get $worst error])} {
+            set worst $result
+        }
+    }
+    return $worst
+}
+
+# Read the probe and cross-check points
+proc tablecheck::points {path} {
+    if {![file isfile $path]} {
+        error "probe file $path is missing"
+    }
+    set handle [open $path]
+    set kept {}
+    foreach line [split [read $handle] \n] {
+        if {![string match #* [string trimleft $line]]} {
+            lappend kept $line
+        }
+    }
+    close $handle
+    set points [join $kept \n]
+    if {[catch {llength $points}]} {
+        error "probe file $path is not a Tcl list"
+    }
+    set keys(probe) {name kind device corner length vds gmid finger_width fingers}
+    set keys(cross) {name kind device corner finger_width length vds vgs}
+    foreach point $points {
+        if {[catch {dict size $point}] || ![dict exists $point kind] || [dict get $point kind] ni {probe cross}} {
+            error "probe file $path: '$point' is not a dict of kind probe or cross"
+        }
+        foreach key $keys([dict get $point kind]) {
+            if {![dict exists $point $key]} {
+                error "probe file $path: point '[dict get $point kind] [expr {[dict exists $point name] ? [dict get $point name] : ""}]' has no $key"
+            }
+        }
+    }
+    return $points
+}
+
+# One figure compared, as a result dict
+proc tablecheck::compare {point figure table simulated} {
+    set error [error_of $table $simulated]
+    return [dict create point $point figure $figure table $table simulated $simulated \
+                error $error pass [within $figure $error]]
+}
+
+# Probe point: interpolate, then simulate the interpolated bias on another width
+proc tablecheck::probe {tables run point} {
+    dict with point {}
+    set settings [kit::device $device]
+    set instance [dict get $settings instance]
+    set sign [dict get $settings polarity]
+    set looked [tables::lookup $tables $device $corner $finger_width $length $vds $gmid]
+    set vgs [dict get $looked VGS]
+    set width [expr {$finger_width * $fingers}]
+    set text [join [list "* corbleed probe $name" [kit::header $corner] \
+        "VD d 0 [format %.9g [expr {$sign * $vds}]]" "VG g 0 [format %.9g [expr {$sign * $vgs}]]" \
+        "XM1 d g 0 0 $device w=${width}u l=${length}u ng=$fingers" \
+        ".control" "op" "let id = abs(@n.xm1.$instance\[ids\])" "let gm = abs(@n.xm1.$instance\[gm\])" \
+        "print id gm" ".endc" ".end"] \n]
+    set values [kit::expect [kit::printed [kit::run [file join $run probe.$name] probe $text]] {id gm} "probe $name"]
+    set id [dict get $values id]
+    set gm [dict get $values gm]
+    set results [list [compare $name gm/ID [dict get $looked gm/ID] [expr {$gm / $id}]] \
+                     [compare $name ID/W [dict get $looked ID/W] [expr {1e6 * $id / $width}]]]
+    return [list $vgs $results]
+}
+
+# Cross-check: every other column at a grid point against AC and operating-point runs
+proc tablecheck::cross {tables run point} {
+    variable frequency
+    dict with point {}
+    set settings [kit::device $device]
+    set instance [dict get $settings instance]
+    set sign [dict get $settings polarity]
+    set width [expr {$::tables::fingers * $finger_width}]
+    set row [tables::row $tables $device $corner $finger_width $length $vds $vgs]
+    set drain [expr {$sign * $vds}]
+    set gate [expr {$sign * $vgs}]
+    set size "w=${width}u l=${length}u ng=$::tables::fingers"
+    set omega "(2*pi*$frequency)"
+    set text [join [list "* corbleed cross-check $name" [kit::header $corner] \
+        "* Current gain: AC current into the gate, bias through a large inductor" \
+        "VD1 d1 0 DC $drain" "VG1 b1 0 DC $gate" "LG1 b1 g1 1G" "IG1 0 g1 DC 0 AC 1" \
+        "XM1 d1 g1 0 0 $device $size" \
+        "* Admittances: gate and drain driven by AC voltages" \
+        "VD2 d2 0 DC $drain AC 0" "VG2 g2 0 DC $gate AC 1" \
+        "XM2 d2 g2 0 0 $device $size" \
+        ".control" "op" "let vth = abs(@n.xm2.$instance\[vth\])" "print vth" \
+        "ac dec 200 1e6 1e12" "let h21 = mag(i(vd1))" "meas ac ft when h21=1" \
+        "ac lin 1 $frequency $frequency" "let cgg = imag(-i(vg2))/$omega" "print cgg" \
+        "alter VG2 ac = 0" "alter VD2 ac = 1" "ac lin 1 $frequency $frequency" \
+        "let cdd = imag(-i(vd2))/$omega" "let gds = real(-i(vd2))" "let cgd = -imag(-i(vg2))/$omega" \
+        "print cdd gds cgd" ".endc" ".end"] \n]
+    set values [kit::expect [kit::printed [kit::run [file join $run cross.$name] cross $text]] \
+                    {vth ft cgg cdd gds cgd} "cross-check $name"]
+    set results {}
+    foreach {figure simulated} [list \
+            fT [expr {[dict get $values ft] / 1e9}] \
+            Cgg/W [expr {1e15 * [dict get $values cgg] / $width}] \
+            Cgd/W [expr {1e15 * [dict get $values cgd] / $width}] \
+            Cdd/W [expr {1e15 * [dict get $values cdd] / $width}] \
+            gds/W [expr {1e6 * [dict get $values gds] / $width}] \
+            VTH [dict get $values vth]] {
+        lappend results [compare $name $figure [dict get $row $figure] $simulated]
+    }
+    return $results
+}
+
+# Mismatch coefficients of the summary against the kit's own
+proc tablecheck::mismatch {tables} {
+    set path [file join $tables mismatch.tbl]
+    if {![file isfile $path]} {
+        error "mismatch summary $path is missing"
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set header "device W(um) L(um) area(um2) pairs sigma_dVTH(mV) AVT(mV*um) kit_AVT(mV*um)"
+    if {[lindex $lines 1] ne $header || ![regexp {^# end of table, (\d+) rows$} [lindex $lines end] -> count]
+            || [llength $lines] != $count + 3} {
+        error "mismatch summary $path is garbled or truncated"
+    }
+    set squares {}
+    foreach line [lrange $lines 2 end-1] {
+        if {[llength $line] != 8} {
+            error "mismatch summary $path: '$line' is not eight values"
+        }
+        lassign $line device w l area pairs spread avt kit
+        foreach value [lrange $line 1 end] {
+            if {![string is double -strict $value]} {
+                error "mismatch summary $path: '$value' is not a number"
+            }
+        }
+        dict lappend squares $device [expr {$avt ** 2}]
+        dict set kits $device $kit
+    }
+    set results {}
+    dict for {device values} $squares {
+        set pooled [expr {sqrt([tcl::mathop::+ {*}$values] / double([llength $values]))}]
+        lappend results [compare $device AVT $pooled [dict get $kits $device]]
+    }
+    return $results
+}
+
+# Whole check: tables, probes, cross-checks and mismatch. Returns the number of misses.
+proc tablecheck::run {tables points_path} {
+    set misses 0
+    set run [file join $tables check]
+    file mkdir $run
+
+    # Every table present and whole
+    puts "check-tables: tables in $tables"
+    set usable {}
+    foreach device [kit::device] {
+        foreach corner [kit::corner] {
+            set path [tables::path $tables $device $corner]
+            if {[catch {tables::read $path} table]} {
+                puts "MISS table $device.$corner: $table"
+                incr misses
+                continue
+            }
+            lappend usable $device.$corner
+            set count [tcl::mathop::+ {*}[lmap rows [dict values [dict get $table curves]] {llength $rows}]]
+            puts [format "  %-26s %6d rows, %d finger widths, %d lengths, %d VDS values" [file tail $path] $count \
+                      [llength [dict get $table widths]] [llength [dict get $table lengths]] [llength [dict get $table vds]]]
+        }
+    }
+
+    set points [points $points_path]
+    set found {}
+
+    # Probe points
+    puts "check-tables: probe points, a width unlike the sweep's (gm/ID within 3 %, ID/W within 5 %)"
+    puts [format "  %-12s %-13s %-8s %6s %6s %6s %3s %8s %-6s %10s %10s %8s" \
+              point device corner Wf(um) L(um) VDS(V) ng VGS(V) figure table .op error]
+    foreach point $points {
+        if {[dict get $point kind] ne "probe"} {
+            continue
+        }
+        dict with point {}
+        if {"$device.$corner" ni $usable} {
+            puts "MISS gm/ID at probe $name: the table of $device at $corner is missing or unreadable"
+            incr misses
+            continue
+        }
+        if {[catch {probe $tables $run $point} outcome]} {
+            puts "MISS gm/ID at probe $name: $outcome"
+            incr misses
+            continue
+        }
+        lassign $outcome vgs results
+        foreach result $results {
+            lappend found $result
+            puts [format "  %-12s %-13s %-8s %6g %6g %6g %3d %8.4f %-6s %10.4g %10.4g %+7.2f%%" \
+                      $name $device $corner $finger_width $length $vds $fingers $vgs \
+                      [dict get $result figure] [dict get $result table] [dict get $result simulated] \
+                      [expr {100 * [dict get $result error]}]]
+        }
+    }
+
+    # Cross-checks
+    puts "check-tables: cross-checks at grid points (fT where the AC current gain falls to one, within 15 %;\n  capacitances and gds from the admittances at 100 MHz, VTH from an operating point, within 3 %)"
+    puts [format "  %-12s %-13s %-8s %6s %6s %6s %8s %-6s %10s %10s %8s" \
+              point device corner Wf(um) L(um) VDS(V) VGS(V) figure table simulated error]
+    foreach point $points {
+        if {[dict get $point kind] ne "cross"} {
+            continue
+        }
+        dict with point {}
+        if {"$device.$corner" ni $usable} {
+            puts "MISS cross-check $name: the table of $device at $corner is missing or unreadable"
+            incr misses
+            continue
+        }
+        if {[catch {cross $tables $run $point} results]} {
+            puts "MISS cross-check $name: $results"
+            incr misses
+            continue
+        }
+        foreach result $results {
+            lappend found $result
+            puts [format "  %-12s %-13s %-8s %6g %6g %6g %8.4f %-6s %10.4g %10.4g %+7.2f%%" \
+                      $name $device $corner $finger_width $length $vds $vgs [dict get $result figure] \
+                      [dict get $result table] [dict get $result simulated] [expr {100 * [dict get $result error]}]]
+        }
+    }
+
+    # Mismatch coefficients
+    puts "check-tables: threshold mismatch per device, pooled over both gate areas, against the kit's parameter (within 30 %)"
+    if {[catch {mismatch $tables} results]} {
+        puts "MISS mismatch: $results"
+        incr misses
+        set results {}
+    }
+    foreach result $results {
+        lappend found $result
+        puts [format "  %-13s AVT %.3g mV um, kit %.3g mV um, %+.1f%%" [dict get $result point] \
+                  [dict get $result table] [dict get $result simulated] [expr {100 * [dict get $result error]}]]
+    }
+
+    # Misses, then the worst of each figure
+    foreach result $found {
+        if {![dict get $result pass]} {
+            puts [format "MISS %s at %s: table %.4g, simulated %.4g, error %+.2f%%" [dict get $result figure] \
+                      [dict get $result point] [dict get $result table] [dict get $result simulated] \
+                      [expr {100 * [dict get $result error]}]]
+            incr misses
+        }
+    }
+    set figures [lsort -unique [lmap result $found {dict get $result figure}]]
+    foreach figure $figures {
+        set worst [worst [lmap result $found {
+            if {[dict get $result figure] ne $figure} continue
+            set result
+        }]]
+        puts [format "check-tables: worst %s error %+.2f%% at %s" $figure [expr {100 * [dict get $worst error]}] [dict get $worst point]]
+    }
+    if {![llength $points]} {
+        puts "MISS probe file $points_path holds no point"
+        incr misses
+    }
+    return $misses
+}
+
+package provide corbleed::check_tables 0.1

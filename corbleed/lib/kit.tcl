@@ -1,0 +1,197 @@
+# Kit models and ngspice runs
+
+namespace eval kit {
+    variable kit ihp-sg13g2
+
+    # Characterisation corners: model section and temperature
+    variable corners {
+        tt      {process tt temp 27}
+        ss      {process ss temp 27}
+        ff      {process ff temp 27}
+        tt_cold {process tt temp -40}
+        tt_hot  {process tt temp 85}
+    }
+
+    # Transistors and the PSP instance inside each kit subcircuit
+    variable devices {
+        sg13_lv_nmos {instance nsg13_lv_nmos polarity 1}
+        sg13_lv_pmos {instance nsg13_lv_pmos polarity -1}
+    }
+
+    # Log lines that make a run worthless, whatever its exit status
+    variable failures {
+        {^\s*(Error|ERROR|Fatal|FATAL)\b}
+        {^\s*error:}
+        {simulation\(s\) aborted}
+        {Timestep too small}
+        {no such (vector|command|parameter)}
+        {is not available or has zero length}
+        {could not find a valid modelname}
+        {Unable to open}
+        {Too (few|many) parameters for subcircuit}
+        {Unknown (subckt|model)}
+    }
+}
+
+# Kit folder under PDK_ROOT
+proc kit::root {} {
+    variable kit
+    set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+    set folder [file join $root $kit]
+    if {$root eq "" || ![file isdirectory [file join $folder libs.tech ngspice models]]} {
+        error "kit '$kit' is not installed under PDK_ROOT ('$root')"
+    }
+    return $folder
+}
+
+# Corner names, or one corner's settings
+proc kit::corner {{name ""}} {
+    variable corners
+    if {$name eq ""} {
+        return [dict keys $corners]
+    }
+    if {![dict exists $corners $name]} {
+        error "unknown corner '$name': corbleed knows [join [dict keys $corners] {, }]"
+    }
+    return [dict get $corners $name]
+}
+
+# Device names, or one device's settings
+proc kit::device {{name ""}} {
+    variable devices
+    if {$name eq ""} {
+        return [dict keys $devices]
+    }
+    if {![dict exists $devices $name]} {
+        error "unknown device '$name': corbleed knows [join [dict keys $devices] {, }]"
+    }
+    return [dict get $devices $name]
+}
+
+# Model lines of a process corner, loaded as signoff loads them
+proc kit::models {process {mismatch 0}} {
+    set folder [file join [root] libs.tech ngspice models]
+    set end [expr {$mismatch ? "_mismatch" : ""}]
+    set diode [expr {$process in {ss ff} ? $process : "tt"}]
+    set lines {}
+    foreach {file section} [list MOSlv mos_$process$end MOShv mos_$process$end RES res_typ$end \
+                                CAP cap_typ$end HBT hbt_typ$end DIO dio_$diode] {
+        lappend lines ".lib [file join $folder corner$file.lib] $section"
+    }
+    lappend lines ".include [file join $folder sg13g2_bondpad.lib]"
+    return $lines
+}
+
+# Deck header for a corner: models, seed and temperature
+proc kit::header {corner {seed ""}} {
+    set settings [corner $corner]
+    set lines [models [dict get $settings process] [expr {$seed ne ""}]]
+    lappend lines ".option seed=[expr {$seed eq "" ? 1 : $seed}]" ".temp [dict get $settings temp]"
+    return [join $lines \n]
+}
+
+# Start-up file of ngspice: one thread and the kit's compiled models
+proc kit::spiceinit {folder} {
+    set lines {"set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"}
+    foreach path [lsort [glob -nocomplain -directory [file join [root] libs.tech ngspice osdi] *.osdi]] {
+        lappend lines "osdi $path"
+    }
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# Lines of a log that make its results worthless
+proc kit::errors {text} {
+    variable failures
+    set found {}
+    foreach line [split $text \n] {
+        foreach pattern $failures {
+            if {[regexp -- $pattern $line]} {
+                lappend found [string trim $line]
+                break
+            }
+        }
+    }
+    return $found
+}
+
+# Run a deck in its own folder and judge it by its log and its outputs
+proc kit::run {folder name text {outputs {}}} {
+    file mkdir $folder
+    spiceinit $folder
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    foreach output $outputs {
+        file delete -force [file join $folder $output]
+    }
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+
+    # Run inside the folder with its own start-up file
+    set here [pwd]
+    set saved {}
+    foreach {key value} [list SPICE_USERINIT_DIR [file normalize $folder] PDK ihp-sg13g2] {
+        dict set saved $key [expr {[info exists ::env($key)] ? [list $::env($key)] : {}}]
+        set ::env($key) $value
+    }
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp >& $name.log} message]
+    cd $here
+    dict for {key value} $saved {
+        if {[llength $value]} {
+            set ::env($key) [lindex $value 0]
+        } else {
+            unset ::env($key)
+        }
+    }
+
+    if {![file exists $log]} {
+        error "ngspice did not start for $deck: $message"
+    }
+    set handle [open $log]
+    set logged [read $handle]
+    close $handle
+    set found [errors $logged]
+    if {[llength $found]} {
+        error "ngspice failed on $deck: [lindex $found 0] (see $log)"
+    }
+    if {$status} {
+        error "ngspice exited with an error on $deck (see $log)"
+    }
+    foreach output $outputs {
+        set path [file join $folder $output]
+        if {![file exists $path] || [file size $path] == 0} {
+            error "ngspice wrote no $output for $deck (see $log)"
+        }
+    }
+    return $logged
+}
+
+# Named finite values that a log printed as 'name = number'
+proc kit::printed {text} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
+                && [string is double -strict $value]
+                && ![catch {expr {abs($value) < 1e300}} finite] && $finite} {
+            dict set values [string tolower $name] $value
+        }
+    }
+    return $values
+}
+
+# Values that a step expects, each present and numeric
+proc kit::expect {values names where} {
+    set result {}
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "$where: ngspice printed no value of $name"
+        }
+        dict set result $name [dict get $values $name]
+    }
+    return $result
+}
+
+package provide corbleed::kit 0.1

@@ -1,0 +1,455 @@
+# Device tables
+
+namespace eval tables {
+    variable columns {Wf(um) L(um) VDS(V) VGS(V) ID/W(uA/um) gm/ID(1/V) fT(GHz) gds/W(uS/um) Cgg/W(fF/um) Cgd/W(fF/um) Cdd/W(fF/um) VTH(V)}
+    variable names {Wf L VDS VGS ID/W gm/ID fT gds/W Cgg/W Cgd/W Cdd/W VTH}
+
+    # Sweep of every table: finger widths and lengths in um, VGS and VDS magnitudes in V
+    variable finger_widths {1.0 2.0 3.0 5.0 10.0}
+    variable lengths {0.13 0.18 0.25 0.35 0.5 0.7 1.0 1.5 2.0}
+    variable vgs {0 1.2 0.005}
+    variable vds {0.1 1.2 0.1}
+
+    # Each swept device has two fingers
+    variable fingers 2
+
+    # Mismatch sample: pairs at two gate areas, W and L in um
+    variable pairs 40
+    variable areas {{1.0 1.0} {5.0 2.0}}
+    variable mismatch_bias 0.6
+
+    # Column values of each sweep point, computed by ngspice from the PSP
+    # instance's own quantities. The totals take in the overlap and
+    # junction capacitances, which PSP reports apart from cgg, cgd and cdd.
+    variable formulas {
+        idw   {1e6*abs(@I[ids])/@W}
+        gmid  {abs(@I[gm])/abs(@I[ids])}
+        ft    {abs(@I[gm])/(2*pi*(@I[cgg]+@I[cgsol]+@I[cgdol]))/1e9}
+        gdsw  {1e6*abs(@I[gds])/@W}
+        cggw  {1e15*(@I[cgg]+@I[cgsol]+@I[cgdol])/@W}
+        cgdw  {1e15*(@I[cgd]+@I[cgdol])/@W}
+        cddw  {1e15*(@I[cdd]+@I[cgdol]+@I[cjd])/@W}
+        vth   {abs(@I[vth])}
+    }
+    variable quantities {ids gm gds cgg cgsol cgdol cgd cdd cjd vth}
+
+    # Tables read so far, by path
+    variable cache {}
+}
+
+# Path of one table
+proc tables::path {folder device corner} {
+    return [file join $folder $device.$corner.tbl]
+}
+
+# Numbers of one line, exactly count of them and each finite
+proc tables::numbers {line count} {
+    set values [scan $line "[string repeat {%g } $count]%s"]
+    if {[llength $values] != $count + 1 || [lindex $values end] ne "" || "" in [lrange $values 0 end-1]} {
+        error "'$line' is not $count numbers"
+    }
+    set values [lrange $values 0 end-1]
+    if {!([tcl::mathfunc::max {*}$values] < 1e300 && [tcl::mathfunc::min {*}$values] > -1e300)} {
+        error "'$line' holds a number that is not finite"
+    }
+    return $values
+}
+
+# Output file of one finger width and length
+proc tables::sweep_file {width_index length_index} {
+    return sweep_${width_index}_$length_index.dat
+}
+
+# Deck that sweeps one device at one corner over every finger width and length
+proc tables::sweep_deck {device corner} {
+    variable finger_widths
+    variable lengths
+    variable vgs
+    variable vds
+    variable fingers
+    variable formulas
+    variable quantities
+    set settings [kit::device $device]
+    set instance "n.xm1.[dict get $settings instance]"
+    set sign [dict get $settings polarity]
+    lassign $vgs gate_start gate_stop gate_step
+    lassign $vds drain_start drain_stop drain_step
+
+    set saved [list v(d)]
+    foreach quantity $quantities {
+        lappend saved "@$instance\[$quantity\]"
+    }
+    set lines [list "* corbleed device table of $device at $corner" [kit::header $corner]]
+    lappend lines ".param width=[expr {$fingers * [lindex $finger_widths 0]}]u length=[lindex $lengths 0]u" \
+        "VD d 0 0" "VG g 0 0" \
+        "XM1 d g 0 0 $device w={width} l={length} ng=$fingers" \
+        ".control" "set wr_singlescale" "set wr_vecnames"
+    set i 0
+    foreach finger_width $finger_widths {
+        incr i
+        set total [expr {$fingers * $finger_width}]
+        set j 0
+        foreach length $lengths {
+            incr j
+            lappend lines "alterparam width=${total}u" "alterparam length=${length}u" "reset" "save [join $saved]" \
+                "dc VG 0 [expr {$sign * $gate_stop}] [expr {$sign * $gate_step}] VD [expr {$sign * $drain_start}] [expr {$sign * $drain_stop}] [expr {$sign * $drain_step}]" \
+                "let vds = abs(v(d))"
+            foreach {name formula} $formulas {
+                lappend lines "let $name = [string map [list @I "@$instance" @W $total] $formula]"
+            }
+            lappend lines "wrdata [sweep_file $i $j] vds [join [dict keys $formulas]]"
+        }
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Table lines from one sweep output: finger width and length, then the columns
+proc tables::lines {path finger_width length} {
+    variable formulas
+    set handle [open $path]
+    set text [split [string trim [::read $handle]] \n]
+    close $handle
+
+    set wanted [list v-sweep vds {*}[dict keys $formulas]]
+    if {[regexp -all -inline {\S+} [lindex $text 0]] ne $wanted} {
+        error "$path: its header is not '$wanted'"
+    }
+    set prefix "[format %g $finger_width] [format %g $length]"
+    set result {}
+    foreach line [lrange $text 1 end] {
+        if {[catch {numbers $line [llength $wanted]} values]} {
+            error "$path: $values"
+        }
+        lassign $values gate drain
+        lappend result [format "%s %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g" $prefix $drain \
+                            [expr {abs($gate)}] {*}[lrange $values 2 end]]
+    }
+    return $result
+}
+
+# Write one table, whole or not at all
+proc tables::write {path device corner lines} {
+    variable columns
+    variable fingers
+    set settings [kit::corner $corner]
+    set handle [open $path.partial w]
+    puts $handle "# Device table of $device at $corner (mos_[dict get $settings process], [dict get $settings temp] C), written by corbleed tables. Each device has $fingers fingers of Wf, source and bulk grounded. PMOS voltages and currents are magnitudes."
+    puts $handle [join $columns " "]
+    puts $handle [join $lines \n]
+    puts $handle "# end of table, [llength $lines] rows"
+    close $handle
+    file rename -force $path.partial $path
+}
+
+# Sweep one device at one corner and write its table
+proc tables::build_one {folder device corner} {
+    variable finger_widths
+    variable lengths
+    set run [file join $folder run $device.$corner]
+    set outputs {}
+    for {set i 1} {$i <= [llength $finger_widths]} {incr i} {
+        for {set j 1} {$j <= [llength $lengths]} {incr j} {
+            lappend outputs [sweep_file $i $j]
+        }
+    }
+    kit::run $run sweep [sweep_deck $device $corner] $outputs
+    set lines {}
+    set i 0
+    foreach finger_width $finger_widths {
+        incr i
+        set j 0
+        foreach length $lengths {
+            incr j
+            lappend lines {*}[tables::lines [file join $run [sweep_file $i $j]] $finger_width $length]
+        }
+    }
+    set path [path $folder $device $corner]
+    write $path $device $corner $lines
+
+    # Drop the sweep outputs, which the table now holds
+    foreach output $outputs {
+        file delete [file join $run $output]
+    }
+    return $path
+}
+
+# Sweep every device at every corner, then sample the mismatch
+proc tables::build {folder} {
+    file mkdir $folder
+    set written {}
+    foreach device [kit::device] {
+        foreach corner [kit::corner] {
+            set start [clock milliseconds]
+            lappend written [build_one $folder $device $corner]
+            puts "corbleed: wrote [lindex $written end] in [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
+        }
+    }
+    set start [clock milliseconds]
+    lappend written [mismatch $folder]
+    puts "corbleed: wrote [lindex $written end] in [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
+    return $written
+}
+
+# Read a table and check its form
+proc tables::read {path} {
+    variable columns
+    variable cache
+    if {[dict exists $cache $path]} {
+        return [dict get $cache $path]
+    }
+    if {![file isfile $path]} {
+        error "table $path is missing"
+    }
+    set handle [open $path]
+    set lines [split [string trimright [::read $handle] \n] \n]
+    close $handle
+
+    if {[lindex $lines 1] ne [join $columns " "]} {
+        error "table $path is garbled: its second line is not the header '[join $columns " "]'"
+    }
+    if {![regexp {^# end of table, (\d+) rows$} [lindex $lines end] -> count]} {
+        error "table $path is truncated: its last line is not '# end of table, N rows'"
+    }
+    set body [lrange $lines 2 end-1]
+    if {[llength $body] != $count} {
+        error "table $path is truncated: it holds [llength $body] of $count rows"
+    }
+
+    # Group rows into curves of one finger width, length and VDS
+    set curves {}
+    set row 2
+    foreach line $body {
+        incr row
+        if {[catch {numbers $line [llength $columns]} values]} {
+            error "table $path, line $row: $values"
+        }
+        dict lappend curves [lrange $values 0 2] $values
+    }
+
+    # Every finger width and length must hold the same VDS values and curve lengths
+    set shape {}
+    set widths {}
+    set lengths {}
+    set drains {}
+    dict for {key rows} $curves {
+        lassign $key width length drain
+        dict lappend shape [list $width $length] [list $drain [llength $rows]]
+        dict set widths $width {}
+        dict set lengths $length {}
+        dict set drains $drain {}
+    }
+    set first [lindex [dict values $shape] 0]
+    if {[dict size $shape] != [dict size $widths] * [dict size $lengths]} {
+        error "table $path is not a whole grid: some finger width lacks some length"
+    }
+    dict for {key curve} $shape {
+        if {$curve ne $first} {
+            error "table $path is not a whole grid: finger width [lindex $key 0] um, length [lindex $key 1] um holds other VDS values or curve lengths"
+        }
+    }
+    if {[llength $first] < 2 || [lindex $first 0 1] < 2} {
+        error "table $path holds fewer than two VDS values or two VGS points"
+    }
+    set table [dict create path $path curves $curves widths [lsort -real [dict keys $widths]] \
+                   lengths [lsort -real [dict keys $lengths]] vds [lsort -real [dict keys $drains]]]
+    dict set cache $path $table
+    return $table
+}
+
+# Forget the tables read so far
+proc tables::forget {} {
+    variable cache
+    set cache {}
+}
+
+# Neighbours of x in a sorted grid, with weights
+proc tables::bracket {grid x what} {
+    set low [lindex $grid 0]
+    set high [lindex $grid end]
+    if {$x < $low - 1e-9 || $x > $high + 1e-9} {
+        error "$what $x lies outside the table's range of $low to $high"
+    }
+    for {set i 0} {$i < [llength $grid]} {incr i} {
+        set value [lindex $grid $i]
+        if {abs($value - $x) <= 1e-9} {
+            return [list $value 1.0]
+        }
+        if {$value > $x} {
+            set below [lindex $grid $i-1]
+            set weight [expr {($x - $below) / ($value - $below)}]
+            return [list $below [expr {1.0 - $weight}] $value $weight]
+        }
+    }
+}
+
+# Row of one curve where gm/ID equals the target, on the strong-inversion side of its peak
+proc tables::at_gmid {rows target where} {
+    set peak 0
+    for {set i 1} {$i < [llength $rows]} {incr i} {
+        if {[lindex $rows $i 5] > [lindex $rows $peak 5]} {
+            set peak $i
+        }
+    }
+    for {set i [expr {[llength $rows] - 2}]} {$i >= $peak} {incr i -1} {
+        set upper [lindex $rows $i]
+        set lower [lindex $rows $i+1]
+        set a [lindex $upper 5]
+        set b [lindex $lower 5]
+        if {$a >= $target && $target >= $b && $a > $b} {
+            set t [expr {($a - $target) / ($a - $b)}]
+            return [lmap x $upper y $lower {expr {$x + $t * ($y - $x)}}]
+        }
+    }
+    error "gm/ID of $target lies outside the table $where, which spans [format %.4g [lindex $rows end 5]] to [format %.4g [lindex $rows $peak 5]] 1/V"
+}
+
+# Weighted sum of rows
+proc tables::blend {weighted} {
+    set sum {}
+    foreach {row weight} $weighted {
+        if {![llength $sum]} {
+            set sum [lmap x $row {expr {$weight * $x}}]
+        } else {
+            set sum [lmap s $sum x $row {expr {$s + $weight * $x}}]
+        }
+    }
+    return $sum
+}
+
+# Row as a dict of column names
+proc tables::named {row} {
+    variable names
+    set result {}
+    foreach name $names value $row {
+        dict set result $name $value
+    }
+    return $result
+}
+
+# Columns at a finger width, length, VDS and gm/ID, interpolated within one table
+proc tables::lookup {folder device corner finger_width length vds gmid} {
+    kit::device $device
+    kit::corner $corner
+    foreach {value what} [list $finger_width "finger width" $length "length" $vds "VDS" $gmid "gm/ID"] {
+        if {![string is double -strict $value]} {
+            error "$what must be a number, not '$value'"
+        }
+    }
+    set table [read [path $folder $device $corner]]
+    set weighted {}
+    foreach {w ww} [bracket [dict get $table widths] $finger_width "finger width in um"] {
+        foreach {l lw} [bracket [dict get $table lengths] $length "length in um"] {
+            foreach {v vw} [bracket [dict get $table vds] $vds "VDS in V"] {
+                set rows [dict get $table curves [list $w $l $v]]
+                lappend weighted [at_gmid $rows $gmid "of $device at $corner, Wf $w um, L $l um, VDS $v V"] \
+                    [expr {$ww * $lw * $vw}]
+            }
+        }
+    }
+    return [named [blend $weighted]]
+}
+
+# Exact row of a grid point
+proc tables::row {folder device corner finger_width length vds vgs} {
+    set table [read [path $folder $device $corner]]
+    set key {}
+    foreach {value grid what} [list $finger_width widths "finger width" $length lengths length $vds vds VDS] {
+        set hit [lsearch -real -exact [dict get $table $grid] $value]
+        if {$hit < 0} {
+            error "$what $value is not a point of the table of $device at $corner"
+        }
+        lappend key [lindex [dict get $table $grid] $hit]
+    }
+    foreach candidate [dict get $table curves $key] {
+        if {abs([lindex $candidate 3] - $vgs) < 1e-9} {
+            return [named $candidate]
+        }
+    }
+    error "VGS $vgs is not a point of the table of $device at $corner"
+}
+
+# Deck of the mismatch sample of one device
+proc tables::mismatch_deck {device} {
+    variable pairs
+    variable areas
+    variable mismatch_bias
+    set settings [kit::device $device]
+    set instance [dict get $settings instance]
+    set bias [expr {[dict get $settings polarity] * $mismatch_bias}]
+    set lines [list "* corbleed mismatch sample of $device" [kit::header tt 1] \
+                   "VD d 0 $bias" "VG g 0 $bias"]
+    set prints {}
+    set area 0
+    foreach size $areas {
+        incr area
+        lassign $size w l
+        for {set i 1} {$i <= $pairs} {incr i} {
+            lappend lines "XA${area}_$i d g 0 0 $device w=${w}u l=${l}u" "XB${area}_$i d g 0 0 $device w=${w}u l=${l}u"
+            lappend prints "let dvth${area}_$i = @n.xa${area}_$i.$instance\[vth\] - @n.xb${area}_$i.$instance\[vth\]" "print dvth${area}_$i"
+        }
+    }
+    lappend lines ".control" "op" {*}$prints ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Kit's own threshold mismatch coefficient, in mV um per device
+proc tables::kit_avt {device} {
+    set path [file join [kit::root] libs.tech ngspice models sg13g2_moslv_mismatch.lib]
+    set handle [open $path]
+    set text [::read $handle]
+    close $handle
+    set name [string map {sg13_ sg13g2_} $device]_delvto_mm
+    if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)" $text -> value]} {
+        error "$path holds no parameter $name"
+    }
+    return [expr {1000.0 * $value}]
+}
+
+# Sample standard deviation
+proc tables::sigma {values} {
+    set n [llength $values]
+    if {$n < 2} {
+        error "a standard deviation needs two values or more, not $n"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($n)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ($n - 1))}]
+}
+
+# Sample pairs of each device and write the mismatch summary
+proc tables::mismatch {folder} {
+    variable pairs
+    variable areas
+    set lines [list "# Threshold mismatch at tt (mos_tt_mismatch, 27 C, seed 1), written by corbleed tables from $pairs pairs at each gate area. AVT is per device, sigma(dVTH) sqrt(W L) / sqrt(2)." \
+                   "device W(um) L(um) area(um2) pairs sigma_dVTH(mV) AVT(mV*um) kit_AVT(mV*um)"]
+    foreach device [kit::device] {
+        set run [file join $folder run mismatch.$device]
+        set values [kit::printed [kit::run $run mismatch [mismatch_deck $device]]]
+        set area 0
+        foreach size $areas {
+            incr area
+            lassign $size w l
+            set names {}
+            for {set i 1} {$i <= $pairs} {incr i} {
+                lappend names dvth${area}_$i
+            }
+            set differences [dict values [kit::expect $values $names "mismatch sample of $device"]]
+            set spread [expr {1000.0 * [sigma $differences]}]
+            set avt [expr {$spread * sqrt($w * $l) / sqrt(2.0)}]
+            lappend lines [format "%s %g %g %g %d %.4g %.4g %.4g" $device $w $l [expr {$w * $l}] $pairs $spread $avt [kit_avt $device]]
+        }
+    }
+    lappend lines "# end of table, [expr {[llength $lines] - 2}] rows"
+    set path [file join $folder mismatch.tbl]
+    set handle [open $path.partial w]
+    puts $handle [join $lines \n]
+    close $handle
+    file rename -force $path.partial $path
+    return $path
+}
+
+package provide corbleed::tables 0.1

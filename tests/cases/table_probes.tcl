@@ -1,0 +1,16 @@
+# Probe and cross-check points of corbleed check-tables
+#
+# A probe is looked up at its gm/ID, then simulated on a device of its own
+# width and finger count. A cross-check sits on a grid point of the sweep,
+# on the swept device itself.
+
+{name input kind probe device sg13_lv_nmos corner tt length 1.5 vds 0.3 gmid 15 finger_width 5.0 fingers 3}
+{name switch kind probe device sg13_lv_nmos corner ss length 0.13 vds 0.45 gmid 10 finger_width 4.0 fingers 2}
+{name cold kind probe device sg13_lv_nmos corner tt_cold length 0.35 vds 0.65 gmid 20 finger_width 3.0 fingers 1}
+{name hot kind probe device sg13_lv_nmos corner tt_hot length 0.6 vds 0.25 gmid 12 finger_width 3.3 fingers 2}
+{name bleed kind probe device sg13_lv_pmos corner tt length 1.0 vds 0.9 gmid 12 finger_width 3.3 fingers 2}
+{name fast kind probe device sg13_lv_pmos corner ff length 0.25 vds 0.55 gmid 16 finger_width 3.0 fingers 4}
+{name slow kind probe device sg13_lv_pmos corner ss length 2.0 vds 0.3 gmid 8 finger_width 5.0 fingers 4}
+{name pcold kind probe device sg13_lv_pmos corner tt_cold length 0.7 vds 1.05 gmid 18 finger_width 2.0 fingers 1}
+{name ncross kind cross device sg13_lv_nmos corner tt finger_width 5.0 length 0.5 vds 0.6 vgs 0.6}
+{name pcross kind cross device sg13_lv_pmos corner tt finger_width 5.0 length 0.5 vds 0.6 vgs 0.6}

@@ -1,0 +1,299 @@
+# Tests of the device tables, their lookup and their check
+
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach library {kit tables check_tables charts} {
+    source [file join $root corbleed lib $library.tcl]
+}
+set cases [file join $root tests cases]
+set scratch [makeDirectory tables_scratch]
+
+# Small table whose every column is linear in Wf, L, VDS and VGS, so that
+# any interpolation can be worked out by hand. gm/ID falls from 20 to 5 1/V.
+proc small_table {} {
+    set lines [list "# Small table of the tests" [join $tables::columns " "]]
+    set count 0
+    foreach w {1 5} {
+        foreach l {0.13 1} {
+            foreach v {0.6 1.2} {
+                foreach g {0.2 0.4 0.6 0.8} gmid {20 15 10 5} {
+                    lappend lines [format "%g %g %g %g %g %g %g %g %g %g %g %g" $w $l $v $g \
+                        [expr {100 * $g + 10 * $l + $v + $w}] $gmid [expr {2 * $g + $l}] [expr {$v + $w}] \
+                        [expr {1 + $l}] [expr {0.5 * $w}] [expr {0.7 + $v}] [expr {0.3 + 0.1 * $l}]]
+                    incr count
+                }
+            }
+        }
+    }
+    lappend lines "# end of table, $count rows"
+    return $lines
+}
+
+# Write a table of the given lines as DEVICE.CORNER.tbl in its own folder
+proc table_folder {name lines {device sg13_lv_nmos} {corner tt}} {
+    global scratch
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    set handle [open [file join $folder $device.$corner.tbl] w]
+    puts $handle [join $lines \n]
+    close $handle
+    tables::forget
+    return $folder
+}
+
+# Run the command line tool
+proc corbleed {args} {
+    global root
+    set status [catch {exec tclsh [file join $root corbleed corbleed] {*}$args 2>@1} output options]
+    set code [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}]
+    return [list $code $output]
+}
+
+# Round a value for comparison
+proc rounded {value} {
+    format %.6g $value
+}
+
+test tables-1.1 {lookup interpolates every dimension as the hand calculation does} -body {
+    # Hand value: gm/ID 12.5 lies halfway from 15 to 10, so VGS = 0.5 V on every
+    # curve, and ID/W = 100 * 0.5 + 10 * 0.565 + 0.9 + 3 = 59.55 uA/um.
+    set folder [table_folder small [small_table]]
+    set row [tables::lookup $folder sg13_lv_nmos tt 3.0 0.565 0.9 12.5]
+    lmap name {VGS ID/W fT gds/W Cgd/W} {rounded [dict get $row $name]}
+} -result {0.5 59.55 1.565 3.9 1.5}
+
+test tables-1.2 {lookup at a grid point returns that point's row} -body {
+    set folder [table_folder small [small_table]]
+    set row [tables::lookup $folder sg13_lv_nmos tt 5 1 1.2 10]
+    lmap name {Wf L VDS VGS ID/W gm/ID} {rounded [dict get $row $name]}
+} -result {5 1 1.2 0.6 76.2 10}
+
+test tables-2.1 {a length past the table is an error, never an extrapolation} -body {
+    tables::lookup [table_folder small [small_table]] sg13_lv_nmos tt 3 2.5 0.9 12
+} -returnCodes error -result {length in um 2.5 lies outside the table's range of 0.13 to 1.0}
+
+test tables-2.2 {a VDS past the table is an error} -body {
+    tables::lookup [table_folder small [small_table]] sg13_lv_nmos tt 3 0.5 1.3 12
+} -returnCodes error -result {VDS in V 1.3 lies outside the table's range of 0.6 to 1.2}
+
+test tables-2.3 {a gm/ID above the table's is an error} -body {
+    tables::lookup [table_folder small [small_table]] sg13_lv_nmos tt 3 0.5 0.9 20.01
+} -returnCodes error -match glob -result {gm/ID of 20.01 lies outside the table of sg13_lv_nmos at tt, *, which spans 5 to 20 1/V}
+
+test tables-2.4 {a gm/ID below the table's is an error} -body {
+    tables::lookup [table_folder small [small_table]] sg13_lv_nmos tt 3 0.5 0.9 4.99
+} -returnCodes error -match glob -result {gm/ID of 4.99 lies outside the table*}
+
+test tables-2.5 {a finger width past the table is an error} -body {
+    tables::lookup [table_folder small [small_table]] sg13_lv_nmos tt 0.5 0.5 0.9 12
+} -returnCodes error -result {finger width in um 0.5 lies outside the table's range of 1.0 to 5.0}
+
+test tables-2.6 {a request that is not a number is an error} -body {
+    tables::lookup [table_folder small [small_table]] sg13_lv_nmos tt 3 long 0.9 12
+} -returnCodes error -result {length must be a number, not 'long'}
+
+test tables-2.7 {an unknown corner is an error} -body {
+    tables::lookup [table_folder small [small_table]] sg13_lv_nmos nokit 3 0.5 0.9 12
+} -returnCodes error -match glob -result {unknown corner 'nokit'*}
+
+test tables-3.1 {a missing table is an error} -body {
+    tables::forget
+    tables::lookup [file join $scratch absent] sg13_lv_nmos tt 3 0.5 0.9 12
+} -returnCodes error -match glob -result {table */absent/sg13_lv_nmos.tt.tbl is missing}
+
+test tables-3.2 {a table cut short is an error} -body {
+    tables::lookup [table_folder cut [lrange [small_table] 0 end-5]] sg13_lv_nmos tt 3 0.5 0.9 12
+} -returnCodes error -match glob -result {table * is truncated: its last line is not '# end of table, N rows'}
+
+test tables-3.3 {a table that lost rows but kept its last line is an error} -body {
+    set lines [small_table]
+    tables::lookup [table_folder lost [lreplace $lines 5 6]] sg13_lv_nmos tt 3 0.5 0.9 12
+} -returnCodes error -match glob -result {table * is truncated: it holds 30 of 32 rows}
+
+test tables-3.4 {a garbled table is an error} -body {
+    set handle [open [file join $cases table_garbled.tbl]]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    tables::lookup [table_folder garbled $lines] sg13_lv_nmos tt 3 0.5 0.9 12
+} -returnCodes error -match glob -result {table * is garbled: its second line is not the header *}
+
+test tables-3.5 {a word among the numbers is an error} -body {
+    set lines [small_table]
+    lset lines 7 [lreplace [lindex $lines 7] 3 3 zero]
+    tables::lookup [table_folder word $lines] sg13_lv_nmos tt 3 0.5 0.9 12
+} -returnCodes error -match glob -result {table *, line 8: '* zero *' is not 12 numbers}
+
+test tables-3.6 {an infinite entry is an error} -body {
+    set lines [small_table]
+    lset lines 7 [lreplace [lindex $lines 7] 4 4 inf]
+    tables::lookup [table_folder infinite $lines] sg13_lv_nmos tt 3 0.5 0.9 12
+} -returnCodes error -match glob -result {table *, line 8: * holds a number that is not finite}
+
+test tables-3.7 {a table that lacks one curve is not a whole grid} -body {
+    set lines [small_table]
+    set kept [lrange $lines 0 5]
+    foreach line [lrange $lines 6 end-1] {
+        if {[lrange $line 0 2] ne {1 1 1.2}} {
+            lappend kept $line
+        }
+    }
+    lappend kept "# end of table, [expr {[llength $kept] - 2}] rows"
+    tables::lookup [table_folder holed $kept] sg13_lv_nmos tt 3 0.5 0.9 12
+} -returnCodes error -match glob -result {table * is not a whole grid: *}
+
+test tables-4.1 {an ngspice log with an error is a failure} -body {
+    set handle [open [file join $cases ngspice_error_log.txt]]
+    set text [read $handle]
+    close $handle
+    kit::errors $text
+} -result {{Error: no such parameter nonesuch.} {Error: no such vector @n.xm1.nsg13_lv_nmos[nonesuch]}}
+
+test tables-4.2 {ngspice that prints an error but exits 0 fails the run} -body {
+    set deck "* exit 0 after an error\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end"
+    list [catch {kit::run [file join $scratch exit0] exit0 $deck} message] [string match "ngspice failed on *vector nowhere is not available*" $message] \
+        [catch {exec ngspice -b [file join $scratch exit0 exit0.sp] >& /dev/null}]
+} -result {1 1 0}
+
+test tables-4.3 {a run that lacks an expected output fails} -body {
+    set deck "* no output\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end"
+    kit::run [file join $scratch nooutput] nooutput $deck {sweep_1_1.dat}
+} -returnCodes error -match glob -result {ngspice wrote no sweep_1_1.dat for *}
+
+test tables-4.4 {a value that a step expects and ngspice did not print is an error} -body {
+    kit::expect [kit::printed "id = 1.5e-04\ngm = nan\n"] {id gm} "probe x"
+} -returnCodes error -result {probe x: ngspice printed no value of gm}
+
+test tables-4.5 {a sweep output with a garbled line is an error} -body {
+    set path [file join $scratch garbled_sweep.dat]
+    set handle [open $path w]
+    puts $handle " v-sweep vds idw gmid ft gdsw cggw cgdw cddw vth"
+    puts $handle " 0 0.1 1 2 3 4 5 6 7 8"
+    puts $handle " 0.005 0.1 1 2 3 4 5 6 7"
+    close $handle
+    tables::lines $path 5 0.13
+} -returnCodes error -match glob -result {*garbled_sweep.dat: ' 0.005 0.1 1 2 3 4 5 6 7' is not 10 numbers}
+
+test tables-5.1 {a gm/ID error of 2.99 % passes} -body {
+    tablecheck::within gm/ID [tablecheck::error_of 10.299 10.0]
+} -result 1
+
+test tables-5.2 {a gm/ID error of 3.01 % fails} -body {
+    tablecheck::within gm/ID [tablecheck::error_of 10.301 10.0]
+} -result 0
+
+test tables-5.3 {a gm/ID error of -3.01 % fails} -body {
+    tablecheck::within gm/ID [tablecheck::error_of 9.699 10.0]
+} -result 0
+
+test tables-5.4 {an ID/W error of 4.99 % passes} -body {
+    tablecheck::within ID/W [tablecheck::error_of 10.499 10.0]
+} -result 1
+
+test tables-5.5 {an ID/W error of 5.01 % fails} -body {
+    tablecheck::within ID/W [tablecheck::error_of 10.501 10.0]
+} -result 0
+
+test tables-5.6 {an ID/W error of -5.01 % fails} -body {
+    tablecheck::within ID/W [tablecheck::error_of 9.499 10.0]
+} -result 0
+
+test tables-5.7 {an fT error of 15.01 % fails} -body {
+    tablecheck::within fT [tablecheck::error_of 11.501 10.0]
+} -result 0
+
+test tables-5.10 {an fT error of -15.01 % fails} -body {
+    tablecheck::within fT [tablecheck::error_of 8.499 10.0]
+} -result 0
+
+test tables-5.11 {a Cgg/W error of 2.99 % passes and of 3.01 % fails} -body {
+    list [tablecheck::within Cgg/W [tablecheck::error_of 10.299 10.0]] [tablecheck::within Cgg/W [tablecheck::error_of 10.301 10.0]]
+} -result {1 0}
+
+test tables-5.8 {a mismatch coefficient 30.01 % over the kit's fails} -body {
+    tablecheck::within AVT [tablecheck::error_of 5.0704 3.9]
+} -result 0
+
+test tables-5.9 {a non-numeric value to compare is an error} -body {
+    tablecheck::error_of 1.0 nan?
+} -returnCodes error -match glob -result {a value to compare is not a number*}
+
+test tables-6.1 {the worst point is the greater error, greater one last} -body {
+    dict get [tablecheck::worst {{point a error 0.010} {point b error -0.025}}] point
+} -result b
+
+test tables-6.2 {the worst point is the greater error, greater one first} -body {
+    dict get [tablecheck::worst {{point b error -0.025} {point a error 0.010}}] point
+} -result b
+
+test tables-6.3 {no points give no worst} -body {
+    tablecheck::worst {}
+} -returnCodes error -result {no results to pick the worst from}
+
+test tables-7.1 {a probe point without its gm/ID is an error} -body {
+    set path [file join $scratch probes_short.tcl]
+    set handle [open $path w]
+    puts $handle "{name p kind probe device sg13_lv_nmos corner tt length 0.5 vds 0.6 finger_width 5 fingers 2}"
+    close $handle
+    tablecheck::points $path
+} -returnCodes error -match glob -result {probe file *: point 'probe p' has no gmid}
+
+test tables-7.2 {a missing probe file is an error} -body {
+    tablecheck::points [file join $scratch absent.tcl]
+} -returnCodes error -match glob -result {probe file * is missing}
+
+test tables-7.3 {check-tables on a folder without tables fails and names the missing tables} -body {
+    lassign [corbleed check-tables -t [file join $scratch empty]] code output
+    list $code [regexp {MISS table sg13_lv_pmos.ss: table .* is missing} $output] [regexp {check-tables: FAIL, 21 misses} $output]
+} -result {1 1 1}
+
+test tables-7.4 {a garbled mismatch summary is an error} -body {
+    set folder [file join $scratch mismatch_garbled]
+    file mkdir $folder
+    set handle [open [file join $folder mismatch.tbl] w]
+    puts $handle "# Threshold mismatch\ndevice W(um) L(um) area(um2) pairs sigma_dVTH(mV) AVT(mV*um) kit_AVT(mV*um)\nsg13_lv_nmos 1 1 1 40 6.3 4.4\n# end of table, 1 rows"
+    close $handle
+    tablecheck::mismatch $folder
+} -returnCodes error -match glob -result {mismatch summary *: 'sg13_lv_nmos 1 1 1 40 6.3 4.4' is not eight values}
+
+test tables-7.5 {the pooled mismatch coefficient is the RMS of both areas, against the kit's} -body {
+    # Hand value: sqrt((3^2 + 4^2) / 2) = 3.5355 mV um against 3.9, -9.35 %
+    set folder [file join $scratch mismatch_pooled]
+    file mkdir $folder
+    set handle [open [file join $folder mismatch.tbl] w]
+    puts $handle "# Threshold mismatch\ndevice W(um) L(um) area(um2) pairs sigma_dVTH(mV) AVT(mV*um) kit_AVT(mV*um)"
+    puts $handle "sg13_lv_nmos 1 1 1 40 4.24 3 3.9\nsg13_lv_nmos 5 2 10 40 1.79 4 3.9\n# end of table, 2 rows"
+    close $handle
+    set result [lindex [tablecheck::mismatch $folder] 0]
+    list [rounded [dict get $result table]] [format %.2f [expr {100 * [dict get $result error]}]] [dict get $result pass]
+} -result {3.53553 -9.35 1}
+
+test tables-8.1 {the sample standard deviation matches the hand value} -body {
+    # Hand value: values 1, 2, 3, 4 have mean 2.5 and sum of squares 5, so sqrt(5/3)
+    rounded [tables::sigma {1 2 3 4}]
+} -result [rounded [expr {sqrt(5.0 / 3)}]]
+
+test tables-8.2 {the kit's own mismatch parameters are read} -body {
+    list [tables::kit_avt sg13_lv_nmos] [tables::kit_avt sg13_lv_pmos]
+} -result {3.9 2.2}
+
+test tables-9.1 {a chart is drawn as a PNG} -body {
+    set folder [table_folder chart [small_table]]
+    set path [charts::draw [file join $folder sg13_lv_nmos.tt.tbl] [file join $scratch chart sg13_lv_nmos.tt.png]]
+    set handle [open $path rb]
+    set head [read $handle 8]
+    close $handle
+    expr {$head eq "\x89PNG\r\n\x1a\n"}
+} -result 1
+
+test tables-9.2 {a chart of a table without the charted curves is an error} -body {
+    set folder [table_folder nochart [small_table]]
+    set saved $charts::vds
+    set charts::vds 0.3
+    catch {charts::draw [file join $folder sg13_lv_nmos.tt.tbl] [file join $scratch nochart.png]} message
+    set charts::vds $saved
+    set message
+} -match glob -result {table * holds no curves at a finger width of 5.0 um and VDS 0.3 V}
+
+cleanupTests
