@@ -91,7 +91,8 @@ proc tablecheck::compare {point figure table simulated} {
                 error $error pass [within $figure $error]]
 }
 
-# Probe point: interpolate, then simulate the interpolated bias on another width
+# Probe point: interpolate, then simulate the interpolated bias on another width.
+# Returns the results of gm/ID and ID/W.
 proc tablecheck::probe {tables run point} {
     dict with point {}
     set settings [kit::device $device]
@@ -108,9 +109,12 @@ proc tablecheck::probe {tables run point} {
     set values [kit::expect [kit::printed [kit::run [file join $run probe.$name] probe $text]] {id gm} "probe $name"]
     set id [dict get $values id]
     set gm [dict get $values gm]
-    set results [list [compare $name gm/ID [dict get $looked gm/ID] [expr {$gm / $id}]] \
-                     [compare $name ID/W [dict get $looked ID/W] [expr {1e6 * $id / $width}]]]
-    return [list $vgs $results]
+    set results {}
+    foreach {figure simulated} [list gm/ID [expr {$gm / $id}] ID/W [expr {1e6 * $id / $width}]] {
+        lappend results [dict merge [compare $name $figure [dict get $looked $figure] $simulated] \
+                             [dict create vgs $vgs fingers $fingers]]
+    }
+    return $results
 }
 
 # Cross-check: every other column at a grid point against AC and operating-point runs
@@ -149,7 +153,8 @@ proc tablecheck::cross {tables run point} {
             Cdd/W [expr {1e15 * [dict get $values cdd] / $width}] \
             gds/W [expr {1e6 * [dict get $values gds] / $width}] \
             VTH [dict get $values vth]] {
-        lappend results [compare $name $figure [dict get $row $figure] $simulated]
+        lappend results [dict merge [compare $name $figure [dict get $row $figure] $simulated] \
+                             [dict create vgs $vgs fingers $::tables::fingers]]
     }
     return $results
 }
@@ -217,59 +222,39 @@ proc tablecheck::run {tables points_path} {
     set points [points $points_path]
     set found {}
 
-    # Probe points
-    puts "check-tables: probe points, a width unlike the sweep's (gm/ID within 3 %, ID/W within 5 %)"
-    puts [format "  %-12s %-13s %-8s %6s %6s %6s %3s %8s %-6s %10s %10s %8s" \
-              point device corner Wf(um) L(um) VDS(V) ng VGS(V) figure table .op error]
-    foreach point $points {
-        if {[dict get $point kind] ne "probe"} {
-            continue
-        }
-        dict with point {}
-        if {"$device.$corner" ni $usable} {
-            puts "MISS gm/ID at probe $name: the table of $device at $corner is missing or unreadable"
-            incr misses
-            continue
-        }
-        if {[catch {probe $tables $run $point} outcome]} {
-            puts "MISS gm/ID at probe $name: $outcome"
-            incr misses
-            continue
-        }
-        lassign $outcome vgs results
-        foreach result $results {
-            lappend found $result
-            puts [format "  %-12s %-13s %-8s %6g %6g %6g %3d %8.4f %-6s %10.4g %10.4g %+7.2f%%" \
-                      $name $device $corner $finger_width $length $vds $fingers $vgs \
-                      [dict get $result figure] [dict get $result table] [dict get $result simulated] \
-                      [expr {100 * [dict get $result error]}]]
-        }
+    # Probe points, then cross-checks
+    set headings {
+        probe {probe points on a device of their own width and finger count (gm/ID within 3 %, ID/W within 5 %)}
+        cross {cross-checks at grid points of the sweep (fT where the AC current gain falls to one, within 15 %;
+  capacitances and gds from the admittances at 100 MHz, VTH from an operating point, within 3 %)}
     }
-
-    # Cross-checks
-    puts "check-tables: cross-checks at grid points (fT where the AC current gain falls to one, within 15 %;\n  capacitances and gds from the admittances at 100 MHz, VTH from an operating point, within 3 %)"
-    puts [format "  %-12s %-13s %-8s %6s %6s %6s %8s %-6s %10s %10s %8s" \
-              point device corner Wf(um) L(um) VDS(V) VGS(V) figure table simulated error]
-    foreach point $points {
-        if {[dict get $point kind] ne "cross"} {
-            continue
-        }
-        dict with point {}
-        if {"$device.$corner" ni $usable} {
-            puts "MISS cross-check $name: the table of $device at $corner is missing or unreadable"
-            incr misses
-            continue
-        }
-        if {[catch {cross $tables $run $point} results]} {
-            puts "MISS cross-check $name: $results"
-            incr misses
-            continue
-        }
-        foreach result $results {
-            lappend found $result
-            puts [format "  %-12s %-13s %-8s %6g %6g %6g %8.4f %-6s %10.4g %10.4g %+7.2f%%" \
-                      $name $device $corner $finger_width $length $vds $vgs [dict get $result figure] \
-                      [dict get $result table] [dict get $result simulated] [expr {100 * [dict get $result error]}]]
+    set misnames {probe "gm/ID at probe" cross "cross-check"}
+    foreach kind {probe cross} {
+        puts "check-tables: [dict get $headings $kind]"
+        puts [format "  %-12s %-13s %-8s %6s %6s %6s %3s %8s %-6s %10s %10s %8s" \
+                  point device corner Wf(um) L(um) VDS(V) ng VGS(V) figure table simulated error]
+        foreach point $points {
+            if {[dict get $point kind] ne $kind} {
+                continue
+            }
+            dict with point {}
+            if {"$device.$corner" ni $usable} {
+                puts "MISS [dict get $misnames $kind] $name: the table of $device at $corner is missing or unreadable"
+                incr misses
+                continue
+            }
+            if {[catch {$kind $tables $run $point} results]} {
+                puts "MISS [dict get $misnames $kind] $name: $results"
+                incr misses
+                continue
+            }
+            foreach result $results {
+                lappend found $result
+                puts [format "  %-12s %-13s %-8s %6g %6g %6g %3d %8.4f %-6s %10.4g %10.4g %+7.2f%%" \
+                          $name $device $corner $finger_width $length $vds [dict get $result fingers] \
+                          [dict get $result vgs] [dict get $result figure] [dict get $result table] \
+                          [dict get $result simulated] [expr {100 * [dict get $result error]}]]
+            }
         }
     }
 

@@ -44,28 +44,27 @@ proc kit::root {} {
     return $folder
 }
 
+# Names of a kind, or one entry's settings
+proc kit::entry {kind {name ""}} {
+    variable $kind
+    set table [set $kind]
+    if {$name eq ""} {
+        return [dict keys $table]
+    }
+    if {![dict exists $table $name]} {
+        error "unknown [string trimright $kind s] '$name': corbleed knows [join [dict keys $table] {, }]"
+    }
+    return [dict get $table $name]
+}
+
 # Corner names, or one corner's settings
 proc kit::corner {{name ""}} {
-    variable corners
-    if {$name eq ""} {
-        return [dict keys $corners]
-    }
-    if {![dict exists $corners $name]} {
-        error "unknown corner '$name': corbleed knows [join [dict keys $corners] {, }]"
-    }
-    return [dict get $corners $name]
+    return [entry corners $name]
 }
 
 # Device names, or one device's settings
 proc kit::device {{name ""}} {
-    variable devices
-    if {$name eq ""} {
-        return [dict keys $devices]
-    }
-    if {![dict exists $devices $name]} {
-        error "unknown device '$name': corbleed knows [join [dict keys $devices] {, }]"
-    }
-    return [dict get $devices $name]
+    return [entry devices $name]
 }
 
 # Model lines of a process corner, loaded as signoff loads them
