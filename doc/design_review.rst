@@ -1,0 +1,55 @@
+Design review table
+===================
+
+The block is a double-balanced Gilbert up-conversion mixer with PMOS current-reuse bleeding on IHP SG13G2, with grounded-source NMOS transconductors, PMOS bleed devices coupled to the IF pins, a cross-coupled switching quad and rppd loads. The Tcl tool ``corbleed`` characterises the kit's transistors and writes the mixer netlist, and ``signoff`` judges the block after RC extraction at 13 corners and over 40 mismatch samples.
+
+Each finding of the design review of the architecture (R1 to R7) and each case of the second review of the plan is a row below. The figures are those of the whole sign-off run on commit db3e69d, made by ``bash .ci/run`` on a clean clone with an empty HOME, and recorded in reports/device-tables.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 34 34
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1. LO feedthrough misses at the starting point: an input NMOS of 20 um2 puts the worst of 40 samples at 11 to 16 mV against 6 mV.
+     - high
+     - The pairs are sized for 3 sigma at most 6 mV. Each input NMOS has 225 um2 of gate and each bleed PMOS 59.4 um2.
+     - Sign-off row lo_feedthrough, 3.71 mV worst of 40 at tt in the run on db3e69d. The printed one-sigma and three-sigma prediction of ``corbleed size`` is open as pending row corbleed:sizing.
+   * - R2. Sign-off cannot finish inside CI: a p1db ladder, ip3 and noise at every corner and 40 samples need 92 to 163 CPU minutes.
+     - high
+     - The loft record is 5 LO periods at 1/64 of the period, the noise and OIP3 rows run at tt only as the specification narrows them, and every stage is budgeted by runs times seconds.
+     - The timed whole run on db3e69d (reports/device-tables.md). The gain, p1db, noise and ip3 benches are not built (pending rows mixer:spec:conversion_gain, mixer:spec:output_p1db and corbleed:noise).
+   * - R3. The guard ring check cannot see the ring, because substrate taps are wires in the extracted netlist.
+     - medium
+     - A ring check that reads the layout geometry, and an LO-to-RF coupling comparison on the extracted netlist.
+     - Not built. Pending rows corbleed:symmetry and corbleed:fault:deleted_guard_ring.
+   * - R4. A tripled bleed width cannot fail the supply current, because the NMOS mirrors fix the total.
+     - medium
+     - A command fault on ``corbleed check-sizing``, which compares the bleed and switch pair currents with predictions from the design inputs.
+     - Not built. Pending rows corbleed:sizing and corbleed:fault:tripled_bleed_width.
+   * - R5. The tables cannot carry a 1 dB gain prediction without the switch drain capacitance.
+     - medium
+     - The tables hold Cgg, Cgd and Cdd per width, overlap and junction parts included, at lengths from 0.13 to 2 um.
+     - ``corbleed check-tables``, whose cross-checks put Cgg/W, Cgd/W and Cdd/W within 0.4 % of the admittances of an AC run. The gain prediction is open as pending row corbleed:sizing.
+   * - R6. The bleed sweep end points break the tool, and ngspice can print an error and exit 0.
+     - high
+     - An ngspice run fails when its log holds an error or an expected output is missing, whatever its exit status. At 0 % the PMOS branch is left out.
+     - Unit tests tables-4.1 to tables-4.4. The 0 % and 60 % end points are open as pending row corbleed:sizing.
+   * - R7. Magic writes rppd without the EXTBlock layer, so every resistor fails the kit's DRC.
+     - high
+     - layout/finish_gds.tcl adds EXTBlock over every rppd body, and every resistor is drawn with bar 0.
+     - Sign-off checks drc and lvs, passed in the run on db3e69d, and both layout faults (opened_switch_gate, swapped_quad_drain) built through the same post-step.
+   * - Second review, case 1. LO feedthrough is sampled at tt only, but its limit binds at all 13 corners.
+     - high
+     - The project's row lo_feedthrough_corners draws the same 40 samples at each of the 13 corners.
+     - Sign-off row lo_feedthrough_corners, 4.65 mV worst at ff_cold_high in the run on db3e69d.
+   * - Second review, case 2. A DC-coupled IF source overrides the mixer's bias, so the block draws only the reference and gives no gain.
+     - high
+     - The port table says that IFP and IFN are biased inside and must be AC coupled with at least 100 pF per pin, and every IF testbench has those capacitors.
+     - The project's stretch row if_pin_bias, 348.5 mV at tt in the run on db3e69d, and the operating point of the case, given below the table.
+
+Case 2 was shown by an operating point at tt on the schematic of the first hand netlist (6 um input fingers, commit 7532456), with a 200 ohm grounded centre-tap source connected straight to the pins. VBN fell to 1 mV, M1 carried 43 nA, and the block drew only the 10 uA reference.
+
+Note that the cold-corner sigma of case 1 puts three sigma at about 5.9 mV against the 6 mV limit, so the margin of the LO feedthrough rests on the 40 fixed samples more than on the distribution. Larger input devices would cost IF match, whose worst corner is at -12.7 dB.

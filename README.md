@@ -40,18 +40,68 @@ The sizes are in design/mixer.tcl, in um. The first netlist is sized by hand.
 
 The layout is drawn by the Magic Tcl scripts in layout/, one for each device group and one for the top, from the kit's device generators and with the sizes of design/mixer.tcl. The two halves are mirrored about the block's vertical axis. From the bottom up, the block holds the IF ports and the match pair on the axis beside the bias mirrors and the bypass capacitors, the interdigitated input pair with the coupling capacitors on either side, the interdigitated bleed pair in its n-well, the common-centroid switching quad, and the loads and LO bias resistors with the RF and LO ports at the top edge. Both pairs have dummy devices at both ends of every row, and one p-tap guard ring on VSS encloses the core. A post-step (layout/finish_gds.tcl) adds the EXTBlock layer over every rppd body, which Magic does not write, and fixes the GDS dates so that the file is the same on every build.
 
-The specification, with its corners and limits, is signoff/mixer.limits.toml. The figures of the latest whole sign-off run are in reports/first-signoff.md.
+The specification, with its corners and limits, is signoff/mixer.limits.toml. The design review table is doc/design_review.rst. The figures of the first whole sign-off run are in reports/first-signoff.md, and those of the device tables in reports/device-tables.md.
 
 ## Using it
 
-You need Tcl 8.6 with tcllib, ngspice, Magic, netgen, KLayout, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`.
+You need Tcl 8.6 with tcllib, ngspice, Magic, netgen, KLayout, gnuplot, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`.
 
-    make          # write the netlist and draw the layout of the default design
-    make test     # run the unit tests, then sign off what was just built
+    make               # write the netlist, draw the layout and build the device tables
+    make test          # run the unit tests and the table check, then sign off what was just built
+    make check-tables  # compare the device tables with separate ngspice runs
+    make charts        # draw the gm/ID charts of the device tables
 
 `make` writes build/netlist/mixer.spice with `corbleed netlist design/mixer.tcl` and build/layout/mixer.gds with the Magic scripts in layout/. The netlist is committed as netlist/mixer.spice, and sign-off holds the two equal. A design file with a missing or unknown key, a size that is not a positive number inside the kit's range, or a kit that is not installed is refused with a message that names it, and the old netlist is left as it was.
 
     corbleed/corbleed netlist DESIGN [-o FILE]
+    corbleed/corbleed tables [-o FOLDER]
+    corbleed/corbleed check-tables [-t FOLDER] [-p FILE]
+    corbleed/corbleed charts [-t FOLDER] [-o FOLDER]
+
+## Device tables
+
+`corbleed tables` characterises sg13_lv_nmos and sg13_lv_pmos for gm/ID sizing. For each device and corner it starts one batch ngspice run with one thread, in a run folder of its own under build/tables/run, with the kit's models loaded as `signoff` loads them. The device has two fingers, its source and bulk are grounded, and VGS is swept from 0 to 1.2 V in 5 mV steps at VDS from 0.1 to 1.2 V in 0.1 V steps. Every length and finger width of the grid below is swept.
+
+| Quantity | Values |
+|---|---|
+| Corner | tt, ss and ff at 27 C, tt_cold (tt at -40 C), tt_hot (tt at 85 C) |
+| Length | 0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5 and 2.0 um |
+| Finger width | 1, 2, 3, 5 and 10 um |
+
+The finger width is a dimension of its own because the kit's model gives an NMOS current per width that rises with the finger width, by more than a factor of two from 1 um to 10 um fingers in weak inversion at -40 C. reports/device-tables.md gives the figures.
+
+Each table, build/tables/DEVICE.CORNER.tbl, has a comment line, a header line that names each column with its unit, one row per sweep point and a last line that gives the number of rows. The small-signal values come from the PSP instance's own operating-point quantities. The capacitances are totals, so Cgg/W includes both overlaps, Cgd/W the drain overlap and Cdd/W the drain overlap and junction. PMOS voltages and currents are given as magnitudes.
+
+| Column | Unit | Meaning |
+|---|---|---|
+| Wf | um | finger width |
+| L | um | gate length |
+| VDS, VGS | V | bias |
+| ID/W | uA/um | drain current per width |
+| gm/ID | 1/V | transconductance efficiency |
+| fT | GHz | gm / (2 pi Cgg) |
+| gds/W | uS/um | output conductance per width |
+| Cgg/W, Cgd/W, Cdd/W | fF/um | gate, gate-drain and drain capacitance per width |
+| VTH | V | threshold voltage |
+
+The lookup in Tcl (`tables::lookup FOLDER DEVICE CORNER Wf L VDS gm/ID`) finds the gate voltage where gm/ID equals the target on the strong-inversion side of each curve's peak, and interpolates linearly in finger width, length and VDS within one table. A request outside the table is an error, never an extrapolation. A table that is missing, garbled or cut short, or that holds a word or an infinite value, is refused with a message that names the file and line.
+
+build/tables/mismatch.tbl gives each device's threshold mismatch coefficient from 40 pairs at each of two gate areas (1 um by 1 um and 5 um by 2 um), drawn with the kit's mismatch models at tt with seed 1, beside the kit's own parameter.
+
+`corbleed check-tables` reads every table and compares it with separate ngspice runs. It prints each point's table value, simulated value and error, and the worst error of each figure. It exits 1 on any miss, and on a table that is missing or unreadable.
+
+| Comparison | Points | Tolerance |
+|---|---|---|
+| gm/ID, from a separate `.op` at the interpolated VGS on a device of its own width and finger count | the probe points in tests/cases/table_probes.tcl, 4 per device | 3 % |
+| ID/W, likewise | the same | 5 % |
+| fT, where the AC current gain of the device falls to one | one grid point per device | 15 % |
+| Cgg/W, Cgd/W, Cdd/W and gds/W, from the admittances of an AC run at 100 MHz | the same | 3 % |
+| VTH, from a separate `.op` | the same | 3 % |
+| Threshold mismatch coefficient, pooled over both areas | each device | 30 % of the kit's |
+
+Note that the current gain falls to one about 8 % above gm / (2 pi Cgg), because the drain current also carries the drain-gate transcapacitance. The fT tolerance allows for this, and still catches a factor of two.
+
+`make charts` draws build/charts/DEVICE.CORNER.png with gnuplot, for every table. Each chart plots ID/W and fT against gm/ID for every length, at a finger width of 5 um and VDS of 0.6 V.
 
 ## Sign-off
 
@@ -65,6 +115,15 @@ Only a last line of SIGNOFF PASS means that the block is signed off. SIGNOFF OPE
 | benches/s11.sp | `s11_db` | AC at 350 MHz against 200 ohm differential, through the coupling capacitors |
 | benches/loft.sp | `lo_mvpk` | LO only, two whole LO periods after settling, read at the exact 2.1 GHz bin |
 
+Sign-off also plants each fault of tests/faults/ in a copy of the project and requires it to be caught.
+
+| Fault | Planted in | Caught by |
+|---|---|---|
+| opened_switch_gate | layout/quad.tcl | LVS |
+| swapped_quad_drain | layout/quad.tcl | LVS |
+| swapped_gm_gds | the table writer, which swaps the gm/ID and gds/W columns | `corbleed check-tables`, on gm/ID |
+| missing_table | the table build, which removes the table of sg13_lv_pmos at ss | `corbleed check-tables`, on the missing table |
+
 ## Repository
 
 | Folder | What it holds |
@@ -76,5 +135,5 @@ Only a last line of SIGNOFF PASS means that the block is signed off. SIGNOFF OPE
 | benches/ | the ngspice testbenches |
 | signoff/ | the sign-off configuration, the copy of the specification and the list of open items |
 | tests/ | the unit tests, with their cases in tests/cases/ and their planted faults in tests/faults/ |
-| docs/ | the design review table |
+| doc/ | the design review table |
 | reports/ | reports of sign-off runs |
