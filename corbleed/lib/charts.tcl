@@ -17,8 +17,8 @@ proc charts::draw {table_path output} {
 
     # Write one block of gm/ID, ID/W and fT for each length
     set blocks {}
-    set width [lindex [dict get $table widths] [lsearch -real -exact [dict get $table widths] $finger_width]]
-    set drain [lindex [dict get $table vds] [lsearch -real -exact [dict get $table vds] $vds]]
+    set width [tables::on_grid $table widths $finger_width]
+    set drain [tables::on_grid $table vds $vds]
     if {$width eq "" || $drain eq ""} {
         error "table $table_path holds no curves at a finger width of $finger_width um and VDS $vds V"
     }

@@ -168,8 +168,7 @@ proc tablecheck::mismatch {tables} {
     set handle [open $path]
     set lines [split [string trim [read $handle]] \n]
     close $handle
-    set header "device W(um) L(um) area(um2) pairs sigma_dVTH(mV) AVT(mV*um) kit_AVT(mV*um)"
-    if {[lindex $lines 1] ne $header || ![regexp {^# end of table, (\d+) rows$} [lindex $lines end] -> count]
+    if {[lindex $lines 1] ne [join $::tables::mismatch_columns " "] || ![regexp {^# end of table, (\d+) rows$} [lindex $lines end] -> count]
             || [llength $lines] != $count + 3} {
         error "mismatch summary $path is garbled or truncated"
     }

@@ -17,6 +17,7 @@ namespace eval tables {
     variable pairs 40
     variable areas {{1.0 1.0} {5.0 2.0}}
     variable mismatch_bias 0.6
+    variable mismatch_columns {device W(um) L(um) area(um2) pairs sigma_dVTH(mV) AVT(mV*um) kit_AVT(mV*um)}
 
     # Column values of each sweep point, computed by ngspice from the PSP
     # instance's own quantities. The totals take in the overlap and
@@ -174,6 +175,11 @@ proc tables::build_one {folder device corner} {
     return $path
 }
 
+# Seconds since a start in milliseconds
+proc tables::since {start} {
+    return [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
 # Sweep every device at every corner, then sample the mismatch
 proc tables::build {folder} {
     file mkdir $folder
@@ -182,12 +188,12 @@ proc tables::build {folder} {
         foreach corner [kit::corner] {
             set start [clock milliseconds]
             lappend written [build_one $folder $device $corner]
-            puts "corbleed: wrote [lindex $written end] in [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
+            puts "corbleed: wrote [lindex $written end] in [since $start] s"
         }
     }
     set start [clock milliseconds]
     lappend written [mismatch $folder]
-    puts "corbleed: wrote [lindex $written end] in [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
+    puts "corbleed: wrote [lindex $written end] in [since $start] s"
     return $written
 }
 
@@ -350,16 +356,21 @@ proc tables::lookup {folder device corner finger_width length vds gmid} {
     return [named [blend $weighted]]
 }
 
+# Grid value of a table equal to a number, or nothing
+proc tables::on_grid {table grid value} {
+    return [lindex [dict get $table $grid] [lsearch -real -exact [dict get $table $grid] $value]]
+}
+
 # Exact row of a grid point
 proc tables::row {folder device corner finger_width length vds vgs} {
     set table [read [path $folder $device $corner]]
     set key {}
     foreach {value grid what} [list $finger_width widths "finger width" $length lengths length $vds vds VDS] {
-        set hit [lsearch -real -exact [dict get $table $grid] $value]
-        if {$hit < 0} {
+        set point [on_grid $table $grid $value]
+        if {$point eq ""} {
             error "$what $value is not a point of the table of $device at $corner"
         }
-        lappend key [lindex [dict get $table $grid] $hit]
+        lappend key $point
     }
     foreach candidate [dict get $table curves $key] {
         if {abs([lindex $candidate 3] - $vgs) < 1e-9} {
@@ -424,8 +435,9 @@ proc tables::sigma {values} {
 proc tables::mismatch {folder} {
     variable pairs
     variable areas
+    variable mismatch_columns
     set lines [list "# Threshold mismatch at tt (mos_tt_mismatch, 27 C, seed 1), written by corbleed tables from $pairs pairs at each gate area. AVT is per device, sigma(dVTH) sqrt(W L) / sqrt(2)." \
-                   "device W(um) L(um) area(um2) pairs sigma_dVTH(mV) AVT(mV*um) kit_AVT(mV*um)"]
+                   [join $mismatch_columns " "]]
     foreach device [kit::device] {
         set run [file join $folder run mismatch.$device]
         set values [kit::printed [kit::run $run mismatch [mismatch_deck $device]]]
