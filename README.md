@@ -114,6 +114,7 @@ Only a last line of SIGNOFF PASS means that the block is signed off. SIGNOFF OPE
 | benches/dc.sp | `idd_ua` | operating point, current from the supply and the 10 uA reference |
 | benches/s11.sp | `s11_db` | AC at 350 MHz against 200 ohm differential, through the coupling capacitors |
 | benches/loft.sp | `lo_mvpk` | LO only, two whole LO periods after settling, read at the exact 2.1 GHz bin |
+| benches/gain.sp | `cg_db`, `lo2_mvpk`, `image_dbc` | IF at -30 dBm with the LO, two whole IF periods after settling, read at the exact 350 MHz, 2.45 GHz, 4.2 GHz and 1.75 GHz bins |
 
 Sign-off also plants each fault of tests/faults/ in a copy of the project and requires it to be caught.
 
