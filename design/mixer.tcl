@@ -1,64 +1,63 @@
-# Mixer sizes, chosen by hand
+# Mixer design inputs
 #
-# Every size is in um. A transistor group is drawn as units of the given
-# number of fingers, each finger_width wide. Resistors are rppd bars and
-# capacitors cap_cmim plates of the given width and length.
+# corbleed size turns these into every device size of the mixer. Currents
+# are in uA, resistances in ohm, capacitor plates and lengths in um, and
+# gm/ID in 1/V at the operating point with the LO at rest.
 
 cell mixer
 kit ihp-sg13g2
 
+# Supply current budget, the 10 uA reference and two bias branches included
+budget 630
+
+# Bleed PMOS current over input NMOS current, and whether the PMOS gates
+# take the IF signal (on) or are bypassed to VDD (off)
+bleed_ratio 0.30
+reuse on
+
+# LO drive at the pins in V peak differential, and the load on each output in fF
+lo_drive 0.6
+output_load 50
+
+# Transistor groups: gm/ID, length and fingers of each unit. The number of
+# input and bleed units follows from the currents, the switch units are given.
 input {
-    finger_width 5.0
-    length 1.5
+    gm_id 10.0
+    length 2.0
     fingers 2
-    units 15
+}
+bleed {
+    gm_id 9.0
+    length 1.0
+    fingers 2
 }
 switch {
-    finger_width 4.0
+    gm_id 15.0
     length 0.13
     fingers 2
     units 2
 }
-bleed {
-    finger_width 3.3
-    length 1.0
-    fingers 2
-    units 9
-}
-bias_nmos {
-    finger_width 5.0
-    length 1.5
-    fingers 1
-    units 1
-}
-replica {
-    finger_width 4.0
-    length 0.13
-    fingers 1
-    units 1
-}
-bias_pmos {
-    finger_width 3.3
-    length 1.0
-    fingers 2
-    units 1
-}
+
+# Resistors drawn as rppd bars of the given width. The two match resistors in
+# series make the 200 ohm differential IF match, and load is RL.
 match {
+    ohm 100
     width 2.0
-    length 0.5
 }
 gate_bias {
+    ohm 20000
     width 0.5
-    length 40.0
 }
 lo_bias {
+    ohm 5000
     width 0.5
-    length 10.0
 }
 load {
+    ohm 1500
     width 1.0
-    length 5.5
 }
+
+# Capacitor plates of cap_cmim
 coupling {
     width 30.0
     length 30.0

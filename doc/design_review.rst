@@ -1,9 +1,9 @@
 Design review table
 ===================
 
-The block is a double-balanced Gilbert up-conversion mixer with PMOS current-reuse bleeding on IHP SG13G2, with grounded-source NMOS transconductors, PMOS bleed devices coupled to the IF pins, a cross-coupled switching quad and rppd loads. The Tcl tool ``corbleed`` characterises the kit's transistors and writes the mixer netlist, and ``signoff`` judges the block after RC extraction at 13 corners and over 40 mismatch samples.
+The block is a double-balanced Gilbert up-conversion mixer with PMOS current-reuse bleeding on IHP SG13G2, with grounded-source NMOS transconductors, PMOS bleed devices coupled to the IF pins, a cross-coupled switching quad and rppd loads. The Tcl tool ``corbleed`` characterises the kit's transistors, sizes the mixer from a current budget, a bleed ratio and gm/ID targets, and writes its netlist, and ``signoff`` judges the block after RC extraction at 13 corners and over 40 mismatch samples.
 
-Each finding of the design review of the architecture (R1 to R7) and each case of the second review of the plan is a row below. The figures are those of the whole sign-off run on commit db3e69d, made by ``bash .ci/run`` on a clean clone with an empty HOME, and recorded in reports/device-tables.md.
+Each finding of the design review of the architecture (R1 to R7) and each case of the second review of the plan is a row below. Rows R1, R4, R5 and R6 give the figures of the whole sign-off run on the sized block, made by ``bash .ci/run`` on a clean clone of commit SIZED with an empty HOME, and those of the bleed sweep in reports/bleed-sweep.md. The other rows give those of the run on commit db3e69d, recorded in reports/device-tables.md, on the hand-sized block that came before.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ Each finding of the design review of the architecture (R1 to R7) and each case o
      - Covered by
    * - R1. LO feedthrough misses at the starting point: an input NMOS of 20 um2 puts the worst of 40 samples at 11 to 16 mV against 6 mV.
      - high
-     - The pairs are sized for 3 sigma at most 6 mV. Each input NMOS has 225 um2 of gate and each bleed PMOS 59.4 um2.
-     - Sign-off row lo_feedthrough, 3.71 mV worst of 40 at tt in the run on db3e69d. The printed one-sigma and three-sigma prediction of ``corbleed size`` is open as pending row corbleed:sizing.
+     - The pairs are sized for 3 sigma at most 6 mV. ``corbleed size`` predicts the one-sigma LO feedthrough from the mismatch coefficients of the device tables. A first sizing at gm/ID 12.5 and 1.5 um (218 um2 of gate) put the worst sample at 6.15 mV at ff_cold_high, so the input NMOS now run at gm/ID 10 and 2 um, with 217 um2 of gate and a fifth less gm. Each bleed PMOS has 51 um2.
+     - Sign-off rows lo_feedthrough, 2.88 mV worst of 40 at tt, and lo_feedthrough_corners, 3.59 mV worst at ff_cold_high. ``corbleed size`` predicts 1.24 mV at one sigma and 3.73 mV at three, where the 40 samples at tt have an RMS of 1.38 mV. Unit test sizing-4.1 holds the prediction to the hand formula.
    * - R2. Sign-off cannot finish inside CI: a p1db ladder, ip3 and noise at every corner and 40 samples need 92 to 163 CPU minutes.
      - high
      - The loft record is 5 LO periods at 1/64 of the period, the noise and OIP3 rows run at tt only as the specification narrows them, and every stage is budgeted by runs times seconds.
@@ -27,16 +27,16 @@ Each finding of the design review of the architecture (R1 to R7) and each case o
      - Not built. Pending rows corbleed:symmetry and corbleed:fault:deleted_guard_ring.
    * - R4. A tripled bleed width cannot fail the supply current, because the NMOS mirrors fix the total.
      - medium
-     - A command fault on ``corbleed check-sizing``, which compares the bleed and switch pair currents with predictions from the design inputs.
-     - Not built. Pending rows corbleed:sizing and corbleed:fault:tripled_bleed_width.
+     - A command fault on ``corbleed check-sizing``, which compares the bleed and switch pair currents with predictions from the design inputs. The patch goes into the netlist writer after the prediction.
+     - Fault tripled_bleed_width, caught by check-sizing on the bleed current. Run by hand on a copy, it made the bleed current 259.5 uA against 91.2 uA predicted and starved the switch pairs to 46.9 uA.
    * - R5. The tables cannot carry a 1 dB gain prediction without the switch drain capacitance.
      - medium
-     - The tables hold Cgg, Cgd and Cdd per width, overlap and junction parts included, at lengths from 0.13 to 2 um.
-     - ``corbleed check-tables``, whose cross-checks put Cgg/W, Cgd/W and Cdd/W within 0.4 % of the admittances of an AC run. The gain prediction is open as pending row corbleed:sizing.
+     - The tables hold Cgg, Cgd, Cdd and the drain-gate transcapacitance Cdg per width, overlap and junction parts included, at lengths from 0.13 to 2 um. The gain prediction takes the output pole from RL, the load and the two switch drains of each output averaged over the LO cycle, and the transconductance at the IF with its Cdg part, because the input NMOS runs near its fT at 350 MHz.
+     - ``corbleed check-sizing`` at the design point and every point of the bleed sweep (reports/bleed-sweep.md), where the simulated gain lies 0.2 dB under to 0.8 dB over the prediction. Without the Cdg part and the LO cycle the design point missed by 1.3 dB. Unit test sizing-7.2 holds the predicted output capacitance at rest to an AC run.
    * - R6. The bleed sweep end points break the tool, and ngspice can print an error and exit 0.
      - high
-     - An ngspice run fails when its log holds an error or an expected output is missing, whatever its exit status. At 0 % the PMOS branch is left out.
-     - Unit tests tables-4.1 to tables-4.4. The 0 % and 60 % end points are open as pending row corbleed:sizing.
+     - An ngspice run fails when its log holds an error or an expected output is missing, whatever its exit status. At 0 % the bleed PMOS, their capacitors and gate resistors are left out and the bleed current is reported as absent. The PMOS diode at VBP stays, because it also feeds the VLO branch. Each branch current is compared on its own.
+     - Unit tests tables-4.1 to tables-4.4, sizing-2.4 and sizing-2.5 (the end points), sizing-5.6 (an absent branch) and sizing-5.12 (a missing vector), and both end points of reports/bleed-sweep.md.
    * - R7. Magic writes rppd without the EXTBlock layer, so every resistor fails the kit's DRC.
      - high
      - layout/finish_gds.tcl adds EXTBlock over every rppd body, and every resistor is drawn with bar 0.

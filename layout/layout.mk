@@ -9,8 +9,8 @@ layout: build/layout/mixer.gds
 
 # Magic quits with status 0 even when its script fails, so the rule checks
 # that the GDS was written before it finishes the file.
-build/layout/mixer.gds: $(LAYOUT_SCRIPTS) $(DESIGN) corbleed/lib/design.tcl corbleed/lib/netlist.tcl
+build/layout/mixer.gds: $(LAYOUT_SCRIPTS) $(SIZES) corbleed/lib/design.tcl corbleed/lib/netlist.tcl
 	rm -f $@
-	DESIGN=$(DESIGN) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/mixer.tcl </dev/null
+	SIZES=$(SIZES) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/mixer.tcl </dev/null
 	test -f $@
 	$(TCLSH) layout/finish_gds.tcl $@

@@ -1,6 +1,6 @@
 # Mixer layout
 
-# Load the design reader, the netlist table and the groups
+# Load the sizes reader, the netlist table and the groups
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root corbleed lib design.tcl]
@@ -358,7 +358,7 @@ proc mixer::draw {design} {
 }
 
 # Run in batch from the build folder
-set source [file normalize [expr {[info exists env(DESIGN)] ? $env(DESIGN) : [file join $root design mixer.tcl]}]]
+set source [file normalize [expr {[info exists env(SIZES)] ? $env(SIZES) : [file join $root build netlist mixer.sizes.tcl]}]]
 set build [file join $root build layout]
 file mkdir $build
 cd $build
@@ -374,7 +374,10 @@ gds nodatestamp yes
 
 # Draw, save the cells and write the GDS
 if {[catch {
-    set design [design::read $source]
+    set design [design::sizes $source]
+    if {![design::bleeds $design] || [dict get $design reuse] ne "on"} {
+        error "the layout draws the block with bleeding and reuse on, and $source has [expr {[design::bleeds $design] ? "reuse off" : "no bleed devices"}]"
+    }
     set size [mixer::draw $design]
     select clear
     load mixer

@@ -19,9 +19,9 @@ proc small_table {} {
         foreach l {0.13 1} {
             foreach v {0.6 1.2} {
                 foreach g {0.2 0.4 0.6 0.8} gmid {20 15 10 5} {
-                    lappend lines [format "%g %g %g %g %g %g %g %g %g %g %g %g" $w $l $v $g \
+                    lappend lines [format "%g %g %g %g %g %g %g %g %g %g %g %g %g" $w $l $v $g \
                         [expr {100 * $g + 10 * $l + $v + $w}] $gmid [expr {2 * $g + $l}] [expr {$v + $w}] \
-                        [expr {1 + $l}] [expr {0.5 * $w}] [expr {0.7 + $v}] [expr {0.3 + 0.1 * $l}]]
+                        [expr {1 + $l}] [expr {0.5 * $w}] [expr {0.7 + $v}] [expr {0.2 + $g}] [expr {0.3 + 0.1 * $l}]]
                     incr count
                 }
             }
@@ -123,7 +123,7 @@ test tables-3.5 {a word among the numbers is an error} -body {
     set lines [small_table]
     lset lines 7 [lreplace [lindex $lines 7] 3 3 zero]
     tables::lookup [table_folder word $lines] sg13_lv_nmos tt 3 0.5 0.9 12
-} -returnCodes error -match glob -result {table *, line 8: '* zero *' is not 12 numbers}
+} -returnCodes error -match glob -result {table *, line 8: '* zero *' is not 13 numbers}
 
 test tables-3.6 {an infinite entry is an error} -body {
     set lines [small_table]
@@ -168,12 +168,12 @@ test tables-4.4 {a value that a step expects and ngspice did not print is an err
 test tables-4.5 {a sweep output with a garbled line is an error} -body {
     set path [file join $scratch garbled_sweep.dat]
     set handle [open $path w]
-    puts $handle " v-sweep vds idw gmid ft gdsw cggw cgdw cddw vth"
-    puts $handle " 0 0.1 1 2 3 4 5 6 7 8"
-    puts $handle " 0.005 0.1 1 2 3 4 5 6 7"
+    puts $handle " v-sweep vds idw gmid ft gdsw cggw cgdw cddw cdgw vth"
+    puts $handle " 0 0.1 1 2 3 4 5 6 7 8 9"
+    puts $handle " 0.005 0.1 1 2 3 4 5 6 7 8"
     close $handle
     tables::lines $path 5 0.13
-} -returnCodes error -match glob -result {*garbled_sweep.dat: ' 0.005 0.1 1 2 3 4 5 6 7' is not 10 numbers}
+} -returnCodes error -match glob -result {*garbled_sweep.dat: ' 0.005 0.1 1 2 3 4 5 6 7 8' is not 11 numbers}
 
 test tables-5.1 {a gm/ID error of 2.99 % passes} -body {
     tablecheck::within gm/ID [tablecheck::error_of 10.299 10.0]
@@ -255,7 +255,7 @@ test tables-7.4 {a garbled mismatch summary is an error} -body {
     puts $handle "# Threshold mismatch\ndevice W(um) L(um) area(um2) pairs sigma_dVTH(mV) AVT(mV*um) kit_AVT(mV*um)\nsg13_lv_nmos 1 1 1 40 6.3 4.4\n# end of table, 1 rows"
     close $handle
     tablecheck::mismatch $folder
-} -returnCodes error -match glob -result {mismatch summary *: 'sg13_lv_nmos 1 1 1 40 6.3 4.4' is not eight values}
+} -returnCodes error -match glob -result {mismatch summary *: 'sg13_lv_nmos 1 1 1 40 6.3 4.4' is not 8 values}
 
 test tables-7.5 {the pooled mismatch coefficient is the RMS of both areas, against the kit's} -body {
     # Hand value: sqrt((3^2 + 4^2) / 2) = 3.5355 mV um against 3.9, -9.35 %

@@ -9,6 +9,7 @@ namespace eval tablecheck {
         Cgg/W 0.03
         Cgd/W 0.03
         Cdd/W 0.03
+        Cdg/W 0.03
         gds/W 0.03
         VTH 0.03
         AVT 0.30
@@ -139,18 +140,19 @@ proc tablecheck::cross {tables run point} {
         "XM2 d2 g2 0 0 $device $size" \
         ".control" "op" "let vth = abs(@n.xm2.$instance\[vth\])" "print vth" \
         "ac dec 200 1e6 1e12" "let h21 = mag(i(vd1))" "meas ac ft when h21=1" \
-        "ac lin 1 $frequency $frequency" "let cgg = imag(-i(vg2))/$omega" "print cgg" \
+        "ac lin 1 $frequency $frequency" "let cgg = imag(-i(vg2))/$omega" "let cdg = -imag(-i(vd2))/$omega" "print cgg cdg" \
         "alter VG2 ac = 0" "alter VD2 ac = 1" "ac lin 1 $frequency $frequency" \
         "let cdd = imag(-i(vd2))/$omega" "let gds = real(-i(vd2))" "let cgd = -imag(-i(vg2))/$omega" \
         "print cdd gds cgd" ".endc" ".end"] \n]
     set values [kit::expect [kit::printed [kit::run [file join $run cross.$name] cross $text]] \
-                    {vth ft cgg cdd gds cgd} "cross-check $name"]
+                    {vth ft cgg cdg cdd gds cgd} "cross-check $name"]
     set results {}
     foreach {figure simulated} [list \
             fT [expr {[dict get $values ft] / 1e9}] \
             Cgg/W [expr {1e15 * [dict get $values cgg] / $width}] \
             Cgd/W [expr {1e15 * [dict get $values cgd] / $width}] \
             Cdd/W [expr {1e15 * [dict get $values cdd] / $width}] \
+            Cdg/W [expr {1e15 * [dict get $values cdg] / $width}] \
             gds/W [expr {1e6 * [dict get $values gds] / $width}] \
             VTH [dict get $values vth]] {
         lappend results [dict merge [compare $name $figure [dict get $row $figure] $simulated] \
@@ -161,28 +163,9 @@ proc tablecheck::cross {tables run point} {
 
 # Mismatch coefficients of the summary against the kit's own
 proc tablecheck::mismatch {tables} {
-    set path [file join $tables mismatch.tbl]
-    if {![file isfile $path]} {
-        error "mismatch summary $path is missing"
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    if {[lindex $lines 1] ne [join $::tables::mismatch_columns " "] || ![regexp {^# end of table, (\d+) rows$} [lindex $lines end] -> count]
-            || [llength $lines] != $count + 3} {
-        error "mismatch summary $path is garbled or truncated"
-    }
     set squares {}
-    foreach line [lrange $lines 2 end-1] {
-        if {[llength $line] != 8} {
-            error "mismatch summary $path: '$line' is not eight values"
-        }
-        lassign $line device w l area pairs spread avt kit
-        foreach value [lrange $line 1 end] {
-            if {![string is double -strict $value]} {
-                error "mismatch summary $path: '$value' is not a number"
-            }
-        }
+    foreach row [tables::mismatch_rows $tables] {
+        lassign $row device w l area pairs spread avt kit
         dict lappend squares $device [expr {$avt ** 2}]
         dict set kits $device $kit
     }

@@ -1,8 +1,8 @@
 # Device tables
 
 namespace eval tables {
-    variable columns {Wf(um) L(um) VDS(V) VGS(V) ID/W(uA/um) gm/ID(1/V) fT(GHz) gds/W(uS/um) Cgg/W(fF/um) Cgd/W(fF/um) Cdd/W(fF/um) VTH(V)}
-    variable names {Wf L VDS VGS ID/W gm/ID fT gds/W Cgg/W Cgd/W Cdd/W VTH}
+    variable columns {Wf(um) L(um) VDS(V) VGS(V) ID/W(uA/um) gm/ID(1/V) fT(GHz) gds/W(uS/um) Cgg/W(fF/um) Cgd/W(fF/um) Cdd/W(fF/um) Cdg/W(fF/um) VTH(V)}
+    variable names {Wf L VDS VGS ID/W gm/ID fT gds/W Cgg/W Cgd/W Cdd/W Cdg/W VTH}
 
     # Sweep of every table: finger widths and lengths in um, VGS and VDS magnitudes in V
     variable finger_widths {1.0 2.0 3.0 5.0 10.0}
@@ -22,6 +22,8 @@ namespace eval tables {
     # Column values of each sweep point, computed by ngspice from the PSP
     # instance's own quantities. The totals take in the overlap and
     # junction capacitances, which PSP reports apart from cgg, cgd and cdd.
+    # Cdg is the drain's transcapacitance to the gate, so that the drain
+    # current for a gate voltage at frequency f is (gm - j 2 pi f Cdg) v.
     variable formulas {
         idw   {1e6*abs(@I[ids])/@W}
         gmid  {abs(@I[gm])/abs(@I[ids])}
@@ -30,9 +32,10 @@ namespace eval tables {
         cggw  {1e15*(@I[cgg]+@I[cgsol]+@I[cgdol])/@W}
         cgdw  {1e15*(@I[cgd]+@I[cgdol])/@W}
         cddw  {1e15*(@I[cdd]+@I[cgdol]+@I[cjd])/@W}
+        cdgw  {1e15*(@I[cdg]+@I[cgdol])/@W}
         vth   {abs(@I[vth])}
     }
-    variable quantities {ids gm gds cgg cgsol cgdol cgd cdd cjd vth}
+    variable quantities {ids gm gds cgg cgsol cgdol cgd cdd cdg cjd vth}
 
     # Tables read so far, by path
     variable cache {}
@@ -123,8 +126,7 @@ proc tables::lines {path finger_width length} {
             error "$path: $values"
         }
         lassign $values gate drain
-        lappend result [format "%s %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g" $prefix $drain \
-                            [expr {abs($gate)}] {*}[lrange $values 2 end]]
+        lappend result [join [list $prefix {*}[lmap value [list $drain [expr {abs($gate)}] {*}[lrange $values 2 end]] {format %.6g $value}]]]
     }
     return $result
 }
@@ -290,7 +292,7 @@ proc tables::bracket {grid x what} {
 }
 
 # Row of one curve where gm/ID equals the target, on the strong-inversion side of its peak
-proc tables::at_gmid {rows target where} {
+proc tables::at_gmid {target rows where} {
     set peak 0
     for {set i 1} {$i < [llength $rows]} {incr i} {
         if {[lindex $rows $i 5] > [lindex $rows $peak 5]} {
@@ -342,18 +344,66 @@ proc tables::lookup {folder device corner finger_width length vds gmid} {
             error "$what must be a number, not '$value'"
         }
     }
+    return [across $folder $device $corner $finger_width $length $vds [list tables::at_gmid $gmid]]
+}
+
+# Row picked by a command from each curve around a finger width, length
+# and VDS, blended linearly. The command takes the rows and a description.
+proc tables::across {folder device corner finger_width length vds pick} {
     set table [read [path $folder $device $corner]]
     set weighted {}
     foreach {w ww} [bracket [dict get $table widths] $finger_width "finger width in um"] {
         foreach {l lw} [bracket [dict get $table lengths] $length "length in um"] {
             foreach {v vw} [bracket [dict get $table vds] $vds "VDS in V"] {
                 set rows [dict get $table curves [list $w $l $v]]
-                lappend weighted [at_gmid $rows $gmid "of $device at $corner, Wf $w um, L $l um, VDS $v V"] \
+                lappend weighted [{*}$pick $rows "of $device at $corner, Wf $w um, L $l um, VDS $v V"] \
                     [expr {$ww * $lw * $vw}]
             }
         }
     }
     return [named [blend $weighted]]
+}
+
+# Row of a curve at a VGS, linear between its two grid points
+proc tables::curve_at {vgs rows where} {
+    set first [lindex $rows 0 3]
+    set step [expr {[lindex $rows 1 3] - $first}]
+    set last [expr {[llength $rows] - 1}]
+    set position [expr {($vgs - $first) / $step}]
+    if {$position < -1e-6 || $position > $last + 1e-6} {
+        error "VGS of $vgs V lies outside the table $where, which spans $first to [lindex $rows end 3] V"
+    }
+    set i [expr {min(max(int(floor($position)), 0), $last - 1)}]
+    set t [expr {$position - $i}]
+    return [lmap x [lindex $rows $i] y [lindex $rows $i+1] {expr {$x + $t * ($y - $x)}}]
+}
+
+# Interpolated row at a VGS, between finger widths, lengths and VDS
+proc tables::at_vgs {folder device corner finger_width length vds vgs} {
+    return [across $folder $device $corner $finger_width $length $vds [list tables::curve_at $vgs]]
+}
+
+# VGS at which a device carries a current per width, with VDS given or
+# equal to VGS (a diode)
+proc tables::vgs_for {folder device corner finger_width length vds current_per_width} {
+    set low 0.0
+    set high 1.2
+    set diode [expr {$vds eq "vgs"}]
+    set where "of $device at $corner, Wf $finger_width um, L $length um"
+    set top [expr {[dict get [at_vgs $folder $device $corner $finger_width $length [expr {$diode ? $high : $vds}] $high] ID/W]}]
+    if {$current_per_width > $top} {
+        error "$current_per_width uA/um lies above the table $where, which reaches $top uA/um at VGS $high V"
+    }
+    for {set i 0} {$i < 40} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set drain [expr {$diode ? max($middle, 0.1) : $vds}]
+        if {[dict get [at_vgs $folder $device $corner $finger_width $length $drain $middle] ID/W] < $current_per_width} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
 }
 
 # Grid value of a table equal to a number, or nothing
@@ -462,6 +512,49 @@ proc tables::mismatch {folder} {
     close $handle
     file rename -force $path.partial $path
     return $path
+}
+
+# Rows of the mismatch summary, each checked
+proc tables::mismatch_rows {folder} {
+    variable mismatch_columns
+    set path [file join $folder mismatch.tbl]
+    if {![file isfile $path]} {
+        error "mismatch summary $path is missing"
+    }
+    set handle [open $path]
+    set lines [split [string trim [::read $handle]] \n]
+    close $handle
+    if {[lindex $lines 1] ne [join $mismatch_columns " "] || ![regexp {^# end of table, (\d+) rows$} [lindex $lines end] -> count]
+            || [llength $lines] != $count + 3} {
+        error "mismatch summary $path is garbled or truncated"
+    }
+    set rows {}
+    foreach line [lrange $lines 2 end-1] {
+        if {[llength $line] != [llength $mismatch_columns]} {
+            error "mismatch summary $path: '$line' is not [llength $mismatch_columns] values"
+        }
+        foreach value [lrange $line 1 end] {
+            if {![string is double -strict $value]} {
+                error "mismatch summary $path: '$value' is not a number"
+            }
+        }
+        lappend rows $line
+    }
+    return $rows
+}
+
+# Mismatch coefficient of a device in mV um, from its largest sampled area
+proc tables::avt {folder device} {
+    set best {}
+    foreach row [mismatch_rows $folder] {
+        if {[lindex $row 0] eq $device && (![llength $best] || [lindex $row 3] > [lindex $best 3])} {
+            set best $row
+        }
+    }
+    if {![llength $best]} {
+        error "mismatch summary in $folder holds no row of $device"
+    }
+    return [lindex $best 6]
 }
 
 package provide corbleed::tables 0.1

@@ -19,26 +19,34 @@ Note that a DC path from an IF pin to another potential overrides the bias of M1
 
 The bias is derived from IBIAS. The reference flows into the diode-connected NMOS at VBN, which sets the current of M1 and M2 through the two 100 ohm match resistors. A copy of it feeds the diode-connected PMOS at VBP, which the bleed devices mirror through large rppd resistors. A second PMOS copy feeds a stack of a replica switch on a diode-connected NMOS, which sets the LO common mode VLO one switch gate-source voltage above VBN. The switch sources then sit near VBN at every corner, which keeps M1 and M2 in saturation.
 
-The sizes are in design/mixer.tcl, in um. The first netlist is sized by hand.
+## Sizing
 
-| Device | Group in design/mixer.tcl | Size |
-|---|---|---|
-| M1, M2 | input | 15 units of 2 fingers, 5 um by 1.5 um (225 um2 of gate each) |
-| M3 to M6 | switch | 2 units of 2 fingers, 4 um by 0.13 um |
-| MP1, MP2 | bleed | 9 units of 2 fingers, 3.3 um by 1 um (59.4 um2 of gate each) |
-| MB1 to MB3 | bias_nmos | 1 finger, 5 um by 1.5 um |
-| MB4 | replica | 1 finger, 4 um by 0.13 um |
-| MP3, MP4 | bias_pmos | 1 unit of 2 fingers, 3.3 um by 1 um |
-| R1, R2 | match | rppd, 2 um by 0.5 um, 100 ohm |
-| R3, R4 | gate_bias | rppd, 0.5 um by 40 um |
-| R5, R6 | lo_bias | rppd, 0.5 um by 10 um |
-| R7, R8 | load | rppd, 1 um by 5.5 um, about 1.5 kohm |
-| C1, C2 | coupling | cap_cmim, 30 um by 30 um |
-| C3, C4, C5 | vbn_bypass, vbp_bypass, vlo_bypass | cap_cmim, 30, 20 and 20 um square |
+design/mixer.tcl holds the design inputs, not sizes. `corbleed size design/mixer.tcl` turns them into every device size, predicts the operating point, the gain and the LO feedthrough from the device tables, and writes build/netlist/mixer.spice and the sizes for the layout scripts (build/netlist/mixer.sizes.tcl).
+
+| Input | Meaning |
+|---|---|
+| budget | supply current in uA, with the 10 uA reference and its two 1:1 copies (the VBP diode and the VLO feed) |
+| bleed_ratio | bleed PMOS current over input NMOS current, from 0 up to but not including 1 |
+| reuse | on couples each PMOS gate to its IF pin, off bypasses it to VDD |
+| lo_drive | LO at the pins in V peak differential |
+| output_load | load on each output in fF |
+| input, bleed, switch | gm/ID in 1/V at the operating point with the LO at rest, length in um, fingers per unit, and for the switch the number of units |
+| match, gate_bias, lo_bias, load | resistance in ohm and width in um of each rppd bar (two match resistors in series make the 200 ohm differential IF match, and load is RL) |
+| coupling, vbn_bypass, vbp_bypass, vlo_bypass | cap_cmim plate width and length in um |
+
+Every input finger mirrors the reference once, so the budget sets the number of input fingers. The bleed PMOS units each mirror the VBP diode, and their number is the bleed ratio times the input current over the current of one unit, rounded. The gm/ID target of each group then sets its finger width, found in the tables at the predicted VDS. The bias diodes take the finger width and length of the group they mirror. Each rppd length comes from the kit's sheet and head resistance. The sizing is repeated at the predicted operating point until the sizes stop changing.
+
+At a bleed ratio of 0 % the bleed PMOS, their coupling capacitors and their gate resistors are left out of the netlist, and the bleed current is reported as absent. The PMOS diode at VBP stays, because it also feeds the VLO branch. With reuse off, each coupling capacitor runs from its PMOS gate to VDD.
+
+The prediction solves the bias loop from the tables: VBN from the reference, VBP from its copy, VLO from the replica stack, and the switch source voltage where the switches carry the input current less the bleed current. It then follows one side over an LO cycle at the LO drive. At each point the switch pair's common source settles where the pair carries what the transconductors deliver, which gives the steered fraction, the transconductance and the drain capacitance of the two switches on each output. The conversion gain is the fundamental of the steered transconductance times |ZL| at 2.45 GHz, with ZL formed by RL and the output load plus the mean switch drain capacitance. The transconductance includes the drain-gate transcapacitance at the IF, because the input NMOS runs near its fT at 350 MHz. The LO feedthrough is (4/pi) |ZL(2.1 GHz)| sqrt((gm_n dVT_n)^2 + (gm_p dVT_p)^2) at one sigma, with each pair's dVT from the mismatch coefficient of build/tables/mismatch.tbl.
+
+`corbleed check-sizing design/mixer.tcl` sizes the design as `size` does, then simulates the written netlist at tt and 1.2 V: an operating point with the bench's sources at rest, and benches/gain.sp. Each of the six branch currents (XM1, XM2, XMP1, XMP2, XM3 and XM4 together, XM5 and XM6 together) must agree with the prediction within 10 %, and the conversion gain within 1 dB. It exits 1 on any miss, on an ngspice run whose log holds an error or lacks a vector, and on a missing bench.
+
+`make sweep` runs `corbleed sweep design/mixer.tcl`, which sizes and checks the design at bleed ratios of 0 to 60 % in steps of 10 %, with reuse on and off, and writes reports/bleed-sweep.md. It stays out of CI.
 
 ## Layout
 
-The layout is drawn by the Magic Tcl scripts in layout/, one for each device group and one for the top, from the kit's device generators and with the sizes of design/mixer.tcl. The two halves are mirrored about the block's vertical axis. From the bottom up, the block holds the IF ports and the match pair on the axis beside the bias mirrors and the bypass capacitors, the interdigitated input pair with the coupling capacitors on either side, the interdigitated bleed pair in its n-well, the common-centroid switching quad, and the loads and LO bias resistors with the RF and LO ports at the top edge. Both pairs have dummy devices at both ends of every row, and one p-tap guard ring on VSS encloses the core. A post-step (layout/finish_gds.tcl) adds the EXTBlock layer over every rppd body, which Magic does not write, and fixes the GDS dates so that the file is the same on every build.
+The layout is drawn by the Magic Tcl scripts in layout/, one for each device group and one for the top, from the kit's device generators and with the sizes that `corbleed size` writes. The layout is drawn for the block with bleeding and reuse on, and refuses sizes without them. The two halves are mirrored about the block's vertical axis. From the bottom up, the block holds the IF ports and the match pair on the axis beside the bias mirrors and the bypass capacitors, the interdigitated input pair with the coupling capacitors on either side, the interdigitated bleed pair in its n-well, the common-centroid switching quad, and the loads and LO bias resistors with the RF and LO ports at the top edge. Both pairs have dummy devices at both ends of every row, and one p-tap guard ring on VSS encloses the core. A post-step (layout/finish_gds.tcl) adds the EXTBlock layer over every rppd body, which Magic does not write, and fixes the GDS dates so that the file is the same on every build.
 
 The specification, with its corners and limits, is signoff/mixer.limits.toml. The design review table is doc/design_review.rst. The figures of the first whole sign-off run are in reports/first-signoff.md, and those of the device tables in reports/device-tables.md.
 
@@ -46,14 +54,18 @@ The specification, with its corners and limits, is signoff/mixer.limits.toml. Th
 
 You need Tcl 8.6 with tcllib, ngspice, Magic, netgen, KLayout, gnuplot, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`.
 
-    make               # write the netlist, draw the layout and build the device tables
-    make test          # run the unit tests and the table check, then sign off what was just built
+    make               # size the mixer, write its netlist, draw the layout and build the device tables
+    make test          # run the unit tests, the table check and the sizing check, then sign off
     make check-tables  # compare the device tables with separate ngspice runs
+    make check-sizing  # compare the sizing's prediction with ngspice at tt
+    make sweep         # run the bleed sweep and write reports/bleed-sweep.md
     make charts        # draw the gm/ID charts of the device tables
 
-`make` writes build/netlist/mixer.spice with `corbleed netlist design/mixer.tcl` and build/layout/mixer.gds with the Magic scripts in layout/. The netlist is committed as netlist/mixer.spice, and sign-off holds the two equal. A design file with a missing or unknown key, a size that is not a positive number inside the kit's range, or a kit that is not installed is refused with a message that names it, and the old netlist is left as it was.
+The netlist is committed as netlist/mixer.spice, and sign-off holds it equal to build/netlist/mixer.spice. A design file with a missing or unknown input, a value that is not a number in its range, a gm/ID target that the tables cannot reach, or a kit that is not installed is refused with a message that names it, and the old netlist is left as it was.
 
-    corbleed/corbleed netlist DESIGN [-o FILE]
+    corbleed/corbleed size DESIGN [-t FOLDER] [-o FILE]
+    corbleed/corbleed check-sizing DESIGN [-t FOLDER] [-b BENCH] [-o FILE]
+    corbleed/corbleed sweep DESIGN [-t FOLDER] [-b BENCH] [-o FILE]
     corbleed/corbleed tables [-o FOLDER]
     corbleed/corbleed check-tables [-t FOLDER] [-p FILE]
     corbleed/corbleed charts [-t FOLDER] [-o FOLDER]
@@ -70,7 +82,7 @@ You need Tcl 8.6 with tcllib, ngspice, Magic, netgen, KLayout, gnuplot, the IHP 
 
 The finger width is a dimension of its own because the kit's model gives an NMOS current per width that rises with the finger width, by more than a factor of two from 1 um to 10 um fingers in weak inversion at -40 C. reports/device-tables.md gives the figures.
 
-Each table, build/tables/DEVICE.CORNER.tbl, has a comment line, a header line that names each column with its unit, one row per sweep point and a last line that gives the number of rows. The small-signal values come from the PSP instance's own operating-point quantities. The capacitances are totals, so Cgg/W includes both overlaps, Cgd/W the drain overlap and Cdd/W the drain overlap and junction. PMOS voltages and currents are given as magnitudes.
+Each table, build/tables/DEVICE.CORNER.tbl, has a comment line, a header line that names each column with its unit, one row per sweep point and a last line that gives the number of rows. The small-signal values come from the PSP instance's own operating-point quantities. The capacitances are totals, so Cgg/W includes both overlaps, Cgd/W the drain overlap and Cdd/W the drain overlap and junction. Cdg/W is the drain's transcapacitance to the gate with the drain overlap, so that a gate voltage v at frequency f gives a drain current (gm - j 2 pi f Cdg) v. PMOS voltages and currents are given as magnitudes.
 
 | Column | Unit | Meaning |
 |---|---|---|
@@ -82,6 +94,7 @@ Each table, build/tables/DEVICE.CORNER.tbl, has a comment line, a header line th
 | fT | GHz | gm / (2 pi Cgg) |
 | gds/W | uS/um | output conductance per width |
 | Cgg/W, Cgd/W, Cdd/W | fF/um | gate, gate-drain and drain capacitance per width |
+| Cdg/W | fF/um | drain-gate transcapacitance per width |
 | VTH | V | threshold voltage |
 
 The lookup in Tcl (`tables::lookup FOLDER DEVICE CORNER Wf L VDS gm/ID`) finds the gate voltage where gm/ID equals the target on the strong-inversion side of each curve's peak, and interpolates linearly in finger width, length and VDS within one table. A request outside the table is an error, never an extrapolation. A table that is missing, garbled or cut short, or that holds a word or an infinite value, is refused with a message that names the file and line.
@@ -95,7 +108,7 @@ build/tables/mismatch.tbl gives each device's threshold mismatch coefficient fro
 | gm/ID, from a separate `.op` at the interpolated VGS on a device of its own width and finger count | the probe points in tests/cases/table_probes.tcl, 4 per device | 3 % |
 | ID/W, likewise | the same | 5 % |
 | fT, where the AC current gain of the device falls to one | one grid point per device | 15 % |
-| Cgg/W, Cgd/W, Cdd/W and gds/W, from the admittances of an AC run at 100 MHz | the same | 3 % |
+| Cgg/W, Cgd/W, Cdd/W, Cdg/W and gds/W, from the admittances of an AC run at 100 MHz | the same | 3 % |
 | VTH, from a separate `.op` | the same | 3 % |
 | Threshold mismatch coefficient, pooled over both areas | each device | 30 % of the kit's |
 
@@ -124,17 +137,20 @@ Sign-off also plants each fault of tests/faults/ in a copy of the project and re
 | swapped_quad_drain | layout/quad.tcl | LVS |
 | swapped_gm_gds | the table writer, which swaps the gm/ID and gds/W columns | `corbleed check-tables`, on gm/ID |
 | missing_table | the table build, which removes the table of sg13_lv_pmos at ss | `corbleed check-tables`, on the missing table |
+| tripled_bleed_width | the netlist writer, which triples the bleed PMOS width after the prediction | `corbleed check-sizing`, on the bleed current |
+
+The supply current cannot catch the tripled bleed width, because the input mirrors fix the total and the extra PMOS current only starves the switches.
 
 ## Repository
 
 | Folder | What it holds |
 |---|---|
 | corbleed/ | the Tcl tool |
-| design/ | the design file |
-| netlist/ | the committed netlist, generated from the design file |
+| design/ | the design inputs |
+| netlist/ | the committed netlist, generated from the design inputs |
 | layout/ | the Magic Tcl layout scripts |
 | benches/ | the ngspice testbenches |
 | signoff/ | the sign-off configuration, the copy of the specification and the list of open items |
 | tests/ | the unit tests, with their cases in tests/cases/ and their planted faults in tests/faults/ |
 | doc/ | the design review table |
-| reports/ | reports of sign-off runs |
+| reports/ | reports of sign-off runs, of the device tables and of the bleed sweep |
