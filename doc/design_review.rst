@@ -3,7 +3,7 @@ Design review table
 
 The block is a double-balanced Gilbert up-conversion mixer with PMOS current-reuse bleeding on IHP SG13G2, with grounded-source NMOS transconductors, PMOS bleed devices coupled to the IF pins, a cross-coupled switching quad and rppd loads. The Tcl tool ``corbleed`` characterises the kit's transistors, sizes the mixer from a current budget, a bleed ratio and gm/ID targets, and writes its netlist, and ``signoff`` judges the block after RC extraction at 13 corners and over 40 mismatch samples.
 
-Each finding of the design review of the architecture (R1 to R7) and each case of the second review of the plan is a row below. Rows R1, R4, R5 and R6 give the figures of the whole sign-off run on the sized block, made by ``bash .ci/run`` on a clean clone of commit SIZED with an empty HOME, and those of the bleed sweep in reports/bleed-sweep.md. The other rows give those of the run on commit db3e69d, recorded in reports/device-tables.md, on the hand-sized block that came before.
+Each finding of the design review of the architecture (R1 to R7) and each case of the second review of the plan is a row below. Rows R1, R4, R5 and R6 give the figures of the whole sign-off run on the sized block, made by ``bash .ci/run`` on a clean clone of commit 181e830 with an empty HOME, and those of the bleed sweep in reports/bleed-sweep.md. The other rows give those of the run on commit db3e69d, recorded in reports/device-tables.md, on the hand-sized block that came before.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ Each finding of the design review of the architecture (R1 to R7) and each case o
    * - R5. The tables cannot carry a 1 dB gain prediction without the switch drain capacitance.
      - medium
      - The tables hold Cgg, Cgd, Cdd and the drain-gate transcapacitance Cdg per width, overlap and junction parts included, at lengths from 0.13 to 2 um. The gain prediction takes the output pole from RL, the load and the two switch drains of each output averaged over the LO cycle, and the transconductance at the IF with its Cdg part, because the input NMOS runs near its fT at 350 MHz.
-     - ``corbleed check-sizing`` at the design point and every point of the bleed sweep (reports/bleed-sweep.md), where the simulated gain lies 0.2 dB under to 0.8 dB over the prediction. Without the Cdg part and the LO cycle the design point missed by 1.3 dB. Unit test sizing-7.2 holds the predicted output capacitance at rest to an AC run.
+     - ``corbleed check-sizing`` at the design point and every point of the bleed sweep (reports/bleed-sweep.md), where the simulated gain lies from 0.39 dB under the prediction at 0 % to 0.88 dB over it at 60 % with reuse off. The error grows with the bleed ratio, as the switch current falls, so a sweep past 60 % would likely miss. Without the Cdg part and the LO cycle, a first sizing (gm/ID 12.5 at 1.5 um) missed at the design point by 1.26 dB. Unit test sizing-7.2 holds the predicted output capacitance at rest to an AC run.
    * - R6. The bleed sweep end points break the tool, and ngspice can print an error and exit 0.
      - high
      - An ngspice run fails when its log holds an error or an expected output is missing, whatever its exit status. At 0 % the bleed PMOS, their capacitors and gate resistors are left out and the bleed current is reported as absent. The PMOS diode at VBP stays, because it also feeds the VLO branch. Each branch current is compared on its own.

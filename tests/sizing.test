@@ -250,8 +250,8 @@ test sizing-5.8 {the worst branch is the larger error, larger one first} -body {
 } -result {b -0.08}
 
 test sizing-5.9 {a branch present on one side only is the worst} -body {
-    sizecheck::worst {a 0.05 b mismatch c absent}
-} -result {b mismatch}
+    sizecheck::worst {a 0.05 b unpaired c absent}
+} -result {b unpaired}
 
 test sizing-5.10 {the report names the branch that missed} -body {
     set prediction {input_ua 100.0 bleed_ua 30.0 switch_ua 70.0 cg_db 6.0}

@@ -92,7 +92,7 @@ proc sizecheck::error_of {predicted simulated} {
         return absent
     }
     if {$predicted eq "" || $simulated eq ""} {
-        return mismatch
+        return unpaired
     }
     if {$predicted == 0} {
         error "a predicted current of zero cannot be compared; an absent branch has no figure"
@@ -106,7 +106,7 @@ proc sizecheck::current_ok {error} {
     if {$error eq "absent"} {
         return 1
     }
-    if {$error eq "mismatch"} {
+    if {$error eq "unpaired"} {
         return 0
     }
     return [expr {abs($error) <= $current_tolerance}]
@@ -126,7 +126,7 @@ proc sizecheck::worst {results} {
     foreach {name error} $results {
         switch -- $error {
             absent {set magnitude 0.0}
-            mismatch {set magnitude Inf}
+            unpaired {set magnitude Inf}
             default {set magnitude [expr {abs($error)}]}
         }
         if {$magnitude > $size} {
@@ -210,6 +210,18 @@ proc sizecheck::compare {prediction simulated gain} {
     lassign [worst $results] name error
     lappend lines "worst branch: $name ([expr {[string is double -strict $error] ? [format "%+.1f %%" [expr {100 * $error}]] : $error}])"
     return [list $lines $misses]
+}
+
+# Simulate a written netlist at tt, an operating point and the gain bench
+# in run folders under a folder, and compare it with its prediction
+proc sizecheck::check {design prediction netlist folder bench} {
+    set netlist [file normalize $netlist]
+    set simulated [simulate_op [file join $folder op] $netlist [dict get $design cell] tt [design::bleeds $design]]
+    puts "check-sizing: operating point simulated"
+    set gain [simulate_gain [file join $folder gain] $netlist tt [file normalize $bench]]
+    puts "check-sizing: gain bench simulated"
+    lassign [compare $prediction $simulated $gain] lines misses
+    return [dict create simulated $simulated gain $gain lines $lines misses $misses]
 }
 
 # A current for a report, or absent

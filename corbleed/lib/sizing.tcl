@@ -45,19 +45,23 @@ proc sizing::kit_parameter {file section name} {
     return $value
 }
 
-# Resistance in ohm of an rppd bar at 27 C
+# Sheet resistance in ohm and head resistance in ohm um of rppd at 27 C
+proc sizing::rppd {} {
+    return [list [kit_parameter cornerRES.lib {.LIB res_typ} rsh_rppd] \
+                [expr {1e6 * [kit_parameter resistors_mod.lib {.subckt rppd} rzspec]}]]
+}
+
+# Resistance in ohm of an rppd bar
 proc sizing::rppd_ohm {width length} {
     variable rppd_width_offset
-    set sheet [kit_parameter cornerRES.lib {.LIB res_typ} rsh_rppd]
-    set end [expr {1e6 * [kit_parameter resistors_mod.lib {.subckt rppd} rzspec]}]
+    lassign [rppd] sheet end
     return [expr {$sheet * $length / ($width + $rppd_width_offset) + 2.0 * $end / $width}]
 }
 
 # Length in um of an rppd bar of a resistance, on the grid
 proc sizing::rppd_length {ohm width what} {
     variable rppd_width_offset
-    set sheet [kit_parameter cornerRES.lib {.LIB res_typ} rsh_rppd]
-    set end [expr {1e6 * [kit_parameter resistors_mod.lib {.subckt rppd} rzspec]}]
+    lassign [rppd] sheet end
     set heads [expr {2.0 * $end / $width}]
     set length [snap [expr {($ohm - $heads) * ($width + $rppd_width_offset) / $sheet}]]
     lassign [dict get $::design::limits resistor length] low high
@@ -80,9 +84,10 @@ proc sizing::snap {value} {
     return [format %.6g [expr {round($value / $grid) * $grid}]]
 }
 
-# Current per width in uA/um at a gm/ID, VDS, length and finger width
-proc sizing::density {tables device corner finger_width length vds gmid} {
-    return [dict get [tables::lookup $tables $device $corner $finger_width $length $vds $gmid] ID/W]
+# Current in uA of a number of fingers of a width at a gm/ID, VDS and length
+proc sizing::carried {tables device corner length vds gmid fingers finger_width} {
+    set row [tables::lookup $tables $device $corner $finger_width $length $vds $gmid]
+    return [expr {$finger_width * $fingers * [dict get $row ID/W]}]
 }
 
 # Finger width that carries a current over a number of fingers at a gm/ID.
@@ -92,12 +97,9 @@ proc sizing::finger_width {tables device corner length vds gmid fingers current 
     set widths [dict get [tables::read [tables::path $tables $device $corner]] widths]
     set low [lindex $widths 0]
     set high [lindex $widths end]
-    set carried {width {
-        upvar tables tables device device corner corner length length vds vds gmid gmid fingers fingers
-        expr {$width * $fingers * [sizing::density $tables $device $corner $width $length $vds $gmid]}
-    }}
-    set least [apply $carried $low]
-    set most [apply $carried $high]
+    set carried [list carried $tables $device $corner $length $vds $gmid $fingers]
+    set least [{*}$carried $low]
+    set most [{*}$carried $high]
     if {$current < $least} {
         error "$what: [format %.3g $current] uA over $fingers fingers at gm/ID $gmid needs fingers narrower than the tables' $low um; raise gm/ID or use fewer fingers"
     }
@@ -106,7 +108,7 @@ proc sizing::finger_width {tables device corner length vds gmid fingers current 
     }
     for {set i 0} {$i < 40} {incr i} {
         set middle [expr {0.5 * ($low + $high)}]
-        if {[apply $carried $middle] < $current} {
+        if {[{*}$carried $middle] < $current} {
             set low $middle
         } else {
             set high $middle
@@ -172,11 +174,11 @@ proc sizing::size {inputs tables {corner tt} {vdd 1.2}} {
     set vrf [expr {$vdd - 1e-6 * $load * $switch_current}]
     set finger_current $reference
     set unit_current $reference
+    set input [dict get $inputs input]
+    set bleed [dict get $inputs bleed]
+    set switch [dict get $inputs switch]
     set last {}
     for {set pass 0} {$pass < $passes} {incr pass} {
-        set input [dict get $inputs input]
-        set bleed [dict get $inputs bleed]
-        set switch [dict get $inputs switch]
         set input_width [finger_width $tables $n $corner [dict get $input length] $vs \
                              [dict get $input gm_id] 1 $finger_current "input NMOS"]
         set bleed_width [finger_width $tables $p $corner [dict get $bleed length] [expr {$vdd - $vs}] \
@@ -226,26 +228,25 @@ proc sizing::size {inputs tables {corner tt} {vdd 1.2}} {
     return [list $design $prediction]
 }
 
-# Drain current in uA of a transistor group's whole width
-proc sizing::current {tables device corner sizes vds vgs {units ""}} {
-    set width [dict get $sizes finger_width]
-    if {$units eq ""} {
-        set units [dict get $sizes units]
-    }
-    set total [expr {$width * [dict get $sizes fingers] * $units}]
-    return [expr {$total * [dict get [tables::at_vgs $tables $device $corner $width [dict get $sizes length] $vds $vgs] ID/W]}]
-}
-
 # Whole channel width of a transistor group in um
 proc sizing::width {sizes} {
     return [expr {[dict get $sizes finger_width] * [dict get $sizes fingers] * [dict get $sizes units]}]
 }
 
+# Table row of a transistor group at a bias
+proc sizing::row {tables device corner sizes vds vgs} {
+    return [tables::at_vgs $tables $device $corner [dict get $sizes finger_width] [dict get $sizes length] $vds $vgs]
+}
+
+# Drain current in uA of a transistor group
+proc sizing::current {tables device corner sizes vds vgs} {
+    return [expr {[width $sizes] * [dict get [row $tables $device $corner $sizes $vds $vgs] ID/W]}]
+}
+
 # VGS of a diode-connected group at a current in uA
 proc sizing::diode {tables device corner sizes current} {
-    set width [dict get $sizes finger_width]
-    set total [expr {$width * [dict get $sizes fingers] * [dict get $sizes units]}]
-    return [tables::vgs_for $tables $device $corner $width [dict get $sizes length] vgs [expr {$current / $total}]]
+    return [tables::vgs_for $tables $device $corner [dict get $sizes finger_width] [dict get $sizes length] vgs \
+                [expr {$current / [width $sizes]}]]
 }
 
 # State of one side at a differential LO voltage v on the switch gates:
@@ -276,19 +277,17 @@ proc sizing::side {point v} {
     }
 
     # Small-signal figures at this point of the LO cycle
-    set row_n [tables::at_vgs $tables $n $corner [dict get $input finger_width] [dict get $input length] $vs $vbn]
-    set gm [expr {1e-3 * [dict get $row_n gm/ID] * [current $tables $n $corner $input $vs $vbn]}]
+    set row_n [row $tables $n $corner $input $vs $vbn]
+    set gm [expr {1e-3 * [dict get $row_n gm/ID] * [dict get $row_n ID/W] * [width $input]}]
     set cdg [expr {[dict get $row_n Cdg/W] * [width $input]}]
     if {$bleed ne ""} {
-        set row_p [tables::at_vgs $tables $p $corner [dict get $bleed finger_width] [dict get $bleed length] [expr {$vdd - $vs}] $vsg]
-        set gm [expr {$gm + $coupling * 1e-3 * [dict get $row_p gm/ID] * [current $tables $p $corner $bleed [expr {$vdd - $vs}] $vsg]}]
+        set row_p [row $tables $p $corner $bleed [expr {$vdd - $vs}] $vsg]
+        set gm [expr {$gm + $coupling * 1e-3 * [dict get $row_p gm/ID] * [dict get $row_p ID/W] * [width $bleed]}]
         set cdg [expr {$cdg + $coupling * [dict get $row_p Cdg/W] * [width $bleed]}]
     }
-    set width [expr {[dict get $switch finger_width] * [dict get $switch fingers] * [dict get $switch units]}]
     set c_drain 0.0
     foreach vgs [list [expr {min($vlo + $half - $vs, 1.2)}] [expr {max($vlo - $half - $vs, 0.0)}]] {
-        set row [tables::at_vgs $tables $n $corner [dict get $switch finger_width] [dict get $switch length] $vds $vgs]
-        set c_drain [expr {$c_drain + [dict get $row Cdd/W] * $width}]
+        set c_drain [expr {$c_drain + [dict get [row $tables $n $corner $switch $vds $vgs] Cdd/W] * [width $switch]}]
     }
     set fraction [expr {($on - $off) / ($on + $off)}]
     return [dict create fraction [expr {$v < 0 ? -$fraction : $fraction}] gm $gm cdg $cdg vs $vs c_drain $c_drain]
@@ -362,7 +361,7 @@ proc sizing::predict {design inputs tables {corner tt} {vdd 1.2}} {
             error "the bleed PMOS carry [format %.4g $bleed_current] uA, all of the input NMOS current of [format %.4g $input_current] uA"
         }
         set vrf [expr {$vdd - 1e-6 * $load * $switch_current}]
-        set per_switch [expr {$switch_current / 2.0 / ([dict get $switch finger_width] * [dict get $switch fingers] * [dict get $switch units])}]
+        set per_switch [expr {$switch_current / 2.0 / [width $switch]}]
         set vgs_switch [tables::vgs_for $tables $n $corner [dict get $switch finger_width] [dict get $switch length] \
                             [expr {max($vrf - $vs, 0.1)}] $per_switch]
         set moved [expr {$vlo - $vgs_switch - $vs}]
@@ -377,22 +376,20 @@ proc sizing::predict {design inputs tables {corner tt} {vdd 1.2}} {
 
     # Small-signal figures at the operating point
     set vds_switch [expr {$vrf - $vs}]
-    set row_n [tables::at_vgs $tables $n $corner [dict get $input finger_width] [dict get $input length] $vs $vbn]
+    set row_n [row $tables $n $corner $input $vs $vbn]
     set gm_n [expr {1e-3 * [dict get $row_n gm/ID] * $input_current}]
-    set row_s [tables::at_vgs $tables $n $corner [dict get $switch finger_width] [dict get $switch length] $vds_switch $vgs_switch]
-    set switch_w [expr {[dict get $switch finger_width] * [dict get $switch fingers] * [dict get $switch units]}]
+    set row_s [row $tables $n $corner $switch $vds_switch $vgs_switch]
     set gm_s [expr {1e-3 * [dict get $row_s gm/ID] * $switch_current / 2.0}]
-    set c_drain [expr {[dict get $row_s Cdd/W] * $switch_w}]
+    set c_drain [expr {[dict get $row_s Cdd/W] * [width $switch]}]
     set gm_p 0.0
     set coupling 0.0
     if {$bleeds} {
         set bleed [dict get $design bleed]
-        set row_p [tables::at_vgs $tables $p $corner [dict get $bleed finger_width] [dict get $bleed length] [expr {$vdd - $vs}] $vsg]
+        set row_p [row $tables $p $corner $bleed [expr {$vdd - $vs}] $vsg]
         set gm_p [expr {1e-3 * [dict get $row_p gm/ID] * $bleed_current}]
-        set bleed_w [expr {[dict get $bleed finger_width] * [dict get $bleed fingers] * [dict get $bleed units]}]
         if {[dict get $design reuse] eq "on"} {
             set c_couple [cmim_ff [dict get $design coupling width] [dict get $design coupling length]]
-            set coupling [expr {$c_couple / ($c_couple + [dict get $row_p Cgg/W] * $bleed_w)}]
+            set coupling [expr {$c_couple / ($c_couple + [dict get $row_p Cgg/W] * [width $bleed])}]
         }
     }
     set gm_total [expr {$gm_n + $coupling * $gm_p}]
@@ -412,11 +409,10 @@ proc sizing::predict {design inputs tables {corner tt} {vdd 1.2}} {
     set gain [expr {[dict get $cycle conversion] * 1e-3 * $z_rf}]
 
     # LO feedthrough of the pairs' threshold mismatch
-    set input_area [expr {[dict get $input finger_width] * [dict get $input fingers] * [dict get $input units] * [dict get $input length]}]
-    set sigma_n [expr {sqrt(2.0) * [tables::avt $tables $n] / sqrt($input_area)}]
+    set sigma_n [expr {sqrt(2.0) * [tables::avt $tables $n] / sqrt([width $input] * [dict get $input length])}]
     set sigma_p 0.0
     if {$bleeds} {
-        set sigma_p [expr {sqrt(2.0) * [tables::avt $tables $p] / sqrt($bleed_w * [dict get $bleed length])}]
+        set sigma_p [expr {sqrt(2.0) * [tables::avt $tables $p] / sqrt([width $bleed] * [dict get $bleed length])}]
     }
     set lo_sigma [expr {4.0 / $pi * $z_lo * 1e-3 * sqrt(($gm_n * $sigma_n) ** 2 + ($gm_p * $sigma_p) ** 2)}]
 

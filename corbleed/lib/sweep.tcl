@@ -12,16 +12,10 @@ proc sweep::point {inputs tables bench folder} {
     set result [dict create ratio [dict get $inputs bleed_ratio] reuse [dict get $inputs reuse]]
     if {[catch {
         lassign [sizing::size $inputs $tables] design prediction
-        set netlist [file normalize [file join $folder mixer.spice]]
-        netlist::write $design "corbleed sweep" $netlist
-        set simulated [sizecheck::simulate_op [file join $folder op] $netlist [dict get $design cell] tt [design::bleeds $design]]
-        set gain [sizecheck::simulate_gain [file join $folder gain] $netlist tt $bench]
-        lassign [sizecheck::compare $prediction $simulated $gain] lines misses
-        dict set result design $design
-        dict set result prediction $prediction
-        dict set result simulated $simulated
-        dict set result gain $gain
-        dict set result misses $misses
+        set netlist [netlist::write $design "corbleed sweep" [file join $folder mixer.spice]]
+        set checked [sizecheck::check $design $prediction $netlist $folder $bench]
+        set result [dict merge $result [dict create design $design prediction $prediction] \
+                        [dict remove $checked lines]]
     } message]} {
         dict set result misses [list "MISS could not run: $message"]
     }
