@@ -16,11 +16,11 @@ Each finding of the design review of the architecture (R1 to R7) and each case o
    * - R1. LO feedthrough misses at the starting point: an input NMOS of 20 um2 puts the worst of 40 samples at 11 to 16 mV against 6 mV.
      - high
      - The pairs are sized for 3 sigma at most 6 mV. ``corbleed size`` predicts the one-sigma LO feedthrough from the mismatch coefficients of the device tables. A first sizing at gm/ID 12.5 and 1.5 um (218 um2 of gate) put the worst sample at 6.15 mV at ff_cold_high, so the input NMOS now run at gm/ID 10 and 2 um, with 217 um2 of gate and a fifth less gm. Each bleed PMOS has 51 um2.
-     - Sign-off rows lo_feedthrough, 2.88 mV worst of 40 at tt, and lo_feedthrough_corners, 3.59 mV worst at ff_cold_high. ``corbleed size`` predicts 1.24 mV at one sigma and 3.73 mV at three, where the 40 samples at tt have an RMS of 1.38 mV. Unit test sizing-4.1 holds the prediction to the hand formula.
+     - Sign-off rows lo_feedthrough, 2.88 mV worst of 40 at tt, and lo_feedthrough_corners, 3.59 mV worst at ff_cold_high. ``corbleed size`` predicts 1.24 mV at one sigma and 3.73 mV at three, where the 40 samples at tt have an RMS of 1.39 mV. Unit test sizing-4.1 holds the prediction to the hand formula.
    * - R2. Sign-off cannot finish inside CI: a p1db ladder, ip3 and noise at every corner and 40 samples need 92 to 163 CPU minutes.
      - high
      - The loft record is 5 LO periods at 1/64 of the period, the noise and OIP3 rows run at tt only as the specification narrows them, and every stage is budgeted by runs times seconds.
-     - The timed whole run on db3e69d (reports/device-tables.md). The gain, p1db, noise and ip3 benches are not built (pending rows mixer:spec:conversion_gain, mixer:spec:output_p1db and corbleed:noise).
+     - The timed whole run on db3e69d (reports/device-tables.md), and the CI run on 181e830, which took 7 min 58 s on this machine with 33 min of CPU and runs the gain bench at 13 corners. The p1db, noise and ip3 benches are not built (pending rows mixer:spec:output_p1db and corbleed:noise).
    * - R3. The guard ring check cannot see the ring, because substrate taps are wires in the extracted netlist.
      - medium
      - A ring check that reads the layout geometry, and an LO-to-RF coupling comparison on the extracted netlist.
