@@ -8,7 +8,7 @@ SIZES = build/netlist/mixer.sizes.tcl
 SIZING = corbleed/corbleed corbleed/lib/design.tcl corbleed/lib/netlist.tcl corbleed/lib/kit.tcl \
 	corbleed/lib/tables.tcl corbleed/lib/sizing.tcl
 
-.PHONY: all netlist layout tables check-tables check-sizing sweep charts test clean
+.PHONY: all netlist layout tables check-tables check-sizing sweep crossings charts test clean
 
 all: netlist layout tables
 
@@ -38,6 +38,14 @@ check-sizing: tables
 # Bleed sweep on the schematic, outside CI
 sweep: tables
 	$(CORBLEED) sweep $(DESIGN)
+
+# Corner crossings on the extracted block, outside CI: the specification's
+# crossings, then every corner of signoff/crossings.toml
+CROSSINGS = ss_cold_low,ss_cold_high,ff_hot_low,$(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/crossings.toml | paste -sd, -)
+
+crossings: netlist layout
+	signoff sim signoff/crossings.toml dc gain s11 --samples 0 --out build/signoff/crossings --corner $(CROSSINGS)
+	$(CORBLEED) crossings
 
 include layout/layout.mk
 

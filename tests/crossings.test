@@ -1,0 +1,79 @@
+# Tests of the corner crossing report
+
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root corbleed lib crossings.tcl]
+set scratch [makeDirectory crossings_scratch]
+set limits [crossings::limits [list [file join $root signoff mixer.limits.toml] [file join $root signoff mixer.toml]]]
+
+# Values of every report row at one corner, with some changed
+proc corner_values {corner changes} {
+    set values {}
+    foreach {row value} [dict merge {supply_current 600 conversion_gain 3 if_s11 -13 image_level 2 lo2_level 0.1 if_pin_bias 400} $changes] {
+        dict set values [list $row $corner] $value
+    }
+    return $values
+}
+
+# Write a values file of the given lines
+proc values_file {name lines} {
+    global scratch
+    set path [file join $scratch $name.csv]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
+test crossings-1.1 {the limits of the locked rows and the project's rows are read} -body {
+    list [dict get $limits supply_current max] [dict get $limits conversion_gain min] [dict get $limits if_s11 max] \
+        [dict get $limits if_pin_bias min] [dict get $limits if_pin_bias max]
+} -result {800 0 -10 {} {}}
+
+test crossings-2.1 {a supply 0.1 uA past its maximum has a negative margin, 0.1 uA under a positive one} -body {
+    list [crossings::margin 800.1 "" 800] [crossings::margin 799.9 "" 800]
+} -match glob -result {-0.1* 0.1*}
+
+test crossings-2.2 {a gain 0.01 dB under its minimum has a negative margin} -body {
+    format %.3f [crossings::margin -0.01 0 ""]
+} -result -0.010
+
+test crossings-2.3 {a row without a limit has no margin} -body {
+    crossings::margin 400 "" ""
+} -result {}
+
+test crossings-3.1 {a corner that misses a row is listed with how far it is past the limit} -body {
+    lassign [crossings::report [dict merge [corner_values a {}] [corner_values b {if_s11 -9.5}]] $limits {a b} "a test run"] text misses
+    list $misses [regexp {\| b \| 600 \(\+200\) \| 3 \(\+3\) \| -9.5 \(-0.5\) \|} $text] \
+        [string match "*- if_s11 at b: -9.5 dB, 0.5 past its limit*" $text]
+} -result {1 1 1}
+
+test crossings-3.2 {a report whose corners all meet their rows says so} -body {
+    lassign [crossings::report [corner_values a {}] $limits {a} "a test run"] text misses
+    list $misses [string match "*Every row with a limit is met at every corner of the study.*" $text]
+} -result {0 1}
+
+test crossings-3.3 {a corner without a value is an error, never an empty cell} -body {
+    crossings::report [dict remove [corner_values a {}] {conversion_gain a}] $limits {a} "a test run"
+} -returnCodes error -result {the run holds no value of conversion_gain at a}
+
+test crossings-4.1 {a missing values file is an error} -body {
+    crossings::values [file join $scratch absent.csv]
+} -returnCodes error -match glob -result {values * are missing: run make crossings}
+
+test crossings-4.2 {a values file with a word for a number is an error} -body {
+    crossings::values [values_file garbled {row,where,value,unit,netlist supply_current,tt,lots,uA,layout}]
+} -returnCodes error -match glob -result {values *, line 2: 'supply_current,tt,lots,uA,layout' is not a row, a corner, a number, a unit and a netlist}
+
+test crossings-4.3 {a values file with another header is an error} -body {
+    crossings::values [values_file header {row,value supply_current,600}]
+} -returnCodes error -match glob -result {values * are garbled*}
+
+test crossings-4.4 {the corners of the study are the specification's crossings and the configuration's} -body {
+    set corners [crossings::corners [file join $root signoff crossings.toml]]
+    list [llength $corners] [lrange $corners 0 3]
+} -result {19 {ss_cold_low ss_cold_high ff_hot_low ss_cold_low_res_bcs_cap_bcs}}
+
+cleanupTests

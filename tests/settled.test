@@ -1,0 +1,80 @@
+# Tests that the transient benches read settled records
+
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root corbleed lib kit.tcl]
+set netlist [file join $root build netlist mixer.spice]
+set scratch [makeDirectory settled_scratch]
+
+# Mismatch sample of the runs, so that the LO and 2LO lines stand clear of
+# the numerical floor of the symmetric schematic
+set seed 3
+
+# Figures of a bench on the schematic at tt, its text edited by a map
+proc figures {bench name edits} {
+    global root netlist scratch seed
+    if {![file isfile $netlist]} {
+        error "schematic netlist $netlist is missing: run make netlist"
+    }
+    set handle [open [file join $root benches $bench.sp]]
+    set lines [split [read $handle] \n]
+    close $handle
+    set text [join [lrange $lines 1 end] \n]
+    foreach {from to} $edits {
+        if {[string first $from $text] < 0} {
+            error "$bench.sp holds no line '$from' to move its read window"
+        }
+    }
+    set deck [join [list [lindex $lines 0] [kit::header tt $seed] ".include $netlist" [string map $edits $text]] \n]
+    puts "settled: running $bench as $name"
+    return [kit::printed [kit::run [file join $scratch $name] $bench $deck]]
+}
+
+# Change of each figure when the read window moves, in dB or in per cent
+proc moves {normal later dbs percents} {
+    set result {}
+    foreach name $dbs {
+        lappend result $name [format %.4f [expr {abs([dict get $later $name] - [dict get $normal $name])}]]
+    }
+    foreach name $percents {
+        lappend result $name [format %.3f [expr {100 * abs([dict get $later $name] / [dict get $normal $name] - 1)}]]
+    }
+    return $result
+}
+
+# Whether every change is within 0.05 dB or 2 %
+proc settled {changes dbs} {
+    dict for {name change} $changes {
+        if {$change > ($name in $dbs ? 0.05 : 2.0)} {
+            return 0
+        }
+    }
+    return 1
+}
+
+test settled-1.1 {the gain bench reads the same figures one IF period later} -body {
+    set normal [figures gain gain_normal {}]
+    set later [figures gain gain_later {{let settle = 2} {let settle = 3}}]
+    set changes [moves $normal $later {cg_db image_dbc} {lo2_mvpk rf_mvpk if_mvpk}]
+    list [settled $changes {cg_db image_dbc}] $changes
+} -match glob -result {1 *}
+
+test settled-1.2 {the LO feedthrough bench reads the same line one IF period later} -body {
+    # One IF period is six LO periods
+    set normal [figures loft loft_normal {}]
+    set later [figures loft loft_later {{let stop = 5*period} {let stop = 11*period}}]
+    set changes [moves $normal $later {} {lo_mvpk}]
+    list [settled $changes {}] $changes
+} -match glob -result {1 *}
+
+test settled-2.1 {a bench without the line that sets its window is an error} -body {
+    figures gain gain_missing {{let settle = 9} {let settle = 10}}
+} -returnCodes error -result {gain.sp holds no line 'let settle = 9' to move its read window}
+
+test settled-2.2 {a change of 0.051 dB or of 2.01 % is not settled, and 0.049 dB and 1.99 % are} -body {
+    list [settled {cg_db 0.051} {cg_db}] [settled {lo_mvpk 2.01} {}] [settled {cg_db 0.049 lo_mvpk 1.99} {cg_db}]
+} -result {0 0 1}
+
+cleanupTests

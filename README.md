@@ -59,6 +59,7 @@ You need Tcl 8.6 with tcllib, ngspice, Magic, netgen, KLayout, gnuplot, the IHP 
     make check-tables  # compare the device tables with separate ngspice runs
     make check-sizing  # compare the sizing's prediction with ngspice at tt
     make sweep         # run the bleed sweep and write reports/bleed-sweep.md
+    make crossings     # run the corner crossing study and write reports/crossings.md
     make charts        # draw the gm/ID charts of the device tables
 
 The netlist is committed as netlist/mixer.spice, and sign-off holds it equal to build/netlist/mixer.spice. A design file with a missing or unknown input, a value that is not a number in its range, a gm/ID target that the tables cannot reach, or a kit that is not installed is refused with a message that names it, and the old netlist is left as it was.
@@ -66,6 +67,7 @@ The netlist is committed as netlist/mixer.spice, and sign-off holds it equal to 
     corbleed/corbleed size DESIGN [-t FOLDER] [-o FILE]
     corbleed/corbleed check-sizing DESIGN [-t FOLDER] [-b BENCH] [-o FILE]
     corbleed/corbleed sweep DESIGN [-t FOLDER] [-b BENCH] [-o FILE]
+    corbleed/corbleed crossings [-c CONFIG] [-v VALUES] [-o FILE]
     corbleed/corbleed tables [-o FOLDER]
     corbleed/corbleed check-tables [-t FOLDER] [-p FILE]
     corbleed/corbleed charts [-t FOLDER] [-o FOLDER]
@@ -128,6 +130,10 @@ Only a last line of SIGNOFF PASS means that the block is signed off. SIGNOFF OPE
 | benches/s11.sp | `s11_db` | AC at 350 MHz against 200 ohm differential, through the coupling capacitors |
 | benches/loft.sp | `lo_mvpk` | LO only, two whole LO periods after settling, read at the exact 2.1 GHz bin |
 | benches/gain.sp | `cg_db`, `lo2_mvpk`, `image_dbc` | IF at -30 dBm with the LO, two whole IF periods after settling, read at the exact 350 MHz, 2.45 GHz, 4.2 GHz and 1.75 GHz bins |
+
+The transient testbenches must read a settled record. tests/settled.test runs each of them on the schematic at tt, with one mismatch sample so that the LO and 2LO lines stand clear of the numerical floor, and again with the read window one IF period later. Each figure must move by less than 0.05 dB, or 2 % for a figure in mV.
+
+`make crossings` runs dc, gain and s11 on the extracted block at the corners that the specification's ranges allow beyond its 13 corners, with `signoff sim signoff/crossings.toml`. These are slow and cold (ss, -40 C, 1.08 V and 1.32 V), fast and hot at the low supply (ff, 85 C, 1.08 V), and rppd and MIM each at their bcs and wcs corners against ss at 1.08 V and ff at 1.32 V at both temperatures. `corbleed crossings` then writes reports/crossings.md, with every figure and its margin. The study stays out of CI.
 
 Sign-off also plants each fault of tests/faults/ in a copy of the project and requires it to be caught.
 
