@@ -139,6 +139,7 @@ test sizing-3.1 {an rppd bar of the sized length has its resistance in ngspice} 
     set folder [file join $scratch rppd]
     set lines [list "rppd bars" {*}[lrange [kit::models tt] 0 end] ".temp 27"]
     set pairs {{1.0 1500} {2.0 100} {0.5 20000}}
+    set expected {}
     set index 0
     foreach pair $pairs {
         incr index

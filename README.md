@@ -130,11 +130,14 @@ Only a last line of SIGNOFF PASS means that the block is signed off. SIGNOFF OPE
 | benches/s11.sp | `s11_db` | AC at 350 MHz against 200 ohm differential, through the coupling capacitors |
 | benches/loft.sp | `lo_mvpk` | LO only, two whole LO periods after settling, read at the exact 2.1 GHz bin |
 | benches/gain.sp | `cg_db`, `lo2_mvpk`, `image_dbc` | IF at -30 dBm with the LO, two whole IF periods after settling, read at the exact 350 MHz, 2.45 GHz, 4.2 GHz and 1.75 GHz bins |
+| benches/p1db.sp | `op1db_mvpk`, `ip1db_dbm` | IF stepped from -30 to 0 dBm in ten levels at whole IF periods in one transient, each level read as in the gain bench over two IF periods after one of settling, and the 1 dB point interpolated in dB between the two levels around it |
 | benches/ip3.sp | `oip3_mvpk` | two IF tones at 315 and 385 MHz with the LO, at -35 and then -25 dBm each, a record of one 35 MHz period after a settle of six, read at the exact 2.415 and 2.485 GHz tone bins and the 2.345 and 2.555 GHz product bins |
+
+A p1db sweep whose gain never falls by 1 dB below its value at -30 dBm prints no `op1db_mvpk`, only the reason in its log, so the row output_p1db fails rather than reading the last level.
 
 The intercept is that of the lower level, averaged over the products below and above the tones. `oip3_mvpk` is printed only where both products rise at 2.7 to 3.3 dB per dB of input and the intercepts at the two levels agree within 1 dB. Otherwise the bench says why and prints no intercept. The tones start at a null of their beat, so they leave almost no offset on the 100 pF coupling capacitors, and the settle of 171 ns lets the bleed bias recover from the start of the LO.
 
-The transient testbenches must read a settled record. tests/settled.test runs each of them on the schematic at tt, with one mismatch sample so that the LO and 2LO lines stand clear of the numerical floor, and again with the read window one IF period later. Each figure must move by less than 0.05 dB, or 2 % for a figure in mV.
+The transient testbenches must read a settled record. Each of them is run on the schematic at tt, and again with its read window one IF period later, and each figure must move by less than 0.05 dB, or 2 % for a figure in mV. tests/settled.test does this for gain and loft, with one mismatch sample so that the LO and 2LO lines stand clear of the numerical floor, and tests/benches.test for p1db and ip3.
 
 `make crossings` runs dc, gain and s11 on the extracted block at the corners that the specification's ranges allow beyond its 13 corners, with `signoff sim signoff/crossings.toml`. These are slow and cold (ss, -40 C, 1.08 V and 1.32 V), fast and hot at the low supply (ff, 85 C, 1.08 V), and rppd and MIM each at their bcs and wcs corners against ss at 1.08 V and ff at 1.32 V at both temperatures. `corbleed crossings` then writes reports/crossings.md, with every figure and its margin. The study stays out of CI.
 
