@@ -318,9 +318,9 @@ proc sweep_point {ratio bleed_simulated} {
             dict unset design $group
         }
     }
-    lassign [sizecheck::compare $prediction $simulated {cg_db 6.2}] lines misses
+    lassign [sizecheck::compare $prediction $simulated {cg_db 6.2}] lines misses worst
     return [dict create ratio $ratio reuse on design $design prediction $prediction simulated $simulated \
-                gain {cg_db 6.2} misses $misses]
+                gain {cg_db 6.2} misses $misses worst $worst]
 }
 
 test sizing-8.1 {the sweep report lists a point that missed, and one that could not run} -body {

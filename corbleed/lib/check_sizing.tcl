@@ -184,10 +184,11 @@ proc sizecheck::compare {prediction simulated gain} {
         set value [dict get $simulated $name]
         set error [error_of $predicted $value]
         lappend results $name $error
-        set shown [expr {[string is double -strict $error] ? [format "%+.1f %%" [expr {100 * $error}]] : $error}]
-        lappend lines [format "%-22s %12s %12s %9s" $name [figure_text $predicted uA] [figure_text $value uA] $shown]
+        set shown [error_text $error]
+        set pair [lmap current [list $predicted $value] {sizing::shown $current %.1f uA}]
+        lappend lines [format "%-22s %12s %12s %9s" $name {*}$pair $shown]
         if {![current_ok $error]} {
-            lappend misses "MISS $name: predicted [figure_text $predicted uA], simulated [figure_text $value uA] ($shown)"
+            lappend misses "MISS $name: predicted [lindex $pair 0], simulated [lindex $pair 1] ($shown)"
         }
     }
     set difference [expr {[dict get $gain cg_db] - [dict get $prediction cg_db]}]
@@ -202,14 +203,22 @@ proc sizecheck::compare {prediction simulated gain} {
                                         "gm of XM1" gm_n_ms mS %.3f "gm of XMP1" gm_p_ms mS %.3f "gm of XM3" gm_switch_ms mS %.3f} {
         if {[dict exists $simulated $figure] && [dict exists $prediction $figure]} {
             set shown [lmap value [list [dict get $prediction $figure] [dict get $simulated $figure]] {
-                if {$value eq ""} {string cat absent} else {format "$format $unit" $value}
+                sizing::shown $value $format $unit
             }]
             lappend lines [format "%-22s %12s %12s %9s" $label {*}$shown "shown"]
         }
     }
-    lassign [worst $results] name error
-    lappend lines "worst branch: $name ([expr {[string is double -strict $error] ? [format "%+.1f %%" [expr {100 * $error}]] : $error}])"
-    return [list $lines $misses]
+    set worst [worst $results]
+    lappend lines "worst branch: [lindex $worst 0] ([error_text [lindex $worst 1]])"
+    return [list $lines $misses $worst]
+}
+
+# A branch error for a report, in per cent or as its word
+proc sizecheck::error_text {error} {
+    if {[string is double -strict $error]} {
+        return [format "%+.1f %%" [expr {100 * $error}]]
+    }
+    return $error
 }
 
 # Simulate a written netlist at tt, an operating point and the gain bench
@@ -220,16 +229,8 @@ proc sizecheck::check {design prediction netlist folder bench} {
     puts "check-sizing: operating point simulated"
     set gain [simulate_gain [file join $folder gain] $netlist tt [file normalize $bench]]
     puts "check-sizing: gain bench simulated"
-    lassign [compare $prediction $simulated $gain] lines misses
-    return [dict create simulated $simulated gain $gain lines $lines misses $misses]
-}
-
-# A current for a report, or absent
-proc sizecheck::figure_text {value unit} {
-    if {$value eq ""} {
-        return absent
-    }
-    return [format "%.1f %s" $value $unit]
+    lassign [compare $prediction $simulated $gain] lines misses worst
+    return [dict create simulated $simulated gain $gain lines $lines misses $misses worst $worst]
 }
 
 package provide corbleed::check_sizing 0.1

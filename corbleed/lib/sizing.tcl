@@ -23,15 +23,22 @@ namespace eval sizing {
     # The rppd model adds 6 nm to the drawn width twice, once in the
     # subcircuit and once in the r3_cmc model
     variable rppd_width_offset 0.012
+
+    # Kit model files read so far, by path
+    variable model_texts {}
 }
 
 # Value of a parameter in a kit model file, within a library section
 # (.LIB NAME) or a subcircuit (.subckt NAME) when one is named
 proc sizing::kit_parameter {file section name} {
+    variable model_texts
     set path [file join [kit::root] libs.tech ngspice models $file]
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    if {![dict exists $model_texts $path]} {
+        set handle [open $path]
+        dict set model_texts $path [read $handle]
+        close $handle
+    }
+    set text [dict get $model_texts $path]
     if {$section ne ""} {
         lassign $section kind title
         set end [dict get {.LIB .ENDL .subckt .ends} $kind]
@@ -448,7 +455,7 @@ proc sizing::shown {value format unit} {
     if {$value eq ""} {
         return absent
     }
-    return "[format $format $value] $unit"
+    return [string trim "[format $format $value] $unit"]
 }
 
 # Sizes and prediction as a plain text table
@@ -509,7 +516,7 @@ proc sizing::report {design inputs prediction} {
     dict set p ratio_pct [expr {100 * [dict get $p ratio]}]
     lappend lines [format "%-40s %s" "Predicted at [dict get $p corner], [dict get $p vdd] V" Value]
     foreach {name key format unit} $rows {
-        lappend lines [format "%-40s %s" $name [string trim [shown [dict get $p $key] $format $unit]]]
+        lappend lines [format "%-40s %s" $name [shown [dict get $p $key] $format $unit]]
     }
     return [join $lines \n]
 }

@@ -32,31 +32,16 @@ proc sweep::pair {point figure name format} {
     if {$predicted eq "" && $simulated eq ""} {
         return absent
     }
-    set shown {}
-    foreach value [list $predicted $simulated] {
-        if {$value eq ""} {
-            lappend shown absent
-        } else {
-            lappend shown [format $format $value]
-        }
-    }
-    return [join $shown " / "]
+    return [join [lmap value [list $predicted $simulated] {sizing::shown $value $format ""}] " / "]
 }
 
 # Largest branch error of a point
 proc sweep::worst {point} {
-    if {![dict exists $point prediction]} {
+    if {![dict exists $point worst]} {
         return "not run"
     }
-    set results {}
-    foreach {name figure instances} $::sizecheck::branches {
-        lappend results $name [sizecheck::error_of [dict get $point prediction $figure] [dict get $point simulated $name]]
-    }
-    lassign [sizecheck::worst $results] name error
-    if {[string is double -strict $error]} {
-        return [format "%+.1f %% (%s)" [expr {100 * $error}] $name]
-    }
-    return "$error ($name)"
+    lassign [dict get $point worst] name error
+    return "[sizecheck::error_text $error] ($name)"
 }
 
 # Commit of the working tree, marked when it holds changes
