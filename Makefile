@@ -8,7 +8,7 @@ SIZES = build/netlist/mixer.sizes.tcl
 SIZING = corbleed/corbleed corbleed/lib/design.tcl corbleed/lib/netlist.tcl corbleed/lib/kit.tcl \
 	corbleed/lib/tables.tcl corbleed/lib/sizing.tcl
 
-.PHONY: all netlist layout tables check-tables check-sizing sweep crossings charts test clean
+.PHONY: all netlist layout tables check-tables check-sizing noise-check noise-study sweep crossings charts test clean
 
 all: netlist layout tables
 
@@ -35,6 +35,28 @@ charts: tables
 check-sizing: tables
 	$(CORBLEED) check-sizing $(DESIGN)
 
+# Static check of the noise sources on the schematic, its lines kept for the report
+noise-check: netlist
+	@status=0; $(CORBLEED) noise-check > build/noise-check.log || status=$$?; \
+	cat build/noise-check.log; exit $$status
+
+# Noise study outside CI: five runs on the extracted netlist of the last
+# sign-off run and one on each sweep netlist at 0, 30 and 60 %; run it with -j
+NOISE_RUNS = $(foreach run,1 2 3 4 5,build/noise/run$(run)/figure.log)
+NOISE_SWEEP = $(foreach point,ratio00_off ratio00_on ratio30_off ratio30_on ratio60_off ratio60_on,build/noise/$(point)/figure.log)
+EXTRACTED = build/signoff/mixer/netlists/mixer.spice
+
+noise-study: $(NOISE_RUNS) $(NOISE_SWEEP) noise-check
+	$(CORBLEED) noise-report
+
+build/noise/run%/figure.log: $(EXTRACTED)
+	@mkdir -p $(@D)
+	$(CORBLEED) noise -n $(EXTRACTED) -o build/noise/run$* > $@.partial && mv $@.partial $@
+
+build/noise/ratio%/figure.log: build/sweep/ratio%/mixer.spice
+	@mkdir -p $(@D)
+	$(CORBLEED) noise -n $< -o build/noise/ratio$* > $@.partial && mv $@.partial $@
+
 # Bleed sweep on the schematic, outside CI
 sweep: tables
 	$(CORBLEED) sweep $(DESIGN)
@@ -54,6 +76,7 @@ test: netlist layout tables
 	$(TCLSH) tests/all.tcl
 	$(CORBLEED) check-tables
 	$(CORBLEED) check-sizing $(DESIGN)
+	$(MAKE) noise-check
 	@status=0; signoff run signoff/mixer.toml || status=$$?; \
 	echo "Open items in signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status

@@ -55,12 +55,16 @@ The specification, with its corners and limits, is signoff/mixer.limits.toml. Th
 You need Tcl 8.6 with tcllib, ngspice, Magic, netgen, KLayout, gnuplot, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`.
 
     make               # size the mixer, write its netlist, draw the layout and build the device tables
-    make test          # run the unit tests, the table check and the sizing check, then sign off
+    make test          # run the unit tests, the table, sizing and noise checks, then sign off
     make check-tables  # compare the device tables with separate ngspice runs
     make check-sizing  # compare the sizing's prediction with ngspice at tt
+    make noise-check   # compare the trnoise sources with .noise, the LO held at DC
+    make -j6 noise-study  # run the noise study and write reports/noise-figure.md
     make sweep         # run the bleed sweep and write reports/bleed-sweep.md
     make crossings     # run the corner crossing study and write reports/crossings.md
     make charts        # draw the gm/ID charts of the device tables
+
+`make test` fails on any unit test that fails, except a listed miss of tests/misses.txt, which it prints with its reason.
 
 The netlist is committed as netlist/mixer.spice, and sign-off holds it equal to build/netlist/mixer.spice. A design file with a missing or unknown input, a value that is not a number in its range, a gm/ID target that the tables cannot reach, or a kit that is not installed is refused with a message that names it, and the old netlist is left as it was.
 
@@ -68,6 +72,9 @@ The netlist is committed as netlist/mixer.spice, and sign-off holds it equal to 
     corbleed/corbleed check-sizing DESIGN [-t FOLDER] [-b BENCH] [-o FILE]
     corbleed/corbleed sweep DESIGN [-t FOLDER] [-b BENCH] [-o FILE]
     corbleed/corbleed crossings [-c CONFIG] [-v VALUES] [-o FILE]
+    corbleed/corbleed noise [-n NETLIST] [-e HEADER] [-o FOLDER] [-s SAMPLES]
+    corbleed/corbleed noise-check [-n NETLIST] [-o FOLDER] [-s SAMPLES]
+    corbleed/corbleed noise-report [-f FOLDER] [-c LOG] [-o FILE]
     corbleed/corbleed tables [-o FOLDER]
     corbleed/corbleed check-tables [-t FOLDER] [-p FILE]
     corbleed/corbleed charts [-t FOLDER] [-o FOLDER]
@@ -132,6 +139,7 @@ Only a last line of SIGNOFF PASS means that the block is signed off. SIGNOFF OPE
 | benches/gain.sp | `cg_db`, `lo2_mvpk`, `image_dbc` | IF at -30 dBm with the LO, two whole IF periods after settling, read at the exact 350 MHz, 2.45 GHz, 4.2 GHz and 1.75 GHz bins |
 | benches/p1db.sp | `op1db_mvpk`, `ip1db_dbm` | IF stepped from -30 to 0 dBm in ten levels at whole IF periods in one transient, each level read as in the gain bench over two IF periods after one of settling, and the 1 dB point interpolated in dB between the two levels around it |
 | benches/ip3.sp | `oip3_mvpk` | two IF tones at 315 and 385 MHz with the LO, at -35 and then -25 dBm each, a record of one 35 MHz period after a settle of six, read at the exact 2.415 and 2.485 GHz tone bins and the 2.345 and 2.555 GHz product bins |
+| `corbleed noise` | `nf_ssb_db` | trnoise sources sized by `.noise` at 16 frozen LO phases, one transient of 65536 samples at 1/128 of the IF period with the LO running and the IF source at rest, output density from 2.15 to 2.75 GHz over 4kTR times the squared gain from the source's EMF; method in doc/noise-figure.rst |
 
 A p1db sweep whose gain never falls by 1 dB below its value at -30 dBm prints no `op1db_mvpk`, only the reason in its log, so the row output_p1db fails rather than reading the last level.
 
@@ -163,6 +171,6 @@ The supply current cannot catch the tripled bleed width, because the input mirro
 | layout/ | the Magic Tcl layout scripts |
 | benches/ | the ngspice testbenches |
 | signoff/ | the sign-off configuration, the copy of the specification and the list of open items |
-| tests/ | the unit tests, with their cases in tests/cases/ and their planted faults in tests/faults/ |
-| doc/ | the design review table |
-| reports/ | reports of sign-off runs, of the device tables and of the bleed sweep |
+| tests/ | the unit tests, with their cases in tests/cases/, their planted faults in tests/faults/ and the test cases that fail and stay in, each with its reason, in tests/misses.txt |
+| doc/ | the design review table and the noise figure's method |
+| reports/ | reports of sign-off runs, of the device tables, of the bleed sweep and of the noise study |
