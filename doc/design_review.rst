@@ -20,7 +20,7 @@ Each finding of the design review of the architecture (R1 to R7) and each case o
    * - R2. Sign-off cannot finish inside CI: a p1db ladder, ip3 and noise at every corner and 40 samples need 92 to 163 CPU minutes.
      - high
      - The loft record is 5 LO periods at 1/64 of the period, the noise and OIP3 rows run at tt only as the specification narrows them, and every stage is budgeted by runs times seconds.
-     - The timed whole run on db3e69d (reports/device-tables.md), and the CI run on 181e830, which took 7 min 58 s on this machine with 33 min of CPU and runs the gain bench at 13 corners. The p1db bench is one transient with the IF stepped at whole IF periods, and the ip3 bench runs at tt only. reports/ci-time.md gives the time of each bench in the CI run on two cores. The noise bench is not built (pending row corbleed:noise).
+     - The timed whole run on db3e69d (reports/device-tables.md), and the CI run on 181e830, which took 7 min 58 s on this machine with 33 min of CPU and runs the gain bench at 13 corners. The p1db bench is one transient with the IF stepped at whole IF periods, and the ip3 bench runs at tt only. reports/ci-time.md gives the time of each bench in the CI run on two cores. The noise bench runs once at tt. On the extracted netlist it took 17 min 42 s of one core in ``signoff sim signoff/mixer.toml noise --corner tt`` on commit da4794c, for 65536 samples with about 1150 trnoise sources.
    * - R3. The guard ring check cannot see the ring, because substrate taps are wires in the extracted netlist.
      - medium
      - A ring check that reads the layout geometry, and an LO-to-RF coupling comparison on the extracted netlist.

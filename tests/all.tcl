@@ -6,7 +6,7 @@ namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
 set build [file join [file dirname $here] build tests]
 file mkdir $build
-set output [file join $build all.out]
+set output [file join [file dirname $build] unit-tests.out]
 file delete $output
 configure -testdir $here -tmpdir $build -singleproc 1 -verbose bpe -outfile $output {*}$argv
 
