@@ -56,20 +56,22 @@ where the differential transfer vanishes, as it does for the input pair at the
 balanced point.
 
 A trnoise source is white, but the densities at 350 MHz and 2.45 GHz differ.
-The input pair's rises by about 20 % between the two. A bias NMOS behind the
-VBP bypass capacitor reaches the output through other paths at 2.45 GHz, so
-its density there is hundreds of times its density at 350 MHz. Each group
-therefore takes its density at the frequency where it adds more to the pair's
-output noise, summed over the levels. The input pair's noise reaches 2.45 GHz
-from 350 MHz through the switches, so the 350 MHz density is the one that the
-noise figure needs.
+The input pair's rises by about 20 % between the two. Where a group's two
+densities are within a factor of 2, its source takes their geometric mean,
+which splits the error evenly between the two frequencies (under 0.4 dB for
+the input pair). A bias NMOS behind the VBP bypass capacitor reaches the
+output through other paths at 2.45 GHz, so its density there is hundreds of
+times its density at 350 MHz. Such a group takes the density at the frequency
+where it adds more to the pair's output noise, summed over the levels.
 
-Extracted wiring resistors from 10 ohm to 1 Gohm each get a current source
-of 4kT/R at the circuit's temperature. Below 10 ohm such a current stalls the
-transient's time step, and those resistors add under 0.4 % of the pair's
-``.noise`` at tt. The 1e15 ohm ties of floating nets add nothing. The series
-resistance of the cmim capacitors gets no source. Its share of the pair's ``.noise`` is printed as "no source"
-beside the shares of the groups.
+Extracted wiring resistors get no source, and neither does the series
+resistance of the cmim capacitors. With a trnoise current of 4kT/R across each
+wiring resistor, five runs of the extracted block scattered by 0.4 dB (one
+standard deviation) in the output density, outside the band as well as in it,
+against 0.06 dB without them, and the time step stalled at ngspice's default
+abstol. The wiring's share of the pair's ``.noise`` is printed beside the
+shares of the groups: 3.4 % at the balanced point and 9.9 % at the switched
+point at 2.45 GHz, on the extracted block at tt.
 
 The transient
 -------------
@@ -88,10 +90,7 @@ recorded, and ngspice takes their FFT without a window. The one-sided density
 of bin k is its squared peak amplitude times the record length over 2. The
 output density is the mean over every bin from 2.15 to 2.75 GHz (878 bins).
 The bins stay 50 MHz clear of the LO line at 2.1 GHz, and no IF tone is
-present. The transient runs with abstol at 0.1 nA. At the default 1 pA the
-end-resistance branches of the extracted rppd gate resistors stall the time
-step at the first trnoise breakpoints in about half of the runs, and the
-sources carry tens of nA.
+present.
 
 A second, short transient applies a -30 dBm tone at 350 MHz and reads the
 2.45 GHz line as the gain bench does. Its gain from the source's EMF (40 mV
@@ -137,10 +136,11 @@ Simplifications
 - The density follows the instantaneous LO voltage. The devices' own
   dynamics are in the transient, but the density at each instant is that of
   the frozen point.
-- Each source is white at its chosen frequency.
+- Each source is white, at the geometric mean of its densities at 350 MHz
+  and 2.45 GHz or at the frequency where it adds more.
 - One source stands for a group of devices in parallel, at the first
   device's pieces, so the wiring between the devices of a group is not
   weighted.
-- The cmim series resistance and wiring resistors under 10 ohm have no
-  source.
+- The wiring resistance and the cmim series resistance have no source, so
+  the figure of the extracted block leaves out their share.
 - trnoise cannot be seeded in ngspice 45, so a run cannot be repeated.

@@ -49,13 +49,13 @@ test noise-1.3 {a port is the bench's net} -body {
     list [noise::node RFP {VDD VSS RFP}] [noise::node VSS {VDD VSS RFP}]
 } -result {rfp 0}
 
-test noise-1.4 {wiring resistors from 10 ohm to 1 Gohm are kept, 0.5 ohm and the 1e15 ohm tie are not} -body {
+test noise-1.4 {wiring resistors below 1 Gohm are kept, the 1e15 ohm tie is not} -body {
     lmap resistor [dict get [case_mixer] wiring] {list [dict get $resistor name] [dict get $resistor ohm]}
-} -result {{rw0 43.6252}}
+} -result {{rw0 43.6252} {rw1 0.5}}
 
-test noise-1.5 {a wiring resistor just under 10 ohm is left out, one at 10 ohm kept} -body {
-    lmap resistor [noise::wiring {{Rw1 a b 9.99} {Rw2 a b 10}}] {dict get $resistor name}
-} -result rw2
+test noise-1.5 {a wiring resistor just under 1 Gohm is kept, one at 1 Gohm is not} -body {
+    lmap resistor [noise::wiring {{Rw1 a b 0.999e9} {Rw2 a b 1e9}}] {dict get $resistor name}
+} -result rw1
 
 test noise-1.6 {a device of a model without a source is refused} -body {
     noise::devices {{X9 a b c d nokit_nmos w=1u l=1u}}
@@ -160,6 +160,14 @@ test noise-5.3 {a group's density is taken where it adds more, in both orders} -
     set swapped [dict create 0.0 [dict create shares {a {2e-17 0 1e-17} b {1e-17 0 3e-17}}]]
     list [noise::choices $table 2] [noise::choices $swapped 2]
 } -result {{end 0} {0 end}}
+
+test noise-5.4 {densities within a factor of 2 give their geometric mean, in both orders} -body {
+    lmap densities {{1e-23 0 1.99e-23} {1.99e-23 0 1e-23}} {format %.4g [noise::white $densities 0]}
+} -result {1.411e-23 1.411e-23}
+
+test noise-5.5 {densities just past a factor of 2 give the chosen one, in both orders} -body {
+    list [noise::white {1e-23 0 2.01e-23} end] [noise::white {2.01e-23 0 1e-23} 0] [noise::white {1e-23 0 2.01e-23} 0]
+} -result {2.01e-23 2.01e-23 1e-23}
 
 test noise-6.1 {a density 1.01 dB above or below .noise fails the static check, 0.99 dB passes} -body {
     set results {}

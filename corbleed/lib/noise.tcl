@@ -100,11 +100,13 @@ proc noise::devices {body} {
     return $devices
 }
 
-# Wiring resistors of an extracted subcircuit body from 10 ohm to 1 Gohm. The
-# 1e15 ohm ties of floating nets add nothing. Below 10 ohm a trnoise current
-# of 4kT/R stalls the transient's time step, and those resistors add under
-# 0.4 % of the pair's .noise at tt.
-proc noise::wiring {body {least 10} {limit 1e9}} {
+# Wiring resistors of an extracted subcircuit body below 1 Gohm, whose share
+# of the pair's .noise is printed; the 1e15 ohm ties of floating nets are left
+# out. They get no trnoise source: with one
+# of 4kT/R on each, five runs of the extracted block scattered by 0.4 dB in
+# the output density outside the band as well as in it, against 0.06 dB
+# without, and the time step stalled at the default abstol.
+proc noise::wiring {body {limit 1e9}} {
     set resistors {}
     foreach line $body {
         set words [regexp -all -inline {\S+} $line]
@@ -115,7 +117,7 @@ proc noise::wiring {body {least 10} {limit 1e9}} {
         if {[llength $words] < 4 || ![string is double -strict $ohm] || $ohm <= 0} {
             error "wiring resistor $name has no value in ohm: '[string trim $line]'"
         }
-        if {$ohm >= $least && $ohm < $limit} {
+        if {$ohm < $limit} {
             lappend resistors [dict create name [string tolower $name] nodes [list $a $b] ohm $ohm]
         }
     }
@@ -452,7 +454,7 @@ proc noise::shares {pair groups {wiring {}}} {
             }
         }
         set sourced [lmap all $sourced value $part {expr {$all + $value}}]
-        lappend shares "wiring resistance ([llength $wiring])" $part
+        lappend shares "wiring resistance ([llength $wiring]), no source" $part
     }
     set source [lmap p [vector $pair onoise_rsp] n [vector $pair onoise_rsn] {expr {$p ** 2 + $n ** 2}}]
     lappend shares "IF source 200 ohm" $source
@@ -490,10 +492,11 @@ proc noise::sizing {plots groups levels {wiring {}}} {
     return $table
 }
 
-# Frequency at which each group's white density is taken: where the group
-# adds more to the pair's output noise over all levels. A bias device behind
-# a bypass capacitor reaches the output through other paths at 2.45 GHz, so
-# its density there is far from its density at 350 MHz.
+# Frequency at which a group's white density is taken where its densities at
+# 350 MHz and 2.45 GHz differ by more than a factor of 2: where the group adds
+# more to the pair's output noise over all levels. A bias device behind a
+# bypass capacitor reaches the output through other paths at 2.45 GHz, so its
+# density there is far from its density at 350 MHz.
 proc noise::choices {table count} {
     set choices {}
     for {set index 0} {$index < $count} {incr index} {
@@ -507,6 +510,18 @@ proc noise::choices {table count} {
         lappend choices [expr {$high > $low ? "end" : 0}]
     }
     return $choices
+}
+
+# White density of a group from its densities at 350 MHz and 2.45 GHz: their
+# geometric mean where they are within a factor of 2, which splits the error
+# evenly between the two, else the density at the chosen frequency
+proc noise::white {densities choice} {
+    set low [lindex $densities 0]
+    set high [lindex $densities end]
+    if {$low > 0 && $high > 0 && $high <= 2 * $low && $low <= 2 * $high} {
+        return [expr {sqrt($low * $high)}]
+    }
+    return [lindex $densities $choice]
 }
 
 # trnoise amplitude, V rms, of a white density in V^2/Hz at a sample interval
@@ -529,7 +544,7 @@ proc noise::source_lines {groups table ports interval} {
     foreach group $groups {
         set points {}
         foreach level $levels {
-            set density [lindex [dict get $table $level densities] $index [lindex $choices $index]]
+            set density [white [lindex [dict get $table $level densities] $index] [lindex $choices $index]]
             lappend points $level [format %.6g [expr {sqrt($density / $unit_density)}]]
         }
         incr index
@@ -538,18 +553,6 @@ proc noise::source_lines {groups table ports interval} {
         set table_points [list -10 [lindex $points 1] {*}$points 10 [lindex $points end]]
         lappend lines "VNZ$index nz$index 0 dc 0 trnoise([format %.6g $unit] $interval 0 0)" \
             "BNZ$index [join [lmap node [dict get $group nodes] {node $node $ports}]] I = v(nz$index) * pwl(v(lop,lon), [join $table_points {, }])"
-    }
-    return $lines
-}
-
-# Current sources of the wiring resistors' thermal noise at the circuit's temperature
-proc noise::wiring_lines {wiring ports kelvin interval} {
-    variable boltzmann
-    set lines {}
-    set index 0
-    foreach resistor $wiring {
-        set unit [format %.6g [amplitude [expr {4 * $boltzmann * $kelvin / [dict get $resistor ohm]}] $interval]]
-        lappend lines "IWZ[incr index] [join [lmap node [dict get $resistor nodes] {node $node $ports}]] dc 0 trnoise($unit $interval 0 0)"
     }
     return $lines
 }
@@ -564,7 +567,7 @@ proc noise::source_noise {kelvin interval} {
 
 # Transient deck of the output noise, its spectrum written for the band
 # average; LO is "run" or a frozen level
-proc noise::transient_deck {header netlist ports cell groups wiring table lo circuit kelvin samples {devices 1}} {
+proc noise::transient_deck {header netlist ports cell groups table lo kelvin samples {devices 1}} {
     variable if_hz
     variable lo_hz
     variable lo_peak
@@ -577,14 +580,11 @@ proc noise::transient_deck {header netlist ports cell groups wiring table lo cir
         "* LO frozen at 16 phases of its period. Its density at each phase is the" \
         "* group's output noise at both outputs over the output of a unit current at the" \
         "* same place, and a pwl of the LO pins' voltage scales a unit trnoise to follow" \
-        "* it. Each wiring resistor gets 4kT/R. The IF source's 200 ohm is two trnoise" \
-        "* voltages of 4kT 100 ohm each. The time step and the trnoise interval are" \
-        "* 1/128 of the IF period, and the output spectrum is an FFT of a power of two" \
-        "* of samples after two IF periods of settle." \
-        "* abstol is 0.1 nA, because the rppd end-resistance branches of the" \
-        "* extracted netlist otherwise stall at the first trnoise breakpoints. The" \
-        "* sources carry tens of nA." \
-        ".options klu abstol=1e-10"]
+        "* it. The IF source's 200 ohm is two trnoise voltages of 4kT 100 ohm each." \
+        "* Extracted wiring resistors get no source. The time step and the trnoise" \
+        "* interval are 1/128 of the IF period, and the output spectrum is an FFT of a" \
+        "* power of two of samples after two IF periods of settle." \
+        ".options klu"]
     lappend lines {*}[bench $header $netlist $ports $cell [source_noise $kelvin $step]]
     if {$lo eq "run"} {
         set half [expr {$lo_peak / 2.0}]
@@ -594,7 +594,7 @@ proc noise::transient_deck {header netlist ports cell groups wiring table lo cir
         lappend lines {*}[frozen_lo]
     }
     if {$devices} {
-        lappend lines {*}[source_lines $groups $table $ports $step] {*}[wiring_lines $wiring $ports $circuit $step]
+        lappend lines {*}[source_lines $groups $table $ports $step]
     }
 
     # Settle two IF periods, then record a power of two of samples, because
@@ -723,9 +723,8 @@ proc noise::tone_deck {mixer header} {
 proc noise::output_density {mixer header folder lo kelvin samples bands {devices 1}} {
     variable if_hz
     variable per_period
-    set circuit [kelvin $header]
     dict with mixer {
-        set deck [transient_deck $header $netlist $ports $cell $groups $wiring $table $lo $circuit $kelvin $samples $devices]
+        set deck [transient_deck $header $netlist $ports $cell $groups $table $lo $kelvin $samples $devices]
     }
     set values [kit::printed [kit::run $folder output $deck spectrum.raw]]
     set written [dict get [kit::expect $values samples "noise transient"] samples]
