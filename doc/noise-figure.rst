@@ -59,19 +59,21 @@ A trnoise source is white, but the densities at 350 MHz and 2.45 GHz differ.
 The input pair's rises by about 20 % between the two. Where a group's two
 densities are within a factor of 2, its source takes their geometric mean,
 which splits the error evenly between the two frequencies (under 0.4 dB for
-the input pair). A bias NMOS behind the VBP bypass capacitor reaches the
+the input pair of the schematic at tt). A bias NMOS behind the VBP bypass capacitor reaches the
 output through other paths at 2.45 GHz, so its density there is hundreds of
 times its density at 350 MHz. Such a group takes the density at the frequency
 where it adds more to the pair's output noise, summed over the levels.
 
 Extracted wiring resistors get no source, and neither does the series
-resistance of the cmim capacitors. With a trnoise current of 4kT/R across each
-wiring resistor, five runs of the extracted block scattered by 0.4 dB (one
-standard deviation) in the output density, outside the band as well as in it,
-against 0.06 dB without them, and the time step stalled at ngspice's default
-abstol. The wiring's share of the pair's ``.noise`` is printed beside the
-shares of the groups: 3.4 % at the balanced point and 9.9 % at the switched
-point at 2.45 GHz, on the extracted block at tt.
+resistance of the cmim capacitors. A trnoise current of 4kT/R across each
+wiring resistor was tried on commit da4794c. Five runs of the extracted block
+then scattered with a standard deviation of 0.39 dB in the output density
+from 2.15 to 2.75 GHz and 0.36 dB from 1.5 to 2.05 GHz, where three runs of
+the same deck without those sources scattered by 0.15 dB and 0.06 dB. The
+time step also stalled at ngspice's default abstol. The wiring's share of the
+pair's ``.noise`` is printed beside the shares of the groups, and
+reports/noise-figure.md gives it for the extracted block at tt (3.5 % at the
+balanced point and 10.3 % at the positive peak at 2.45 GHz).
 
 The transient
 -------------
@@ -88,7 +90,7 @@ The trnoise interpolation shapes each source by sinc^4, which is -0.09 dB at
 2.45 GHz. After two IF periods of settle, 65536 samples (1463 ns) are
 recorded, and ngspice takes their FFT without a window. The one-sided density
 of bin k is its squared peak amplitude times the record length over 2. The
-output density is the mean over every bin from 2.15 to 2.75 GHz (878 bins).
+output density is the mean over every bin from 2.15 to 2.75 GHz (877 bins).
 The bins stay 50 MHz clear of the LO line at 2.1 GHz, and no IF tone is
 present.
 
@@ -101,7 +103,7 @@ band (4.55 GHz, converted by the LO) is part of the output density only, as
 the SSB noise figure counts it.
 
 The record and the band set the figure's spread, because trnoise takes no seed
-and every run draws new noise. 878 bins give a standard deviation of about
+and every run draws new noise. 877 bins give a standard deviation of about
 0.15 dB. reports/noise-figure.md gives five runs.
 
 Static check
@@ -112,8 +114,10 @@ holds the LO at DC at the balanced point and at the positive peak. For each,
 a transient with every trnoise source (65536 samples) gives the output
 density from 150 to 550 MHz and from 2.15 to 2.75 GHz. ``.noise`` of the same
 circuit gives the mean over 9 points of each band. They must agree within
-1 dB. The white density of each group is exact only at the frequency that
-it was taken at, so the check also shows what whiteness costs.
+1 dB. The white density of each group is exact only between the two
+frequencies, so the check also shows what whiteness costs. At the positive
+peak the transient read 0.65, 0.58 and 0.59 dB under ``.noise`` from 2.15 to
+2.75 GHz in the CI runs of 49acb63 and 2d81cba and in reports/noise-figure.md.
 
 The test noise-9.1 compares the output density from the source alone, with
 the LO running and every device source off, against 4kTR G^2 from the gain
@@ -128,7 +132,9 @@ single trnoise voltage back from its FFT within 0.5 dB.
 
 Because the image band converts so strongly, even a noiseless mixer would show
 an SSB noise figure near 10 log(1 + 0.84) = 2.6 dB from the source's own noise
-at 4.55 GHz, with the gains of the schematic at tt.
+at 4.55 GHz. The gains are those that noise-9.2 printed in the CI run of commit
+49acb63 (37.73 mV at 2.45 GHz from 350 MHz and 34.53 mV from 4.55 GHz, on the
+schematic at tt).
 
 Simplifications
 ---------------

@@ -206,7 +206,7 @@ test noise-10.4 {the report names the mean, the spread and each sweep point's tr
     foreach run {1 2 3 4 5} figure {14.0 14.2 13.8 14.1 13.9} {
         lappend runs $run [dict replace $values nf_ssb_db $figure]
     }
-    set text [noise::report $runs {{noise-check: PASS}} [list ratio00_on $values ratio30_off $values ratio60_on $values] abc1234]
+    set text [noise::report $runs {{noise: shares}} {{noise-check: PASS}} [list ratio00_on $values ratio30_off $values ratio60_on $values] abc1234]
     list [regexp {mean is 14.00 dB and the spread \(greatest less least\) is 0.40 dB over 5 runs} $text] \
         [regexp {\| 30 % \| off \| 14.00 \| -2.20 \| 8.000 \| does not improve \|} $text] \
         [regexp {\| 60 % \| on \| 14.00 \| -2.20 \| 8.000 \| falls with more bleeding \|} $text] \

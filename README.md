@@ -74,7 +74,7 @@ The netlist is committed as netlist/mixer.spice, and sign-off holds it equal to 
     corbleed/corbleed crossings [-c CONFIG] [-v VALUES] [-o FILE]
     corbleed/corbleed noise [-n NETLIST] [-e HEADER] [-o FOLDER] [-s SAMPLES]
     corbleed/corbleed noise-check [-n NETLIST] [-o FOLDER] [-s SAMPLES]
-    corbleed/corbleed noise-report [-f FOLDER] [-c LOG] [-o FILE]
+    corbleed/corbleed noise-report [-f FOLDER] [-c LOG] [-r COMMIT] [-o FILE]
     corbleed/corbleed tables [-o FOLDER]
     corbleed/corbleed check-tables [-t FOLDER] [-p FILE]
     corbleed/corbleed charts [-t FOLDER] [-o FOLDER]
