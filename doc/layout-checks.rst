@@ -1,0 +1,112 @@
+Layout checks
+=============
+
+Beside DRC and LVS, which ``signoff`` runs with the kit's decks, the block has
+two checks of its own on the layout. The pair symmetry check reads the
+RC-extracted netlist, and the guard ring check reads the GDS. Both run in
+``signoff run`` as benches with rows of the project's own in
+signoff/mixer.toml.
+
+Pair symmetry
+-------------
+
+``corbleed symmetry`` reads every capacitor of the extracted netlist that
+``signoff`` hands it. A net's pieces (``NET__*``) are joined by their name,
+and a capacitor between two pieces of one net adds nothing. For each of LOP,
+LON, RFP and RFN it sums the capacitance to ground and to every other net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Row and limit
+   * - ``lo_cap_ff``, ``rf_cap_ff``
+     - mean of the pair's two totals, in fF
+     - printed only
+   * - ``lo_cap_mismatch_pct``
+     - difference of LOP and LON over their mean
+     - lo_cap_symmetry, at most 100 %
+   * - ``rf_cap_mismatch_pct``
+     - difference of RFP and RFN over their mean
+     - rf_cap_symmetry, at most 7 %
+   * - ``lo_rf_coupling_mismatch_ff``
+     - LOP-to-RFP plus LON-to-RFN coupling less LOP-to-RFN plus LON-to-RFP
+       coupling, in fF
+     - lo_rf_coupling_symmetry, at most 0.15 fF
+
+Each limit is the asymmetry that would add 0.5 mV of LO feedthrough or 0.1 dB
+of gain between the two halves, whichever comes first. The sizes come from
+``corbleed size design/mixer.tcl``: RL is 1501 ohm and each output carries
+74.2 fF, so the output pole is at 1.43 GHz.
+
+LO-to-RF coupling. Each LO pin swings 0.3 V peak. A coupling difference D
+drives a differential current of 2 pi f D 0.3 V into the outputs, which see
+RL in parallel with the output capacitance, 844 ohm at 2.1 GHz. 0.5 mV of LO
+feedthrough needs D = 0.5 mV / (2 pi 2.1 GHz x 0.3 V x 844 ohm) = 0.15 fF.
+On the schematic at tt, 0.15 fF from LOP to RFP gives 0.47 mV in the loft
+bench (test symmetry-5.1).
+
+RF pair. At 2.45 GHz the output is 1.71 times past its pole, so a relative
+change of the output capacitance moves the gain of that half by 8.69 x
+1.71^2 / (1 + 1.71^2) = 6.5 dB per unit. 0.1 dB needs 1.5 % of 74.2 fF, which
+is 1.15 fF. The extracted RF pins carry 16.3 fF each, so the limit is 7 % of
+their mean. On the schematic at tt, 1.15 fF more at RFP moves the halves of
+the gain bench apart by 0.090 dB (test symmetry-5.2).
+
+LO pair. The LO reaches the pins through the source's 10 pF, so a capacitance
+difference between the pins splits their amplitudes unevenly. The difference
+of the two pins is unchanged to first order and the rest is common to all four
+switches, so neither criterion is reached. On the schematic at tt, 100 fF more
+at LOP (ten times the pins' own 9.5 fF) moved the LO feedthrough by under
+1 uV and the halves by under 0.001 dB (test symmetry-5.3). The same 100 fF
+moved the LO feedthrough of three mismatch samples by at most 4 uV. The row
+holds the mismatch at 100 % of the pair's mean, well inside what was
+simulated, to catch a layout that leaves one LO line far longer than the
+other.
+
+On the layout of commit 0aace45, ``signoff sim signoff/mixer.toml symmetry``
+printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ``lo_cap_ff``
+     - 9.53 fF
+   * - ``lo_cap_mismatch_pct``
+     - 1.52 %
+   * - ``rf_cap_ff``
+     - 16.26 fF
+   * - ``rf_cap_mismatch_pct``
+     - 0.25 %
+   * - ``lo_rf_coupling_mismatch_ff``
+     - 0.0004 fF
+
+The reader is checked against a wire whose capacitance is known by hand. Test
+symmetry-4.1 draws a metal2 wire of 100 um by 0.5 um in Magic, extracts it
+with the kit's rules and reads it back. 50 um2 at 18.180 aF/um2 and 201 um at
+34.798 aF/um, the kit's unit capacitances of metal2 to substrate, give
+7.903 fF, and the extraction reads 7.903 fF. Test symmetry-1.1 reads a
+synthetic extracted netlist with known sums.
+
+Planted layout faults
+---------------------
+
+The two planted faults of the switching quad are caught by LVS. Each was also
+applied to a copy of commit 0aace45's tree, its layout was built and
+``signoff sim signoff/mixer.toml symmetry --corner tt`` was run on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Symmetry figures
+     - Symmetry rows that fail
+   * - opened_switch_gate
+     - LO mismatch 10.2 %, RF mismatch 0.25 %, coupling difference 0.184 fF
+     - lo_rf_coupling_symmetry
+   * - swapped_quad_drain
+     - LO mismatch 1.5 %, RF mismatch 33.1 %, coupling difference 0.356 fF
+     - rf_cap_symmetry and lo_rf_coupling_symmetry

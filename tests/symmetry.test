@@ -1,0 +1,118 @@
+# Tests of the pair symmetry of the extracted block
+
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root corbleed lib kit.tcl]
+source [file join $root corbleed lib netlist.tcl]
+source [file join $root corbleed lib sizing.tcl]
+source [file join $root corbleed lib check_sizing.tcl]
+source [file join $root corbleed lib crossings.tcl]
+source [file join $root corbleed lib noise.tcl]
+source [file join $root corbleed lib symmetry.tcl]
+set cases [file join $root tests cases]
+set scratch [makeDirectory symmetry_scratch]
+
+# Figures of a subcircuit body, rounded for comparison
+proc rounded {figures} {
+    dict map {name value} $figures {format %.4g $value}
+}
+
+# Bench on the schematic at tt with extra elements before the mixer; the
+# gain bench also prints the 2.45 GHz line of each half
+proc bench_with {name bench extra} {
+    global root scratch
+    set deck [sizecheck::gain_deck [file join $root benches $bench] [file normalize [file join $root build netlist mixer.spice]] tt]
+    regsub {\nXDUT} $deck "\n[join $extra \n]\nXDUT" deck
+    regsub {print cg_db} $deck "let rfp_mvpk = 1000*amplitude(v(rfp)\[first,last\], 2.45e9)\nlet rfn_mvpk = 1000*amplitude(v(rfn)\[first,last\], 2.45e9)\nprint rfp_mvpk rfn_mvpk\nprint cg_db" deck
+    return [kit::printed [kit::run [file join $scratch $name] run $deck]]
+}
+
+# Gain difference of the halves in dB
+proc halves {values} {
+    return [expr {20 * log10([dict get $values rfp_mvpk] / [dict get $values rfn_mvpk])}]
+}
+
+test symmetry-1.1 {the pairs' sums, mismatches and coupling difference of the case, by hand} -body {
+    rounded [symmetry::measure [file join $cases symmetry_extracted.spice] mixer]
+} -result {lo_cap_ff 13.4 lo_cap_mismatch_pct 14.93 rf_cap_ff 20.9 rf_cap_mismatch_pct 5.263 lo_rf_coupling_mismatch_ff 0.3}
+
+test symmetry-1.2 {a capacitor between two pieces of one net adds nothing} -body {
+    symmetry::couplings [symmetry::capacitors {{C1 LOP LOP__label4xt2 5f}}]
+} -result {}
+
+test symmetry-1.3 {values with and without a suffix are read in farads} -body {
+    lmap text {2.86488e-16 7.9034f 1p 0.5fF} {format %.6g [symmetry::farads $text]}
+} -result {2.86488e-16 7.9034e-15 1e-12 5e-16}
+
+test symmetry-2.1 {a garbled capacitor value fails with its name} -body {
+    symmetry::capacitors {{C7 RFP VSS 20x}}
+} -returnCodes error -result {capacitor C7: '20x' is not a capacitance}
+
+test symmetry-2.2 {a capacitor line without a value fails} -body {
+    symmetry::capacitors {{C7 RFP VSS}}
+} -returnCodes error -result {capacitor line 'C7 RFP VSS' has no value}
+
+test symmetry-2.3 {a pair net missing from the extracted netlist fails} -body {
+    symmetry::figures [symmetry::couplings [symmetry::capacitors {{C0 LOP VSS 1f} {C1 RFP VSS 1f} {C2 RFN VSS 1f}}]]
+} -returnCodes error -result {net LON is missing from the extracted netlist}
+
+test symmetry-2.4 {a missing netlist file fails} -body {
+    symmetry::measure [file join $cases no_such.spice] mixer
+} -returnCodes error -match glob -result {*no_such.spice is missing}
+
+test symmetry-3.1 {the worst pair is the one further past its share of the limit, in both orders} -body {
+    list [symmetry::worst {lo 50 100 rf 4 7}] [symmetry::worst {rf 4 7 lo 50 100}] \
+        [symmetry::worst {lo 80 100 rf 4 7}] [symmetry::worst {rf 4 7 lo 80 100}]
+} -result {rf rf lo lo}
+
+test symmetry-3.2 {no pair to pick from fails} -body {
+    symmetry::worst {}
+} -returnCodes error -result {no pair to pick the worst of}
+
+test symmetry-3.3 {the limits come from the project's rows} -body {
+    symmetry::limits [list [file join $root signoff mixer.limits.toml] [file join $root signoff mixer.toml]]
+} -result {lo 100 rf 7}
+
+test symmetry-4.1 {a metal2 wire extracted by Magic reads as its area and perimeter times the kit's unit capacitances, within 1.3} -body {
+    # 100 um by 0.5 um: 50 um2 at 18.180 aF/um2 and 201 um at 34.798 aF/um
+    set folder [file join $scratch wire]
+    file mkdir $folder
+    netlist::save [join {
+        "crashbackups stop" "drc off" "cellname create wire" "load wire" "box 0um 0um 100um 0.5um" "paint metal2"
+        "box 0um 0um 0.3um 0.3um" "label A c metal2" "extract do local" "ext2spice cthresh 0" "ext2spice subcircuit top on"
+        "extract all" "ext2spice -o wire.spice" "quit -noprompt"} \n]\n [file join $folder wire.tcl]
+    set here [pwd]
+    cd $folder
+    catch {exec magic -dnull -noconsole -rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] wire.tcl < /dev/null >& magic.log}
+    cd $here
+    lassign [noise::subcircuit [noise::contents [file join $folder wire.spice]] wire] ports body
+    set extracted [symmetry::total [symmetry::couplings [symmetry::capacitors $body]] a]
+    set hand [expr {(50 * 18.180 + 201 * 34.798) / 1000.0}]
+    puts "symmetry-4.1: extracted [format %.3f $extracted] fF, by hand [format %.3f $hand] fF"
+    expr {$extracted / $hand < 1.3 && $hand / $extracted < 1.3}
+} -result 1
+
+test symmetry-5.1 {0.15 fF more from LOP to RFP gives about 0.5 mV of LO feedthrough on the schematic} -body {
+    set values [bench_with coupling loft.sp {"CX lop rfp 0.15f"}]
+    puts "symmetry-5.1: LO feedthrough [format %.3f [dict get $values lo_mvpk]] mV"
+    expr {[dict get $values lo_mvpk] > 0.35 && [dict get $values lo_mvpk] < 0.65}
+} -result 1
+
+test symmetry-5.2 {1.15 fF more at RFP moves the halves' gain apart by about 0.1 dB on the schematic} -body {
+    set base [halves [bench_with rf_base gain.sp {}]]
+    set moved [halves [bench_with rf_moved gain.sp {"CX rfp 0 1.15f"}]]
+    puts "symmetry-5.2: halves [format %+.4f $base] dB, with 1.15 fF at RFP [format %+.4f $moved] dB"
+    expr {abs($moved - $base) > 0.07 && abs($moved - $base) < 0.13}
+} -result 1
+
+test symmetry-5.3 {100 fF more at LOP moves neither the LO feedthrough by 0.5 mV nor the halves by 0.1 dB} -body {
+    set feedthrough [dict get [bench_with lo_loft loft.sp {"CX lop 0 100f"}] lo_mvpk]
+    set moved [halves [bench_with lo_gain gain.sp {"CX lop 0 100f"}]]
+    set base [halves [bench_with lo_base gain.sp {}]]
+    puts "symmetry-5.3: LO feedthrough [format %.2e $feedthrough] mV, halves moved [format %+.4f [expr {$moved - $base}]] dB"
+    expr {$feedthrough < 0.5 && abs($moved - $base) < 0.1}
+} -result 1
+
+cleanupTests
