@@ -1,0 +1,141 @@
+# Substrate guard ring check
+
+import sys
+
+import pya
+
+# GDS layers of SG13G2
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_TEXT = (8, 25)
+PSD = (14, 0)
+NWELL = (31, 0)
+MIM = (36, 0)
+POLYRES = (128, 0)
+
+# Require a contact within 1 um of every point of the ring, so that no
+# stretch of it is left without a tie to its metal1
+REACH_UM = 1.0
+
+
+# Stop on a layout that cannot be read
+def refuse(message):
+    print("guard_ring: error: " + message, file=sys.stderr)
+    sys.exit(1)
+
+
+# Collect the shapes of one layer under the top cell
+def shapes(layout, top, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return pya.Region()
+    return pya.Region(top.begin_shapes_rec(index))
+
+
+# Format a box in um
+def where(box, dbu):
+    b = box.to_dtype(dbu)
+    return "(%.2f, %.2f) to (%.2f, %.2f)" % (b.left, b.bottom, b.right, b.top)
+
+
+# Print the result with its reason
+def result(passed, reason):
+    print(reason)
+    print("guard_ring = %d" % (1 if passed else 0))
+    sys.exit(0)
+
+
+# Read the layout
+path = globals().get("gds")
+if not path:
+    refuse("no layout given, run with -rd gds=PATH")
+try:
+    with open(path, "rb") as handle:
+        head = handle.read(4)
+except OSError as problem:
+    refuse("cannot read %s: %s" % (path, problem.strerror))
+if head != b"\x00\x06\x00\x02":
+    refuse("%s is not a GDS file" % path)
+layout = pya.Layout()
+try:
+    layout.read(path)
+except Exception as problem:
+    refuse("cannot read %s as GDS: %s" % (path, problem))
+tops = layout.top_cells()
+if not tops:
+    refuse("%s has no top cell" % path)
+if len(tops) > 1:
+    refuse("%s has %d top cells, not one" % (path, len(tops)))
+top = tops[0]
+dbu = layout.dbu
+
+# Find the substrate tap and the devices
+#
+# The kit draws an rppd body on PolyRes alone, with GatPoly only under its
+# two heads, so PolyRes is the body.
+nwell = shapes(layout, top, NWELL)
+gatpoly = shapes(layout, top, GATPOLY)
+activ = shapes(layout, top, ACTIV)
+tap = (activ & shapes(layout, top, PSD)) - nwell - gatpoly
+devices = {
+    "transistor gate": (gatpoly & activ) - shapes(layout, top, POLYRES),
+    "rppd body": shapes(layout, top, POLYRES).merged(),
+    "cmim plate": shapes(layout, top, MIM).merged(),
+}
+count = sum(region.count() for region in devices.values())
+if count == 0:
+    result(False, "no transistor gate, rppd body or cmim plate in %s" % top.name)
+
+# Pick the closed loop of tap that encloses the most devices
+best = None
+for polygon in tap.each_merged():
+    if polygon.holes() == 0:
+        continue
+    outline = pya.Region(pya.Polygon(list(polygon.each_point_hull())))
+    enclosed = sum(region.inside(outline).count() for region in devices.values())
+    if best is None or (enclosed, outline.area()) > best[0]:
+        best = ((enclosed, outline.area()), polygon, outline)
+if best is None:
+    pieces = tap.merged()
+    result(False, "the substrate tap forms no closed ring, %d open %s within %s"
+           % (pieces.count(), "piece" if pieces.count() == 1 else "pieces", where(pieces.bbox(), dbu)))
+(enclosed, _), polygon, outline = best
+ring = pya.Region(polygon)
+span = where(ring.bbox(), dbu)
+
+# Check the contacts along the ring
+contacts = shapes(layout, top, CONT) & ring
+bare = ring - contacts.sized(int(round(REACH_UM / dbu)))
+if not bare.is_empty():
+    result(False, "ring %s has no contact within %.1f um of %s"
+           % (span, REACH_UM, where(bare.bbox(), dbu)))
+
+# Check the metal1 over the ring
+metal1 = shapes(layout, top, METAL1)
+uncovered = ring - metal1
+if not uncovered.is_empty():
+    result(False, "ring %s lacks metal1 over %s" % (span, where(uncovered.bbox(), dbu)))
+
+# Check every device lies inside
+outside = [(kind, polygon) for kind, region in devices.items()
+           for polygon in region.not_inside(outline).each()]
+if outside:
+    kind, polygon = outside[0]
+    result(False, "ring %s leaves %d of %d devices outside, the first a %s at %s"
+           % (span, len(outside), count, kind, where(polygon.bbox(), dbu)))
+
+# Check the VSS label on the ring metal1
+index = layout.find_layer(*METAL1_TEXT)
+labels = pya.Texts() if index is None else pya.Texts(top.begin_shapes_rec(index)).with_text("VSS", False)
+found = labels.interacting(metal1.interacting(ring))
+if found.is_empty():
+    places = ", ".join("(%.2f, %.2f)" % (t.x * dbu, t.y * dbu) for t in labels.each())
+    result(False, "ring %s carries no VSS label on its metal1 (VSS labels on metal1: %s)"
+           % (span, places or "none"))
+
+# Report the ring
+label = next(iter(found.each()))
+result(True, "ring %s encloses %d devices, is contacted and covered by metal1, and carries VSS at (%.2f, %.2f)"
+       % (span, enclosed, label.x * dbu, label.y * dbu))
