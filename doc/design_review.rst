@@ -24,7 +24,7 @@ Each finding of the design review of the architecture (R1 to R7) and each case o
    * - R3. The guard ring check cannot see the ring, because substrate taps are wires in the extracted netlist.
      - medium
      - A ring check that reads the layout geometry, and an LO-to-RF coupling comparison on the extracted netlist.
-     - Not built. Pending rows corbleed:symmetry and corbleed:fault:deleted_guard_ring.
+     - The guard_ring row reads the ring from the GDS (layout/guard_ring.py), and the planted fault deleted_guard_ring, which removes the ring, must fail it in every ``signoff run``. tests/ring.test fails a ring with a gap. The rows lo_cap_symmetry, rf_cap_symmetry and lo_rf_coupling_symmetry compare the extracted pairs and each LO pin's coupling to each RF pin. doc/layout-checks.rst gives the limits and what the layout faults fail.
    * - R4. A tripled bleed width cannot fail the supply current, because the NMOS mirrors fix the total.
      - medium
      - A command fault on ``corbleed check-sizing``, which compares the bleed and switch pair currents with predictions from the design inputs. The patch goes into the netlist writer after the prediction.

@@ -91,6 +91,40 @@ with the kit's rules and reads it back. 50 um2 at 18.180 aF/um2 and 201 um at
 7.903 fF, and the extraction reads 7.903 fF. Test symmetry-1.1 reads a
 synthetic extracted netlist with known sums.
 
+Guard ring
+----------
+
+LVS cannot see the substrate guard ring, because the substrate is VSS with or
+without it. layout/guard_ring.py reads build/layout/mixer.gds with KLayout in
+batch (``klayout -b -r layout/guard_ring.py -rd gds=PATH -rd netlist=PATH``)
+and prints ``guard_ring`` as 1 only for a ring that meets every condition
+below, with the ring it found or the first condition that failed on the line
+before.
+
+- The substrate tap (Activ under pSD, outside NWell and GatPoly) forms a
+  closed loop.
+- Every transistor gate (GatPoly over Activ), rppd body (PolyRes) and cmim
+  plate (MIM) lies inside the loop.
+- A contact lies within 1 um of every point of the loop, and metal1 covers
+  all of it.
+- The VSS label sits on the loop's metal1.
+- The number of devices inside equals the number of kit devices in the
+  extracted netlist, because the extraction writes one device for each gate
+  area, rppd body and cmim plate.
+
+A layout that is missing, is not GDS or has no top cell, and a netlist that
+cannot be read, make the script exit 1. On the layout of commit 0aace45 it
+found the ring from (-82.46, 0.00) to (82.46, 109.08) um around 157 devices
+(144 gates, 8 rppd bodies and 5 cmim plates), with VSS at (-82.31, 54.54) um.
+tests/ring.test checks a good ring, a ring with a gap, a device outside, the
+VSS label elsewhere, a stretch of tap without metal1, a side without
+contacts, a device count one more and one less than the netlist's, and the
+unreadable files.
+
+The planted fault deleted_guard_ring removes the four tap strips of the ring
+from layout/mixer.tcl. On a copy with it applied, the check printed that the
+substrate tap forms no closed ring and ``guard_ring = 0``.
+
 Planted layout faults
 ---------------------
 

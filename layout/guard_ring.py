@@ -15,6 +15,9 @@ NWELL = (31, 0)
 MIM = (36, 0)
 POLYRES = (128, 0)
 
+# Kit devices of the extracted netlist
+DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
+
 # Require a contact within 1 um of every point of the ring, so that no
 # stretch of it is left without a tie to its metal1
 REACH_UM = 1.0
@@ -134,6 +137,38 @@ if found.is_empty():
     places = ", ".join("(%.2f, %.2f)" % (t.x * dbu, t.y * dbu) for t in labels.each())
     result(False, "ring %s carries no VSS label on its metal1 (VSS labels on metal1: %s)"
            % (span, places or "none"))
+
+# Compare the enclosed devices with the extracted netlist
+#
+# The extraction writes one device for each gate area, rppd body and cmim
+# plate, so the two counts must agree. This holds the layout that was read to
+# the circuit that was signed off.
+netlist = globals().get("netlist")
+if netlist:
+    try:
+        with open(netlist) as handle:
+            lines = handle.read().splitlines()
+    except OSError as problem:
+        refuse("cannot read %s: %s" % (netlist, problem.strerror))
+    inside = False
+    extracted = 0
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == top.name
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            models = [word for word in words[1:] if "=" not in word]
+            if models and models[-1] in DEVICE_MODELS:
+                extracted += 1
+    if extracted == 0:
+        refuse("%s holds no device of %s" % (netlist, top.name))
+    if extracted != enclosed:
+        result(False, "ring %s encloses %d devices of the layout, but the extracted netlist holds %d"
+               % (span, enclosed, extracted))
 
 # Report the ring
 label = next(iter(found.each()))

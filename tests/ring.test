@@ -16,9 +16,10 @@ testConstraint blockLayout [file exists $block]
 #
 # Tcl adds a line of its own to the output of a failing command, so it is
 # taken off.
-proc check {path} {
+proc check {path {netlist ""}} {
     global script
-    set status [catch {exec klayout -b -r $script -rd gds=$path 2>@1} output options]
+    set extra [expr {$netlist eq "" ? {} : [list -rd netlist=$netlist]}]
+    set status [catch {exec klayout -b -r $script -rd gds=$path {*}$extra 2>@1} output options]
     set code [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}]
     regsub {\n?child process exited abnormally$} $output {} output
     return [list $code {*}[split [string trim $output] \n]]
@@ -91,5 +92,28 @@ test ring-3.3 {a GDS file cut short is an error} -body {
 test ring-3.4 {a GDS file without a top cell is an error} -body {
     case empty
 } -match glob -result {1 {guard_ring: error: */empty.gds has no top cell}}
+
+# Write a netlist of the good case's cell with a number of devices
+proc netlist_with {count} {
+    global scratch
+    set lines [list "* netlist of the good ring case" ".subckt ring_good VSS"]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend lines "X$i a$i b$i cap_cmim l=5u w=5u"
+    }
+    lappend lines ".ends"
+    set path [file join $scratch devices$count.spice]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
+test ring-4.1 {the devices inside agree with the extracted netlist's count, one more or less fails} -body {
+    lmap count {2 1 3} {lindex [check [file join $scratch good.gds] [netlist_with $count]] end}
+} -result {{guard_ring = 1} {guard_ring = 0} {guard_ring = 0}}
+
+test ring-4.2 {a missing netlist cannot be read} -body {
+    lrange [check [file join $scratch good.gds] [file join $scratch no_such.spice]] 0 1
+} -match glob -result {1 {guard_ring: error: cannot read *no_such.spice: No such file or directory}}
 
 cleanupTests

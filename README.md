@@ -140,7 +140,7 @@ Only a last line of SIGNOFF PASS means that the block is signed off. SIGNOFF OPE
 | benches/gain.sp | `cg_db`, `lo2_mvpk`, `image_dbc` | IF at -30 dBm with the LO, two whole IF periods after settling, read at the exact 350 MHz, 2.45 GHz, 4.2 GHz and 1.75 GHz bins |
 | benches/p1db.sp | `op1db_mvpk`, `ip1db_dbm` | IF stepped from -30 to 0 dBm in ten levels at whole IF periods in one transient, each level read as in the gain bench over two IF periods after one of settling, and the 1 dB point interpolated in dB between the two levels around it |
 | benches/ip3.sp | `oip3_mvpk` | two IF tones at 315 and 385 MHz with the LO, at -35 and then -25 dBm each, a record of one 35 MHz period after a settle of six, read at the exact 2.415 and 2.485 GHz tone bins and the 2.345 and 2.555 GHz product bins |
-| layout/guard_ring.py | `guard_ring` | the geometry of build/layout/mixer.gds, read by KLayout, 1 for a guard ring that meets every condition below and 0 otherwise |
+| layout/guard_ring.py | `guard_ring` | the geometry of build/layout/mixer.gds, read by KLayout, 1 for a guard ring that meets every condition below and 0 otherwise; the method is in doc/layout-checks.rst |
 | `corbleed noise` | `nf_ssb_db` | trnoise sources sized by `.noise` at 16 frozen LO phases, one transient of 65536 samples at 1/128 of the IF period with the LO running and the IF source at rest, output density from 2.15 to 2.75 GHz over 4kTR times the squared gain from the source's EMF; method in doc/noise-figure.rst |
 | `corbleed symmetry` | `lo_cap_mismatch_pct`, `rf_cap_mismatch_pct`, `lo_rf_coupling_mismatch_ff` | the extracted capacitors summed for LOP, LON, RFP and RFN to ground and to every other net, the difference of each pair over its mean, and the difference of the straight and crossed LO-to-RF couplings; the limits and their derivation are in doc/layout-checks.rst |
 
@@ -150,7 +150,7 @@ The intercept is that of the lower level, averaged over the products below and a
 
 The transient testbenches must read a settled record. Each of them is run on the schematic at tt, and again with its read window one IF period later, and each figure must move by less than 0.05 dB, or 2 % for a figure in mV. tests/settled.test does this for gain and loft, with one mismatch sample so that the LO and 2LO lines stand clear of the numerical floor, and tests/benches.test for p1db and ip3.
 
-LVS cannot see the substrate guard ring, because the substrate is VSS with or without it, so the guard_ring row reads the layout. The ring must be one closed loop of substrate tap (Activ under pSD, outside the n-well) that encloses every transistor gate, rppd body and cmim plate. It must have a contact within 1 um of every point and metal1 over its whole area, and the VSS label must sit on that metal1. The check prints the ring it found or the condition that failed, with coordinates, before its figure. A layout that is missing, is not GDS or has no top cell makes it exit 1. Note that `signoff sim` runs the ring bench but refuses its figure, because the command never reads $SIGNOFF_NETLIST.
+LVS cannot see the substrate guard ring, because the substrate is VSS with or without it, so the guard_ring row reads the layout. The ring must be one closed loop of substrate tap (Activ under pSD, outside the n-well) that encloses every transistor gate, rppd body and cmim plate. It must have a contact within 1 um of every point and metal1 over its whole area, and the VSS label must sit on that metal1. The check prints the ring it found or the condition that failed, with coordinates, before its figure. A layout that is missing, is not GDS or has no top cell makes it exit 1. The number of devices inside the ring must also equal the number of kit devices in the extracted netlist that `signoff` hands the bench, which holds the layout that was read to the circuit that was signed off.
 
 `make crossings` runs dc, gain and s11 on the extracted block at the corners that the specification's ranges allow beyond its 13 corners, with `signoff sim signoff/crossings.toml`. These are slow and cold (ss, -40 C, 1.08 V and 1.32 V), fast and hot at the low supply (ff, 85 C, 1.08 V), and rppd and MIM each at their bcs and wcs corners against ss at 1.08 V and ff at 1.32 V at both temperatures. `corbleed crossings` then writes reports/crossings.md, with every figure and its margin. The study stays out of CI.
 
