@@ -22,3 +22,17 @@ The CPU time of each bench was measured after the run. Three of its run folders 
 | loft | 40 samples at 13 corners | 2.6 s | 1331 s |
 
 The whole run stays under 40 min on two cores, so no record was shortened. The ip3 bench is the longest single run, at 5.5 min of one core on the extracted netlist against 12 s on the schematic. The loft bench takes 60 % of the benches' CPU time, because the project's row lo_feedthrough_corners draws its 40 samples at all 13 corners.
+
+## With the noise bench
+
+A second run of `bash .ci/run` on a clean clone of commit 0aace45, with an empty HOME and held to two cores with `taskset -c 0,1`, ended with SIGNOFF PASS after 35 min 43 s of wall time and 62 min 50 s of user CPU time. Its spec stage took 1619 s and its planted faults 106 s. It adds the noise bench, the static noise check and the noise unit tests to the run above. The other cores of the machine were busy with other runs at the time, so the wall time is an upper bound.
+
+The noise bench makes one run at tt. Its three ngspice runs, run again from the run folder of the CI run of commit 2d81cba on one free core, took this much user time:
+
+| Run | CPU time |
+|---|---|
+| sizing, .noise and AC at 9 LO levels | 29 s |
+| tone | 2 s |
+| noise transient, 65536 samples | 874 s |
+
+The noise transient is the longest single run of the sign-off, at 14.6 min of one core, so it sets the least wall time of the spec stage on any number of cores.
