@@ -128,7 +128,7 @@ almost as strongly as one at 350 MHz, and tones at 3.85 and 8.75 GHz reach it
 through the LO's third harmonic. The test noise-9.2 compares the same density
 against 4kTR times the sum of the squared gains from all four bands, each from
 the gain bench with its tone moved, within 1 dB. The test noise-8.1 reads a
-single trnoise voltage back from its FFT within 1 dB.
+single trnoise voltage back from its FFT within 0.5 dB.
 
 Because the image band converts so strongly, even a noiseless mixer would show
 an SSB noise figure near 10 log(1 + 0.84) = 2.6 dB from the source's own noise

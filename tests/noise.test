@@ -248,18 +248,18 @@ test noise-7.5 {the sources clamp their LO table at both ends and sort it} -body
     lindex [noise::source_lines $groups $table {} 1e-11] 1
 } -result {BNZ1 xdut.a xdut.b I = v(nz1) * pwl(v(lop,lon), -10, 1, -0.5, 1, 0.5, 2, 10, 2)}
 
-test noise-8.1 {a trnoise voltage sized for 1e-16 V^2/Hz reads it back in both bands within 1 dB} -body {
-    # 65536 samples put 585 bins in the lower band, a standard deviation of
-    # 0.18 dB; 16384 samples and 0.5 dB failed about one run in six
+test noise-8.1 {a trnoise voltage sized for 1e-16 V^2/Hz reads it back in both bands within 0.5 dB} -body {
+    # 262144 samples put 2340 bins in the lower band, a standard deviation of
+    # 0.09 dB; 16384 samples failed about one run in six
     set step [expr {1.0 / 350e6 / 128}]
     set deck [join [list "trnoise density" "VN n 0 dc 0 trnoise([noise::amplitude 1e-16 $step] $step 0 0)" "RN n 0 1k" \
-        ".control" "tran $step [expr {2.0 / 350e6 + 65535 * $step}] [expr {2.0 / 350e6}] $step" "linearize v(n)" \
+        ".control" "tran $step [expr {2.0 / 350e6 + 262143 * $step}] [expr {2.0 / 350e6}] $step" "linearize v(n)" \
         "set specwindow=none" "fft v(n)" "let amplitude = mag(v(n))" "set filetype=ascii" "write spectrum.raw amplitude" \
         ".endc" ".end"] \n]
     kit::run [file join $scratch trnoise] trnoise $deck spectrum.raw
     set plot [lindex [noise::read_raw [file join $scratch trnoise spectrum.raw]] 0]
     lmap band [dict values $noise::check_bands] {
-        expr {abs(10 * log10([lindex [noise::band_density [noise::vector $plot amplitude] 65536 $step $band] 0] / 1e-16)) < 1.0}
+        expr {abs(10 * log10([lindex [noise::band_density [noise::vector $plot amplitude] 262144 $step $band] 0] / 1e-16)) < 0.5}
     }
 } -result {1 1}
 

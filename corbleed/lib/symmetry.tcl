@@ -37,7 +37,7 @@ proc symmetry::capacitors {body} {
         }
         lassign $words name a b value
         if {[catch {farads $value} farads]} {
-            error "capacitor [lindex $words 0]: $farads"
+            error "capacitor $name: $farads"
         }
         lappend capacitors [list [noise::net $a] [noise::net $b] $farads]
     }
