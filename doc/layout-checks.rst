@@ -121,9 +121,15 @@ VSS label elsewhere, a stretch of tap without metal1, a side without
 contacts, a device count one more and one less than the netlist's, and the
 unreadable files.
 
-The planted fault deleted_guard_ring removes the four tap strips of the ring
-from layout/mixer.tcl. On a copy with it applied, the check printed that the
-substrate tap forms no closed ring and ``guard_ring = 0``.
+The planted fault deleted_guard_ring removes the ring's pSD diffusion and
+contacts from layout/mixer.tcl and keeps its metal1. That metal1 carries VSS
+to the taps of the input pair, the quad and the bias. A first version of the
+fault removed the metal1 too; the faulted block then left those taps on no
+net, Magic's resistance extraction failed, and ``signoff run`` counted the
+fault as not caught by the guard ring row (clean-clone CI of commit a32e0ab).
+On a copy of the working tree with the present fault applied,
+``signoff sim signoff/mixer.toml ring --corner tt`` printed that the
+substrate tap forms no closed ring, 5 open pieces, and ``guard_ring = 0``.
 
 Planted layout faults
 ---------------------

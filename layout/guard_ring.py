@@ -74,6 +74,32 @@ if len(tops) > 1:
 top = tops[0]
 dbu = layout.dbu
 
+# Count the kit devices of the extracted netlist, read before any verdict
+extracted = None
+netlist = globals().get("netlist")
+if netlist:
+    try:
+        with open(netlist) as handle:
+            lines = handle.read().splitlines()
+    except OSError as problem:
+        refuse("cannot read %s: %s" % (netlist, problem.strerror))
+    inside = False
+    extracted = 0
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == top.name
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            models = [word for word in words[1:] if "=" not in word]
+            if models and models[-1] in DEVICE_MODELS:
+                extracted += 1
+    if extracted == 0:
+        refuse("%s holds no device of %s" % (netlist, top.name))
+
 # Find the substrate tap and the devices
 #
 # The kit draws an rppd body on PolyRes alone, with GatPoly only under its
@@ -143,32 +169,9 @@ if found.is_empty():
 # The extraction writes one device for each gate area, rppd body and cmim
 # plate, so the two counts must agree. This holds the layout that was read to
 # the circuit that was signed off.
-netlist = globals().get("netlist")
-if netlist:
-    try:
-        with open(netlist) as handle:
-            lines = handle.read().splitlines()
-    except OSError as problem:
-        refuse("cannot read %s: %s" % (netlist, problem.strerror))
-    inside = False
-    extracted = 0
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == top.name
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0] in "xX":
-            models = [word for word in words[1:] if "=" not in word]
-            if models and models[-1] in DEVICE_MODELS:
-                extracted += 1
-    if extracted == 0:
-        refuse("%s holds no device of %s" % (netlist, top.name))
-    if extracted != enclosed:
-        result(False, "ring %s encloses %d devices of the layout, but the extracted netlist holds %d"
-               % (span, enclosed, extracted))
+if extracted is not None and extracted != enclosed:
+    result(False, "ring %s encloses %d devices of the layout, but the extracted netlist holds %d"
+           % (span, enclosed, extracted))
 
 # Report the ring
 label = next(iter(found.each()))

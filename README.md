@@ -163,7 +163,7 @@ Sign-off also plants each fault of tests/faults/ in a copy of the project and re
 | swapped_gm_gds | the table writer, which swaps the gm/ID and gds/W columns | `corbleed check-tables`, on gm/ID |
 | missing_table | the table build, which removes the table of sg13_lv_pmos at ss | `corbleed check-tables`, on the missing table |
 | tripled_bleed_width | the netlist writer, which triples the bleed PMOS width after the prediction | `corbleed check-sizing`, on the bleed current |
-| deleted_guard_ring | layout/mixer.tcl, which no longer draws the four tap strips of the guard ring | the guard_ring row |
+| deleted_guard_ring | layout/mixer.tcl, which draws the guard ring's metal1 without its pSD diffusion and contacts | the guard_ring row |
 
 The supply current cannot catch the tripled bleed width, because the input mirrors fix the total and the extra PMOS current only starves the switches.
 
