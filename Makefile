@@ -77,6 +77,7 @@ test: netlist layout tables
 	$(CORBLEED) check-tables
 	$(CORBLEED) check-sizing $(DESIGN)
 	$(MAKE) noise-check
+	$(MAKE) rules
 	@status=0; signoff run signoff/mixer.toml || status=$$?; \
 	echo "Open items in signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status

@@ -2,10 +2,11 @@ Layout checks
 =============
 
 Beside DRC and LVS, which ``signoff`` runs with the kit's decks, the block has
-two checks of its own on the layout. The pair symmetry check reads the
+three checks of its own on the layout. The pair symmetry check reads the
 RC-extracted netlist, and the guard ring check reads the GDS. Both run in
 ``signoff run`` as benches with rows of the project's own in
-signoff/mixer.toml.
+signoff/mixer.toml. The kit rule measurement reads the GDS in ``make rules``,
+which ``make test`` runs before sign-off.
 
 Pair symmetry
 -------------
@@ -124,12 +125,13 @@ unreadable files.
 The planted fault deleted_guard_ring removes the ring's pSD diffusion and
 contacts from layout/mixer.tcl and keeps its metal1. That metal1 carries VSS
 to the taps of the input pair, the quad and the bias. A first version of the
-fault removed the metal1 too; the faulted block then left those taps on no
+fault removed the metal1 too. The faulted block then left those taps on no
 net, Magic's resistance extraction failed, and ``signoff run`` counted the
 fault as not caught by the guard ring row (clean-clone CI of commit a32e0ab).
-On a copy of the working tree with the present fault applied,
-``signoff sim signoff/mixer.toml ring --corner tt`` printed that the
-substrate tap forms no closed ring, 5 open pieces, and ``guard_ring = 0``.
+With the present fault, ``signoff sim signoff/mixer.toml ring --corner tt``
+on a faulted copy printed that the substrate tap forms no closed ring, 5 open
+pieces, and ``guard_ring = 0``. The clean-clone CI run of commit 07d7226
+counted the fault as caught.
 
 Planted layout faults
 ---------------------
@@ -150,3 +152,73 @@ applied to a copy of commit 0aace45's tree, its layout was built and
    * - swapped_quad_drain
      - LO mismatch 1.5 %, RF mismatch 33.1 %, coupling difference 0.356 fF
      - rf_cap_symmetry and lo_rf_coupling_symmetry
+
+Kit rules
+---------
+
+The kit's DRC, which ``signoff`` runs, only says whether a rule holds. Two of
+its rules are also measured by layout/kit_rules.py, which reads
+build/layout/mixer.gds with KLayout in batch
+(``klayout -b -r layout/kit_rules.py -rd gds=PATH``) and prints the worst case
+of each with its place and margin. ``make rules`` runs it on the block and
+keeps its lines in build/layout/kit-rules.txt. reports/kit-rules.md gives the
+figures of the block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Layers
+     - Wide line, run
+     - Limit
+   * - LU.b, farthest N+ active outside an n-well from a substrate tie
+     - Activ, pSD, NWell, Cont
+     -
+     - at most 20 um
+   * - M1.e, space beside a wide line
+     - Metal1
+     - over 0.3 um, over 1 um
+     - at least 0.22 um
+   * - M2.e to M5.e, space beside a wide line
+     - Metal2 to Metal5
+     - over 0.39 um, over 1 um
+     - at least 0.24 um
+   * - M1.f to M5.f, space beside a very wide line
+     - Metal1 to Metal5
+     - over 10 um, over 10 um
+     - at least 0.6 um
+   * - TM2.bR, space beside a wide line
+     - TopMetal2
+     - over 5 um, over 50 um
+     - at least 5 um
+
+For LU.b, N+ active is Activ outside pSD, the nSD block and NWell, and a
+substrate tie is Activ under pSD outside NWell that holds a contact. The
+script grows the ties by a disc and halves the radius until it finds the
+largest one that still leaves some N+ uncovered, to 1 nm. The polygon that
+stands in for the disc has 128 points and is drawn around it. What is left
+uncovered holds the worst points, and the distance of each to the nearest tie
+edge is then measured exactly. Unlike the kit's deck, which flags an N+ area
+only when no part of it lies within 20 um of a tie, this measures every part
+of the area.
+
+For the spacing rules, a line is wide where an opening of the metal by the
+width leaves it. A space counts when the part of the wide outline that faces
+the other edge is longer than the run. The script looks up to 1 um past each
+limit, so a rule with no such space within that reach is reported with a
+margin of over 1 um. A metal that the layout does not draw is named as having
+nothing to measure.
+
+The script exits 1 on a violation, and on a layout that is missing, is not
+GDS, is cut short, has no top cell, or holds no shape on Activ, pSD, Cont or
+Metal1. tests/cases/rules_cases.py writes 35 small layouts, each with the
+verdict its rule gives it: an N+ area 19.9 um and 20.1 um from a tie, one
+inside an n-well, two N+ areas and two spaces in both orders, a space, a
+width and a run just under and just over the limits of M1.e, M2.e, M1.f and
+TM2.bR, and a space just under the limit of M3.e, M4.e, M5.e and M4.f.
+tests/rules.test runs the script on each. Test
+rules-6.2 measures the block's worst LU.b point again in Magic, which reads
+the layout from its own cells and finds the nearest tie straight up, down,
+left and right of the point (tests/cases/lub_magic.tcl). The two distances
+must agree within 0.05 um.
+

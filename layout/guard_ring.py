@@ -1,19 +1,13 @@
 # Substrate guard ring check
 
+import os
 import sys
 
 import pya
 
-# GDS layers of SG13G2
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_TEXT = (8, 25)
-PSD = (14, 0)
-NWELL = (31, 0)
-MIM = (36, 0)
-POLYRES = (128, 0)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gdsfile import LAYERS, read, shapes, where
+import gdsfile
 
 # Kit devices of the extracted netlist
 DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
@@ -23,24 +17,9 @@ DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
 REACH_UM = 1.0
 
 
-# Stop on a layout that cannot be read
+# Stop on an input that cannot be read
 def refuse(message):
-    print("guard_ring: error: " + message, file=sys.stderr)
-    sys.exit(1)
-
-
-# Collect the shapes of one layer under the top cell
-def shapes(layout, top, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return pya.Region()
-    return pya.Region(top.begin_shapes_rec(index))
-
-
-# Format a box in um
-def where(box, dbu):
-    b = box.to_dtype(dbu)
-    return "(%.2f, %.2f) to (%.2f, %.2f)" % (b.left, b.bottom, b.right, b.top)
+    gdsfile.refuse("guard_ring", message)
 
 
 # Print the result with its reason
@@ -51,27 +30,7 @@ def result(passed, reason):
 
 
 # Read the layout
-path = globals().get("gds")
-if not path:
-    refuse("no layout given, run with -rd gds=PATH")
-try:
-    with open(path, "rb") as handle:
-        head = handle.read(4)
-except OSError as problem:
-    refuse("cannot read %s: %s" % (path, problem.strerror))
-if head != b"\x00\x06\x00\x02":
-    refuse("%s is not a GDS file" % path)
-layout = pya.Layout()
-try:
-    layout.read(path)
-except Exception as problem:
-    refuse("cannot read %s as GDS: %s" % (path, problem))
-tops = layout.top_cells()
-if not tops:
-    refuse("%s has no top cell" % path)
-if len(tops) > 1:
-    refuse("%s has %d top cells, not one" % (path, len(tops)))
-top = tops[0]
+layout, top = read("guard_ring", globals().get("gds"))
 dbu = layout.dbu
 
 # Count the kit devices of the extracted netlist, read before any verdict
@@ -104,14 +63,14 @@ if netlist:
 #
 # The kit draws an rppd body on PolyRes alone, with GatPoly only under its
 # two heads, so PolyRes is the body.
-nwell = shapes(layout, top, NWELL)
-gatpoly = shapes(layout, top, GATPOLY)
-activ = shapes(layout, top, ACTIV)
-tap = (activ & shapes(layout, top, PSD)) - nwell - gatpoly
+nwell = shapes(layout, top, "NWell")
+gatpoly = shapes(layout, top, "GatPoly")
+activ = shapes(layout, top, "Activ")
+tap = (activ & shapes(layout, top, "pSD")) - nwell - gatpoly
 devices = {
-    "transistor gate": (gatpoly & activ) - shapes(layout, top, POLYRES),
-    "rppd body": shapes(layout, top, POLYRES).merged(),
-    "cmim plate": shapes(layout, top, MIM).merged(),
+    "transistor gate": (gatpoly & activ) - shapes(layout, top, "PolyRes"),
+    "rppd body": shapes(layout, top, "PolyRes").merged(),
+    "cmim plate": shapes(layout, top, "MIM").merged(),
 }
 count = sum(region.count() for region in devices.values())
 if count == 0:
@@ -135,14 +94,14 @@ ring = pya.Region(polygon)
 span = where(ring.bbox(), dbu)
 
 # Check the contacts along the ring
-contacts = shapes(layout, top, CONT) & ring
+contacts = shapes(layout, top, "Cont") & ring
 bare = ring - contacts.sized(int(round(REACH_UM / dbu)))
 if not bare.is_empty():
     result(False, "ring %s has no contact within %.1f um of %s"
            % (span, REACH_UM, where(bare.bbox(), dbu)))
 
 # Check the metal1 over the ring
-metal1 = shapes(layout, top, METAL1)
+metal1 = shapes(layout, top, "Metal1")
 uncovered = ring - metal1
 if not uncovered.is_empty():
     result(False, "ring %s lacks metal1 over %s" % (span, where(uncovered.bbox(), dbu)))
@@ -156,7 +115,7 @@ if outside:
            % (span, len(outside), count, kind, where(polygon.bbox(), dbu)))
 
 # Check the VSS label on the ring metal1
-index = layout.find_layer(*METAL1_TEXT)
+index = layout.find_layer(*LAYERS["Metal1 text"])
 labels = pya.Texts() if index is None else pya.Texts(top.begin_shapes_rec(index)).with_text("VSS", False)
 found = labels.interacting(metal1.interacting(ring))
 if found.is_empty():

@@ -14,3 +14,10 @@ build/layout/mixer.gds: $(LAYOUT_SCRIPTS) $(SIZES) corbleed/lib/design.tcl corbl
 	SIZES=$(SIZES) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/mixer.tcl </dev/null
 	test -f $@
 	$(TCLSH) layout/finish_gds.tcl $@
+
+# Kit rules LU.b and the spacing beside wide lines, measured on the block,
+# with the lines kept for the report
+.PHONY: rules
+rules: build/layout/mixer.gds
+	@status=0; klayout -b -r layout/kit_rules.py -rd gds=build/layout/mixer.gds > build/layout/kit-rules.txt || status=$$?; \
+	cat build/layout/kit-rules.txt; exit $$status

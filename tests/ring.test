@@ -12,17 +12,13 @@ set scratch [makeDirectory ring_scratch]
 # Skip the block's own layout only when it is not built
 testConstraint blockLayout [file exists $block]
 
-# Run the check on a layout and return its exit code and lines
-#
-# Tcl adds a line of its own to the output of a failing command, so it is
-# taken off.
+source [file join $root tests klayout.tcl]
+
+# Run the check on a layout
 proc check {path {netlist ""}} {
     global script
-    set extra [expr {$netlist eq "" ? {} : [list -rd netlist=$netlist]}]
-    set status [catch {exec klayout -b -r $script -rd gds=$path {*}$extra 2>@1} output options]
-    set code [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}]
-    regsub {\n?child process exited abnormally$} $output {} output
-    return [list $code {*}[split [string trim $output] \n]]
+    set extra [expr {$netlist eq "" ? {} : [list netlist $netlist]}]
+    klayout_run $script gds $path {*}$extra
 }
 
 # Run the check on a written case

@@ -48,17 +48,18 @@ The prediction solves the bias loop from the tables: VBN from the reference, VBP
 
 The layout is drawn by the Magic Tcl scripts in layout/, one for each device group and one for the top, from the kit's device generators and with the sizes that `corbleed size` writes. The layout is drawn for the block with bleeding and reuse on, and refuses sizes without them. The two halves are mirrored about the block's vertical axis. From the bottom up, the block holds the IF ports and the match pair on the axis beside the bias mirrors and the bypass capacitors, the interdigitated input pair with the coupling capacitors on either side, the interdigitated bleed pair in its n-well, the common-centroid switching quad, and the loads and LO bias resistors with the RF and LO ports at the top edge. Both pairs have dummy devices at both ends of every row, and one p-tap guard ring on VSS encloses the core. A post-step (layout/finish_gds.tcl) adds the EXTBlock layer over every rppd body, which Magic does not write, and fixes the GDS dates so that the file is the same on every build.
 
-The specification, with its corners and limits, is signoff/mixer.limits.toml. The design review table is doc/design_review.rst. The figures of the first whole sign-off run are in reports/first-signoff.md, and those of the device tables in reports/device-tables.md. reports/bleed-sweep.md holds the bleed sweep, reports/crossings.md the corner crossing study, and reports/ci-time.md the time of each bench in a CI run on two cores.
+The specification, with its corners and limits, is signoff/mixer.limits.toml. The design review table is doc/design_review.rst. The figures of the first whole sign-off run are in reports/first-signoff.md, and those of the device tables in reports/device-tables.md. reports/bleed-sweep.md holds the bleed sweep, reports/crossings.md the corner crossing study, reports/ci-time.md the time of each bench in a CI run on two cores, and reports/kit-rules.md the kit rules that the project measures itself.
 
 ## Using it
 
 You need Tcl 8.6 with tcllib, ngspice, Magic, netgen, KLayout, gnuplot, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`.
 
     make               # size the mixer, write its netlist, draw the layout and build the device tables
-    make test          # run the unit tests, the table, sizing and noise checks, then sign off
+    make test          # run the unit tests, the table, sizing and noise checks and the kit rules, then sign off
     make check-tables  # compare the device tables with separate ngspice runs
     make check-sizing  # compare the sizing's prediction with ngspice at tt
     make noise-check   # compare the trnoise sources with .noise, the LO held at DC
+    make rules         # measure the kit rules LU.b and the spacing beside wide lines on the block
     make -j6 noise-study  # run the noise study and write reports/noise-figure.md
     make sweep         # run the bleed sweep and write reports/bleed-sweep.md
     make crossings     # run the corner crossing study and write reports/crossings.md
