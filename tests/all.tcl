@@ -54,6 +54,11 @@ namespace eval ::unitrun {
             puts "listed miss $name passed in this run"
         }
     }
+    # Fail the run on a test file that stopped with an error
+    set broken [regexp -all -inline -line {^Test file error: .*$} $text]
+    foreach line $broken {
+        lappend unlisted "a test file ([string range $line 17 end])"
+    }
     if {[llength $unlisted]} {
         puts "tests: [llength $unlisted] failed outside the list of misses: [join $unlisted {, }]"
     } elseif {$failed} {

@@ -1,20 +1,5 @@
 #!/usr/bin/env tclsh
-# Check the xschem symbol of the mixer against its subcircuit
-#
-#   tclsh views/check_symbol.tcl [-s SYMBOL] [-c SCHEMATIC] [-n NETLIST] [-o FOLDER]
-#
-# Netlists SCHEMATIC (default tests/cases/symbol_top.sch), which places the
-# symbol once, with xschem in batch mode, with the folder of SYMBOL (default
-# views/mixer.sym) first in xschem's library path. Each label of the schematic
-# names the symbol pin it is wired to in its own attribute pin=, so every node
-# of the instance line maps back to a pin. The nodes must reach the pins in
-# the port order of .subckt mixer in NETLIST (default netlist/mixer.spice).
-# The netlist and xschem's log go to FOLDER (default build/symbol), where
-# xschem also runs, because it looks for symbols in its working folder too.
-#
-# Prints the symbol's pins, the instance line and the verdict. Exits 0 when
-# the order agrees, and 1 on a node out of order, a missing file, an xschem
-# run that fails or complains, and a netlist without exactly one instance.
+# Symbol check of the mixer
 
 namespace eval symcheck {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -143,6 +128,8 @@ proc symcheck::netlist {schematic symbol folder} {
     # xschem's exit code counts its netlist errors; the kit's rc file reads
     # PDK, which must name this kit
     set path "set XSCHEM_LIBRARY_PATH \[join \[list [list $library] \$XSCHEM_LIBRARY_PATH\] :\]"
+    # Run inside the output folder, because xschem also looks for symbols
+    # in its working folder and would find one that the library path lacks
     set here [pwd]
     cd $folder
     set status [catch {
