@@ -8,7 +8,7 @@ SIZES = build/netlist/mixer.sizes.tcl
 SIZING = corbleed/corbleed corbleed/lib/design.tcl corbleed/lib/netlist.tcl corbleed/lib/kit.tcl \
 	corbleed/lib/tables.tcl corbleed/lib/sizing.tcl
 
-.PHONY: all netlist layout tables check-tables check-sizing noise-check noise-study sweep crossings charts test clean
+.PHONY: all netlist layout tables check-tables check-sizing noise-check noise-study sweep crossings charts model model-check model-fit test clean
 
 all: netlist layout tables
 
@@ -69,16 +69,31 @@ crossings: netlist layout
 	signoff sim signoff/crossings.toml dc gain s11 --samples 0 --out build/signoff/crossings --corner $(CROSSINGS)
 	$(CORBLEED) crossings
 
+# Verilog-A model of the block, compiled by OpenVAF
+model: build/model/mixer.osdi
+
+build/model/mixer.osdi: views/mixer.va corbleed/lib/model.tcl
+	$(CORBLEED) model-compile -m views/mixer.va -o $@
+
+# Model against the last whole sign-off run
+model-check: model
+	$(CORBLEED) model-check
+
+# Fit the model's parameters to the last whole sign-off run, outside CI
+model-fit:
+	$(CORBLEED) model-fit
+
 include layout/layout.mk
 
 # Run the unit tests and the table check, then sign off what was just built
-test: netlist layout tables
+test: netlist layout tables model
 	$(TCLSH) tests/all.tcl
 	$(CORBLEED) check-tables
 	$(CORBLEED) check-sizing $(DESIGN)
 	$(MAKE) noise-check
 	$(MAKE) rules
 	@status=0; signoff run signoff/mixer.toml || status=$$?; \
+	$(MAKE) model-check || status=1; \
 	echo "Open items in signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status
 

@@ -1,9 +1,10 @@
 Views
 =====
 
-The views of the block that another design uses. For now this is the xschem
-symbol, views/mixer.sym, written for xschem 3.4.7 and the IHP SG13G2 kit's
-xschem set-up.
+The views let a radio designer use the block without its transistors. They
+are the xschem symbol views/mixer.sym, written for xschem 3.4.7 and the IHP
+SG13G2 kit's xschem set-up, and the Verilog-A model views/mixer.va, compiled
+by OpenVAF for ngspice.
 
 xschem symbol
 -------------
@@ -62,7 +63,7 @@ writes ``X1 <VDD> <VSS> <IFP> <IFN> <LOP> <LON> <RFP> <RFN> <IBIAS> mixer``.
 ``@pinlist`` takes the pins in the order in which the file lists them, not
 where they are drawn. The symbol also sets ``spice_primitive=true``, so
 xschem writes the instance line and does not look for a schematic of the
-block: the subcircuit itself comes from netlist/mixer.spice.
+block. The subcircuit itself comes from netlist/mixer.spice.
 
 Placing it
 ----------
@@ -136,3 +137,116 @@ the schematic places, a schematic cut short, a schematic with a brace left
 out, a missing schematic and a netlist without the subcircuit must each fail
 with their message. ``make test`` runs it with the other unit tests, so it
 needs xschem on the path.
+
+Verilog-A model
+---------------
+
+views/mixer.va is a behavioural model of the block with the same nine ports.
+The IF current is a differential transconductance limited by a tanh, steered
+by a tanh of the LO voltage, and fed into two resistive loads with their
+capacitance. A small part of the LO voltage is added to the steered current
+as feedthrough, and the supply draws the block's current. The IF, LO and
+reference pins are held at their bias through their own resistance and
+capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Taken from
+   * - ``gm``, ``imax``
+     - differential transconductance and its current limit
+     - conversion gain and output 1 dB compression point at tt
+   * - ``vsw``
+     - LO voltage that switches the current, 0.1 V
+     - fixed, so that the 0.6 V LO switches almost square, as the quad does
+   * - ``sign``
+     - sign of the conversion
+     - DC conversion of the block with the LO held at one side
+   * - ``rl``, ``cout``
+     - load and capacitance per output
+     - differential impedance of the RF pins at 2.45 GHz
+   * - ``icm``, ``idd``
+     - bias current per output and supply current
+     - DC level of the RF pins, and the supply current less the 10 uA reference
+   * - ``rin``, ``cin``, ``vif``
+     - differential input resistance, capacitance per pin and bias
+     - differential impedance of the IF pins at 350 MHz and their DC level
+   * - ``rlo``, ``clo``, ``vlo``
+     - resistance and capacitance per LO pin and bias
+     - differential impedance of the LO pins at 2.1 GHz and their DC level
+   * - ``glo``
+     - LO feedthrough conductance
+     - median of the 40 LO feedthrough samples at tt
+   * - ``rbias``
+     - resistance of the IBIAS pin
+     - DC level of IBIAS with 10 uA
+
+``corbleed model-fit`` writes the values into views/mixer.va and names the
+run in its first line. It reads the figures at tt of the last whole sign-off
+run (build/signoff/mixer/spec/values.csv), and simulates the extracted
+netlist of that run at tt for the pin impedances, the DC levels and the sign.
+The gain and the compression limit are first set in closed form, and then
+corrected in three passes of the gain and p1db benches on the compiled model,
+because the p1db bench reads its point between IF levels 1.5 dB apart. The
+values in views/mixer.va come from the whole sign-off run of commit 1164a38
+(clean-clone CI).
+
+``make model`` compiles the model with OpenVAF into build/model/mixer.osdi.
+To use it in ngspice, load the OSDI file in .spiceinit (``osdi
+build/model/mixer.osdi``) and place it under the block's name::
+
+    .subckt mixer VDD VSS IFP IFN LOP LON RFP RFN IBIAS
+    N1 VDD VSS IFP IFN LOP LON RFP RFN IBIAS mixer_typical
+    .ends
+    .model mixer_typical mixer
+
+``make model-check`` runs the gain, p1db and s11 benches on the compiled
+model and compares them with the last whole sign-off run at tt. It also
+holds the LO at its bias plus and minus 0.3 V and steps the IF pins by 5 mV
+both ways, on the model and on the run's extracted netlist, and compares the
+sign of the DC conversion. ``make test`` runs it after ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Block
+     - Tolerance
+   * - conversion gain
+     - 4.658 dB
+     - 4.658 dB
+     - 0.5 dB
+   * - output 1 dB compression point
+     - 253.13 mV
+     - 253.13 mV
+     - 10 %
+   * - IF S11
+     - -13.038 dB
+     - -13.038 dB
+     - 2 dB
+   * - DC conversion with the LO at one side
+     - -10.26
+     - -8.92
+     - same sign
+
+The figures are those of ``corbleed model-check`` on the run of commit
+1164a38. The same benches on the model gave 597.3 uA of supply current
+against 597.3 uA, 1.20 mV of LO feedthrough against the median of 1.20 mV,
+and an image 1.88 dB above the RF line against 1.94 dB. The image was not
+fitted. The model has no LO second harmonic (5 uV against 0.15 mV) and no
+noise.
+
+tests/model.test checks the comparison with each figure just inside and just
+past its tolerance in both directions, an opposite sign, the pin impedance
+and the tanh figures by hand, the median of the LO samples in any order, a
+values file without the gain or from the schematic, an OpenVAF compile error
+and a missing OSDI file. It compiles the committed model and checks it
+against tests/fixtures/model_values.csv, the rows at tt of the same run, with
+the schematic for the sign. Two deliberate test bugs are applied to copies.
+tests/faults/model_sign.patch turns the sign and fails on the sign alone.
+tests/faults/model_ports.patch swaps the LO and RF ports, and then the RF
+line of the gain bench is zero and model-check fails.
+

@@ -52,10 +52,11 @@ proc crossings::file_limits {path text} {
     return $result
 }
 
-# Values of a sign-off run's values.csv: {row corner} to value
-proc crossings::values {path} {
+# Values of a sign-off run's values.csv: {row corner} to value, each from
+# the named netlist when one is given
+proc crossings::values {path {hint "run make crossings"} {netlist ""}} {
     if {![file isfile $path]} {
-        error "values $path are missing: run make crossings"
+        error "values $path are missing: $hint"
     }
     set handle [open $path]
     set lines [split [string trim [read $handle]] \n]
@@ -68,9 +69,12 @@ proc crossings::values {path} {
     foreach line [lrange $lines 1 end] {
         incr number
         set fields [split $line ,]
-        lassign $fields row where value
+        lassign $fields row where value unit source
         if {[llength $fields] != 5 || ![string is double -strict $value]} {
             error "values $path, line $number: '$line' is not a row, a corner, a number, a unit and a netlist"
+        }
+        if {$netlist ne "" && $source ne $netlist} {
+            error "values $path, line $number: '$row' at $where comes from the $source, not the $netlist"
         }
         dict set result [list $row $where] $value
     }

@@ -89,10 +89,11 @@ proc kit::header {corner {seed ""}} {
     return [join $lines \n]
 }
 
-# Start-up file of ngspice: one thread and the kit's compiled models
-proc kit::spiceinit {folder} {
+# Start-up file of ngspice: one thread, the kit's compiled models and any
+# other compiled models
+proc kit::spiceinit {folder {models {}}} {
     set lines {"set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"}
-    foreach path [lsort [glob -nocomplain -directory [file join [root] libs.tech ngspice osdi] *.osdi]] {
+    foreach path [concat [lsort [glob -nocomplain -directory [file join [root] libs.tech ngspice osdi] *.osdi]] $models] {
         lappend lines "osdi $path"
     }
     set handle [open [file join $folder .spiceinit] w]
@@ -116,9 +117,9 @@ proc kit::errors {text} {
 }
 
 # Run a deck in its own folder and judge it by its log and its outputs
-proc kit::run {folder name text {outputs {}}} {
+proc kit::run {folder name text {outputs {}} {models {}}} {
     file mkdir $folder
-    spiceinit $folder
+    spiceinit $folder $models
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
     foreach output $outputs {

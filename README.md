@@ -52,14 +52,17 @@ The specification, with its corners and limits, is signoff/mixer.limits.toml. Th
 
 ## Using it
 
-You need Tcl 8.6 with tcllib, ngspice, Magic, netgen, KLayout, gnuplot, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`.
+You need Tcl 8.6 with tcllib, ngspice, Magic, netgen, KLayout, xschem, OpenVAF, gnuplot, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`.
 
     make               # size the mixer, write its netlist, draw the layout and build the device tables
-    make test          # run the unit tests, the table, sizing and noise checks and the kit rules, then sign off
+    make test          # run the unit tests, the table, sizing and noise checks and the kit rules, sign off, then check the model
     make check-tables  # compare the device tables with separate ngspice runs
     make check-sizing  # compare the sizing's prediction with ngspice at tt
     make noise-check   # compare the trnoise sources with .noise, the LO held at DC
     make rules         # measure the kit rules LU.b and the spacing beside wide lines on the block
+    make model         # compile the Verilog-A model views/mixer.va with OpenVAF
+    make model-check   # compare the model with the last whole sign-off run at tt
+    make model-fit     # fit the model's parameters to the last whole sign-off run
     make -j6 noise-study  # run the noise study and write reports/noise-figure.md
     make sweep         # run the bleed sweep and write reports/bleed-sweep.md
     make crossings     # run the corner crossing study and write reports/crossings.md
@@ -77,6 +80,9 @@ The netlist is committed as netlist/mixer.spice, and sign-off holds it equal to 
     corbleed/corbleed noise-check [-n NETLIST] [-o FOLDER] [-s SAMPLES]
     corbleed/corbleed noise-report [-f FOLDER] [-c LOG] [-r COMMIT] [-o FILE]
     corbleed/corbleed symmetry [-n NETLIST]
+    corbleed/corbleed model-fit [-v VALUES] [-n NETLIST] [-m MODEL] [-r RUN]
+    corbleed/corbleed model-compile [-m MODEL] [-o OSDI]
+    corbleed/corbleed model-check [-m OSDI] [-v VALUES] [-n NETLIST] [-b FOLDER] [-o FOLDER]
     corbleed/corbleed tables [-o FOLDER]
     corbleed/corbleed check-tables [-t FOLDER] [-p FILE]
     corbleed/corbleed charts [-t FOLDER] [-o FOLDER]
@@ -178,7 +184,7 @@ The supply current cannot catch the tripled bleed width, because the input mirro
 | layout/ | the Magic Tcl layout scripts |
 | benches/ | the ngspice testbenches |
 | signoff/ | the sign-off configuration, the copy of the specification and the list of open items |
-| tests/ | the unit tests, with their cases in tests/cases/, their planted faults in tests/faults/ and the test cases that fail and stay in, each with its reason, in tests/misses.txt |
+| tests/ | the unit tests, with their cases in tests/cases/, the files they take from sign-off runs in tests/fixtures/, their planted faults in tests/faults/ and the test cases that fail and stay in, each with its reason, in tests/misses.txt |
 | doc/ | the design review table, the noise figure's method and the layout checks |
-| views/ | the xschem symbol of the mixer and its check, described in doc/views.rst |
+| views/ | the xschem symbol of the mixer and its check, and the Verilog-A model, described in doc/views.rst |
 | reports/ | reports of sign-off runs, of the device tables, of the bleed sweep and of the noise study |
