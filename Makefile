@@ -86,7 +86,7 @@ model-fit:
 include layout/layout.mk
 
 # Run the unit tests and the table check, then sign off what was just built
-test: netlist layout tables model
+test: netlist layout tables lef model
 	$(TCLSH) tests/all.tcl
 	$(CORBLEED) check-tables
 	$(CORBLEED) check-sizing $(DESIGN)

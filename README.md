@@ -63,6 +63,7 @@ You need Tcl 8.6 with tcllib, ngspice, Magic, netgen, KLayout, xschem, OpenVAF, 
     make model         # compile the Verilog-A model views/mixer.va with OpenVAF
     make model-check   # compare the model with the last whole sign-off run at tt
     make model-fit     # fit the model's parameters to the last whole sign-off run
+    make lef           # write the LEF abstract of the mixer with Magic to build/lef/mixer.lef, committed as views/mixer.lef
     make -j6 noise-study  # run the noise study and write reports/noise-figure.md
     make sweep         # run the bleed sweep and write reports/bleed-sweep.md
     make crossings     # run the corner crossing study and write reports/crossings.md
