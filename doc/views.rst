@@ -3,8 +3,9 @@ Views
 
 The views let a radio designer use the block without its transistors. They
 are the xschem symbol views/mixer.sym, written for xschem 3.4.7 and the IHP
-SG13G2 kit's xschem set-up, and the Verilog-A model views/mixer.va, compiled
-by OpenVAF for ngspice.
+SG13G2 kit's xschem set-up, the LEF abstract views/mixer.lef, written by
+Magic and described in doc/lef.rst, and the Verilog-A model views/mixer.va,
+compiled by OpenVAF for ngspice.
 
 xschem symbol
 -------------

@@ -1,12 +1,4 @@
 # LEF abstract of the mixer
-#
-# Loads the built layout (build/layout/mixer.mag and its subcells), gives
-# each port its direction and use on that loaded copy, and writes the LEF
-# with Magic's lef write: the outline, every port's connected geometry as
-# its pin, and the rest of the metal as obstructions. The cells are never
-# saved, so the layout stays as layout/mixer.tcl drew it. The output goes
-# to $LEF, or build/lef/mixer.lef.partial, and the make rule adds the
-# header line.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -72,6 +64,7 @@ if {[catch {
     if {![file exists [file join $layout mixer.mag]]} {
         error "[file join $layout mixer.mag] is missing: run make layout"
     }
+    # Load the built cells, which are never saved, so the layout stays as drawn
     cd $layout
     load mixer
 

@@ -187,5 +187,5 @@ The supply current cannot catch the tripled bleed width, because the input mirro
 | signoff/ | the sign-off configuration, the copy of the specification and the list of open items |
 | tests/ | the unit tests, with their cases in tests/cases/, the files they take from sign-off runs in tests/fixtures/, their planted faults in tests/faults/ and the test cases that fail and stay in, each with its reason, in tests/misses.txt |
 | doc/ | the design review table, the noise figure's method and the layout checks |
-| views/ | the xschem symbol of the mixer and its check, and the Verilog-A model, described in doc/views.rst |
+| views/ | the xschem symbol of the mixer and its check, the LEF abstract and the Verilog-A model, described in doc/views.rst and doc/lef.rst |
 | reports/ | reports of sign-off runs, of the device tables, of the bleed sweep and of the noise study |
