@@ -8,7 +8,7 @@ SIZES = build/netlist/mixer.sizes.tcl
 SIZING = corbleed/corbleed corbleed/lib/design.tcl corbleed/lib/netlist.tcl corbleed/lib/kit.tcl \
 	corbleed/lib/tables.tcl corbleed/lib/sizing.tcl
 
-.PHONY: all netlist layout tables check-tables check-sizing noise-check noise-study sweep crossings charts model model-check model-fit test clean
+.PHONY: all netlist layout tables check-tables check-sizing noise-check noise-study sweep crossings charts model model-check model-fit datasheet test clean
 
 all: netlist layout tables
 
@@ -83,6 +83,13 @@ model-check: model
 model-fit:
 	$(CORBLEED) model-fit
 
+# Datasheet: the benches on the schematic, then the last whole sign-off run
+SCHEMATIC_BENCHES = dc gain s11 loft p1db ip3 noise
+
+datasheet: netlist
+	signoff sim signoff/mixer.toml $(SCHEMATIC_BENCHES) --schematic --out build/signoff/schematic
+	$(CORBLEED) datasheet
+
 include layout/layout.mk
 
 # Run the unit tests and the table check, then sign off what was just built
@@ -94,6 +101,7 @@ test: netlist layout tables lef model
 	$(MAKE) rules
 	@status=0; signoff run signoff/mixer.toml || status=$$?; \
 	$(MAKE) model-check || status=1; \
+	$(MAKE) datasheet || status=1; \
 	echo "Open items in signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status
 

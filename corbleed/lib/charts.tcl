@@ -46,10 +46,15 @@ proc charts::draw {table_path output} {
         "set ylabel 'fT (GHz)'" \
         "plot for \[i=0:[expr {[llength $blocks] - 1}]\] '$base.dat' index i using 1:3 with lines lt (i + 1) title word(titles, i+1)" \
         "unset multiplot"] \n]
+    return [plot $base $script $output]
+}
+
+# Run a gnuplot script beside its data and check the PNG it writes
+proc charts::plot {base script output} {
     set handle [open $base.gp w]
     puts $handle $script
     close $handle
-
+    file delete $output
     if {[catch {exec gnuplot $base.gp 2>@1} message]} {
         error "gnuplot failed on $base.gp: $message"
     }

@@ -34,12 +34,14 @@ proc crossings::limits {paths} {
     return $result
 }
 
-# Limits of the [[spec]] blocks of one file's text
+# Limits of the [[spec]] blocks of one file's text, with each row's figure,
+# words and whether it is a stretch row
 proc crossings::file_limits {path text} {
     set result {}
     foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
-        set entry [dict create min "" max "" unit ""]
-        foreach key {name min max unit} {
+        set block [lindex [split [string map {"\n\[" \x02} $block] \x02] 0]
+        set entry [dict create min "" max "" unit "" figure "" about "" stretch false]
+        foreach key {name min max unit figure about stretch} {
             if {[regexp -line "^$key = \"?(\[^\"\\n\]*)\"?\\s*$" $block -> value]} {
                 dict set entry $key $value
             }

@@ -48,14 +48,14 @@ The prediction solves the bias loop from the tables: VBN from the reference, VBP
 
 The layout is drawn by the Magic Tcl scripts in layout/, one for each device group and one for the top, from the kit's device generators and with the sizes that `corbleed size` writes. The layout is drawn for the block with bleeding and reuse on, and refuses sizes without them. The two halves are mirrored about the block's vertical axis. From the bottom up, the block holds the IF ports and the match pair on the axis beside the bias mirrors and the bypass capacitors, the interdigitated input pair with the coupling capacitors on either side, the interdigitated bleed pair in its n-well, the common-centroid switching quad, and the loads and LO bias resistors with the RF and LO ports at the top edge. Both pairs have dummy devices at both ends of every row, and one p-tap guard ring on VSS encloses the core. A post-step (layout/finish_gds.tcl) adds the EXTBlock layer over every rppd body, which Magic does not write, and fixes the GDS dates so that the file is the same on every build.
 
-The specification, with its corners and limits, is signoff/mixer.limits.toml. The design review table is doc/design_review.rst. The figures of the first whole sign-off run are in reports/first-signoff.md, and those of the device tables in reports/device-tables.md. reports/bleed-sweep.md holds the bleed sweep, reports/crossings.md the corner crossing study, reports/ci-time.md the time of each bench in a CI run on two cores, and reports/kit-rules.md the kit rules that the project measures itself.
+The specification, with its corners and limits, is signoff/mixer.limits.toml. The design review table is doc/design_review.rst, and the datasheet, with every figure before and after extraction, is doc/datasheet.md. The figures of the first whole sign-off run are in reports/first-signoff.md, and those of the device tables in reports/device-tables.md. reports/bleed-sweep.md holds the bleed sweep, reports/crossings.md the corner crossing study, reports/ci-time.md the time of each bench in a CI run on two cores, and reports/kit-rules.md the kit rules that the project measures itself.
 
 ## Using it
 
 You need Tcl 8.6 with tcllib, ngspice, Magic, netgen, KLayout, xschem, OpenVAF, gnuplot, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`.
 
     make               # size the mixer, write its netlist, draw the layout and build the device tables
-    make test          # run the unit tests, the table, sizing and noise checks and the kit rules, sign off, then check the model
+    make test          # run the unit tests, the table, sizing and noise checks and the kit rules, sign off, then check the model and write the datasheet
     make check-tables  # compare the device tables with separate ngspice runs
     make check-sizing  # compare the sizing's prediction with ngspice at tt
     make noise-check   # compare the trnoise sources with .noise, the LO held at DC
@@ -64,6 +64,7 @@ You need Tcl 8.6 with tcllib, ngspice, Magic, netgen, KLayout, xschem, OpenVAF, 
     make model-check   # compare the model with the last whole sign-off run at tt
     make model-fit     # fit the model's parameters to the last whole sign-off run
     make lef           # write the LEF abstract of the mixer with Magic to build/lef/mixer.lef, committed as views/mixer.lef
+    make datasheet     # run the benches on the schematic and write doc/datasheet.md with the last whole sign-off run
     make -j6 noise-study  # run the noise study and write reports/noise-figure.md
     make sweep         # run the bleed sweep and write reports/bleed-sweep.md
     make crossings     # run the corner crossing study and write reports/crossings.md
@@ -84,6 +85,7 @@ The netlist is committed as netlist/mixer.spice, and sign-off holds it equal to 
     corbleed/corbleed model-fit [-v VALUES] [-n NETLIST] [-m MODEL] [-r RUN]
     corbleed/corbleed model-compile [-m MODEL] [-o OSDI]
     corbleed/corbleed model-check [-m OSDI] [-v VALUES] [-n NETLIST] [-b FOLDER] [-o FOLDER]
+    corbleed/corbleed datasheet [-s FOLDER] [-w FOLDER] [-r COMMIT] [-o FILE]
     corbleed/corbleed tables [-o FOLDER]
     corbleed/corbleed check-tables [-t FOLDER] [-p FILE]
     corbleed/corbleed charts [-t FOLDER] [-o FOLDER]
@@ -186,6 +188,6 @@ The supply current cannot catch the tripled bleed width, because the input mirro
 | benches/ | the ngspice testbenches |
 | signoff/ | the sign-off configuration, the copy of the specification and the list of open items |
 | tests/ | the unit tests, with their cases in tests/cases/, the files they take from sign-off runs in tests/fixtures/, their planted faults in tests/faults/ and the test cases that fail and stay in, each with its reason, in tests/misses.txt |
-| doc/ | the design review table, the noise figure's method and the layout checks |
+| doc/ | the datasheet, the design review table, the noise figure's method, the layout checks and the views |
 | views/ | the xschem symbol of the mixer and its check, the LEF abstract and the Verilog-A model, described in doc/views.rst and doc/lef.rst |
 | reports/ | reports of sign-off runs, of the device tables, of the bleed sweep and of the noise study |
