@@ -85,31 +85,38 @@ def tie_distance(layout, top):
               % (where(nplus.bbox(), dbu), TIE_DISTANCE_UM))
         return False
 
-    # Bracket the worst distance
+    # Bracket the worst distance, keeping what is left at the last uncovered radius
     low, high = 0, int(round(1.0 / dbu))
-    while not (nplus - ties.minkowski_sum(disc(high))).is_empty():
-        low, high = high, 2 * high
+    rest = nplus
+    while True:
+        left = nplus - ties.minkowski_sum(disc(high))
+        if left.is_empty():
+            break
+        low, high, rest = high, 2 * high, left
     while high - low > 1:
         middle = (low + high) // 2
-        if (nplus - ties.minkowski_sum(disc(middle))).is_empty():
+        left = nplus - ties.minkowski_sum(disc(middle))
+        if left.is_empty():
             high = middle
         else:
-            low = middle
+            low, rest = middle, left
 
-    # Measure each worst point exactly
-    rest = nplus if low == 0 else nplus - ties.minkowski_sum(disc(low))
+    # Measure each worst point exactly, and the farthest corner of each piece
     edges = list(ties.edges().each())
     points = []
+    corners = []
     for polygon in rest.each():
+        measured = []
         for point in [polygon.bbox().center()] + list(polygon.each_point_hull()):
             d, px, py = nearest(point.x, point.y, edges)
-            points.append((-d, point.x, point.y, px, py))
+            measured.append((-d, point.x, point.y, px, py))
+        points.extend(measured)
+        corners.append(min(m[0] for m in measured[1:]))
     points.sort()
     d, x, y, px, py = points[0]
     distance = -d * dbu
     passed = distance <= TIE_DISTANCE_UM
-    places = sum(1 for polygon in rest.each()
-                 if min(-nearest(p.x, p.y, edges)[0] for p in polygon.each_point_hull()) - d < 0.01 / dbu)
+    places = sum(1 for corner in corners if corner - d < 0.01 / dbu)
     print("LU.b: worst N+ point (%.3f, %.3f) lies %.3f um from the substrate tie at (%.3f, %.3f), "
           "limit %.3f um, margin %.3f um, %d %s within 0.01 um of it%s"
           % (x * dbu, y * dbu, distance, px * dbu, py * dbu, TIE_DISTANCE_UM,
@@ -118,7 +125,7 @@ def tie_distance(layout, top):
     return passed
 
 
-# Length of the part of an edge that faces another edge
+# Part of an edge that faces another edge, or None
 def facing(edge, other):
     dx, dy = edge.p2.x - edge.p1.x, edge.p2.y - edge.p1.y
     length = math.hypot(dx, dy)

@@ -76,13 +76,7 @@ proc sizecheck::op_deck {netlist cell corner bleeds} {
 
 # Gain bench deck on the schematic: the bench with the kit's models and the netlist
 proc sizecheck::gain_deck {bench netlist corner} {
-    if {![file isfile $bench]} {
-        error "gain bench $bench is missing"
-    }
-    set handle [open $bench]
-    set lines [split [read $handle] \n]
-    close $handle
-    return [join [list [lindex $lines 0] [kit::header $corner] ".include $netlist" {*}[lrange $lines 1 end]] \n]
+    return [kit::bench_deck $bench [join [list [kit::header $corner] ".include $netlist"] \n] "gain bench"]
 }
 
 # Relative error of a simulated current against its prediction, or a word

@@ -34,24 +34,47 @@ proc crossings::limits {paths} {
     return $result
 }
 
+# Entries of one kind of table ([[spec]], [[corner]]) in a file's text, each
+# a dict of the keys given, empty where a key is absent
+proc crossings::entries {text table keys} {
+    set result {}
+    foreach block [lrange [split [string map [list "\[\[$table\]\]" \x01] $text] \x01] 1 end] {
+        set block [lindex [split [string map {"\n\[" \x02} $block] \x02] 0]
+        set entry {}
+        foreach key $keys {
+            set value ""
+            regexp -line "^$key = \"?(\[^\"\\n\]*)\"?\\s*$" $block -> value
+            dict set entry $key $value
+        }
+        lappend result $entry
+    }
+    return $result
+}
+
 # Limits of the [[spec]] blocks of one file's text, with each row's figure,
 # words and whether it is a stretch row
 proc crossings::file_limits {path text} {
     set result {}
-    foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
-        set block [lindex [split [string map {"\n\[" \x02} $block] \x02] 0]
-        set entry [dict create min "" max "" unit "" figure "" about "" stretch false]
-        foreach key {name min max unit figure about stretch} {
-            if {[regexp -line "^$key = \"?(\[^\"\\n\]*)\"?\\s*$" $block -> value]} {
-                dict set entry $key $value
-            }
-        }
-        if {![dict exists $entry name]} {
+    foreach entry [entries $text spec {name min max unit figure about stretch}] {
+        if {[dict get $entry name] eq ""} {
             error "$path holds a \[\[spec\]\] without a name"
+        }
+        if {[dict get $entry stretch] eq ""} {
+            dict set entry stretch false
         }
         dict set result [dict get $entry name] [dict remove $entry name]
     }
     return $result
+}
+
+# Median of a list of numbers
+proc crossings::median {numbers} {
+    set sorted [lsort -real $numbers]
+    set count [llength $sorted]
+    if {$count % 2} {
+        return [lindex $sorted [expr {$count / 2}]]
+    }
+    return [expr {([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}]
 }
 
 # Values of a sign-off run's values.csv: {row corner} to value, each from

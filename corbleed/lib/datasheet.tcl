@@ -28,14 +28,11 @@ proc datasheet::corners {path} {
     set text [read $handle]
     close $handle
     set result {}
-    foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end] {
-        set block [lindex [split [string map {"\n\[" \x02} $block] \x02] 0]
-        set entry {}
-        foreach key {name process vdd temp} {
-            if {![regexp -line "^$key = \"?(\[^\"\\n\]*)\"?\\s*$" $block -> value]} {
+    foreach entry [crossings::entries $text corner {name process vdd temp}] {
+        dict for {key value} $entry {
+            if {$value eq ""} {
                 error "$path holds a \[\[corner\]\] without $key"
             }
-            dict set entry $key $value
         }
         dict set result [dict get $entry name] [dict remove $entry name]
     }
@@ -45,21 +42,12 @@ proc datasheet::corners {path} {
     return $result
 }
 
-# Median of a list of numbers
-proc datasheet::median {numbers} {
-    set sorted [lsort -real $numbers]
-    set count [llength $sorted]
-    if {$count % 2} {
-        return [lindex $sorted [expr {$count / 2}]]
-    }
-    return [expr {([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}]
-}
-
 # Typical and worst of one row in a run's values
 #
 # The typical value is the one at tt, the median of the mismatch samples at
-# tt, or the only value of a row that the layout gives once. The worst is the greatest under a maximum and the least above a
-# minimum; a row without a limit gives its range instead.
+# tt, or the only value of a row that the layout gives once. The worst is
+# the greatest under a maximum and the least above a minimum; a row without
+# a limit gives its range instead.
 proc datasheet::summary {values row limits} {
     set entries {}
     dict for {key value} $values {
@@ -79,7 +67,7 @@ proc datasheet::summary {values row limits} {
         if {![llength $samples]} {
             error "the run holds no value of $row at tt"
         }
-        set typical [median $samples]
+        set typical [crossings::median $samples]
     }
 
     # Order the places by value, least first

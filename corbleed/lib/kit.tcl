@@ -101,6 +101,17 @@ proc kit::spiceinit {folder {models {}}} {
     close $handle
 }
 
+# Deck of a bench with lines put under its title, such as models and a netlist
+proc kit::bench_deck {bench under {what bench}} {
+    if {![file isfile $bench]} {
+        error "$what $bench is missing"
+    }
+    set handle [open $bench]
+    set lines [split [read $handle] \n]
+    close $handle
+    return [join [list [lindex $lines 0] $under {*}[lrange $lines 1 end]] \n]
+}
+
 # Lines of a log that make its results worthless
 proc kit::errors {text} {
     variable failures

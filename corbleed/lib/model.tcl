@@ -196,11 +196,8 @@ proc model::block_figures {path} {
     if {![llength $samples]} {
         error "values $path hold no LO feedthrough sample at tt"
     }
-    set samples [lsort -real $samples]
-    set count [llength $samples]
-    dict set result lo_mvpk [expr {$count % 2 ? [lindex $samples [expr {$count / 2}]]
-                                   : ([lindex $samples [expr {$count / 2 - 1}]] + [lindex $samples [expr {$count / 2}]]) / 2.0}]
-    dict set result lo_samples $count
+    dict set result lo_mvpk [crossings::median $samples]
+    dict set result lo_samples [llength $samples]
     return $result
 }
 
@@ -287,23 +284,12 @@ proc model::refine {text parameters figures benches folder} {
     return $parameters
 }
 
-# Deck of a bench on the model
-proc model::bench_deck {bench under} {
-    if {![file isfile $bench]} {
-        error "bench $bench is missing"
-    }
-    set handle [open $bench]
-    set lines [split [read $handle] \n]
-    close $handle
-    return [join [list [lindex $lines 0] $under {*}[lrange $lines 1 end]] \n]
-}
-
 # Run the gain, p1db and s11 benches on the model
 proc model::figures {osdi benches folder} {
     set under [under model "" $folder]
     set result {}
     foreach {bench names} {gain cg_db p1db op1db_mvpk s11 s11_db} {
-        set deck [bench_deck [file join $benches $bench.sp] $under]
+        set deck [kit::bench_deck [file join $benches $bench.sp] $under]
         set log [kit::run [file join $folder $bench] $bench $deck {} [list [file normalize $osdi]]]
         set result [dict merge $result [kit::expect [kit::printed $log] $names "$bench bench on the model"]]
     }
