@@ -245,7 +245,7 @@ test tables-7.2 {a missing probe file is an error} -body {
 
 test tables-7.3 {check-tables on a folder without tables fails and names the missing tables} -body {
     lassign [corbleed check-tables -t [file join $scratch empty]] code output
-    list $code [regexp {MISS table sg13_lv_pmos.ss: table .* is missing} $output] [regexp {check-tables: FAIL, 21 misses} $output]
+    list $code [regexp {MISS table sg13_lv_pmos.ss: table .* is missing} $output] [regexp {check-tables: FAIL, 31 misses} $output]
 } -result {1 1 1}
 
 test tables-7.4 {a garbled mismatch summary is an error} -body {
@@ -295,5 +295,97 @@ test tables-9.2 {a chart of a table without the charted curves is an error} -bod
     set charts::vds $saved
     set message
 } -match glob -result {table * holds no curves at a finger width of 5.0 um and VDS 0.3 V}
+
+# Table dict of rows given as {Wf L VDS VGS ID/W gm/ID fT}, the other columns filled
+proc row_table {rows} {
+    set curves {}
+    foreach row $rows {
+        dict lappend curves [lrange $row 0 2] [concat $row {1 1.0 0.5 0.7 0.2 0.3}]
+    }
+    return [dict create curves $curves]
+}
+
+test tables-10.1 {fT from a row's gm/ID, ID/W and Cgg/W matches the hand value} -body {
+    # Hand value: gm/W = 10 1/V x 100 uA/um = 1000 uS/um over Cgg/W = 1 fF/um
+    # gives 1e9 / (2 pi) Hz per uS/fF, so fT = 1000 / (2 pi) = 159.155 GHz
+    set result [tablecheck::consistency hand [row_table {{1 0.13 0.6 0.5 100 10 159.155}}]]
+    list [rounded [dict get $result simulated]] [dict get $result pass] [dict get $result rows]
+} -result {159.155 1 1}
+
+test tables-10.2 {an fT 0.99 % off its row passes and 1.01 % off fails} -body {
+    set exact [expr {1000 / (2 * acos(-1))}]
+    lmap factor {1.0099 1.0101 0.9901 0.9899} {
+        dict get [tablecheck::consistency edge [row_table [list [list 1 0.13 0.6 0.5 100 10 [expr {$factor * $exact}]]]]] pass
+    }
+} -result {1 0 1 0}
+
+test tables-10.3 {the worst row is the greater error, greater one last} -body {
+    set exact [expr {1000 / (2 * acos(-1))}]
+    set result [tablecheck::consistency order [row_table [list [list 1 0.13 0.6 0.5 100 10 [expr {1.002 * $exact}]] \
+                                                              [list 1 0.13 0.6 0.6 100 10 [expr {0.5 * $exact}]]]]]
+    list [dict get $result row] [dict get $result pass]
+} -result {{1 0.13 0.6 0.6} 0}
+
+test tables-10.4 {the worst row is the greater error, greater one first} -body {
+    set exact [expr {1000 / (2 * acos(-1))}]
+    set result [tablecheck::consistency order [row_table [list [list 1 0.13 0.6 0.5 100 10 [expr {0.5 * $exact}]] \
+                                                              [list 1 0.13 0.6 0.6 100 10 [expr {1.002 * $exact}]]]]]
+    list [dict get $result row] [dict get $result pass]
+} -result {{1 0.13 0.6 0.5} 0}
+
+test tables-10.5 {a row whose gm/ID, ID/W and Cgg/W give no fT is an error} -body {
+    tablecheck::consistency zero [row_table {{1 0.13 0.6 0.5 0 10 1.0}}]
+} -returnCodes error -match glob -result {row at Wf 1 um, L 0.13 um, VDS 0.6 V, VGS 0.5 V gives an fT of zero*}
+
+test tables-10.6 {a table without rows is an error} -body {
+    tablecheck::consistency empty [dict create curves {}]
+} -returnCodes error -result {the table holds no rows}
+
+test tables-10.7 {check-tables limited to a table that is not corbleed's fails and names it} -body {
+    lassign [corbleed check-tables -t [file join $scratch empty] -d sg13_lv_nmos.nokit] code output
+    list $code [regexp {MISS check-tables could not run: 'sg13_lv_nmos.nokit' is not a table of corbleed} $output]
+} -result {1 1}
+
+# Copy of a built table with one column scaled, in a folder of its own
+proc scaled_table {name device corner column factor} {
+    global root scratch
+    set source [file join $root build tables $device.$corner.tbl]
+    if {![file isfile $source]} {
+        error "built table $source is missing: run make tables first"
+    }
+    set index [expr {[lsearch -exact $tables::names $column] + 1}]
+    if {!$index} {
+        error "no column $column"
+    }
+    set folder [file join $scratch scaled $name]
+    file mkdir $folder
+    exec awk -v column=$index -v factor=$factor \
+        {NR <= 2 || /^#/ {print; next} {$column = sprintf("%.6g", $column * factor); print}} \
+        $source > [file join $folder $device.$corner.tbl]
+    return $folder
+}
+
+# Cases of a random draw at review (seed 777): one column of one table
+# scaled by 2 or 0.5, each of which check-tables must catch on that column
+set draws {
+    11.1 sg13_lv_nmos tt_cold Cdg/W 0.5 {Cdg/W}
+    11.2 sg13_lv_pmos ff VTH 2 {VTH}
+    11.3 sg13_lv_pmos tt_hot VTH 0.5 {VTH}
+    11.4 sg13_lv_pmos tt gm/ID 2 {gm/ID|fT row}
+    11.5 sg13_lv_pmos tt ID/W 0.5 {ID/W|fT row}
+    11.6 sg13_lv_pmos tt_hot Cgg/W 2 {Cgg/W|fT row}
+    11.7 sg13_lv_nmos ff VTH 2 {VTH}
+    11.8 sg13_lv_pmos tt_hot ID/W 0.5 {ID/W|fT row}
+    11.9 sg13_lv_nmos tt_hot VTH 2 {VTH}
+    11.10 sg13_lv_pmos tt_cold gm/ID 0.5 {gm/ID|fT row}
+}
+foreach {number device corner column factor caught} $draws {
+    test tables-$number "check-tables fails on $column of $device at $corner scaled by $factor" -body {
+        set folder [scaled_table $number $device $corner $column $factor]
+        lassign [corbleed check-tables -t $folder -d $device.$corner] code output
+        set misses [regexp -all -inline -line {^MISS .*$} $output]
+        list $code [expr {[llength [lsearch -all -regexp $misses "^MISS ($caught)( at|\\M)"]] > 0}]
+    } -result {1 1}
+}
 
 cleanupTests

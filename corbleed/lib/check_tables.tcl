@@ -13,6 +13,7 @@ namespace eval tablecheck {
         gds/W 0.03
         VTH 0.03
         AVT 0.30
+        {fT row} 0.01
     }
 
     # Frequency of the admittance runs, in Hz
@@ -177,32 +178,100 @@ proc tablecheck::mismatch {tables} {
     return $results
 }
 
-# Whole check: tables, probes, cross-checks and mismatch. Returns the number of misses.
-proc tablecheck::run {tables points_path} {
+# fT of every row of a table against gm/ID x ID/W / (2 pi Cgg/W), as a
+# result of the row with the greatest error. The units give GHz directly.
+proc tablecheck::consistency {name table} {
+    set worst {}
+    set largest -1
+    set count 0
+    dict for {key rows} [dict get $table curves] {
+        foreach row $rows {
+            lassign $row width length drain gate current efficiency ft conductance capacitance
+            set formula [expr {$efficiency * $current / (2 * acos(-1) * $capacitance)}]
+            if {$formula == 0} {
+                error "row at Wf $width um, L $length um, VDS $drain V, VGS $gate V gives an fT of zero from its gm/ID, ID/W and Cgg/W"
+            }
+            set error [expr {abs($ft / $formula - 1)}]
+            if {$error > $largest} {
+                set largest $error
+                set worst [list $ft $formula $width $length $drain $gate]
+            }
+            incr count
+        }
+    }
+    if {!$count} {
+        error "the table holds no rows"
+    }
+    lassign $worst ft formula width length drain gate
+    return [dict merge [compare $name {fT row} $ft $formula] \
+                [dict create rows $count against "from its row" row [list $width $length $drain $gate]]]
+}
+
+# Tables selected by a list of DEVICE.CORNER names, all when the list is empty
+proc tablecheck::selected {only} {
+    set all {}
+    foreach device [kit::device] {
+        foreach corner [kit::corner] {
+            lappend all $device.$corner
+        }
+    }
+    if {![llength $only]} {
+        return $all
+    }
+    foreach name $only {
+        if {$name ni $all} {
+            error "'$name' is not a table of corbleed, which builds [join $all {, }]"
+        }
+    }
+    return [lmap name $all {expr {$name in $only ? $name : [continue]}}]
+}
+
+# Whole check: tables, their rows, probes, cross-checks and mismatch.
+# A list of DEVICE.CORNER names limits it to those tables and leaves the
+# mismatch summary out. Returns the number of misses.
+proc tablecheck::run {tables points_path {only {}}} {
     set misses 0
     set run [file join $tables check]
     file mkdir $run
 
     # Every table present and whole
-    puts "check-tables: tables in $tables"
+    set names [selected $only]
+    puts "check-tables: tables in $tables[expr {[llength $only] ? ", only [join $names {, }]" : ""}]"
     set usable {}
-    foreach device [kit::device] {
-        foreach corner [kit::corner] {
-            set path [tables::path $tables $device $corner]
-            if {[catch {tables::read $path} table]} {
-                puts "MISS table $device.$corner: $table"
-                incr misses
-                continue
-            }
-            lappend usable $device.$corner
-            set count [tcl::mathop::+ {*}[lmap rows [dict values [dict get $table curves]] {llength $rows}]]
-            puts [format "  %-26s %6d rows, %d finger widths, %d lengths, %d VDS values" [file tail $path] $count \
-                      [llength [dict get $table widths]] [llength [dict get $table lengths]] [llength [dict get $table vds]]]
+    set found {}
+    set rows {}
+    foreach name $names {
+        lassign [split $name .] device corner
+        set path [tables::path $tables $device $corner]
+        if {[catch {tables::read $path} table]} {
+            puts "MISS table $name: $table"
+            incr misses
+            continue
         }
+        lappend usable $name
+        set count [tcl::mathop::+ {*}[lmap curve [dict values [dict get $table curves]] {llength $curve}]]
+        puts [format "  %-26s %6d rows, %d finger widths, %d lengths, %d VDS values" [file tail $path] $count \
+                  [llength [dict get $table widths]] [llength [dict get $table lengths]] [llength [dict get $table vds]]]
+        if {[catch {consistency $name $table} result]} {
+            puts "MISS fT row at $name: $result"
+            incr misses
+            continue
+        }
+        lappend rows $result
     }
 
-    set points [points $points_path]
-    set found {}
+    # Every row's fT against its own gm/ID, ID/W and Cgg/W
+    puts "check-tables: fT of every row against gm/ID x ID/W / (2 pi Cgg/W) (within 1 %)"
+    foreach result $rows {
+        lappend found $result
+        lassign [dict get $result row] width length drain gate
+        puts [format "  %-26s %6d rows, worst %+.4f%% at Wf %g um, L %g um, VDS %g V, VGS %g V" [dict get $result point] \
+                  [dict get $result rows] [expr {100 * [dict get $result error]}] $width $length $drain $gate]
+    }
+
+    set points [lmap point [points $points_path] {
+        expr {"[dict get $point device].[dict get $point corner]" in $names ? $point : [continue]}
+    }]
 
     # Probe points, then cross-checks
     set headings {
@@ -240,12 +309,17 @@ proc tablecheck::run {tables points_path} {
         }
     }
 
-    # Mismatch coefficients
-    puts "check-tables: threshold mismatch per device, pooled over both gate areas, against the kit's parameter (within 30 %)"
-    if {[catch {mismatch $tables} results]} {
-        puts "MISS mismatch: $results"
-        incr misses
+    # Mismatch coefficients, unless the check is limited to some tables
+    if {[llength $only]} {
+        puts "check-tables: the mismatch summary is not checked, because the check is limited to [join $names {, }]"
         set results {}
+    } else {
+        puts "check-tables: threshold mismatch per device, pooled over both gate areas, against the kit's parameter (within 30 %)"
+        if {[catch {mismatch $tables} results]} {
+            puts "MISS mismatch: $results"
+            incr misses
+            set results {}
+        }
     }
     foreach result $results {
         lappend found $result
@@ -256,8 +330,9 @@ proc tablecheck::run {tables points_path} {
     # Misses, then the worst of each figure
     foreach result $found {
         if {![dict get $result pass]} {
-            puts [format "MISS %s at %s: table %.4g, simulated %.4g, error %+.2f%%" [dict get $result figure] \
-                      [dict get $result point] [dict get $result table] [dict get $result simulated] \
+            set against [expr {[dict exists $result against] ? [dict get $result against] : "simulated"}]
+            puts [format "MISS %s at %s: table %.4g, %s %.4g, error %+.2f%%" [dict get $result figure] \
+                      [dict get $result point] [dict get $result table] $against [dict get $result simulated] \
                       [expr {100 * [dict get $result error]}]]
             incr misses
         }
@@ -271,7 +346,7 @@ proc tablecheck::run {tables points_path} {
         puts [format "check-tables: worst %s error %+.2f%% at %s" $figure [expr {100 * [dict get $worst error]}] [dict get $worst point]]
     }
     if {![llength $points]} {
-        puts "MISS probe file $points_path holds no point"
+        puts "MISS probe file $points_path holds no point[expr {[llength $only] ? " of the tables checked" : ""}]"
         incr misses
     }
     return $misses

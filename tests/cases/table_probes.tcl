@@ -14,3 +14,13 @@
 {name pcold kind probe device sg13_lv_pmos corner tt_cold length 0.7 vds 1.05 gmid 18 finger_width 2.0 fingers 1}
 {name ncross kind cross device sg13_lv_nmos corner tt finger_width 5.0 length 0.5 vds 0.6 vgs 0.6}
 {name pcross kind cross device sg13_lv_pmos corner tt finger_width 5.0 length 0.5 vds 0.6 vgs 0.6}
+{name nfast kind probe device sg13_lv_nmos corner ff length 0.25 vds 0.5 gmid 14 finger_width 2.5 fingers 2}
+{name phot kind probe device sg13_lv_pmos corner tt_hot length 0.5 vds 0.7 gmid 11 finger_width 4.0 fingers 3}
+{name nslowx kind cross device sg13_lv_nmos corner ss finger_width 5.0 length 0.7 vds 0.6 vgs 0.65}
+{name nfastx kind cross device sg13_lv_nmos corner ff finger_width 10.0 length 1.0 vds 0.8 vgs 0.5}
+{name ncoldx kind cross device sg13_lv_nmos corner tt_cold finger_width 3.0 length 2.0 vds 0.6 vgs 0.7}
+{name nhotx kind cross device sg13_lv_nmos corner tt_hot finger_width 1.0 length 0.25 vds 1.2 vgs 0.45}
+{name pslowx kind cross device sg13_lv_pmos corner ss finger_width 3.0 length 0.35 vds 0.5 vgs 0.75}
+{name pfastx kind cross device sg13_lv_pmos corner ff finger_width 1.0 length 2.0 vds 0.9 vgs 0.5}
+{name pcoldx kind cross device sg13_lv_pmos corner tt_cold finger_width 10.0 length 0.7 vds 0.6 vgs 0.8}
+{name photx kind cross device sg13_lv_pmos corner tt_hot finger_width 2.0 length 0.18 vds 1.1 vgs 0.65}

@@ -87,7 +87,7 @@ The netlist is committed as netlist/mixer.spice, and sign-off holds it equal to 
     corbleed/corbleed model-check [-m OSDI] [-v VALUES] [-n NETLIST] [-b FOLDER] [-o FOLDER]
     corbleed/corbleed datasheet [-s FOLDER] [-w FOLDER] [-r COMMIT] [-o FILE]
     corbleed/corbleed tables [-o FOLDER]
-    corbleed/corbleed check-tables [-t FOLDER] [-p FILE]
+    corbleed/corbleed check-tables [-t FOLDER] [-p FILE] [-d TABLES]
     corbleed/corbleed charts [-t FOLDER] [-o FOLDER]
 
 ## Device tables
@@ -121,16 +121,19 @@ The lookup in Tcl (`tables::lookup FOLDER DEVICE CORNER Wf L VDS gm/ID`) finds t
 
 build/tables/mismatch.tbl gives each device's threshold mismatch coefficient from 40 pairs at each of two gate areas (1 um by 1 um and 5 um by 2 um), drawn with the kit's mismatch models at tt with seed 1, beside the kit's own parameter.
 
-`corbleed check-tables` reads every table and compares it with separate ngspice runs. It prints each point's table value, simulated value and error, and the worst error of each figure. It exits 1 on any miss, and on a table that is missing or unreadable.
+`corbleed check-tables` reads every table, checks each row against itself and compares every table with separate ngspice runs. It prints each point's table value, simulated value and error, and the worst error of each figure. It exits 1 on any miss, and on a table that is missing or unreadable.
 
 | Comparison | Points | Tolerance |
 |---|---|---|
-| gm/ID, from a separate `.op` at the interpolated VGS on a device of its own width and finger count | the probe points in tests/cases/table_probes.tcl, 4 per device | 3 % |
+| fT against gm/ID times ID/W over 2 pi Cgg/W from the same row | every row of every table | 1 % |
+| gm/ID, from a separate `.op` at the interpolated VGS on a device of its own width and finger count | the probe points in tests/cases/table_probes.tcl, at least one per table | 3 % |
 | ID/W, likewise | the same | 5 % |
-| fT, where the AC current gain of the device falls to one | one grid point per device | 15 % |
+| fT, where the AC current gain of the device falls to one | one grid point per table | 15 % |
 | Cgg/W, Cgd/W, Cdd/W, Cdg/W and gds/W, from the admittances of an AC run at 100 MHz | the same | 3 % |
 | VTH, from a separate `.op` | the same | 3 % |
 | Threshold mismatch coefficient, pooled over both areas | each device | 30 % of the kit's |
+
+The row check costs no simulation and catches a scaled fT, gm/ID, ID/W or Cgg/W anywhere on the grid. The clean tables meet it within 0.002 %, the rounding of their six digits. Cgd/W, Cdd/W, Cdg/W, gds/W and VTH are compared only at the one cross-check point of each table, so a column scaled as a whole fails there, but a fault confined to part of the grid can pass. `-d sg13_lv_pmos.tt_hot` limits the check to the named tables (comma-separated) and leaves out the mismatch summary, which it says in its output.
 
 Note that the current gain falls to one about 8 % above gm / (2 pi Cgg), because the drain current also carries the drain-gate transcapacitance. The fT tolerance allows for this, and still catches a factor of two.
 
