@@ -5,8 +5,8 @@ CORBLEED = $(TCLSH) corbleed/corbleed
 DESIGN = design/mixer.tcl
 TABLES = build/tables/mismatch.tbl
 SIZES = build/netlist/mixer.sizes.tcl
-SIZING = corbleed/corbleed corbleed/lib/design.tcl corbleed/lib/netlist.tcl corbleed/lib/kit.tcl \
-	corbleed/lib/tables.tcl corbleed/lib/sizing.tcl
+SIZING = corbleed/corbleed corbleed/lib/blocks.tcl $(wildcard corbleed/lib/blocks/*.tcl) corbleed/lib/design.tcl \
+	corbleed/lib/netlist.tcl corbleed/lib/kit.tcl corbleed/lib/tables.tcl corbleed/lib/sizing.tcl
 
 .PHONY: all netlist layout tables check-tables check-sizing noise-check noise-study sweep crossings charts model model-check model-fit datasheet test clean
 
@@ -83,7 +83,8 @@ model-check: model
 model-fit:
 	$(CORBLEED) model-fit
 
-# Datasheet: the benches on the schematic, then the last whole sign-off run
+# Datasheet: the benches on the schematic, then the last whole sign-off run;
+# it stays out of CI, and the committed datasheet names its run
 SCHEMATIC_BENCHES = dc gain s11 loft p1db ip3 noise
 
 datasheet: netlist
@@ -92,18 +93,48 @@ datasheet: netlist
 
 include layout/layout.mk
 
-# Run the unit tests and the table check, then sign off what was just built
-test: netlist layout tables lef model
-	$(TCLSH) tests/all.tcl
-	$(CORBLEED) check-tables
-	$(CORBLEED) check-sizing $(DESIGN)
-	$(MAKE) noise-check
-	$(MAKE) rules
-	@status=0; signoff run signoff/mixer.toml || status=$$?; \
-	$(MAKE) model-check || status=1; \
-	$(MAKE) datasheet || status=1; \
-	echo "Open items in signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; \
-	exit $$status
+# Stages of make test, in the order of the summary. Sign-off comes first,
+# because it is the longest and make starts the stages in this order.
+UNIT_STAGES = $(patsubst tests/%.test,unit-%,$(wildcard tests/*.test))
+STAGES = signoff-mixer $(UNIT_STAGES) check-tables check-sizing noise-check rules model-check charts
+STAGE = bash tests/stage.sh
+JOBS ?= $(shell nproc)
+
+.PHONY: test-stages $(addprefix stage-,$(STAGES))
+
+# Run every stage side by side, as many at once as there are cores, each
+# with its own log; then print each stage's verdict and the open items
+test:
+	@rm -rf build/stages
+	@$(MAKE) --no-print-directory -j$(JOBS) --output-sync=target test-stages
+
+test-stages: $(addprefix stage-,$(STAGES))
+	@$(STAGE) summary $(STAGES)
+
+stage-signoff-mixer: netlist layout tables lef
+	@$(STAGE) signoff-mixer signoff run signoff/mixer.toml
+
+$(addprefix stage-,$(UNIT_STAGES)): stage-unit-%: netlist layout tables lef model
+	@$(STAGE) unit-$* $(TCLSH) tests/all.tcl -file $*.test
+
+stage-check-tables: tables
+	@$(STAGE) check-tables $(CORBLEED) check-tables
+
+stage-check-sizing: tables
+	@$(STAGE) check-sizing $(CORBLEED) check-sizing $(DESIGN)
+
+stage-noise-check: netlist
+	@$(STAGE) noise-check $(MAKE) --no-print-directory noise-check
+
+stage-rules: layout
+	@$(STAGE) rules $(MAKE) --no-print-directory rules
+
+# The model is compared with the sign-off run that this make test made
+stage-model-check: model stage-signoff-mixer
+	@$(STAGE) model-check $(CORBLEED) model-check
+
+stage-charts: tables
+	@$(STAGE) charts $(CORBLEED) charts
 
 clean:
 	rm -rf build

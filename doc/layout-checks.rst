@@ -123,7 +123,7 @@ contacts, a device count one more and one less than the netlist's, and the
 unreadable files.
 
 The planted fault deleted_guard_ring removes the ring's pSD diffusion and
-contacts from layout/mixer.tcl and keeps its metal1. That metal1 carries VSS
+contacts from layout/mixer/mixer.tcl and keeps its metal1. That metal1 carries VSS
 to the taps of the input pair, the quad and the bias. A first version of the
 fault removed the metal1 too. The faulted block then left those taps on no
 net, Magic's resistance extraction failed, and ``signoff run`` counted the

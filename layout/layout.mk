@@ -2,8 +2,8 @@
 
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-# The scripts that draw the layout; layout/lef.tcl only reads it
-LAYOUT_SCRIPTS = $(filter-out layout/lef.tcl,$(wildcard layout/*.tcl))
+# The scripts that draw the mixer: its own and the shared drawing procedures
+LAYOUT_SCRIPTS = $(wildcard layout/mixer/*.tcl) layout/draw.tcl layout/resistors.tcl layout/capacitors.tcl
 
 .PHONY: layout
 layout: build/layout/mixer.gds
@@ -12,7 +12,7 @@ layout: build/layout/mixer.gds
 # that the GDS was written before it finishes the file.
 build/layout/mixer.gds: $(LAYOUT_SCRIPTS) $(SIZES) corbleed/lib/design.tcl corbleed/lib/netlist.tcl
 	rm -f $@
-	SIZES=$(SIZES) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/mixer.tcl </dev/null
+	SIZES=$(SIZES) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/mixer/mixer.tcl </dev/null
 	test -f $@
 	$(TCLSH) layout/finish_gds.tcl $@
 

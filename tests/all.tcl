@@ -5,21 +5,30 @@ namespace import tcltest::*
 
 # Keep the run's own names in a namespace, because the test files run in
 # this interpreter and set globals of their own
+# Give a run of one test file (-file NAME.test) its own folder and output,
+# so that several runs can go side by side
 namespace eval ::unitrun {
     variable here [file dirname [file normalize [info script]]]
-    variable build [file join [file dirname $here] build tests]
-    variable output [file join [file dirname $build] unit-tests.out]
+    variable label all
+    set index [lsearch -exact $argv -file]
+    if {$index >= 0 && [regexp {^([A-Za-z0-9_]+)\.test$} [lindex $argv $index+1] -> single]} {
+        set label $single
+    }
+    variable build [file join [file dirname $here] build tests $label]
+    variable output [file join [file dirname $here] build unit-tests $label.out]
     variable failed 0
+    variable passed 0
 }
-file mkdir $::unitrun::build
+file mkdir $::unitrun::build [file dirname $::unitrun::output]
 file delete $::unitrun::output
 configure -testdir $::unitrun::here -tmpdir $::unitrun::build -singleproc 1 -verbose bpe \
     -outfile $::unitrun::output {*}$argv
 
-# Keep the failure count of the run
+# Keep the counts of the run
 proc tcltest::cleanupTestsHook {} {
     variable numTests
     set ::unitrun::failed $numTests(Failed)
+    set ::unitrun::passed $numTests(Passed)
 }
 runAllTests
 
@@ -64,5 +73,6 @@ namespace eval ::unitrun {
     } elseif {$failed} {
         puts "tests: every failure is a listed miss"
     }
+    puts "tests: $label, $passed passed, $failed failed, [llength $unlisted] failed outside the list of misses"
     exit [expr {[llength $unlisted] > 0}]
 }

@@ -19,7 +19,7 @@ close $handle
 # because ngspice keeps the last value of a parameter.
 proc deck {bench head {parameters {}} {control {}}} {
     global root
-    set handle [open [file join $root benches $bench.sp]]
+    set handle [open [file join $root benches mixer $bench.sp]]
     set lines [split [string trimright [read $handle]] \n]
     close $handle
 

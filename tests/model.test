@@ -43,7 +43,7 @@ proc patched_model {name patch} {
 proc checked {name osdi} {
     global root model_values model_netlist model_scratch
     puts "model: checking $name"
-    set result [model::check $osdi $model_values $model_netlist [file join $root benches] [file join $model_scratch $name check]]
+    set result [model::check $osdi $model_values $model_netlist [file join $root benches mixer] [file join $model_scratch $name check]]
     foreach line [concat [dict get $result lines] [dict get $result misses]] {
         puts "model: $name: $line"
     }
@@ -124,7 +124,7 @@ test model-3.3 {a model that OpenVAF cannot compile fails with its error} -body 
 } -returnCodes error -match glob -result {openvaf could not compile *garbled.va: *}
 
 test model-3.4 {a missing compiled model cannot be checked} -body {
-    model::check [file join $model_scratch absent.osdi] $model_values $model_netlist [file join $root benches] $model_scratch
+    model::check [file join $model_scratch absent.osdi] $model_values $model_netlist [file join $root benches mixer] $model_scratch
 } -returnCodes error -match glob -result {compiled model *absent.osdi is missing: run make model}
 
 test model-4.1 {the committed model agrees with the block's run} -body {

@@ -215,7 +215,7 @@ test noise-10.4 {the report names the mean, the spread and each sweep point's tr
 
 test noise-11.1 {a sample count that is not a power of two is refused with a clear error} -body {
     list [catch {exec tclsh [file join $root corbleed corbleed] noise -s 1000 -o [file join $scratch cli]} message] $message
-} -match glob -result {1 *noise: -s takes a power of two of at least 1024 samples, not '1000'*}
+} -match glob -result {1 *noise: -s takes a power of two of at least 4096 samples, split into 4 records, not '1000'*}
 
 test noise-11.2 {a missing netlist is refused with a clear error} -body {
     list [catch {exec tclsh [file join $root corbleed corbleed] noise -n [file join $scratch none.spice] -o [file join $scratch cli]} message] $message
@@ -271,8 +271,8 @@ proc source_alone {} {
         set header [tt_header]
         set netlist [file join $root build netlist mixer.spice]
         set mixer [noise::size_sources [noise::mixer $netlist mixer] $header [file join $scratch sizing]]
-        set ::source_alone [lindex [noise::output_density $mixer $header [file join $scratch source] run 290 65536 \
-                                        [list $noise::band] 0] 0 0]
+        set ::source_alone [lindex [noise::output_density $mixer $header [file join $scratch source] run 290 \
+                                        [expr {65536 / $noise::records}] [list $noise::band] 0 $noise::records] 0 0]
     }
     return $::source_alone
 }
@@ -281,7 +281,7 @@ proc source_alone {} {
 # to another frequency, in mV peak
 proc gain_bench_rf {frequency} {
     global scratch root
-    set deck [sizecheck::gain_deck [file join $root benches gain.sp] [file normalize [file join $root build netlist mixer.spice]] tt]
+    set deck [sizecheck::gain_deck [file join $root benches mixer gain.sp] [file normalize [file join $root build netlist mixer.spice]] tt]
     if {![regsub {fif=350e6} $deck "fif=$frequency" deck]} {
         error "the gain bench has no fif=350e6"
     }
@@ -315,5 +315,50 @@ test noise-9.2 {the source alone at the output, against 4kTR times the squared g
         source alone [format %.3g [source_alone]] V^2/Hz, 4kTR sum of G^2 [format %.3g $hand] V^2/Hz, [format %+.2f $difference] dB"
     expr {abs($difference) <= 1.0}
 } -result 1
+
+# Records of a small trnoise voltage, 1024 samples at 1 ns, in folders of
+# their own; returns the folders and the logs
+proc trnoise_records {name count} {
+    global scratch
+    set deck [join [list "trnoise record" "VN n 0 dc 0 trnoise([noise::amplitude 1e-16 1e-9] 1e-9 0 0)" "RN n 0 1k" \
+        ".control" "tran 1e-9 [expr {1e-8 + 1023e-9}] 1e-8 1e-9" "linearize v(n)" "let samples = length(time)" "print samples" \
+        "set specwindow=none" "fft v(n)" "let amplitude = mag(v(n))" "set filetype=ascii" "write spectrum.raw amplitude" \
+        ".endc" ".end"] \n]
+    set runs {}
+    for {set record 1} {$record <= $count} {incr record} {
+        lappend runs [list [file join $scratch $name record$record] output $deck spectrum.raw]
+    }
+    return [list [lmap run $runs {lindex $run 0}] [kit::run_all $runs]]
+}
+
+test noise-12.1 {the band density of records is the mean of theirs, with the bins of all} -body {
+    lassign [trnoise_records mean 2] folders logs
+    set one [lmap folder $folders log $logs {noise::record_densities [list $folder] [list $log] 1024 1e-9 {{100e6 400e6}}}]
+    set both [noise::record_densities $folders $logs 1024 1e-9 {{100e6 400e6}}]
+    set mean [expr {([lindex $one 0 0 0] + [lindex $one 1 0 0]) / 2}]
+    list [expr {abs([lindex $both 0 0] / $mean - 1) < 1e-12}] [lindex $both 0 1] [expr {[lindex $one 0 0 1] + [lindex $one 1 0 1]}]
+} -result {1 614 614}
+
+test noise-12.2 {a record that recorded fewer samples fails the figure} -body {
+    lassign [trnoise_records short 2] folders logs
+    lset logs 1 [regsub {samples\s*=\s*\S+} [lindex $logs 1] {samples = 1023}]
+    noise::record_densities $folders $logs 1024 1e-9 {{100e6 400e6}}
+} -returnCodes error -match glob -result {noise record *record2 recorded 1023 samples, not 1024}
+
+test noise-12.3 {a record without its spectrum fails the figure} -body {
+    lassign [trnoise_records lost 2] folders logs
+    file delete [file join [lindex $folders 0] spectrum.raw]
+    noise::record_densities $folders $logs 1024 1e-9 {{100e6 400e6}}
+} -returnCodes error -match glob -result {noise record *record1 wrote no spectrum.raw}
+
+test noise-12.4 {a record that printed no sample count fails the figure} -body {
+    lassign [trnoise_records count 1] folders logs
+    noise::record_densities $folders [list "no count here"] 1024 1e-9 {{100e6 400e6}}
+} -returnCodes error -match glob -result {noise record *record1: ngspice printed no value of samples}
+
+test noise-12.5 {a record whose spectrum is cut short fails the figure} -body {
+    lassign [trnoise_records cut 1] folders logs
+    noise::record_densities $folders $logs 2048 1e-9 {{100e6 400e6}}
+} -returnCodes error -match glob -result {noise record *record1 recorded 1024 samples, not 2048}
 
 cleanupTests

@@ -18,7 +18,7 @@ proc figures {bench name edits} {
     if {![file isfile $netlist]} {
         error "schematic netlist $netlist is missing: run make netlist"
     }
-    set handle [open [file join $root benches $bench.sp]]
+    set handle [open [file join $root benches mixer $bench.sp]]
     set lines [split [read $handle] \n]
     close $handle
     set text [join [lrange $lines 1 end] \n]

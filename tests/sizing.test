@@ -4,9 +4,10 @@ package require tcltest 2
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {design netlist kit tables sizing check_sizing sweep} {
+foreach library {blocks design netlist kit tables sizing check_sizing sweep} {
     source [file join $root corbleed lib $library.tcl]
 }
+blocks::load
 set cases [file join $root tests cases]
 set good [file join $cases design_good.tcl]
 set tables [file join $root build tables]
@@ -83,6 +84,23 @@ test sizing-1.10 {an unknown input is a clear error} -body {
 test sizing-1.11 {a kit that is not on this machine is a clear error} -body {
     design::inputs [edited nokit [list dict set design kit nokit]]
 } -returnCodes error -match glob -result {*kit 'nokit' is not installed under PDK_ROOT*}
+
+test sizing-1.12 {a cell that no block of corbleed sizes is a clear error} -body {
+    design::inputs [edited nocell [list dict set design cell oscillator]]
+} -returnCodes error -match glob -result {*: cell 'oscillator' is not a block that corbleed sizes, which are mixer}
+
+test sizing-1.13 {corbleed size refuses a cell that no block sizes and keeps the old netlist} -body {
+    set output [file join $scratch kept mixer.spice]
+    file mkdir [file dirname $output]
+    set handle [open $output w]
+    puts -nonewline $handle "old netlist\n"
+    close $handle
+    lassign [corbleed size [edited nocell_cli [list dict set design cell oscillator]] -o $output] code message
+    set handle [open $output]
+    set kept [read $handle]
+    close $handle
+    list $code [string match "*cell 'oscillator' is not a block that corbleed sizes*" $message] $kept
+} -result [list 1 1 "old netlist\n"]
 
 # Sizing
 

@@ -23,7 +23,7 @@ proc rounded {figures} {
 # gain bench also prints the 2.45 GHz line of each half
 proc bench_with {name bench extra} {
     global root scratch
-    set deck [sizecheck::gain_deck [file join $root benches $bench] [file normalize [file join $root build netlist mixer.spice]] tt]
+    set deck [sizecheck::gain_deck [file join $root benches mixer $bench] [file normalize [file join $root build netlist mixer.spice]] tt]
     regsub {\nXDUT} $deck "\n[join $extra \n]\nXDUT" deck
     regsub {print cg_db} $deck "let rfp_mvpk = 1000*amplitude(v(rfp)\[first,last\], 2.45e9)\nlet rfn_mvpk = 1000*amplitude(v(rfn)\[first,last\], 2.45e9)\nprint rfp_mvpk rfn_mvpk\nprint cg_db" deck
     return [kit::printed [kit::run [file join $scratch $name] run $deck]]

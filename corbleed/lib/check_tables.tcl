@@ -207,25 +207,6 @@ proc tablecheck::consistency {name table} {
                 [dict create rows $count against "from its row" row [list $width $length $drain $gate]]]
 }
 
-# Tables selected by a list of DEVICE.CORNER names, all when the list is empty
-proc tablecheck::selected {only} {
-    set all {}
-    foreach device [kit::device] {
-        foreach corner [kit::corner] {
-            lappend all $device.$corner
-        }
-    }
-    if {![llength $only]} {
-        return $all
-    }
-    foreach name $only {
-        if {$name ni $all} {
-            error "'$name' is not a table of corbleed, which builds [join $all {, }]"
-        }
-    }
-    return [lmap name $all {expr {$name in $only ? $name : [continue]}}]
-}
-
 # Whole check: tables, their rows, probes, cross-checks and mismatch.
 # A list of DEVICE.CORNER names limits it to those tables and leaves the
 # mismatch summary out. Returns the number of misses.
@@ -235,7 +216,7 @@ proc tablecheck::run {tables points_path {only {}}} {
     file mkdir $run
 
     # Every table present and whole
-    set names [selected $only]
+    set names [tables::names $only]
     puts "check-tables: tables in $tables[expr {[llength $only] ? ", only [join $names {, }]" : ""}]"
     set usable {}
     set found {}

@@ -122,10 +122,11 @@ proc design::count {value what} {
     }
 }
 
-# Read and check a design input file
+# Read a design input file and check it as its cell's block requires
 proc design::inputs {path} {
     set design [load $path]
-    check_inputs $design $path
+    check_cell $design $path
+    blocks::call [dict get $design cell] inputs $design $path
     return $design
 }
 

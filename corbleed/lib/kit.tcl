@@ -127,37 +127,40 @@ proc kit::errors {text} {
     return $found
 }
 
-# Run a deck in its own folder and judge it by its log and its outputs
-proc kit::run {folder name text {outputs {}} {models {}}} {
+# Cores that runs may take side by side, as nproc gives them
+proc kit::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+# Write a deck and its start-up file into its own folder
+proc kit::prepare {folder name text outputs models} {
     file mkdir $folder
     spiceinit $folder $models
-    set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
     foreach output $outputs {
         file delete -force [file join $folder $output]
     }
-    set handle [open $deck w]
+    set handle [open [file join $folder $name.sp] w]
     puts $handle $text
     close $handle
+}
 
-    # Run inside the folder with its own start-up file
-    set here [pwd]
-    set saved {}
-    foreach {key value} [list SPICE_USERINIT_DIR [file normalize $folder] PDK ihp-sg13g2] {
-        dict set saved $key [expr {[info exists ::env($key)] ? [list $::env($key)] : {}}]
-        set ::env($key) $value
-    }
-    cd $folder
-    set status [catch {exec ngspice -b $name.sp >& $name.log} message]
-    cd $here
-    dict for {key value} $saved {
-        if {[llength $value]} {
-            set ::env($key) [lindex $value 0]
-        } else {
-            unset ::env($key)
-        }
-    }
+# Start ngspice on a prepared deck inside its folder, with the folder's own
+# start-up file; returns the channel that reaches end of file when it ends
+proc kit::start {folder name} {
+    set command {cd "$1" && exec ngspice -b "$2.sp" > "$2.log" 2>&1}
+    set channel [open |[list env SPICE_USERINIT_DIR=[file normalize $folder] PDK=ihp-sg13g2 \
+                            sh -c $command sh $folder $name] r]
+    fconfigure $channel -blocking 0
+    return $channel
+}
 
+# Judge a finished run by its exit, its log and its outputs; returns the log
+proc kit::judge {folder name outputs status message} {
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
     if {![file exists $log]} {
         error "ngspice did not start for $deck: $message"
     }
@@ -178,6 +181,62 @@ proc kit::run {folder name text {outputs {}} {models {}}} {
         }
     }
     return $logged
+}
+
+# Note the end of a run on its channel
+proc kit::ended {channel index} {
+    variable ended
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    set ended [list $index $status $message]
+}
+
+# Run decks side by side, each in its own folder with one thread, at most
+# one for each core. Each run is {folder name text ?outputs?}. Returns their
+# logs in order, once all have ended, and fails on the first that failed.
+proc kit::run_all {runs {models {}}} {
+    variable ended
+    foreach run $runs {
+        lassign $run folder name text outputs
+        prepare $folder $name $text $outputs $models
+    }
+    set limit [cores]
+    set results [lrepeat [llength $runs] {}]
+    set next 0
+    set running 0
+    while {$next < [llength $runs] || $running} {
+        while {$running < $limit && $next < [llength $runs]} {
+            lassign [lindex $runs $next] folder name
+            if {[catch {start $folder $name} channel]} {
+                lset results $next [list 1 $channel]
+            } else {
+                fileevent $channel readable [list kit::ended $channel $next]
+                incr running
+            }
+            incr next
+        }
+        if {$running} {
+            vwait kit::ended
+            lassign $ended index status message
+            lset results $index [list $status $message]
+            incr running -1
+        }
+    }
+    set logs {}
+    foreach run $runs result $results {
+        lassign $run folder name text outputs
+        lappend logs [judge $folder $name $outputs {*}$result]
+    }
+    return $logs
+}
+
+# Run a deck in its own folder and judge it by its log and its outputs
+proc kit::run {folder name text {outputs {}} {models {}}} {
+    return [lindex [run_all [list [list $folder $name $text $outputs]] $models] 0]
 }
 
 # Named finite values that a log printed as 'name = number'

@@ -19,6 +19,11 @@ namespace eval noise {
     # Time step and the trnoise sample interval, 128 to an IF period
     variable per_period 128
 
+    # Records of each noise transient, run side by side. Their band
+    # densities are averaged, which has the variance of one record as long
+    # as all of them, because trnoise draws new noise in every run.
+    variable records 4
+
     # Band around 2.45 GHz where the output density is averaged, and the
     # bands of the static check
     variable band {2.15e9 2.75e9}
@@ -718,22 +723,56 @@ proc noise::tone_deck {mixer header} {
     return [join $lines \n]
 }
 
-# Output densities in bands of one transient run; returns density and bins
-# of each band
-proc noise::output_density {mixer header folder lo kelvin samples bands {devices 1}} {
+# Output densities in bands of a transient split into records of equal
+# samples, run side by side; returns the mean density and the bins of all
+# records in each band
+proc noise::output_density {mixer header folder lo kelvin samples bands {devices 1} {records 1}} {
     variable if_hz
     variable per_period
     dict with mixer {
         set deck [transient_deck $header $netlist $ports $cell $groups $table $lo $kelvin $samples $devices]
     }
-    set values [kit::printed [kit::run $folder output $deck spectrum.raw]]
-    set written [dict get [kit::expect $values samples "noise transient"] samples]
-    if {$written != $samples} {
-        error "the noise transient recorded $written samples, not $samples"
+    set runs {}
+    for {set record 1} {$record <= $records} {incr record} {
+        lappend runs [list [file join $folder record$record] output $deck spectrum.raw]
     }
-    set plot [lindex [read_raw [file join $folder spectrum.raw]] 0]
-    set step [expr {1.0 / $if_hz / $per_period}]
-    return [lmap band $bands {band_density [vector $plot amplitude] $samples $step $band}]
+    set logs [kit::run_all $runs]
+    return [record_densities [lmap run $runs {lindex $run 0}] $logs $samples [expr {1.0 / $if_hz / $per_period}] $bands]
+}
+
+# Mean band densities of records, each read whole from its folder and log;
+# returns the mean density and the bins of all records in each band
+proc noise::record_densities {folders logs samples step bands} {
+    if {![llength $folders] || [llength $folders] != [llength $logs]} {
+        error "[llength $folders] record folders for [llength $logs] logs"
+    }
+    set sums [lrepeat [llength $bands] {0.0 0}]
+    foreach folder $folders log $logs {
+        set where "noise record $folder"
+        set written [dict get [kit::expect [kit::printed $log] samples $where] samples]
+        if {$written != $samples} {
+            error "$where recorded [format %.0f $written] samples, not $samples"
+        }
+        set path [file join $folder spectrum.raw]
+        if {![file isfile $path]} {
+            error "$where wrote no spectrum.raw"
+        }
+        set amplitudes [vector [lindex [read_raw $path] 0] amplitude]
+        if {[llength $amplitudes] != $samples / 2 + 1} {
+            error "$where has [llength $amplitudes] spectrum lines, not [expr {$samples / 2 + 1}]"
+        }
+        set i 0
+        foreach band $bands {
+            lassign [band_density $amplitudes $samples $step $band] density bins
+            lassign [lindex $sums $i] sum count
+            lset sums $i [list [expr {$sum + $density}] [expr {$count + $bins}]]
+            incr i
+        }
+    }
+    return [lmap pair $sums {
+        lassign $pair sum count
+        list [expr {$sum / [llength $folders]}] $count
+    }]
 }
 
 # SSB noise figure: the band density over the source's own noise at the
@@ -746,7 +785,9 @@ proc noise::figure {mixer header folder samples} {
     set mixer [size_sources $mixer $header [file join $folder sizing]]
     set values [kit::printed [kit::run [file join $folder tone] tone [tone_deck $mixer $header]]]
     set rf [dict get [kit::expect $values rf_mvpk "tone run"] rf_mvpk]
-    lassign [lindex [output_density $mixer $header [file join $folder output] run $source_kelvin $samples [list $band]] 0] density bins
+    variable records
+    lassign [lindex [output_density $mixer $header [file join $folder output] run $source_kelvin \
+                         [expr {$samples / $records}] [list $band] 1 $records] 0] density bins
     set gain [expr {$rf / 40.0}]
     set source [expr {4 * $boltzmann * $source_kelvin * $source_ohm * $gain ** 2}]
     variable if_hz
@@ -783,7 +824,9 @@ proc noise::static_check {mixer header folder level samples} {
         error "the reference run wrote [llength $plots] plots, not [dict size $check_bands]"
     }
     set bands [dict values $check_bands]
-    set densities [output_density $mixer $header [file join $folder transient] $level $kelvin $samples $bands]
+    variable records
+    set densities [output_density $mixer $header [file join $folder transient] $level $kelvin \
+                       [expr {$samples / $records}] $bands 1 $records]
     set rows {}
     foreach band $bands plot $plots result $densities {
         set values [vector $plot onoise_spectrum]

@@ -61,7 +61,7 @@ proc sweep::report {source points seconds} {
         "# Bleed sweep" "" \
         "This report was written by `corbleed sweep $source` on commit [commit], in [format %.0f $seconds] s.\
 Each point is sized from the design inputs with the bleed ratio and reuse changed, and its schematic netlist is\
-simulated at tt and 1.2 V: an operating point with the LO at rest, and the gain bench benches/gain.sp.\
+simulated at tt and 1.2 V: an operating point with the LO at rest, and the gain bench benches/mixer/gain.sp.\
 Each cell gives the predicted figure, then the simulated one. A branch current misses beyond 10 % and the\
 gain beyond 1 dB. Every branch of both sides is compared, and the table shows the first side\
 (XM1, XMP1 and XM3+XM4), whose figures equal the second side's on the schematic." "" \

@@ -48,11 +48,18 @@ proc tables::path {folder device corner} {
 
 # Numbers of one line, exactly count of them and each finite
 proc tables::numbers {line count} {
-    set values [scan $line "[string repeat {%g } $count]%s"]
-    if {[llength $values] != $count + 1 || [lindex $values end] ne "" || "" in [lrange $values 0 end-1]} {
+    variable patterns
+    if {![info exists patterns($count)]} {
+        set patterns($count) "[string repeat {%g } $count]%s"
+    }
+    set values [scan $line $patterns($count)]
+    if {[llength $values] != $count + 1 || [lindex $values end] ne ""} {
         error "'$line' is not $count numbers"
     }
     set values [lrange $values 0 end-1]
+    if {"" in $values} {
+        error "'$line' is not $count numbers"
+    }
     if {!([tcl::mathfunc::max {*}$values] < 1e300 && [tcl::mathfunc::min {*}$values] > -1e300)} {
         error "'$line' holds a number that is not finite"
     }
@@ -119,14 +126,14 @@ proc tables::lines {path finger_width length} {
     if {[regexp -all -inline {\S+} [lindex $text 0]] ne $wanted} {
         error "$path: its header is not '$wanted'"
     }
-    set prefix "[format %g $finger_width] [format %g $length]"
+    set pattern "[format %g $finger_width] [format %g $length][string repeat { %.6g} [llength $wanted]]"
     set result {}
     foreach line [lrange $text 1 end] {
         if {[catch {numbers $line [llength $wanted]} values]} {
             error "$path: $values"
         }
         lassign $values gate drain
-        lappend result [join [list $prefix {*}[lmap value [list $drain [expr {abs($gate)}] {*}[lrange $values 2 end]] {format %.6g $value}]]]
+        lappend result [format $pattern $drain [expr {abs($gate)}] {*}[lrange $values 2 end]]
     }
     return $result
 }
@@ -145,18 +152,29 @@ proc tables::write {path device corner lines} {
     file rename -force $path.partial $path
 }
 
-# Sweep one device at one corner and write its table
-proc tables::build_one {folder device corner} {
+# Outputs of one device's sweep
+proc tables::sweep_outputs {} {
     variable finger_widths
     variable lengths
-    set run [file join $folder run $device.$corner]
     set outputs {}
     for {set i 1} {$i <= [llength $finger_widths]} {incr i} {
         for {set j 1} {$j <= [llength $lengths]} {incr j} {
             lappend outputs [sweep_file $i $j]
         }
     }
-    kit::run $run sweep [sweep_deck $device $corner] $outputs
+    return $outputs
+}
+
+# Run folder of one device at one corner
+proc tables::run_folder {folder device corner} {
+    return [file join $folder run $device.$corner]
+}
+
+# Write the table of one finished sweep and drop its outputs
+proc tables::finish_one {folder device corner} {
+    variable finger_widths
+    variable lengths
+    set run [run_folder $folder $device $corner]
     set lines {}
     set i 0
     foreach finger_width $finger_widths {
@@ -171,7 +189,7 @@ proc tables::build_one {folder device corner} {
     write $path $device $corner $lines
 
     # Drop the sweep outputs, which the table now holds
-    foreach output $outputs {
+    foreach output [sweep_outputs] {
         file delete [file join $run $output]
     }
     return $path
@@ -182,20 +200,53 @@ proc tables::since {start} {
     return [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
 }
 
-# Sweep every device at every corner, then sample the mismatch
-proc tables::build {folder} {
-    file mkdir $folder
-    set written {}
+# Names of every table as DEVICE.CORNER, or of those named, each checked
+proc tables::names {{only {}}} {
+    set all {}
     foreach device [kit::device] {
         foreach corner [kit::corner] {
-            set start [clock milliseconds]
-            lappend written [build_one $folder $device $corner]
-            puts "corbleed: wrote [lindex $written end] in [since $start] s"
+            lappend all $device.$corner
+        }
+    }
+    foreach name $only {
+        if {$name ni $all} {
+            error "'$name' is not a table of corbleed, which builds [join $all {, }]"
+        }
+    }
+    return [expr {[llength $only] ? [lmap name $all {expr {$name in $only ? $name : [continue]}}] : $all}]
+}
+
+# Sweep every device at every corner side by side, then sample the
+# mismatch. Names of tables limit the build to them and leave the mismatch
+# summary as it is.
+proc tables::build {folder {only {}}} {
+    file mkdir $folder
+    set names [names $only]
+    set runs {}
+    foreach name $names {
+        lassign [split $name .] device corner
+        lappend runs [list [run_folder $folder $device $corner] sweep [sweep_deck $device $corner] [sweep_outputs]]
+    }
+    if {![llength $only]} {
+        foreach device [kit::device] {
+            lappend runs [list [file join $folder run mismatch.$device] mismatch [mismatch_deck $device]]
         }
     }
     set start [clock milliseconds]
-    lappend written [mismatch $folder]
-    puts "corbleed: wrote [lindex $written end] in [since $start] s"
+    puts "corbleed: sweeping [llength $names] tables[expr {[llength $only] ? "" : " and sampling the mismatch"}], [kit::cores] at a time"
+    set logs [kit::run_all $runs]
+    puts "corbleed: ran [llength $runs] ngspice runs in [since $start] s"
+
+    set written {}
+    foreach name $names {
+        lassign [split $name .] device corner
+        lappend written [finish_one $folder $device $corner]
+        puts "corbleed: wrote [lindex $written end]"
+    }
+    if {![llength $only]} {
+        lappend written [mismatch $folder [lrange $logs end-[expr {[llength [kit::device]] - 1}] end]]
+        puts "corbleed: wrote [lindex $written end]"
+    }
     return $written
 }
 
@@ -481,16 +532,15 @@ proc tables::sigma {values} {
     return [expr {sqrt($sum / ($n - 1))}]
 }
 
-# Sample pairs of each device and write the mismatch summary
-proc tables::mismatch {folder} {
+# Write the mismatch summary from the logs of each device's sample
+proc tables::mismatch {folder logs} {
     variable pairs
     variable areas
     variable mismatch_columns
     set lines [list "# Threshold mismatch at tt (mos_tt_mismatch, 27 C, seed 1), written by corbleed tables from $pairs pairs at each gate area. AVT is per device, sigma(dVTH) sqrt(W L) / sqrt(2)." \
                    [join $mismatch_columns " "]]
-    foreach device [kit::device] {
-        set run [file join $folder run mismatch.$device]
-        set values [kit::printed [kit::run $run mismatch [mismatch_deck $device]]]
+    foreach device [kit::device] log $logs {
+        set values [kit::printed $log]
         set area 0
         foreach size $areas {
             incr area

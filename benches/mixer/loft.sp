@@ -6,6 +6,11 @@ Mixer LO feedthrough at 2.1 GHz
 
 .param vdd=1.2 flo=2.1e9
 
+* Solve with KLU
+* It gives lo_mvpk to seven digits of the default solver in 1.3 s against
+* 2.0 s for one sample at tt on the extracted netlist.
+.options klu
+
 * supply and reference
 VDD vdd 0 {vdd}
 IREF vdd ibias 10u

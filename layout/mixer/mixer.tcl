@@ -2,10 +2,14 @@
 
 # Load the sizes reader, the netlist table and the groups
 set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
+set shared [file dirname $here]
+set root [file dirname $shared]
 source [file join $root corbleed lib design.tcl]
 source [file join $root corbleed lib netlist.tcl]
-foreach part {draw quad input_pair bleed_pair bias resistors capacitors} {
+foreach part {draw resistors capacitors} {
+    source [file join $shared $part.tcl]
+}
+foreach part {quad input_pair bleed_pair bias} {
     source [file join $here $part.tcl]
 }
 

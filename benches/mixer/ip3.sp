@@ -3,6 +3,11 @@ Mixer output third-order intercept
 .param vdd=1.2 vif=11.246827m settle=171.428571n
 .csparam settle={settle}
 
+* Solve with KLU
+* It gives oip3_mvpk to eight digits of the default solver in 112 s against
+* 208 s at tt on the extracted netlist.
+.options klu
+
 * supply and reference
 VDD vdd 0 {vdd}
 IREF vdd ibias 10u

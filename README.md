@@ -147,12 +147,12 @@ Only a last line of SIGNOFF PASS means that the block is signed off. SIGNOFF OPE
 
 | Testbench | Figure | Method |
 |---|---|---|
-| benches/dc.sp | `idd_ua` | operating point, current from the supply and the 10 uA reference |
-| benches/s11.sp | `s11_db` | AC at 350 MHz against 200 ohm differential, through the coupling capacitors |
-| benches/loft.sp | `lo_mvpk` | LO only, two whole LO periods after settling, read at the exact 2.1 GHz bin |
-| benches/gain.sp | `cg_db`, `lo2_mvpk`, `image_dbc` | IF at -30 dBm with the LO, two whole IF periods after settling, read at the exact 350 MHz, 2.45 GHz, 4.2 GHz and 1.75 GHz bins |
-| benches/p1db.sp | `op1db_mvpk`, `ip1db_dbm` | IF stepped from -30 to 0 dBm in ten levels at whole IF periods in one transient, each level read as in the gain bench over two IF periods after one of settling, and the 1 dB point interpolated in dB between the two levels around it |
-| benches/ip3.sp | `oip3_mvpk` | two IF tones at 315 and 385 MHz with the LO, at -35 and then -25 dBm each, a record of one 35 MHz period after a settle of six, read at the exact 2.415 and 2.485 GHz tone bins and the 2.345 and 2.555 GHz product bins |
+| benches/mixer/dc.sp | `idd_ua` | operating point, current from the supply and the 10 uA reference |
+| benches/mixer/s11.sp | `s11_db` | AC at 350 MHz against 200 ohm differential, through the coupling capacitors |
+| benches/mixer/loft.sp | `lo_mvpk` | LO only, two whole LO periods after settling, read at the exact 2.1 GHz bin |
+| benches/mixer/gain.sp | `cg_db`, `lo2_mvpk`, `image_dbc` | IF at -30 dBm with the LO, two whole IF periods after settling, read at the exact 350 MHz, 2.45 GHz, 4.2 GHz and 1.75 GHz bins |
+| benches/mixer/p1db.sp | `op1db_mvpk`, `ip1db_dbm` | IF stepped from -30 to 0 dBm in ten levels at whole IF periods in one transient, each level read as in the gain bench over two IF periods after one of settling, and the 1 dB point interpolated in dB between the two levels around it |
+| benches/mixer/ip3.sp | `oip3_mvpk` | two IF tones at 315 and 385 MHz with the LO, at -35 and then -25 dBm each, a record of one 35 MHz period after a settle of six, read at the exact 2.415 and 2.485 GHz tone bins and the 2.345 and 2.555 GHz product bins |
 | layout/guard_ring.py | `guard_ring` | the geometry of build/layout/mixer.gds, read by KLayout, 1 for a guard ring that meets every condition below and 0 otherwise; the method is in doc/layout-checks.rst |
 | `corbleed noise` | `nf_ssb_db` | trnoise sources sized by `.noise` at 16 frozen LO phases, one transient of 65536 samples at 1/128 of the IF period with the LO running and the IF source at rest, output density from 2.15 to 2.75 GHz over 4kTR times the squared gain from the source's EMF; method in doc/noise-figure.rst |
 | `corbleed symmetry` | `lo_cap_mismatch_pct`, `rf_cap_mismatch_pct`, `lo_rf_coupling_mismatch_ff` | the extracted capacitors summed for LOP, LON, RFP and RFN to ground and to every other net, the difference of each pair over its mean, and the difference of the straight and crossed LO-to-RF couplings; the limits and their derivation are in doc/layout-checks.rst |
@@ -171,12 +171,12 @@ Sign-off also plants each fault of tests/faults/ in a copy of the project and re
 
 | Fault | Planted in | Caught by |
 |---|---|---|
-| opened_switch_gate | layout/quad.tcl | LVS |
-| swapped_quad_drain | layout/quad.tcl | LVS |
+| opened_switch_gate | layout/mixer/quad.tcl | LVS |
+| swapped_quad_drain | layout/mixer/quad.tcl | LVS |
 | swapped_gm_gds | the table writer, which swaps the gm/ID and gds/W columns | `corbleed check-tables`, on gm/ID |
 | missing_table | the table build, which removes the table of sg13_lv_pmos at ss | `corbleed check-tables`, on the missing table |
 | tripled_bleed_width | the netlist writer, which triples the bleed PMOS width after the prediction | `corbleed check-sizing`, on the bleed current |
-| deleted_guard_ring | layout/mixer.tcl, which draws the guard ring's metal1 without its pSD diffusion and contacts | the guard_ring row |
+| deleted_guard_ring | layout/mixer/mixer.tcl, which draws the guard ring's metal1 without its pSD diffusion and contacts | the guard_ring row |
 
 The supply current cannot catch the tripled bleed width, because the input mirrors fix the total and the extra PMOS current only starves the switches.
 
