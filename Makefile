@@ -93,12 +93,13 @@ datasheet: netlist
 
 include layout/layout.mk
 
-# Stages of make test, in the order of the summary. Sign-off comes first,
-# because it is the longest and make starts the stages in this order.
+# Stages of make test, in the order of the summary. The build comes first
+# and every other stage waits for it. Sign-off comes next, because it is the
+# longest and make starts the stages in this order.
 UNIT_STAGES = $(patsubst tests/%.test,unit-%,$(wildcard tests/*.test))
-STAGES = signoff-mixer $(UNIT_STAGES) check-tables check-sizing noise-check rules model-check charts
+STAGES = build signoff-mixer $(UNIT_STAGES) check-tables check-sizing noise-check rules model-check charts
 STAGE = bash tests/stage.sh
-JOBS ?= $(shell nproc)
+JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 
 .PHONY: test-stages $(addprefix stage-,$(STAGES))
 
@@ -111,29 +112,32 @@ test:
 test-stages: $(addprefix stage-,$(STAGES))
 	@$(STAGE) summary $(STAGES)
 
-stage-signoff-mixer: netlist layout tables lef
+stage-build:
+	@$(STAGE) build $(MAKE) --no-print-directory netlist layout tables lef model
+
+stage-signoff-mixer: stage-build
 	@$(STAGE) signoff-mixer signoff run signoff/mixer.toml
 
-$(addprefix stage-,$(UNIT_STAGES)): stage-unit-%: netlist layout tables lef model
+$(addprefix stage-,$(UNIT_STAGES)): stage-unit-%: stage-build
 	@$(STAGE) unit-$* $(TCLSH) tests/all.tcl -file $*.test
 
-stage-check-tables: tables
+stage-check-tables: stage-build
 	@$(STAGE) check-tables $(CORBLEED) check-tables
 
-stage-check-sizing: tables
+stage-check-sizing: stage-build
 	@$(STAGE) check-sizing $(CORBLEED) check-sizing $(DESIGN)
 
-stage-noise-check: netlist
+stage-noise-check: stage-build
 	@$(STAGE) noise-check $(MAKE) --no-print-directory noise-check
 
-stage-rules: layout
+stage-rules: stage-build
 	@$(STAGE) rules $(MAKE) --no-print-directory rules
 
 # The model is compared with the sign-off run that this make test made
-stage-model-check: model stage-signoff-mixer
+stage-model-check: stage-build stage-signoff-mixer
 	@$(STAGE) model-check $(CORBLEED) model-check
 
-stage-charts: tables
+stage-charts: stage-build
 	@$(STAGE) charts $(CORBLEED) charts
 
 clean:

@@ -87,10 +87,14 @@ density at each instant depends only on the LO voltage at that instant.
 
 The time step and the trnoise interval are 1/128 of the IF period (22.3 ps).
 The trnoise interpolation shapes each source by sinc^4, which is -0.09 dB at
-2.45 GHz. After two IF periods of settle, 65536 samples (1463 ns) are
-recorded, and ngspice takes their FFT without a window. The one-sided density
-of bin k is its squared peak amplitude times the record length over 2. The
-output density is the mean over every bin from 2.15 to 2.75 GHz (877 bins).
+2.45 GHz. The transient is split into four records of 16384 samples
+(366 ns), each its own ngspice run after two IF periods of settle, and the
+four run side by side. ngspice takes the FFT of each record without a window.
+The one-sided density of bin k is its squared peak amplitude times the
+record length over 2. The output density is the mean over every bin from
+2.15 to 2.75 GHz of all four records (876 bins, 65536 samples and 1463 ns in
+all). A record that is missing, that recorded fewer samples or that wrote a
+short spectrum fails the figure.
 The bins stay 50 MHz clear of the LO line at 2.1 GHz, and no IF tone is
 present.
 
@@ -102,16 +106,16 @@ noise figure is the output density over this. The source's noise at the image
 band (4.55 GHz, converted by the LO) is part of the output density only, as
 the SSB noise figure counts it.
 
-The record and the band set the figure's spread, because trnoise takes no seed
-and every run draws new noise. 877 bins give a standard deviation of about
-0.15 dB. reports/noise-figure.md gives five runs.
+The records and the band set the figure's spread, because trnoise takes no
+seed and every run draws new noise, so the four records are independent.
+876 bins give a standard deviation of about 0.15 dB. reports/noise-figure.md gives five runs.
 
 Static check
 ------------
 
 ``corbleed noise-check`` sizes the sources on the schematic at tt, and then
 holds the LO at DC at the balanced point and at the positive peak. For each,
-a transient with every trnoise source (65536 samples) gives the output
+a transient with every trnoise source (four records of 16384 samples) gives the output
 density from 150 to 550 MHz and from 2.15 to 2.75 GHz. ``.noise`` of the same
 circuit gives the mean over 9 points of each band. They must agree within
 1 dB. The white density of each group is exact only between the two

@@ -17,6 +17,7 @@ if [ "${1:-}" = summary ]; then
         if [ -f "$folder/$name.verdict" ]; then
             read -r verdict cpu wall code < "$folder/$name.verdict"
             last=$(grep -v '^[[:space:]]*$' "$folder/$name.log" 2>/dev/null | tail -n 1)
+            [ -n "$last" ] || last="its log is empty"
         fi
         printf '  %-22s %-7s %9s %9s  %s\n' "$name" "$verdict" "$cpu" "$wall" "$last"
         [ "$verdict" = pass ] || status=1
@@ -39,7 +40,8 @@ rm -f "$folder/$name.verdict" "$folder/$name.time"
 TIMEFORMAT='%U %S %R'
 { time "$@" > "$folder/$name.log" 2>&1 ; } 2> "$folder/$name.time"
 code=$?
-read -r user system wall < "$folder/$name.time"
+# Take the times from the last line, below any message of a killed stage
+read -r user system wall <<< "$(tail -n 1 "$folder/$name.time")"
 cpu=$(awk -v u="$user" -v s="$system" 'BEGIN {printf "%.1f", u + s}')
 verdict=pass
 [ $code -eq 0 ] || verdict=fail

@@ -63,7 +63,7 @@ proc faulted {folder bug text} {
 
 test symbol-1.1 {the symbol's nodes follow the ports of .subckt mixer, and its pins carry their directions} -body {
     check "views/mixer.sym" good $symbol
-} -match glob -result {0 {symbol: views/mixer.sym, pins VDD inout, VSS inout, IFP in, IFN in, LOP in, LON in, RFP out, RFN out, IBIAS in} {symbol: xschem netlisted tests/cases/symbol_top.sch into build/tests/symbol_scratch/good/symbol_top.spice} {symbol: X1 vdd_rail gnd_rail if_in_p if_in_n lo_in_p lo_in_n rf_out_p rf_out_n iref_10u mixer} {symbol: pass, the nodes of X1 reach VDD VSS IFP IFN LOP LON RFP RFN IBIAS, the port order of .subckt mixer in netlist/mixer.spice}}
+} -match glob -result {0 {symbol: views/mixer.sym, pins VDD inout, VSS inout, IFP in, IFN in, LOP in, LON in, RFP out, RFN out, IBIAS in} {symbol: xschem netlisted tests/cases/symbol_top.sch into build/tests/*symbol_scratch/good/symbol_top.spice} {symbol: X1 vdd_rail gnd_rail if_in_p if_in_n lo_in_p lo_in_n rf_out_p rf_out_n iref_10u mixer} {symbol: pass, the nodes of X1 reach VDD VSS IFP IFN LOP LON RFP RFN IBIAS, the port order of .subckt mixer in netlist/mixer.spice}}
 
 test symbol-1.2 {the symbol is a subcircuit whose instance line is named X1 and calls mixer} -body {
     set text [symbol_text]

@@ -127,9 +127,12 @@ proc kit::errors {text} {
     return $found
 }
 
-# Cores that runs may take side by side, as nproc gives them
+# Cores that runs may take side by side, as nproc gives them. nproc also
+# obeys OMP_NUM_THREADS, which signoff sets to 1 for its own runs, so the
+# count is taken without it; the CPU affinity still bounds it.
 proc kit::cores {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]
+            || ![string is integer -strict $count] || $count < 1} {
         return 1
     }
     return $count

@@ -21,7 +21,7 @@ The bias is derived from IBIAS. The reference flows into the diode-connected NMO
 
 ## Sizing
 
-design/mixer.tcl holds the design inputs, not sizes. `corbleed size design/mixer.tcl` turns them into every device size, predicts the operating point, the gain and the LO feedthrough from the device tables, and writes build/netlist/mixer.spice and the sizes for the layout scripts (build/netlist/mixer.sizes.tcl).
+design/mixer.tcl holds the design inputs, not sizes. `corbleed size design/mixer.tcl` turns them into every device size, predicts the operating point, the gain and the LO feedthrough from the device tables, and writes build/netlist/mixer.spice and the sizes for the layout scripts (build/netlist/mixer.sizes.tcl). `corbleed size` reads the design file's `cell` and hands the inputs to that block's sizing, which its own file in corbleed/lib/blocks/ registers. A cell that no block registers is refused with a message that names the blocks.
 
 | Input | Meaning |
 |---|---|
@@ -40,13 +40,13 @@ At a bleed ratio of 0 % the bleed PMOS, their coupling capacitors and their gate
 
 The prediction solves the bias loop from the tables: VBN from the reference, VBP from its copy, VLO from the replica stack, and the switch source voltage where the switches carry the input current less the bleed current. It then follows one side over an LO cycle at the LO drive. At each point the switch pair's common source settles where the pair carries what the transconductors deliver, which gives the steered fraction, the transconductance and the drain capacitance of the two switches on each output. The conversion gain is the fundamental of the steered transconductance times |ZL| at 2.45 GHz, with ZL formed by RL and the output load plus the mean switch drain capacitance. The transconductance includes the drain-gate transcapacitance at the IF, because the input NMOS runs near its fT at 350 MHz. The LO feedthrough is (4/pi) |ZL(2.1 GHz)| sqrt((gm_n dVT_n)^2 + (gm_p dVT_p)^2) at one sigma, with each pair's dVT from the mismatch coefficient of build/tables/mismatch.tbl.
 
-`corbleed check-sizing design/mixer.tcl` sizes the design as `size` does, then simulates the written netlist at tt and 1.2 V: an operating point with the bench's sources at rest, and benches/gain.sp. Each of the six branch currents (XM1, XM2, XMP1, XMP2, XM3 and XM4 together, XM5 and XM6 together) must agree with the prediction within 10 %, and the conversion gain within 1 dB. It exits 1 on any miss, on an ngspice run whose log holds an error or lacks a vector, and on a missing bench.
+`corbleed check-sizing design/mixer.tcl` sizes the design as `size` does, then simulates the written netlist at tt and 1.2 V: an operating point with the bench's sources at rest, and benches/mixer/gain.sp. Each of the six branch currents (XM1, XM2, XMP1, XMP2, XM3 and XM4 together, XM5 and XM6 together) must agree with the prediction within 10 %, and the conversion gain within 1 dB. It exits 1 on any miss, on an ngspice run whose log holds an error or lacks a vector, and on a missing bench.
 
 `make sweep` runs `corbleed sweep design/mixer.tcl`, which sizes and checks the design at bleed ratios of 0 to 60 % in steps of 10 %, with reuse on and off, and writes reports/bleed-sweep.md. It stays out of CI.
 
 ## Layout
 
-The layout is drawn by the Magic Tcl scripts in layout/, one for each device group and one for the top, from the kit's device generators and with the sizes that `corbleed size` writes. The layout is drawn for the block with bleeding and reuse on, and refuses sizes without them. The two halves are mirrored about the block's vertical axis. From the bottom up, the block holds the IF ports and the match pair on the axis beside the bias mirrors and the bypass capacitors, the interdigitated input pair with the coupling capacitors on either side, the interdigitated bleed pair in its n-well, the common-centroid switching quad, and the loads and LO bias resistors with the RF and LO ports at the top edge. Both pairs have dummy devices at both ends of every row, and one p-tap guard ring on VSS encloses the core. A post-step (layout/finish_gds.tcl) adds the EXTBlock layer over every rppd body, which Magic does not write, and fixes the GDS dates so that the file is the same on every build.
+The layout is drawn by the Magic Tcl scripts in layout/mixer/, one for each device group and one for the top, with the drawing procedures that every block shares in layout/ (draw.tcl, resistors.tcl and capacitors.tcl), from the kit's device generators and with the sizes that `corbleed size` writes. The layout is drawn for the block with bleeding and reuse on, and refuses sizes without them. The two halves are mirrored about the block's vertical axis. From the bottom up, the block holds the IF ports and the match pair on the axis beside the bias mirrors and the bypass capacitors, the interdigitated input pair with the coupling capacitors on either side, the interdigitated bleed pair in its n-well, the common-centroid switching quad, and the loads and LO bias resistors with the RF and LO ports at the top edge. Both pairs have dummy devices at both ends of every row, and one p-tap guard ring on VSS encloses the core. A post-step (layout/finish_gds.tcl) adds the EXTBlock layer over every rppd body, which Magic does not write, and fixes the GDS dates so that the file is the same on every build.
 
 The specification, with its corners and limits, is signoff/mixer.limits.toml. The design review table is doc/design_review.rst, and the datasheet, with every figure before and after extraction, is doc/datasheet.md. The figures of the first whole sign-off run are in reports/first-signoff.md, and those of the device tables in reports/device-tables.md. reports/bleed-sweep.md holds the bleed sweep, reports/crossings.md the corner crossing study, reports/ci-time.md the time of each bench in a CI run on two cores, and reports/kit-rules.md the kit rules that the project measures itself.
 
@@ -54,8 +54,10 @@ The specification, with its corners and limits, is signoff/mixer.limits.toml. Th
 
 You need Tcl 8.6 with tcllib, ngspice, Magic, netgen, KLayout, xschem, OpenVAF, gnuplot, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`.
 
+`make test` is the test command, and CI runs it from a clean tree. It builds the tables, the netlist, the layout, the LEF and the model, then runs its stages side by side, as many at once as `nproc` gives cores (set JOBS to change that). The stages are the sign-off run, one for each unit test file, check-tables, check-sizing, noise-check, the kit rules, the model check and the charts. Each keeps its log in build/stages/NAME.log. The run ends with one line for each stage in a fixed order, with its verdict, its CPU and wall time and the last line of its log, then the open items of signoff/pending. A stage that fails, crashes or leaves no verdict fails `make test`. reports/ci-time.md gives the time of each stage against its budget.
+
     make               # size the mixer, write its netlist, draw the layout and build the device tables
-    make test          # run the unit tests, the table, sizing and noise checks and the kit rules, sign off, then check the model and write the datasheet
+    make test          # build, then run every stage side by side: the unit tests, the table, sizing and noise checks, the kit rules, sign-off, the model check and the charts
     make check-tables  # compare the device tables with separate ngspice runs
     make check-sizing  # compare the sizing's prediction with ngspice at tt
     make noise-check   # compare the trnoise sources with .noise, the LO held at DC
@@ -64,7 +66,7 @@ You need Tcl 8.6 with tcllib, ngspice, Magic, netgen, KLayout, xschem, OpenVAF, 
     make model-check   # compare the model with the last whole sign-off run at tt
     make model-fit     # fit the model's parameters to the last whole sign-off run
     make lef           # write the LEF abstract of the mixer with Magic to build/lef/mixer.lef, committed as views/mixer.lef
-    make datasheet     # run the benches on the schematic and write doc/datasheet.md with the last whole sign-off run
+    make datasheet     # run the benches on the schematic and write doc/datasheet.md with the last whole sign-off run (outside CI)
     make -j6 noise-study  # run the noise study and write reports/noise-figure.md
     make sweep         # run the bleed sweep and write reports/bleed-sweep.md
     make crossings     # run the corner crossing study and write reports/crossings.md
@@ -92,7 +94,7 @@ The netlist is committed as netlist/mixer.spice, and sign-off holds it equal to 
 
 ## Device tables
 
-`corbleed tables` characterises sg13_lv_nmos and sg13_lv_pmos for gm/ID sizing. For each device and corner it starts one batch ngspice run with one thread, in a run folder of its own under build/tables/run, with the kit's models loaded as `signoff` loads them. The device has two fingers, its source and bulk are grounded, and VGS is swept from 0 to 1.2 V in 5 mV steps at VDS from 0.1 to 1.2 V in 0.1 V steps. Every length and finger width of the grid below is swept.
+`corbleed tables` characterises sg13_lv_nmos and sg13_lv_pmos for gm/ID sizing. For each device and corner it starts one batch ngspice run with one thread, in a run folder of its own under build/tables/run, as many side by side as `nproc` gives cores, with the kit's models loaded as `signoff` loads them. The device has two fingers, its source and bulk are grounded, and VGS is swept from 0 to 1.2 V in 5 mV steps at VDS from 0.1 to 1.2 V in 0.1 V steps. Every length and finger width of the grid below is swept.
 
 | Quantity | Values |
 |---|---|
@@ -141,7 +143,7 @@ Note that the current gain falls to one about 8 % above gm / (2 pi Cgg), because
 
 ## Sign-off
 
-The block is judged by `signoff`, a sign-off tool that this project needs and does not contain. `make test` runs `signoff run signoff/mixer.toml`, which runs the kit's KLayout DRC, LVS by Magic and netgen, RC extraction, the testbenches in benches/ on the extracted netlist at every corner and over 40 mismatch samples, and compares the committed views with the ones just built. Its reports are in build/signoff/mixer/.
+The block is judged by `signoff`, a sign-off tool that this project needs and does not contain. `make test` runs `signoff run signoff/mixer.toml`, which runs the kit's KLayout DRC, LVS by Magic and netgen, RC extraction, the testbenches in benches/mixer/ on the extracted netlist at every corner and over 40 mismatch samples, and compares the committed views with the ones just built. Its reports are in build/signoff/mixer/.
 
 Only a last line of SIGNOFF PASS means that the block is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending with its reason, and `make test` prints that list on every run. SIGNOFF FAIL and SIGNOFF ERROR make `make test` fail.
 
@@ -154,7 +156,7 @@ Only a last line of SIGNOFF PASS means that the block is signed off. SIGNOFF OPE
 | benches/mixer/p1db.sp | `op1db_mvpk`, `ip1db_dbm` | IF stepped from -30 to 0 dBm in ten levels at whole IF periods in one transient, each level read as in the gain bench over two IF periods after one of settling, and the 1 dB point interpolated in dB between the two levels around it |
 | benches/mixer/ip3.sp | `oip3_mvpk` | two IF tones at 315 and 385 MHz with the LO, at -35 and then -25 dBm each, a record of one 35 MHz period after a settle of six, read at the exact 2.415 and 2.485 GHz tone bins and the 2.345 and 2.555 GHz product bins |
 | layout/guard_ring.py | `guard_ring` | the geometry of build/layout/mixer.gds, read by KLayout, 1 for a guard ring that meets every condition below and 0 otherwise; the method is in doc/layout-checks.rst |
-| `corbleed noise` | `nf_ssb_db` | trnoise sources sized by `.noise` at 16 frozen LO phases, one transient of 65536 samples at 1/128 of the IF period with the LO running and the IF source at rest, output density from 2.15 to 2.75 GHz over 4kTR times the squared gain from the source's EMF; method in doc/noise-figure.rst |
+| `corbleed noise` | `nf_ssb_db` | trnoise sources sized by `.noise` at 16 frozen LO phases, four records of 16384 samples at 1/128 of the IF period run side by side with the LO running and the IF source at rest, averaged, output density from 2.15 to 2.75 GHz over 4kTR times the squared gain from the source's EMF; method in doc/noise-figure.rst |
 | `corbleed symmetry` | `lo_cap_mismatch_pct`, `rf_cap_mismatch_pct`, `lo_rf_coupling_mismatch_ff` | the extracted capacitors summed for LOP, LON, RFP and RFN to ground and to every other net, the difference of each pair over its mean, and the difference of the straight and crossed LO-to-RF couplings; the limits and their derivation are in doc/layout-checks.rst |
 
 A p1db sweep whose gain never falls by 1 dB below its value at -30 dBm prints no `op1db_mvpk`, only the reason in its log, so the row output_p1db fails rather than reading the last level.
@@ -187,8 +189,8 @@ The supply current cannot catch the tripled bleed width, because the input mirro
 | corbleed/ | the Tcl tool |
 | design/ | the design inputs |
 | netlist/ | the committed netlist, generated from the design inputs |
-| layout/ | the Magic Tcl layout scripts |
-| benches/ | the ngspice testbenches |
+| layout/ | the drawing procedures that every block shares, the GDS post-step, the LEF script and the layout checks, with each block's own Magic Tcl scripts in layout/NAME/ |
+| benches/ | the ngspice testbenches, each block's in benches/NAME/ |
 | signoff/ | the sign-off configuration, the copy of the specification and the list of open items |
 | tests/ | the unit tests, with their cases in tests/cases/, the files they take from sign-off runs in tests/fixtures/, their planted faults in tests/faults/ and the test cases that fail and stay in, each with its reason, in tests/misses.txt |
 | doc/ | the datasheet, the design review table, the noise figure's method, the layout checks and the views |
