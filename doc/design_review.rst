@@ -53,3 +53,21 @@ Each finding of the design review of the architecture (R1 to R7) and each case o
 Case 2 was shown by an operating point at tt on the schematic of the first hand netlist (6 um input fingers, commit 7532456), with a 200 ohm grounded centre-tap source connected straight to the pins. VBN fell to 1 mV, M1 carried 43 nA, and the block drew only the 10 uA reference.
 
 Note that the cold-corner sigma of case 1 puts three sigma at about 5.9 mV against the 6 mV limit, so the margin of the LO feedthrough rests on the 40 fixed samples more than on the distribution. Larger input devices would cost IF match, whose worst corner is at -12.7 dB.
+
+Later release
+-------------
+
+The review of the later release (R8 to R12) read the plan of the LO buffer, the PA driver and the hv mixer, and their draft specifications, beside the whole architecture. Each finding below names the test or run that shows it, or the issue of the release that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 34 34
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R12. CI cannot hold four blocks as planned: the mixer alone took 30 min on eight cores, mostly one core at a time, and the three new configurations add 45 to 80 CPU-minutes against about 100 on two cores.
+     - high
+     - Every stage has a CPU budget. ``make test`` runs its stages side by side (the sign-off, each unit test file, the checks, the kit rules, the model check and the charts), each with its own log and a verdict line. The loft, gain and ip3 benches solve with KLU, the noise transient runs as four records side by side, the table faults rebuild only the table they damage, and the datasheet's schematic runs left CI. No row, sample or corner was dropped.
+     - reports/ci-time.md: the mixer's sign-off took 29.9 CPU-minutes against 45.4 before (runs on ab9f839 and d93e2d6), and the shared stages 7 to 9 against their 12. A clean-clone CI run held to two cores took 31 min 22 s on 894151d with other work on the machine, 1.4 min over the 30-minute benchmark, and one on eight cores took 11 min 48 s on 21e5421.

@@ -1,38 +1,47 @@
 # CI time
 
-These figures come from one run of `bash .ci/run` on a clean clone of commit a76ab50, with an empty HOME, held to two cores of this machine with `taskset -c 0,1`. The run ended with SIGNOFF PASS, with 151 of 151 unit tests passing, after 24 min 30 s of wall time and 44 min 11 s of user CPU time.
+CI must end within 60 minutes with every block on a machine that may have only two cores, which leaves about 100 CPU-minutes for the whole run. Each stage of `make test` therefore has a budget of CPU time, and `make test` prints the CPU time and the wall time of every stage in its last lines (from bash's `time` around the stage, children included).
 
-| Stage | Wall time on two cores |
-|---|---|
-| Device tables, ten ngspice runs | 66 s |
-| Unit tests | 72 s |
-| Whole sign-off benches (spec) | 1160 s |
-| Planted faults | 121 s |
-| DRC, LVS and extraction | 18 s |
+## Stages against their budgets
 
-The CPU time of each bench was measured after the run. Three of its run folders per bench (tt, ss_hot_low and ff_cold_high, or three mismatch samples for loft) were run again on the extracted netlist, one at a time on one free core. Their mean user time was then multiplied by the number of runs that sign-off makes. The sum, 35 min, fits the 19 min of wall time that the spec stage took on two cores.
+The CPU time of each stage comes from the CI runs named below, each `bash .ci/run` on a clean clone with an empty HOME. The run on d93e2d6 was made stage by stage under `/usr/bin/time`, before the repair. The others print their own times. Other work ran on the same machine during every run, and its load raised the CPU time of the same stage by up to 30 % from run to run (the sign-off took 1795 s of CPU in the run on ab9f839 and 2332 s in the run on 21e5421). The budgets are those of the architecture's section on the sign-off of several blocks.
 
-| Bench | Runs | CPU time of one run | CPU time of all runs |
-|---|---|---|---|
-| dc | 13 corners | 0.9 s | 12 s |
-| s11 | 13 corners | 1.0 s | 12 s |
-| gain | 13 corners | 12.2 s | 158 s |
-| p1db | 13 corners | 22.2 s | 288 s |
-| ip3 | tt | 328 s | 328 s |
-| loft | 40 samples at 13 corners | 2.6 s | 1331 s |
+| Stage | Budget | d93e2d6, 8 cores | ab9f839, 8 cores | 894151d, 2 cores | 21e5421, 8 cores |
+|---|---|---|---|---|---|
+| Build: tables, netlist, layout, LEF, model | | 49 s | not timed | 47 s | 63 s |
+| Unit tests, every file | | 252 s | 263 s | 296 s | 337 s |
+| check-tables, check-sizing, noise-check, kit rules, model check, charts | | 124 s | 133 s | 150 s | 156 s |
+| Tables, unit tests, the tool's checks and the kit rules, in all | 12 min | 7.1 min | 6.6 min and the build | 8.2 min | 9.3 min |
+| Mixer sign-off, faults included | 40 min | 45.4 min | 29.9 min | 37.3 min | 38.9 min |
+| The datasheet's schematic runs | out of CI | 3.8 min | not run | not run | not run |
+| Whole run, CPU | | 56.2 min | 37.5 min | 45.6 min | 48.2 min |
+| Whole run, wall | | 21.6 min | 13.7 min | 31.4 min | 11.8 min |
 
-The whole run stays under 40 min on two cores, so no record was shortened. The ip3 bench is the longest single run, at 5.5 min of one core on the extracted netlist against 12 s on the schematic. The loft bench takes 60 % of the benches' CPU time, because the project's row lo_feedthrough_corners draws its 40 samples at all 13 corners.
+The run on ab9f839 ran the four noise records one after another, because nproc under signoff counted one core (signoff sets OMP_NUM_THREADS to 1), so its wall time is that of the noise bench run whole. Later runs count the cores without OMP_NUM_THREADS.
 
-## With the noise bench
+The run on 894151d was held to two cores with `taskset -c 0,1` and took 31 min 22 s, 1.4 min over the 30 minutes that the budget asks of two cores. Other runs used the remaining six cores at the time, and the same stages took 25 % more CPU time than in the quiet run on ab9f839. At the quiet run's 37.5 CPU-minutes, two cores would take about 19 minutes of stages plus the serial build.
 
-A second run of `bash .ci/run` on a clean clone of commit 0aace45, with an empty HOME and held to two cores with `taskset -c 0,1`, ended with SIGNOFF PASS after 35 min 43 s of wall time and 62 min 50 s of user CPU time. Its spec stage took 1619 s and its planted faults 106 s. It adds the noise bench, the static noise check and the noise unit tests to the run above. The other cores of the machine were busy with other runs at the time, so the wall time is an upper bound.
+## Benches of the mixer's sign-off
 
-The noise bench makes one run at tt. Its three ngspice runs, run again from the run folder of the CI run of commit 2d81cba on one free core, took this much user time:
+The CPU time of every ngspice run of the sign-off was logged in the run on ab9f839 (an ngspice wrapper around `/usr/bin/time` on the PATH, for that measurement only). The times before the repair are the span of each run folder's files in the run on d93e2d6, on eight busy cores.
 
-| Run | CPU time |
-|---|---|
-| sizing, .noise and AC at 9 LO levels | 29 s |
-| tone | 2 s |
-| noise transient, 65536 samples | 874 s |
+| Bench | Runs | Before | After | What changed |
+|---|---|---|---|---|
+| loft | 40 samples at 13 corners | 1241 s | 585 s | KLU, 1.1 s a run against 2.4 s |
+| noise | 1 at tt | 676 s | 616 s | four records of 16384 samples side by side, in place of one of 65536 |
+| p1db | 13 corners | 237 s | 221 s | none (KLU already) |
+| ip3 | 1 at tt | 252 s | 117 s | KLU |
+| gain | 13 corners | 158 s | 83 s | KLU |
+| dc, s11 | 13 corners each | 22 s | 15 s | none |
 
-The noise transient is the longest single run of the sign-off, at 14.6 min of one core, so it sets the least wall time of the spec stage on any number of cores.
+KLU gave the same figures as the default solver to seven digits or more on the extracted netlist at tt (loft, gain and ip3). Every figure of the sign-off table of the run on ab9f839 lies within 0.08 % of that of the run on d93e2d6, except the noise figure, which draws new noise in every run (14.302 dB against 14.294 dB). The settled-record tests (tests/settled.test for gain and loft, tests/benches.test for p1db and ip3) passed in each run.
+
+The planted faults took 36 to 43 s of wall time in the later runs, against 85 s. The two table faults now rebuild only the table that they damage, because the fault copy keeps the clean build's other tables.
+
+## The noise records
+
+Split into four records, the noise figure keeps its record length (65536 samples, 1463 ns, 876 bins from 2.15 to 2.75 GHz) and its step. Five runs of `corbleed noise` on the extracted netlist of the run on ab9f839 gave 13.89, 14.30, 14.21, 13.99 and 14.34 dB, a spread of 0.45 dB (limit 0.5 dB) about a mean of 14.14 dB. The five runs of the single record on 2d81cba (reports/noise-figure.md) gave 14.09 to 14.39 dB. The four records of one run take the time of one quarter of the record on a machine with four free cores, so the noise bench no longer holds the spec stage on eight cores.
+
+## Room for the new blocks
+
+Of the 100 CPU-minutes, the mixer and the shared stages now take 37.5 to 48 minutes, depending on the machine's load. The LO buffer's budget is 18 CPU-minutes, the PA driver's 10 and the hv mixer's 20, 48 in all.
