@@ -70,4 +70,4 @@ The review of the later release (R8 to R12) read the plan of the LO buffer, the 
    * - R12. CI cannot hold four blocks as planned: the mixer alone took 30 min on eight cores, mostly one core at a time, and the three new configurations add 45 to 80 CPU-minutes against about 100 on two cores.
      - high
      - Every stage has a CPU budget. ``make test`` runs its stages side by side (the sign-off, each unit test file, the checks, the kit rules, the model check and the charts), each with its own log and a verdict line. The loft, gain and ip3 benches solve with KLU, the noise transient runs as four records side by side, the table faults rebuild only the table they damage, and the datasheet's schematic runs left CI. No row, sample or corner was dropped.
-     - reports/ci-time.md: the mixer's sign-off took 29.9 CPU-minutes against 45.4 before (runs on ab9f839 and d93e2d6), and the shared stages 7 to 9 against their 12. A clean-clone CI run held to two cores took 31 min 22 s on 894151d with other work on the machine, 1.4 min over the 30-minute benchmark, and one on eight cores took 11 min 48 s on 21e5421.
+     - reports/ci-time.md: the mixer's sign-off took 29.9 CPU-minutes against 45.4 before (runs on ab9f839 and d93e2d6), and the shared stages 7 to 9 against their 12. A clean-clone CI run held to two cores took 26 min 37 s on e34197d (31 min 22 s on 894151d, with other runs on the rest of the machine), and one on eight cores took 11 min 48 s on 21e5421. On two cores the sign-off took 41.4 CPU-minutes, 1.4 over its budget.

@@ -6,20 +6,20 @@ CI must end within 60 minutes with every block on a machine that may have only t
 
 The CPU time of each stage comes from the CI runs named below, each `bash .ci/run` on a clean clone with an empty HOME. The run on d93e2d6 was made stage by stage under `/usr/bin/time`, before the repair. The others print their own times. Other work ran on the same machine during every run, and its load raised the CPU time of the same stage by up to 30 % from run to run (the sign-off took 1795 s of CPU in the run on ab9f839 and 2332 s in the run on 21e5421). The budgets are those of the architecture's section on the sign-off of several blocks.
 
-| Stage | Budget | d93e2d6, 8 cores | ab9f839, 8 cores | 894151d, 2 cores | 21e5421, 8 cores |
-|---|---|---|---|---|---|
-| Build: tables, netlist, layout, LEF, model | | 49 s | not timed | 47 s | 63 s |
-| Unit tests, every file | | 252 s | 263 s | 296 s | 337 s |
-| check-tables, check-sizing, noise-check, kit rules, model check, charts | | 124 s | 133 s | 150 s | 156 s |
-| Tables, unit tests, the tool's checks and the kit rules, in all | 12 min | 7.1 min | 6.6 min and the build | 8.2 min | 9.3 min |
-| Mixer sign-off, faults included | 40 min | 45.4 min | 29.9 min | 37.3 min | 38.9 min |
-| The datasheet's schematic runs | out of CI | 3.8 min | not run | not run | not run |
-| Whole run, CPU | | 56.2 min | 37.5 min | 45.6 min | 48.2 min |
-| Whole run, wall | | 21.6 min | 13.7 min | 31.4 min | 11.8 min |
+| Stage | Budget | d93e2d6, 8 cores | ab9f839, 8 cores | 894151d, 2 cores | 21e5421, 8 cores | e34197d, 2 cores |
+|---|---|---|---|---|---|---|
+| Build: tables, netlist, layout, LEF, model | | 49 s | not timed | 47 s | 63 s | 42 s |
+| Unit tests, every file | | 252 s | 263 s | 296 s | 337 s | 254 s |
+| check-tables, check-sizing, noise-check, kit rules, model check, charts | | 124 s | 133 s | 150 s | 156 s | 167 s |
+| Tables, unit tests, the tool's checks and the kit rules, in all | 12 min | 7.1 min | 6.6 min and the build | 8.2 min | 9.3 min | 7.7 min |
+| Mixer sign-off, faults included | 40 min | 45.4 min | 29.9 min | 37.3 min | 38.9 min | 41.4 min |
+| The datasheet's schematic runs | out of CI | 3.8 min | not run | not run | not run | not run |
+| Whole run, CPU | | 56.2 min | 37.5 min | 45.6 min | 48.2 min | 49.2 min |
+| Whole run, wall | | 21.6 min | 13.7 min | 31.4 min | 11.8 min | 26.6 min |
 
 The run on ab9f839 ran the four noise records one after another, because nproc under signoff counted one core (signoff sets OMP_NUM_THREADS to 1), so its wall time is that of the noise bench run whole. Later runs count the cores without OMP_NUM_THREADS.
 
-The run on 894151d was held to two cores with `taskset -c 0,1` and took 31 min 22 s, 1.4 min over the 30 minutes that the budget asks of two cores. Other runs used the remaining six cores at the time, and the same stages took 25 % more CPU time than in the quiet run on ab9f839. At the quiet run's 37.5 CPU-minutes, two cores would take about 19 minutes of stages plus the serial build.
+The runs on 894151d and e34197d were held to two cores with `taskset -c 0,1`. The first took 31 min 22 s while other runs used the remaining six cores, 1.4 min over the 30 minutes that the budget asks of two cores. The second took 26 min 37 s with the rest of the machine nearly idle. On two cores the same stages took up to 38 % more CPU time than in the quiet run on eight (the sign-off 41.4 against 29.9 CPU-minutes), so the mixer's sign-off meets its budget of 40 CPU-minutes in a quiet run and exceeds it by 1.4 minutes in the run on two cores.
 
 ## Benches of the mixer's sign-off
 
@@ -44,4 +44,4 @@ Split into four records, the noise figure keeps its record length (65536 samples
 
 ## Room for the new blocks
 
-Of the 100 CPU-minutes, the mixer and the shared stages now take 37.5 to 48 minutes, depending on the machine's load. The LO buffer's budget is 18 CPU-minutes, the PA driver's 10 and the hv mixer's 20, 48 in all.
+Of the 100 CPU-minutes, the mixer and the shared stages now take 37.5 to 49 minutes, depending on the machine's load and the number of cores. The LO buffer's budget is 18 CPU-minutes, the PA driver's 10 and the hv mixer's 20, 48 in all.
