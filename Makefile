@@ -8,15 +8,20 @@ SIZES = build/netlist/mixer.sizes.tcl
 SIZING = corbleed/corbleed corbleed/lib/blocks.tcl $(wildcard corbleed/lib/blocks/*.tcl) corbleed/lib/design.tcl \
 	corbleed/lib/netlist.tcl corbleed/lib/kit.tcl corbleed/lib/tables.tcl corbleed/lib/sizing.tcl
 
-.PHONY: all netlist layout tables check-tables check-sizing noise-check noise-study sweep crossings charts model model-check model-fit datasheet test clean
+.PHONY: all netlist layout tables check-tables check-sizing noise-check noise-study sweep crossings charts model model-check model-fit datasheet lobuf-schematic test clean
 
 all: netlist layout tables
 
-# Netlist and sizes of the mixer, sized from the design inputs
-netlist: build/netlist/mixer.spice
+# Netlists and sizes of every block, sized from its design inputs. The LO
+# buffer is sized against the committed netlist of the mixer that it drives.
+BLOCKS = mixer lobuf
+netlist: $(BLOCKS:%=build/netlist/%.spice)
 
 build/netlist/mixer.spice: $(DESIGN) $(TABLES) $(SIZING)
 	$(CORBLEED) size $(DESIGN)
+
+build/netlist/lobuf.spice: design/lobuf.tcl netlist/mixer.spice $(TABLES) $(SIZING)
+	$(CORBLEED) size design/lobuf.tcl
 
 $(SIZES): build/netlist/mixer.spice
 
@@ -34,6 +39,7 @@ charts: tables
 
 check-sizing: tables
 	$(CORBLEED) check-sizing $(DESIGN)
+	$(CORBLEED) check-sizing design/lobuf.tcl
 
 # Static check of the noise sources on the schematic, its lines kept for the report
 noise-check: netlist
@@ -83,6 +89,12 @@ model-check: model
 model-fit:
 	$(CORBLEED) model-fit
 
+# Every bench of the LO buffer on the schematic at every corner and over
+# the samples, and its report, outside CI
+lobuf-schematic: netlist
+	signoff sim signoff/lobuf.toml dc drive s11 chain loft --schematic --out build/signoff/lobuf-schematic
+	$(CORBLEED) schematic-report -c signoff/lobuf.toml -t "LO buffer on the schematic"
+
 # Datasheet: the benches on the schematic, then the last whole sign-off run;
 # it stays out of CI, and the committed datasheet names its run
 SCHEMATIC_BENCHES = dc gain s11 loft p1db ip3 noise
@@ -97,7 +109,8 @@ include layout/layout.mk
 # and every other stage waits for it. Sign-off comes next, because it is the
 # longest and make starts the stages in this order.
 UNIT_STAGES = $(patsubst tests/%.test,unit-%,$(wildcard tests/*.test))
-STAGES = build signoff-mixer $(UNIT_STAGES) check-tables check-sizing noise-check rules model-check charts
+STAGES = build signoff-mixer signoff-lobuf $(UNIT_STAGES) check-tables check-sizing check-sizing-lobuf noise-check rules \
+	model-check charts
 STAGE = bash tests/stage.sh
 JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 
@@ -118,6 +131,9 @@ stage-build:
 stage-signoff-mixer: stage-build
 	@$(STAGE) signoff-mixer signoff run signoff/mixer.toml
 
+stage-signoff-lobuf: stage-build
+	@$(STAGE) signoff-lobuf signoff run signoff/lobuf.toml
+
 $(addprefix stage-,$(UNIT_STAGES)): stage-unit-%: stage-build
 	@$(STAGE) unit-$* $(TCLSH) tests/all.tcl -file $*.test
 
@@ -125,7 +141,10 @@ stage-check-tables: stage-build
 	@$(STAGE) check-tables $(CORBLEED) check-tables
 
 stage-check-sizing: stage-build
-	@$(STAGE) check-sizing $(CORBLEED) check-sizing $(DESIGN)
+	@$(STAGE) check-sizing $(CORBLEED) check-sizing $(DESIGN) -o build/netlist/check/mixer.spice
+
+stage-check-sizing-lobuf: stage-build
+	@$(STAGE) check-sizing-lobuf $(CORBLEED) check-sizing design/lobuf.tcl -o build/netlist/check/lobuf.spice
 
 stage-noise-check: stage-build
 	@$(STAGE) noise-check $(MAKE) --no-print-directory noise-check

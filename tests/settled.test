@@ -6,19 +6,24 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root corbleed lib kit.tcl]
 set netlist [file join $root build netlist mixer.spice]
+set buffer [file join $root build netlist lobuf.spice]
 set scratch [makeDirectory settled_scratch]
 
 # Mismatch sample of the runs, so that the LO and 2LO lines stand clear of
 # the numerical floor of the symmetric schematic
 set seed 3
 
-# Figures of a bench on the schematic at tt, its text edited by a map
-proc figures {bench name edits} {
-    global root netlist scratch seed
-    if {![file isfile $netlist]} {
-        error "schematic netlist $netlist is missing: run make netlist"
+# Figures of a bench of a block on the schematic at tt, its text edited
+# by a map; the LO buffer's benches take the mixer's netlist too
+proc figures {bench name edits {block mixer}} {
+    global root netlist buffer scratch seed
+    set netlists [expr {$block eq "lobuf" ? [list $buffer $netlist] : [list $netlist]}]
+    foreach path $netlists {
+        if {![file isfile $path]} {
+            error "schematic netlist $path is missing: run make netlist"
+        }
     }
-    set handle [open [file join $root benches mixer $bench.sp]]
+    set handle [open [file join $root benches $block $bench.sp]]
     set lines [split [read $handle] \n]
     close $handle
     set text [join [lrange $lines 1 end] \n]
@@ -27,7 +32,8 @@ proc figures {bench name edits} {
             error "$bench.sp holds no line '$from' to move its read window"
         }
     }
-    set deck [join [list [lindex $lines 0] [kit::header tt $seed] ".include $netlist" [string map $edits $text]] \n]
+    set deck [join [list [lindex $lines 0] [kit::header tt $seed] {*}[lmap path $netlists {string cat ".include " $path}] \
+                        [string map $edits $text]] \n]
     puts "settled: running $bench as $name"
     return [kit::printed [kit::run [file join $scratch $name] $bench $deck]]
 }
@@ -65,6 +71,32 @@ test settled-1.2 {the LO feedthrough bench reads the same line one IF period lat
     # One IF period is six LO periods
     set normal [figures loft loft_normal {}]
     set later [figures loft loft_later {{let stop = 5*period} {let stop = 11*period}}]
+    set changes [moves $normal $later {} {lo_mvpk}]
+    list [settled $changes {}] $changes
+} -match glob -result {1 *}
+
+test settled-1.3 {the buffer's drive bench reads the same figures one LO period later} -body {
+    # The amplitude is compared in dB, and the phase error within 0.05 degrees
+    set normal [figures drive drive_normal {} lobuf]
+    set later [figures drive drive_later {{let stop = 20*period} {let stop = 21*period}} lobuf]
+    foreach run {normal later} {
+        dict set $run lo_vpk_db [expr {20 * log10([dict get [set $run] lo_vpk])}]
+    }
+    set changes [moves $normal $later {lo_vpk_db imbalance_db} {}]
+    set turn [expr {abs([dict get $later phase_error_deg] - [dict get $normal phase_error_deg])}]
+    list [settled $changes {lo_vpk_db imbalance_db}] [expr {$turn <= 0.05}] $changes [format %.4f $turn]
+} -match glob -result {1 1 *}
+
+test settled-1.4 {the chain bench with the buffer reads the same figures one IF period later} -body {
+    set normal [figures chain chain_normal {} lobuf]
+    set later [figures chain chain_later {{let settle = 2} {let settle = 3}} lobuf]
+    set changes [moves $normal $later {cg_db image_dbc} {rf_mvpk if_mvpk}]
+    list [settled $changes {cg_db image_dbc}] $changes
+} -match glob -result {1 *}
+
+test settled-1.5 {the LO feedthrough bench with the buffer reads the same line one IF period later} -body {
+    set normal [figures loft bloft_normal {} lobuf]
+    set later [figures loft bloft_later {{let stop = 20*period} {let stop = 26*period}} lobuf]
     set changes [moves $normal $later {} {lo_mvpk}]
     list [settled $changes {}] $changes
 } -match glob -result {1 *}
