@@ -67,6 +67,22 @@ The review of the later release (R8 to R12) read the plan of the LO buffer, the 
      - Severity
      - Fix or reason for none
      - Covered by
+   * - R8. The hv mixer loads the LO buffer with about 100 fF on each LO pin, twice the 1.2 V mixer's pin that the buffer was proven on, and no row measured the buffer driving it.
+     - high
+     - The hv mixer's specification has the chain row chain_conversion_gain, with the buffer driving from LOIN at -10 dBm at its own supply (corner parameter vdd_lo), and the hv switches are to be sized for the buffer's load.
+     - The chain row of signoff/mixer_hv.toml at every corner, built in the hv mixer's issues. A feasibility run on the schematic gave 2.8 dB or more of chain gain with hv switches of 12 um.
+   * - R9. The buffer's amplitude row ignored the passive corners, and rppd at bcs takes about 0.9 dB from a limiting stage whose swing is its tail current times its load.
+     - high
+     - Every new block's specification has four passive crossings at the low supply and 85 C. Each stage has a gate bias of its own, a replica of its pair device under an rppd lift, and the tails share a loop that holds them at their reference units. The lifts were lowered to 0.20, 0.18 and 0.12 V and the tails trimmed to 24, 36 and 70 units, so the third stage keeps its headroom at the low supply where rppd is at wcs.
+     - reports/lobuf-schematic.md (commit 4a0717b): the amplitude's worst on the schematic is 0.682 V at ff, 85 C, 1.08 V with rppd at wcs and MIM at bcs, 1.1 dB over 0.6 V, against 0.629 V for the feasibility design. The lobuf rows on the extracted netlist at the 17 corners follow with the buffer's layout.
+   * - R10. A cascode biased into triode or tied to VDD recovers about 1 dB of gain and passes every binding row of the hv mixer.
+     - medium
+     - Two binding rows hold the least DC drain-source voltage of the cascodes and of the transconductors to 250 mV with the LO at rest, read from nets labelled in the top cell.
+     - The cascode_headroom and transconductor_headroom rows of signoff/mixer_hv.toml and a planted fault that ties the cascode gate to VDD, built in the hv mixer's issues.
+   * - R11. The hv corners at 2.7 and 3.3 V miss the coin cell's life down to 2.0 V, where the four-device stack has the least headroom.
+     - high
+     - The hv mixer's low corners are at 2.0 V and its high corners at 3.3 V, with 3.0 V at tt.
+     - Every mixer_hv row at the 2.0 V corners, on the schematic and then on the extracted netlist, built in the hv mixer's issues.
    * - R12. CI cannot hold four blocks as planned: the mixer alone took 30 min on eight cores, mostly one core at a time, and the three new configurations add 45 to 80 CPU-minutes against about 100 on two cores.
      - high
      - Every stage has a CPU budget. ``make test`` runs its stages side by side (the sign-off, each unit test file, the checks, the kit rules, the model check and the charts), each with its own log and a verdict line. The loft, gain and ip3 benches solve with KLU, the noise transient runs as four records side by side, the table faults rebuild only the table they damage, and the datasheet's schematic runs left CI. No row, sample or corner was dropped.

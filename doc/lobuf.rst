@@ -1,0 +1,225 @@
+LO buffer
+=========
+
+The LO buffer converts the radio's single-ended 2.1 GHz LO into the
+differential LO that the mixer's switching quad needs. It follows the
+three-stage buffer of "2.45GHz CMOS Up-conversion Mixer & LO Buffer Design"
+(Choi, Lee, Hyun, Park and Park), section II and Fig. 3: three NMOS
+differential pairs in cascade. The first pair takes LOIN on one gate and holds
+the other at AC ground, so it converts to differential. The second restores
+the symmetry, and the third switches its tail current into the mixer's LO
+pins. Every load is an rppd resistor, because the kit has no inductor model,
+so the paper's inductive third stage and its gain-boost inductor are left out.
+Every device is an sg13_lv_nmos, an sg13_lv_pmos, an rppd or a cap_cmim.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 1.2 V, 1.08 to 1.32 V at the corners
+   * - VSS
+     - ground
+     - ground and substrate
+   * - LOIN
+     - input
+     - LO at 2.1 GHz, single-ended, terminated in 50 ohm inside the cell
+       (XRT to VSS) and coupled to the first gate through 600 fF
+   * - LOP, LON
+     - output
+     - LO for the mixer's LOP and LON, coupled through 480 fF inside the
+       cell. The mixer's own LO bias sets their DC level.
+   * - IBIAS
+     - input
+     - 10 uA reference current, sunk by the block
+
+Connect LOP and LON straight to the mixer's LO pins. The outputs carry no DC
+bias of their own, so a load without a DC path leaves them floating.
+
+Circuit
+-------
+
+Each pair has an rppd load to VDD on both drains and a tail of its own. The
+stages are coupled through cap_cmim capacitors, and each gate is fed its bias
+through a 20 kohm rppd. The first pair's other gate is held at AC ground by
+2.4 pF, two plates of 1.2 pF. Small cross capacitors run from each gate of the
+second and third pairs to the drain in phase with it (15 fF and 6.5 fF), and
+return part of the Miller current of the gate-drain capacitance, so each
+stage's node sees a lighter next gate.
+
+Every bias comes from IBIAS. The reference flows into a diode-connected NMOS
+(XMB0), which a second NMOS copies into a diode-connected PMOS (XMP0). PMOS
+copies of it feed the three gate biases and the tail loop.
+
+- Each stage's gate bias VB1 to VB3 is a replica of the stage's pair device,
+  one finger at the pair's current density and carrying the reference, under
+  an rppd lift. The pair's sources therefore sit about the lift above VSS,
+  less the body effect, and the bias follows the pair's own gate-source
+  voltage over process and temperature. The lifts are 0.20, 0.18 and 0.12 V.
+  The third stage's is the lowest, because its drains swing the most, and at
+  1.08 V and 85 C the bottom of the swing meets the pair's triode edge.
+- The tails share one gate line, VTG, which a loop sets. XMPT drives four
+  reference units into a replica of a third-stage pair device (XMRT), biased
+  from VB3, whose source is the drain of XMTR, four fingers of the tail unit.
+  VTG settles where XMTR carries the loop current at the third stage's tail
+  voltage, so each tail carries its finger count of reference units even where
+  the tail sits near the edge of saturation.
+
+The first and second stages keep their tails in saturation. A tail in triode
+passes common-mode signal, and the first stage's single-ended drive then
+turns into phase error at the outputs: with wider tails (gm/ID 22) the phase
+error reached 3.9 degrees on the schematic.
+
+Design inputs
+-------------
+
+design/lobuf.tcl holds the design inputs, not sizes. ``corbleed size
+design/lobuf.tcl`` reads its cell and sizes the buffer with the block's own
+file, corbleed/lib/blocks/lobuf.tcl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Meaning
+   * - budget
+     - largest predicted supply current at tt in uA; a design that needs more
+       is refused
+   * - lo_power
+     - LO at LOIN in dBm available from 50 ohm
+   * - load
+     - the cell whose LO pins the outputs drive, and its netlist
+   * - stage1, stage2, stage3
+     - tail current in reference units, gm/ID, length and fingers of each
+       pair device, drop across each load, lift of the gate bias, load width
+   * - tail, reference, mirror
+     - gm/ID and length of the tail finger, of the NMOS reference pair and of
+       the PMOS copies, each finger carrying one reference unit
+   * - loop
+     - reference units of the tail loop
+   * - termination, gate_feed, lift_width
+     - rppd resistances in ohm and widths in um
+   * - capacitors
+     - cap_cmim capacitances in fF; a capacitor larger than the 30 um plate
+       is split into equal plates
+
+The sizing finds each finger width in the device tables at the predicted
+drain voltage. Each load takes its drop at the predicted tail current, so the
+drop is that of the operating point, not of the nominal reference units. Each
+gate replica carries the reference at its pair's density, and the loop's
+replica pair carries the loop current at the third pair's density. The
+sizing is repeated at the predicted operating point until the sizes stop
+changing.
+
+Prediction
+----------
+
+The prediction solves the bias loop from the tables: the reference, the PMOS
+copies, each gate bias, the loop and each stage's tail, sources and drains.
+It then works back from the mixer to LOIN at 2.1 GHz. The mixer's LO pin is
+measured by an AC run of the load's netlist at tt, with both LO pins driven in
+antiphase. Each stage's drain node is its load, the device's drain
+capacitance, the cross capacitor and the next gate behind its coupling
+capacitor, and each gate carries its Miller capacitance less what the cross
+capacitor returns. The swing follows the chain forward: at each stage the
+fundamental of the pair's differential drain current for its input amplitude,
+over a quarter LO period in 24 points, times the node's impedance, times the
+coupling to the next gate. The pair's sources settle where the pair carries
+what the tail carries at their voltage, because the tail gives more current
+when the switched pair lifts its drain.
+
+Note that the tables carry no body effect, so the predicted sources sit 10 to
+20 mV above the simulated ones.
+
+``corbleed check-sizing design/lobuf.tcl`` sizes the buffer as ``size``
+does, then simulates it at tt with the mixer's netlist as load: an operating
+point for each tail current and benches/lobuf/drive.sp for the LO at the
+mixer's pins. Each tail must agree within 10 % and the LO within 1 dB. At the
+design point of commit 4a0717b:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Predicted
+     - Simulated
+   * - Tail of stage 1
+     - 316.0 uA
+     - 321.7 uA
+   * - Tail of stage 2
+     - 464.1 uA
+     - 477.8 uA
+   * - Tail of stage 3
+     - 811.7 uA
+     - 849.9 uA
+   * - LO at the mixer's pins
+     - 0.817 V
+     - 0.803 V
+   * - Supply current
+     - 1685.9 uA
+     - 1743.5 uA
+   * - Mixer's LO pin, antiphase
+     - 45.2 fF in parallel with 4975 ohm
+     -
+
+The prediction puts the stages' small-signal gains at 2.1 GHz at 5.0, 2.7
+and 2.9, with poles at 3.7, 1.9 and 3.1 GHz. The third stage's node is
+57.7 fF, of which about 40 fF is the mixer's pin seen through the output
+capacitor.
+
+Testbenches
+-----------
+
+Each bench holds the buffer and the mixer with supplies and references of
+their own, LOIN driven at -10 dBm from 50 ohm, the mixer's IF source
+terminated and 50 fF on each RF output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Figures
+     - Method
+   * - benches/lobuf/dc.sp
+     - ``idd_ua``
+     - operating point, the buffer's supply and its reference
+   * - benches/lobuf/drive.sp
+     - ``lo_vpk``, ``imbalance_db``, ``phase_error_deg``
+     - transient of 20 LO periods at 1/64 of the period, the last two
+       projected on the 2.1 GHz line at LOP and at LON. The amplitude is the
+       peak of LOP less LON, and the imbalance and the phase error from 180
+       degrees are magnitudes. A record shorter than two periods prints no
+       figure.
+   * - benches/lobuf/s11.sp
+     - ``s11_db``
+     - AC at 2.1 GHz against 50 ohm
+   * - benches/lobuf/chain.sp
+     - ``cg_db``
+     - the mixer's gain bench with the buffer in place of the ideal LO
+   * - benches/lobuf/loft.sp
+     - ``lo_mvpk``
+     - the mixer's LO feedthrough bench with the buffer, 20 LO periods
+
+The phase error settles over about 15 LO periods, as the stages' bias shifts
+under the drive through the gate feeds, so the drive bench reads its last two
+of 20. tests/settled.test moves each read window one period later on the
+schematic and requires the figures to move by less than 0.05 dB, 0.05 degrees
+or 2 %.
+
+Results
+-------
+
+``make lobuf-schematic`` runs every bench on the schematic at the 17 corners
+and over the 40 samples and writes reports/lobuf-schematic.md, which gives
+every row with its margin. The amplitude is the row that binds: on the
+schematic of commit 4a0717b its worst is 0.682 V, at ff, 85 C and 1.08 V with
+rppd at wcs. ``make test`` runs ``signoff run signoff/lobuf.toml``, where the
+mixer is the extracted one, and there the same row reads 0.645 V, because the
+extracted LO pins are heavier. Until the buffer's layout exists, each row is
+open in signoff/pending and held to the schematic by its ``/schematic`` item.

@@ -19,6 +19,10 @@ Note that a DC path from an IF pin to another potential overrides the bias of M1
 
 The bias is derived from IBIAS. The reference flows into the diode-connected NMOS at VBN, which sets the current of M1 and M2 through the two 100 ohm match resistors. A copy of it feeds the diode-connected PMOS at VBP, which the bleed devices mirror through large rppd resistors. A second PMOS copy feeds a stack of a replica switch on a diode-connected NMOS, which sets the LO common mode VLO one switch gate-source voltage above VBN. The switch sources then sit near VBN at every corner, which keeps M1 and M2 in saturation.
 
+## The LO buffer
+
+The LO buffer (cell lobuf) turns a single-ended LO at LOIN into the differential LO that drives the mixer's LO pins, with three NMOS differential pairs in cascade as in Fig. 3 of the paper. design/lobuf.tcl holds its design inputs, `corbleed size design/lobuf.tcl` sizes it against the mixer's LO pin and writes netlist/lobuf.spice, and signoff/lobuf.toml signs it off with the mixer as its load. doc/lobuf.rst describes it, and reports/lobuf-schematic.md gives every row on the schematic. Its layout is not drawn yet, so its rows are open in signoff/pending and held to the schematic.
+
 ## Sizing
 
 design/mixer.tcl holds the design inputs, not sizes. `corbleed size design/mixer.tcl` turns them into every device size, predicts the operating point, the gain and the LO feedthrough from the device tables, and writes build/netlist/mixer.spice and the sizes for the layout scripts (build/netlist/mixer.sizes.tcl). `corbleed size` reads the design file's `cell` and hands the inputs to that block's sizing, which its own file in corbleed/lib/blocks/ registers. A cell that no block registers is refused with a message that names the blocks.
@@ -54,7 +58,7 @@ The specification, with its corners and limits, is signoff/mixer.limits.toml. Th
 
 You need Tcl 8.6 with tcllib, ngspice, Magic, netgen, KLayout, xschem, OpenVAF, gnuplot, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`.
 
-`make test` is the test command, and CI runs it from a clean tree. It builds the tables, the netlist, the layout, the LEF and the model, then runs its stages side by side, as many at once as `nproc` gives cores (set JOBS to change that). The stages are the sign-off run, one for each unit test file, check-tables, check-sizing, noise-check, the kit rules, the model check and the charts. Each keeps its log in build/stages/NAME.log. The run ends with one line for each stage in a fixed order, with its verdict, its CPU and wall time and the last line of its log, then the open items of signoff/pending. A stage that fails, crashes or leaves no verdict fails `make test`. reports/ci-time.md gives the time of each stage against its budget.
+`make test` is the test command, and CI runs it from a clean tree. It builds the tables, the netlists, the layout, the LEF and the model, then runs its stages side by side, as many at once as `nproc` gives cores (set JOBS to change that). The stages are the sign-off run of each block, one for each unit test file, check-tables, check-sizing of each block, noise-check, the kit rules, the model check and the charts. Each keeps its log in build/stages/NAME.log. The run ends with one line for each stage in a fixed order, with its verdict, its CPU and wall time and the last line of its log, then the open items of signoff/pending. A stage that fails, crashes or leaves no verdict fails `make test`. reports/ci-time.md gives the time of each stage against its budget.
 
     make               # size the mixer, write its netlist, draw the layout and build the device tables
     make test          # build, then run every stage side by side: the unit tests, the table, sizing and noise checks, the kit rules, sign-off, the model check and the charts
@@ -69,6 +73,7 @@ You need Tcl 8.6 with tcllib, ngspice, Magic, netgen, KLayout, xschem, OpenVAF, 
     make datasheet     # run the benches on the schematic and write doc/datasheet.md with the last whole sign-off run (outside CI)
     make -j6 noise-study  # run the noise study and write reports/noise-figure.md
     make sweep         # run the bleed sweep and write reports/bleed-sweep.md
+    make lobuf-schematic  # run the LO buffer's benches on the schematic and write reports/lobuf-schematic.md
     make crossings     # run the corner crossing study and write reports/crossings.md
     make charts        # draw the gm/ID charts of the device tables
 
@@ -80,6 +85,7 @@ The netlist is committed as netlist/mixer.spice, and sign-off holds it equal to 
     corbleed/corbleed check-sizing DESIGN [-t FOLDER] [-b BENCH] [-o FILE]
     corbleed/corbleed sweep DESIGN [-t FOLDER] [-b BENCH] [-o FILE]
     corbleed/corbleed crossings [-c CONFIG] [-v VALUES] [-o FILE]
+    corbleed/corbleed schematic-report -c CONFIG [-v VALUES] [-t TITLE] [-r COMMIT] [-o FILE]
     corbleed/corbleed noise [-n NETLIST] [-e HEADER] [-o FOLDER] [-s SAMPLES]
     corbleed/corbleed noise-check [-n NETLIST] [-o FOLDER] [-s SAMPLES]
     corbleed/corbleed noise-report [-f FOLDER] [-c LOG] [-r COMMIT] [-o FILE]
