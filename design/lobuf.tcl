@@ -22,7 +22,7 @@ load {cell mixer netlist netlist/mixer.spice}
 # fingers of each pair device, drop across each load, lift of the gate
 # bias above a replica of the pair's gate-source voltage, and load width
 stage1 {
-    tail 24
+    tail 20
     gm_id 13.5
     length 0.13
     fingers 8
@@ -40,11 +40,11 @@ stage2 {
     load_width 1.0
 }
 stage3 {
-    tail 70
+    tail 76
     gm_id 9.7
     length 0.13
-    fingers 8
-    drop 0.43
+    fingers 10
+    drop 0.4
     lift 0.12
     load_width 2.0
 }
@@ -87,7 +87,7 @@ capacitors {
     ground 2400
     coupling12 140
     coupling23 200
-    output 480
+    output 600
     cross2 15
     cross3 6.5
     bias_bypass 600
