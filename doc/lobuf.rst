@@ -33,7 +33,7 @@ Ports
        (XRT to VSS) and coupled to the first gate through 600 fF
    * - LOP, LON
      - output
-     - LO for the mixer's LOP and LON, coupled through 480 fF inside the
+     - LO for the mixer's LOP and LON, coupled through 600 fF inside the
        cell. The mixer's own LO bias sets their DC level.
    * - IBIAS
      - input
@@ -141,7 +141,7 @@ Note that the tables carry no body effect, so the predicted sources sit 10 to
 does, then simulates it at tt with the mixer's netlist as load: an operating
 point for each tail current and benches/lobuf/drive.sp for the LO at the
 mixer's pins. Each tail must agree within 10 % and the LO within 1 dB. At the
-design point of commit 4a0717b:
+design point of commit 5c2314b:
 
 .. list-table::
    :header-rows: 1
@@ -150,27 +150,27 @@ design point of commit 4a0717b:
      - Predicted
      - Simulated
    * - Tail of stage 1
-     - 316.0 uA
-     - 321.7 uA
+     - 262.4 uA
+     - 266.7 uA
    * - Tail of stage 2
      - 464.1 uA
-     - 477.8 uA
+     - 477.3 uA
    * - Tail of stage 3
-     - 811.7 uA
-     - 849.9 uA
+     - 878.0 uA
+     - 918.7 uA
    * - LO at the mixer's pins
-     - 0.817 V
-     - 0.803 V
+     - 0.798 V
+     - 0.801 V
    * - Supply current
-     - 1685.9 uA
-     - 1743.5 uA
+     - 1698.6 uA
+     - 1756.8 uA
    * - Mixer's LO pin, antiphase
      - 45.2 fF in parallel with 4975 ohm
      -
 
-The prediction puts the stages' small-signal gains at 2.1 GHz at 5.0, 2.7
-and 2.9, with poles at 3.7, 1.9 and 3.1 GHz. The third stage's node is
-57.7 fF, of which about 40 fF is the mixer's pin seen through the output
+The prediction puts the stages' small-signal gains at 2.1 GHz at 4.8, 2.6
+and 2.9, with poles at 3.4, 1.8 and 3.4 GHz. The third stage's node is
+59.4 fF, of which about 42 fF is the mixer's pin seen through the output
 capacitor.
 
 Testbenches
@@ -218,8 +218,9 @@ Results
 ``make lobuf-schematic`` runs every bench on the schematic at the 17 corners
 and over the 40 samples and writes reports/lobuf-schematic.md, which gives
 every row with its margin. The amplitude is the row that binds: on the
-schematic of commit 4a0717b its worst is 0.682 V, at ff, 85 C and 1.08 V with
+schematic of commit 5c2314b its worst is 0.691 V, at ff, 85 C and 1.08 V with
 rppd at wcs. ``make test`` runs ``signoff run signoff/lobuf.toml``, where the
-mixer is the extracted one, and there the same row reads 0.645 V, because the
-extracted LO pins are heavier. Until the buffer's layout exists, each row is
+mixer is the extracted one, and there the same row reads about 0.66 V
+(0.659 V at that corner in ``signoff sim signoff/lobuf.toml drive`` on
+5c2314b), because the extracted LO pins are heavier. Until the buffer's layout exists, each row is
 open in signoff/pending and held to the schematic by its ``/schematic`` item.

@@ -2,20 +2,20 @@
 
 # LO buffer on the schematic
 
-This report was written by `corbleed schematic-report` from `signoff sim signoff/lobuf.toml --schematic` on commit 4a0717b, whose values are build/signoff/lobuf-schematic/spec/values.csv. Every figure is from the schematic netlists of the cells that the configuration holds, at the corners of its specification, and a row with samples draws them at tt. A margin is positive when the row is met.
+This report was written by `corbleed schematic-report` from `signoff sim signoff/lobuf.toml --schematic` on commit 5c2314b, whose values are build/signoff/lobuf-schematic/spec/values.csv. Every figure is from the schematic netlists of the cells that the configuration holds, at the corners of its specification, and a row with samples draws them at tt. A margin is positive when the row is met.
 
 | Row | Limit | Unit | Worst | Where | Margin |
 |---|---|---|---|---|---|
-| supply_current | at most 2000 | uA | 1889 | ff_hot_high | +111 |
-| lo_amplitude | at least 0.6 | V | 0.6816 | ff_hot_low_res_wcs_cap_bcs | +0.0816 |
-| lo_phase_error | at most 3 | deg | 0.5527 | ss_cold_high | +2.45 |
-| lo_phase_error_mismatch | at most 3 | deg | 1.136 | tt sample 26 | +1.86 |
-| lo_amplitude_imbalance | at most 0.3 | dB | 0.05309 | ff_hot_low_res_bcs_cap_wcs | +0.247 |
-| lo_amplitude_imbalance_mismatch | at most 0.3 | dB | 0.09985 | tt sample 4 | +0.2 |
-| lo_input_s11 | at most -10 | dB | -26.57 | ff_hot_low_res_bcs_cap_wcs | +16.6 |
+| supply_current | at most 2000 | uA | 1903 | ff_hot_high | +96.8 |
+| lo_amplitude | at least 0.6 | V | 0.6912 | ff_hot_low_res_wcs_cap_bcs | +0.0912 |
+| lo_phase_error | at most 3 | deg | 0.53 | ss_cold_high | +2.47 |
+| lo_phase_error_mismatch | at most 3 | deg | 1.159 | tt sample 26 | +1.84 |
+| lo_amplitude_imbalance | at most 0.3 | dB | 0.05022 | ff_hot_low_res_bcs_cap_wcs | +0.25 |
+| lo_amplitude_imbalance_mismatch | at most 0.3 | dB | 0.1178 | tt sample 4 | +0.182 |
+| lo_input_s11 | at most -10 | dB | -26.68 | ff_hot_low_res_bcs_cap_wcs | +16.7 |
 | core_area | at most 30000 | um2 | not measured on the schematic | | |
-| chain_conversion_gain | at least 0 | dB | 4.521 | ss_hot_low_res_bcs_cap_wcs | +4.52 |
-| chain_lo_feedthrough | at most 6 | mV | 3.375 | tt sample 17 | +2.62 |
+| chain_conversion_gain | at least 0 | dB | 4.475 | ss_hot_low_res_bcs_cap_wcs | +4.47 |
+| chain_lo_feedthrough | at most 6 | mV | 3.354 | tt sample 17 | +2.65 |
 
 ## Every corner
 
@@ -23,31 +23,31 @@ Each cell gives the figure and, in brackets, its margin.
 
 | Corner | supply_current (uA) | lo_amplitude (V) | lo_phase_error (deg) | lo_amplitude_imbalance (dB) | lo_input_s11 (dB) | chain_conversion_gain (dB) |
 |---|---|---|---|---|---|---|
-| tt | 1743 (+257) | 0.8027 (+0.203) | 0.464 (+2.54) | 0.02584 (+0.274) | -38.14 (+28.1) | 6.465 (+6.46) |
-| tt_cold_low | 1637 (+363) | 0.7326 (+0.133) | 0.4872 (+2.51) | 0.01948 (+0.281) | -38.98 (+29) | 7.501 (+7.5) |
-| tt_cold_high | 1752 (+248) | 0.8625 (+0.263) | 0.5357 (+2.46) | 0.02298 (+0.277) | -38.9 (+28.9) | 8.155 (+8.16) |
-| tt_hot_low | 1753 (+247) | 0.7051 (+0.105) | 0.3605 (+2.64) | 0.04666 (+0.253) | -36.19 (+26.2) | 4.854 (+4.85) |
-| tt_hot_high | 1850 (+150) | 0.8609 (+0.261) | 0.469 (+2.53) | 0.03505 (+0.265) | -36.04 (+26) | 5.512 (+5.51) |
-| ss_cold_low | 1594 (+406) | 0.7357 (+0.136) | 0.5202 (+2.48) | 0.01699 (+0.283) | -39.08 (+29.1) | 7.253 (+7.25) |
-| ss_cold_high | 1707 (+293) | 0.86 (+0.26) | 0.5527 (+2.45) | 0.02336 (+0.277) | -38.98 (+29) | 7.972 (+7.97) |
-| ss_hot_low | 1712 (+288) | 0.7164 (+0.116) | 0.4224 (+2.58) | 0.0418 (+0.258) | -36.21 (+26.2) | 4.622 (+4.62) |
-| ss_hot_high | 1805 (+195) | 0.861 (+0.261) | 0.5145 (+2.49) | 0.03281 (+0.267) | -36.06 (+26.1) | 5.338 (+5.34) |
-| ff_cold_low | 1676 (+324) | 0.7347 (+0.135) | 0.4529 (+2.55) | 0.0181 (+0.282) | -38.75 (+28.8) | 7.811 (+7.81) |
-| ff_cold_high | 1792 (+208) | 0.8699 (+0.27) | 0.5075 (+2.49) | 0.02044 (+0.28) | -38.68 (+28.7) | 8.378 (+8.38) |
-| ff_hot_low | 1791 (+209) | 0.7044 (+0.104) | 0.3113 (+2.69) | 0.0434 (+0.257) | -36.04 (+26) | 5.121 (+5.12) |
-| ff_hot_high | 1889 (+111) | 0.8691 (+0.269) | 0.4279 (+2.57) | 0.03185 (+0.268) | -35.88 (+25.9) | 5.733 (+5.73) |
-| ss_hot_low_res_bcs_cap_wcs | 1764 (+236) | 0.7165 (+0.117) | 0.3678 (+2.63) | 0.05236 (+0.248) | -26.6 (+16.6) | 4.521 (+4.52) |
-| ss_hot_low_res_wcs_cap_bcs | 1674 (+326) | 0.7036 (+0.104) | 0.4695 (+2.53) | 0.0361 (+0.264) | -32.81 (+22.8) | 4.566 (+4.57) |
-| ff_hot_low_res_bcs_cap_wcs | 1841 (+159) | 0.7112 (+0.111) | 0.2661 (+2.73) | 0.05309 (+0.247) | -26.57 (+16.6) | 4.951 (+4.95) |
-| ff_hot_low_res_wcs_cap_bcs | 1753 (+247) | 0.6816 (+0.0816) | 0.3387 (+2.66) | 0.03524 (+0.265) | -32.73 (+22.7) | 5.154 (+5.15) |
+| tt | 1757 (+243) | 0.8008 (+0.201) | 0.4684 (+2.53) | 0.0206 (+0.279) | -39.59 (+29.6) | 6.411 (+6.41) |
+| tt_cold_low | 1650 (+350) | 0.7352 (+0.135) | 0.4846 (+2.52) | 0.01271 (+0.287) | -40.74 (+30.7) | 7.467 (+7.47) |
+| tt_cold_high | 1767 (+233) | 0.8564 (+0.256) | 0.515 (+2.48) | 0.0157 (+0.284) | -40.78 (+30.8) | 8.089 (+8.09) |
+| tt_hot_low | 1765 (+235) | 0.7066 (+0.107) | 0.3965 (+2.6) | 0.04289 (+0.257) | -37.02 (+27) | 4.817 (+4.82) |
+| tt_hot_high | 1863 (+137) | 0.8528 (+0.253) | 0.4785 (+2.52) | 0.03063 (+0.269) | -36.87 (+26.9) | 5.453 (+5.45) |
+| ss_cold_low | 1606 (+394) | 0.738 (+0.138) | 0.5154 (+2.48) | 0.009656 (+0.29) | -40.89 (+30.9) | 7.223 (+7.22) |
+| ss_cold_high | 1721 (+279) | 0.8531 (+0.253) | 0.53 (+2.47) | 0.01547 (+0.285) | -40.92 (+30.9) | 7.903 (+7.9) |
+| ss_hot_low | 1723 (+277) | 0.7176 (+0.118) | 0.4549 (+2.55) | 0.03719 (+0.263) | -37.04 (+27) | 4.592 (+4.59) |
+| ss_hot_high | 1817 (+183) | 0.8521 (+0.252) | 0.5206 (+2.48) | 0.02758 (+0.272) | -36.89 (+26.9) | 5.278 (+5.28) |
+| ff_cold_low | 1690 (+310) | 0.739 (+0.139) | 0.4499 (+2.55) | 0.01196 (+0.288) | -40.53 (+30.5) | 7.772 (+7.77) |
+| ff_cold_high | 1807 (+193) | 0.866 (+0.266) | 0.4873 (+2.51) | 0.01397 (+0.286) | -40.57 (+30.6) | 8.313 (+8.31) |
+| ff_hot_low | 1803 (+197) | 0.7076 (+0.108) | 0.3476 (+2.65) | 0.04044 (+0.26) | -36.88 (+26.9) | 5.083 (+5.08) |
+| ff_hot_high | 1903 (+96.8) | 0.8635 (+0.263) | 0.4381 (+2.56) | 0.02802 (+0.272) | -36.73 (+26.7) | 5.676 (+5.68) |
+| ss_hot_low_res_bcs_cap_wcs | 1773 (+227) | 0.7106 (+0.111) | 0.4051 (+2.59) | 0.04893 (+0.251) | -26.71 (+16.7) | 4.475 (+4.47) |
+| ss_hot_low_res_wcs_cap_bcs | 1685 (+315) | 0.7115 (+0.112) | 0.5025 (+2.5) | 0.03195 (+0.268) | -33 (+23) | 4.542 (+4.54) |
+| ff_hot_low_res_bcs_cap_wcs | 1852 (+148) | 0.7076 (+0.108) | 0.3063 (+2.69) | 0.05022 (+0.25) | -26.68 (+16.7) | 4.9 (+4.9) |
+| ff_hot_low_res_wcs_cap_bcs | 1767 (+233) | 0.6912 (+0.0912) | 0.3772 (+2.62) | 0.03477 (+0.265) | -32.94 (+22.9) | 5.126 (+5.13) |
 
 ## Mismatch samples
 
 | Row | Samples | Least | Median | Worst | Margin of the worst |
 |---|---|---|---|---|---|
-| lo_phase_error_mismatch | 40 | 0.02892 | 0.5145 | 1.136 (tt sample 26) | +1.86 |
-| lo_amplitude_imbalance_mismatch | 40 | 0.002037 | 0.03171 | 0.09985 (tt sample 4) | +0.2 |
-| chain_lo_feedthrough | 40 | 0.2299 | 1.304 | 3.375 (tt sample 17) | +2.62 |
+| lo_phase_error_mismatch | 40 | 0.05575 | 0.5027 | 1.159 (tt sample 26) | +1.84 |
+| lo_amplitude_imbalance_mismatch | 40 | 0.001405 | 0.02811 | 0.1178 (tt sample 4) | +0.182 |
+| chain_lo_feedthrough | 40 | 0.2301 | 1.295 | 3.354 (tt sample 17) | +2.65 |
 
 ## Misses
 
