@@ -5,7 +5,7 @@ namespace eval tables {
     variable names {Wf L VDS VGS ID/W gm/ID fT gds/W Cgg/W Cgd/W Cdd/W Cdg/W VTH}
 
     # Sweep of every table: finger widths and lengths in um, VGS and VDS magnitudes in V
-    variable finger_widths {1.0 2.0 3.0 5.0 10.0}
+    variable finger_widths {0.25 0.5 1.0 2.0 3.0 5.0 10.0}
     variable lengths {0.13 0.18 0.25 0.35 0.5 0.7 1.0 1.5 2.0}
     variable vgs {0 1.2 0.005}
     variable vds {0.1 1.2 0.1}

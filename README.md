@@ -106,7 +106,7 @@ The netlist is committed as netlist/mixer.spice, and sign-off holds it equal to 
 |---|---|
 | Corner | tt, ss and ff at 27 C, tt_cold (tt at -40 C), tt_hot (tt at 85 C) |
 | Length | 0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5 and 2.0 um |
-| Finger width | 1, 2, 3, 5 and 10 um |
+| Finger width | 0.25, 0.5, 1, 2, 3, 5 and 10 um |
 
 The finger width is a dimension of its own because the kit's model gives an NMOS current per width that rises with the finger width, by more than a factor of two from 1 um to 10 um fingers in weak inversion at -40 C. reports/device-tables.md gives the figures.
 
