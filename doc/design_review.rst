@@ -74,7 +74,7 @@ The review of the later release (R8 to R12) read the plan of the LO buffer, the 
    * - R9. The buffer's amplitude row ignored the passive corners, and rppd at bcs takes about 0.9 dB from a limiting stage whose swing is its tail current times its load.
      - high
      - Every new block's specification has four passive crossings at the low supply and 85 C. Each stage has a gate bias of its own, a replica of its pair device under an rppd lift, and the tails share a loop that holds them at their reference units. The lifts were lowered to 0.20, 0.18 and 0.12 V and the tails set to 20, 36 and 76 units, so the third stage keeps its headroom at the low supply where rppd is at wcs.
-     - reports/lobuf-schematic.md (commit 5c2314b): the amplitude's worst on the schematic is 0.691 V at ff, 85 C, 1.08 V with rppd at wcs and MIM at bcs, 1.2 dB over 0.6 V, against 0.629 V for the feasibility design. With the extracted mixer as load it is 0.659 V there. The lobuf rows on the extracted netlist at the 17 corners follow with the buffer's layout.
+     - reports/lobuf-schematic.md (commit 1841859): the amplitude's worst on the schematic is 0.689 V at ff, 85 C, 1.08 V with rppd at wcs and MIM at bcs, 1.2 dB over 0.6 V, against 0.629 V for the feasibility design. With the extracted mixer as load it is 0.659 V there. The lobuf rows on the extracted netlist at the 17 corners follow with the buffer's layout.
    * - R10. A cascode biased into triode or tied to VDD recovers about 1 dB of gain and passes every binding row of the hv mixer.
      - medium
      - Two binding rows hold the least DC drain-source voltage of the cascodes and of the transconductors to 250 mV with the LO at rest, read from nets labelled in the top cell.

@@ -141,7 +141,7 @@ Note that the tables carry no body effect, so the predicted sources sit 10 to
 does, then simulates it at tt with the mixer's netlist as load: an operating
 point for each tail current and benches/lobuf/drive.sp for the LO at the
 mixer's pins. Each tail must agree within 10 % and the LO within 1 dB. At the
-design point of commit 5c2314b:
+design point of commit 1841859:
 
 .. list-table::
    :header-rows: 1
@@ -153,24 +153,24 @@ design point of commit 5c2314b:
      - 262.4 uA
      - 266.7 uA
    * - Tail of stage 2
-     - 464.1 uA
-     - 477.3 uA
+     - 469.3 uA
+     - 478.1 uA
    * - Tail of stage 3
-     - 878.0 uA
-     - 918.7 uA
+     - 893.2 uA
+     - 921.7 uA
    * - LO at the mixer's pins
-     - 0.798 V
-     - 0.801 V
+     - 0.796 V
+     - 0.794 V
    * - Supply current
-     - 1698.6 uA
-     - 1756.8 uA
+     - 1718.9 uA
+     - 1760.5 uA
    * - Mixer's LO pin, antiphase
      - 45.2 fF in parallel with 4975 ohm
      -
 
 The prediction puts the stages' small-signal gains at 2.1 GHz at 4.8, 2.6
-and 2.9, with poles at 3.4, 1.8 and 3.4 GHz. The third stage's node is
-59.4 fF, of which about 42 fF is the mixer's pin seen through the output
+and 2.9, with poles at 3.3, 1.8 and 3.4 GHz. The third stage's node is
+59.6 fF, of which about 42 fF is the mixer's pin seen through the output
 capacitor.
 
 Testbenches
@@ -218,7 +218,7 @@ Results
 ``make lobuf-schematic`` runs every bench on the schematic at the 17 corners
 and over the 40 samples and writes reports/lobuf-schematic.md, which gives
 every row with its margin. The amplitude is the row that binds: on the
-schematic of commit 5c2314b its worst is 0.691 V, at ff, 85 C and 1.08 V with
+schematic of commit 1841859 its worst is 0.689 V, at ff, 85 C and 1.08 V with
 rppd at wcs. ``make test`` runs ``signoff run signoff/lobuf.toml``, where the
 mixer is the extracted one, and there the same row reads about 0.66 V
 (0.659 V at that corner in ``signoff sim signoff/lobuf.toml drive`` on

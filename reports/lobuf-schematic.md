@@ -2,20 +2,20 @@
 
 # LO buffer on the schematic
 
-This report was written by `corbleed schematic-report` from `signoff sim signoff/lobuf.toml --schematic` on commit 5c2314b, whose values are build/signoff/lobuf-schematic/spec/values.csv. Every figure is from the schematic netlists of the cells that the configuration holds, at the corners of its specification, and a row with samples draws them at tt. A margin is positive when the row is met.
+This report was written by `corbleed schematic-report` from `signoff sim signoff/lobuf.toml --schematic` on commit 1841859, whose values are build/signoff/lobuf-schematic/spec/values.csv. Every figure is from the schematic netlists of the cells that the configuration holds, at the corners of its specification, and a row with samples draws them at tt. A margin is positive when the row is met.
 
 | Row | Limit | Unit | Worst | Where | Margin |
 |---|---|---|---|---|---|
-| supply_current | at most 2000 | uA | 1903 | ff_hot_high | +96.8 |
-| lo_amplitude | at least 0.6 | V | 0.6912 | ff_hot_low_res_wcs_cap_bcs | +0.0912 |
-| lo_phase_error | at most 3 | deg | 0.53 | ss_cold_high | +2.47 |
-| lo_phase_error_mismatch | at most 3 | deg | 1.159 | tt sample 26 | +1.84 |
-| lo_amplitude_imbalance | at most 0.3 | dB | 0.05022 | ff_hot_low_res_bcs_cap_wcs | +0.25 |
-| lo_amplitude_imbalance_mismatch | at most 0.3 | dB | 0.1178 | tt sample 4 | +0.182 |
-| lo_input_s11 | at most -10 | dB | -26.68 | ff_hot_low_res_bcs_cap_wcs | +16.7 |
+| supply_current | at most 2000 | uA | 1907 | ff_hot_high | +92.7 |
+| lo_amplitude | at least 0.6 | V | 0.6894 | ff_hot_low_res_wcs_cap_bcs | +0.0894 |
+| lo_phase_error | at most 3 | deg | 0.5205 | ss_cold_high | +2.48 |
+| lo_phase_error_mismatch | at most 3 | deg | 1.151 | tt sample 26 | +1.85 |
+| lo_amplitude_imbalance | at most 0.3 | dB | 0.04983 | ff_hot_low_res_bcs_cap_wcs | +0.25 |
+| lo_amplitude_imbalance_mismatch | at most 0.3 | dB | 0.1228 | tt sample 4 | +0.177 |
+| lo_input_s11 | at most -10 | dB | -26.69 | ff_hot_low_res_bcs_cap_wcs | +16.7 |
 | core_area | at most 30000 | um2 | not measured on the schematic | | |
-| chain_conversion_gain | at least 0 | dB | 4.475 | ss_hot_low_res_bcs_cap_wcs | +4.47 |
-| chain_lo_feedthrough | at most 6 | mV | 3.354 | tt sample 17 | +2.65 |
+| chain_conversion_gain | at least 0 | dB | 4.462 | ss_hot_low_res_bcs_cap_wcs | +4.46 |
+| chain_lo_feedthrough | at most 6 | mV | 3.347 | tt sample 17 | +2.65 |
 
 ## Every corner
 
@@ -23,31 +23,31 @@ Each cell gives the figure and, in brackets, its margin.
 
 | Corner | supply_current (uA) | lo_amplitude (V) | lo_phase_error (deg) | lo_amplitude_imbalance (dB) | lo_input_s11 (dB) | chain_conversion_gain (dB) |
 |---|---|---|---|---|---|---|
-| tt | 1757 (+243) | 0.8008 (+0.201) | 0.4684 (+2.53) | 0.0206 (+0.279) | -39.59 (+29.6) | 6.411 (+6.41) |
-| tt_cold_low | 1650 (+350) | 0.7352 (+0.135) | 0.4846 (+2.52) | 0.01271 (+0.287) | -40.74 (+30.7) | 7.467 (+7.47) |
-| tt_cold_high | 1767 (+233) | 0.8564 (+0.256) | 0.515 (+2.48) | 0.0157 (+0.284) | -40.78 (+30.8) | 8.089 (+8.09) |
-| tt_hot_low | 1765 (+235) | 0.7066 (+0.107) | 0.3965 (+2.6) | 0.04289 (+0.257) | -37.02 (+27) | 4.817 (+4.82) |
-| tt_hot_high | 1863 (+137) | 0.8528 (+0.253) | 0.4785 (+2.52) | 0.03063 (+0.269) | -36.87 (+26.9) | 5.453 (+5.45) |
-| ss_cold_low | 1606 (+394) | 0.738 (+0.138) | 0.5154 (+2.48) | 0.009656 (+0.29) | -40.89 (+30.9) | 7.223 (+7.22) |
-| ss_cold_high | 1721 (+279) | 0.8531 (+0.253) | 0.53 (+2.47) | 0.01547 (+0.285) | -40.92 (+30.9) | 7.903 (+7.9) |
-| ss_hot_low | 1723 (+277) | 0.7176 (+0.118) | 0.4549 (+2.55) | 0.03719 (+0.263) | -37.04 (+27) | 4.592 (+4.59) |
-| ss_hot_high | 1817 (+183) | 0.8521 (+0.252) | 0.5206 (+2.48) | 0.02758 (+0.272) | -36.89 (+26.9) | 5.278 (+5.28) |
-| ff_cold_low | 1690 (+310) | 0.739 (+0.139) | 0.4499 (+2.55) | 0.01196 (+0.288) | -40.53 (+30.5) | 7.772 (+7.77) |
-| ff_cold_high | 1807 (+193) | 0.866 (+0.266) | 0.4873 (+2.51) | 0.01397 (+0.286) | -40.57 (+30.6) | 8.313 (+8.31) |
-| ff_hot_low | 1803 (+197) | 0.7076 (+0.108) | 0.3476 (+2.65) | 0.04044 (+0.26) | -36.88 (+26.9) | 5.083 (+5.08) |
-| ff_hot_high | 1903 (+96.8) | 0.8635 (+0.263) | 0.4381 (+2.56) | 0.02802 (+0.272) | -36.73 (+26.7) | 5.676 (+5.68) |
-| ss_hot_low_res_bcs_cap_wcs | 1773 (+227) | 0.7106 (+0.111) | 0.4051 (+2.59) | 0.04893 (+0.251) | -26.71 (+16.7) | 4.475 (+4.47) |
-| ss_hot_low_res_wcs_cap_bcs | 1685 (+315) | 0.7115 (+0.112) | 0.5025 (+2.5) | 0.03195 (+0.268) | -33 (+23) | 4.542 (+4.54) |
-| ff_hot_low_res_bcs_cap_wcs | 1852 (+148) | 0.7076 (+0.108) | 0.3063 (+2.69) | 0.05022 (+0.25) | -26.68 (+16.7) | 4.9 (+4.9) |
-| ff_hot_low_res_wcs_cap_bcs | 1767 (+233) | 0.6912 (+0.0912) | 0.3772 (+2.62) | 0.03477 (+0.265) | -32.94 (+22.9) | 5.126 (+5.13) |
+| tt | 1761 (+239) | 0.794 (+0.194) | 0.4607 (+2.54) | 0.02091 (+0.279) | -39.63 (+29.6) | 6.394 (+6.39) |
+| tt_cold_low | 1653 (+347) | 0.7298 (+0.13) | 0.4765 (+2.52) | 0.0129 (+0.287) | -40.77 (+30.8) | 7.46 (+7.46) |
+| tt_cold_high | 1770 (+230) | 0.8472 (+0.247) | 0.5065 (+2.49) | 0.01617 (+0.284) | -40.81 (+30.8) | 8.069 (+8.07) |
+| tt_hot_low | 1769 (+231) | 0.7026 (+0.103) | 0.3889 (+2.61) | 0.0424 (+0.258) | -37.04 (+27) | 4.807 (+4.81) |
+| tt_hot_high | 1867 (+133) | 0.8444 (+0.244) | 0.4697 (+2.53) | 0.03089 (+0.269) | -36.9 (+26.9) | 5.433 (+5.43) |
+| ss_cold_low | 1609 (+391) | 0.7325 (+0.132) | 0.506 (+2.49) | 0.009982 (+0.29) | -40.92 (+30.9) | 7.22 (+7.22) |
+| ss_cold_high | 1724 (+276) | 0.8439 (+0.244) | 0.5205 (+2.48) | 0.01597 (+0.284) | -40.95 (+30.9) | 7.884 (+7.88) |
+| ss_hot_low | 1728 (+272) | 0.7135 (+0.113) | 0.4454 (+2.55) | 0.03679 (+0.263) | -37.06 (+27.1) | 4.586 (+4.59) |
+| ss_hot_high | 1822 (+178) | 0.8436 (+0.244) | 0.5103 (+2.49) | 0.02784 (+0.272) | -36.92 (+26.9) | 5.259 (+5.26) |
+| ff_cold_low | 1693 (+307) | 0.734 (+0.134) | 0.4428 (+2.56) | 0.0121 (+0.288) | -40.56 (+30.6) | 7.762 (+7.76) |
+| ff_cold_high | 1810 (+190) | 0.8571 (+0.257) | 0.4798 (+2.52) | 0.0145 (+0.286) | -40.6 (+30.6) | 8.293 (+8.29) |
+| ff_hot_low | 1808 (+192) | 0.7041 (+0.104) | 0.3414 (+2.66) | 0.03994 (+0.26) | -36.9 (+26.9) | 5.072 (+5.07) |
+| ff_hot_high | 1907 (+92.7) | 0.8553 (+0.255) | 0.4306 (+2.57) | 0.02833 (+0.272) | -36.75 (+26.8) | 5.657 (+5.66) |
+| ss_hot_low_res_bcs_cap_wcs | 1779 (+221) | 0.7052 (+0.105) | 0.3974 (+2.6) | 0.04864 (+0.251) | -26.71 (+16.7) | 4.462 (+4.46) |
+| ss_hot_low_res_wcs_cap_bcs | 1689 (+311) | 0.7088 (+0.109) | 0.4914 (+2.51) | 0.0314 (+0.269) | -33 (+23) | 4.54 (+4.54) |
+| ff_hot_low_res_bcs_cap_wcs | 1858 (+142) | 0.7026 (+0.103) | 0.3012 (+2.7) | 0.04983 (+0.25) | -26.69 (+16.7) | 4.884 (+4.88) |
+| ff_hot_low_res_wcs_cap_bcs | 1771 (+229) | 0.6894 (+0.0894) | 0.3703 (+2.63) | 0.03428 (+0.266) | -32.94 (+22.9) | 5.12 (+5.12) |
 
 ## Mismatch samples
 
 | Row | Samples | Least | Median | Worst | Margin of the worst |
 |---|---|---|---|---|---|
-| lo_phase_error_mismatch | 40 | 0.05575 | 0.5027 | 1.159 (tt sample 26) | +1.84 |
-| lo_amplitude_imbalance_mismatch | 40 | 0.001405 | 0.02811 | 0.1178 (tt sample 4) | +0.182 |
-| chain_lo_feedthrough | 40 | 0.2301 | 1.295 | 3.354 (tt sample 17) | +2.65 |
+| lo_phase_error_mismatch | 40 | 0.06125 | 0.4922 | 1.151 (tt sample 26) | +1.85 |
+| lo_amplitude_imbalance_mismatch | 40 | 0.001805 | 0.02976 | 0.1228 (tt sample 4) | +0.177 |
+| chain_lo_feedthrough | 40 | 0.2296 | 1.294 | 3.347 (tt sample 17) | +2.65 |
 
 ## Misses
 
