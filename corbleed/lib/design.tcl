@@ -126,6 +126,7 @@ proc design::count {value what} {
 proc design::inputs {path} {
     set design [load $path]
     check_cell $design $path
+    blocks::of [dict get $design cell] $path
     blocks::call [dict get $design cell] inputs $design $path
     return $design
 }
