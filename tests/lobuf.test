@@ -10,7 +10,7 @@ foreach library {blocks design netlist kit tables sizing check_sizing} {
 blocks::load
 set cases [file join $root tests cases]
 set scratch [makeDirectory lobuf_scratch]
-set good [file join $root design lobuf.tcl]
+set good [file join $cases lobuf_design.tcl]
 
 # Take the benches of the buffer
 set bench_folder lobuf
@@ -138,7 +138,7 @@ test lobuf-3.5 {a capacitor below the smallest plate is refused} -body {
 
 test lobuf-4.1 {the design inputs are read} -body {
     dict get [design::inputs $good] stage3 tail
-} -result 70
+} -result 76
 
 test lobuf-4.2 {a missing input is refused and the old netlist kept} -body {
     lassign [sized_over_old missing [edited missing {dict unset design lo_power}]] code message kept

@@ -112,9 +112,9 @@ test sizing-2.2 {a gm/ID target that needs fingers over 10 um is a clear error} 
     sized {dict set design input gm_id 20}
 } -returnCodes error -match glob -result {input NMOS: 10 uA over 1 fingers at gm/ID 20 needs fingers wider than the tables' 10.0 um*}
 
-test sizing-2.9 {a gm/ID target that needs fingers under 1 um is a clear error} -body {
+test sizing-2.9 {a gm/ID target that needs fingers under the tables' least width is a clear error} -body {
     sized {dict set design switch gm_id 5}
-} -returnCodes error -match glob -result {switch: * needs fingers narrower than the tables' 1.0 um*}
+} -returnCodes error -match glob -result {switch: * needs fingers narrower than the tables' 0.25 um*}
 
 test sizing-2.3 {a budget under one input unit per side is a clear error} -body {
     sized {dict set design budget 45}
