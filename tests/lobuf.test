@@ -4,7 +4,7 @@ package require tcltest 2
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {blocks design netlist kit tables sizing check_sizing} {
+foreach library {blocks complex design netlist kit tables sizing check_sizing} {
     source [file join $root corbleed lib $library.tcl]
 }
 blocks::load

@@ -475,24 +475,6 @@ proc lobuf::pin_load {load folder} {
     return [dict get $pins [list $netlist $cell]]
 }
 
-# Complex numbers as {real imaginary}
-proc lobuf::add {a b} {
-    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
-}
-proc lobuf::multiply {a b} {
-    lassign $a x y
-    lassign $b u v
-    return [list [expr {$x * $u - $y * $v}] [expr {$x * $v + $y * $u}]]
-}
-proc lobuf::invert {a} {
-    lassign $a x y
-    set m [expr {$x * $x + $y * $y}]
-    return [list [expr {$x / $m}] [expr {-$y / $m}]]
-}
-proc lobuf::magnitude {a} {
-    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
-}
-
 # Fundamental in uA of the differential drain current of a pair for a
 # differential gate amplitude, each drain at its quiescent voltage. The
 # sources settle where the pair carries what the tail carries at their
@@ -530,8 +512,8 @@ proc lobuf::fundamental {tables corner sizes gate drain tail vtg amplitude} {
 proc lobuf::coupled {ff load} {
     variable f_lo
     set cap [list 0.0 [expr {2 * acos(-1) * $f_lo * 1e-15 * $ff}]]
-    set series [invert [add [invert $cap] [invert $load]]]
-    return [list $series [magnitude [multiply $series [invert $load]]]]
+    set series [complex::invert [complex::add [complex::invert $cap] [complex::invert $load]]]
+    return [list $series [complex::magnitude [complex::multiply $series [complex::invert $load]]]]
 }
 
 # Drain node of a pair at 2.1 GHz: its load in ohm, the device's own
@@ -542,15 +524,15 @@ proc lobuf::coupled {ff load} {
 proc lobuf::stage_node {load cdd cross gm next} {
     variable f_lo
     set omega [expr {2 * acos(-1) * $f_lo}]
-    set node [add [list [expr {1.0 / $load}] [expr {$omega * 1e-15 * ($cdd + $cross)}]] $next]
-    set gain [expr {$gm * 1e-3 / [magnitude $node]}]
+    set node [complex::add [list [expr {1.0 / $load}] [expr {$omega * 1e-15 * ($cdd + $cross)}]] $next]
+    set gain [expr {$gm * 1e-3 / [complex::magnitude $node]}]
     if {$cross > 0} {
-        set node [add $node [list 0.0 [expr {-$omega * 1e-15 * $cross / $gain}]]]
-        set gain [expr {$gm * 1e-3 / [magnitude $node]}]
+        set node [complex::add $node [list 0.0 [expr {-$omega * 1e-15 * $cross / $gain}]]]
+        set gain [expr {$gm * 1e-3 / [complex::magnitude $node]}]
     }
     set c_node [expr {[lindex $node 1] / $omega * 1e15}]
     set r_node [expr {1.0 / [lindex $node 0]}]
-    return [dict create gain $gain c_node $c_node r_node $r_node z [expr {1.0 / [magnitude $node]}] \
+    return [dict create gain $gain c_node $c_node r_node $r_node z [expr {1.0 / [complex::magnitude $node]}] \
                 pole_ghz [expr {1.0 / (2 * acos(-1) * $r_node * 1e-15 * $c_node) / 1e9}]]
 }
 
@@ -604,12 +586,12 @@ proc lobuf::predict {design inputs tables {corner tt} {vdd 1.2}} {
     }
 
     # LOIN: the source, the termination and the first gate through its coupling
-    set z_in [invert [add [list [expr {1.0 / [ohms [dict get $design termination]]}] 0.0] $next]]
+    set z_in [complex::invert [complex::add [list [expr {1.0 / [ohms [dict get $design termination]]}] 0.0] $next]]
     set source_peak [expr {sqrt(8.0 * $source_ohm * 1e-3 * pow(10.0, [dict get $inputs lo_power] / 10.0))}]
-    set loin [expr {$source_peak * [magnitude [multiply $z_in [invert [add $z_in [list $source_ohm 0.0]]]]]}]
-    set gamma [multiply [add $z_in [list -$source_ohm 0.0]] [invert [add $z_in [list $source_ohm 0.0]]]]
+    set loin [expr {$source_peak * [complex::magnitude [complex::multiply $z_in [complex::invert [complex::add $z_in [list $source_ohm 0.0]]]]]}]
+    set gamma [complex::multiply [complex::add $z_in [list -$source_ohm 0.0]] [complex::invert [complex::add $z_in [list $source_ohm 0.0]]]]
     dict set prediction loin_vpk $loin
-    dict set prediction s11_db [expr {20 * log10([magnitude $gamma])}]
+    dict set prediction s11_db [expr {20 * log10([complex::magnitude $gamma])}]
 
     # Large signal: each pair's fundamental into its node, then through its coupling
     set amplitude [expr {$loin * $transfer}]
