@@ -5,14 +5,26 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # The scripts that draw the mixer: its own and the shared drawing procedures
 LAYOUT_SCRIPTS = $(wildcard layout/mixer/*.tcl) layout/draw.tcl layout/resistors.tcl layout/capacitors.tcl
 
+# The scripts that draw the LO buffer
+LOBUF_SCRIPTS = $(wildcard layout/lobuf/*.tcl) layout/draw.tcl layout/resistors.tcl layout/capacitors.tcl
+LOBUF_SIZES = build/netlist/lobuf.sizes.tcl
+
 .PHONY: layout
-layout: build/layout/mixer.gds
+layout: build/layout/mixer.gds build/layout/lobuf.gds
 
 # Magic quits with status 0 even when its script fails, so the rule checks
 # that the GDS was written before it finishes the file.
 build/layout/mixer.gds: $(LAYOUT_SCRIPTS) $(SIZES) corbleed/lib/design.tcl corbleed/lib/netlist.tcl
 	rm -f $@
 	SIZES=$(SIZES) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/mixer/mixer.tcl </dev/null
+	test -f $@
+	$(TCLSH) layout/finish_gds.tcl $@
+
+$(LOBUF_SIZES): build/netlist/lobuf.spice
+
+build/layout/lobuf.gds: $(LOBUF_SCRIPTS) $(LOBUF_SIZES) corbleed/lib/design.tcl corbleed/lib/netlist.tcl corbleed/lib/blocks.tcl corbleed/lib/blocks/lobuf.tcl
+	rm -f $@
+	SIZES=$(LOBUF_SIZES) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lobuf/lobuf.tcl </dev/null
 	test -f $@
 	$(TCLSH) layout/finish_gds.tcl $@
 
