@@ -1,7 +1,7 @@
 Layout checks
 =============
 
-Beside DRC and LVS, which ``signoff`` runs with the kit's decks, the block has
+Beside DRC and LVS, which ``signoff`` runs with the kit's decks, the mixer has
 three checks of its own on the layout. The pair symmetry check reads the
 RC-extracted netlist, and the guard ring check reads the GDS. Both run in
 ``signoff run`` as benches with rows of the project's own in
@@ -152,6 +152,49 @@ applied to a copy of commit 0aace45's tree, its layout was built and
    * - swapped_quad_drain
      - LO mismatch 1.5 %, RF mismatch 33.1 %, coupling difference 0.356 fF
      - rf_cap_symmetry and lo_rf_coupling_symmetry
+
+LO buffer
+---------
+
+The LO buffer has the same guard ring row as the mixer, read by the same
+script from build/layout/lobuf.gds, and a symmetry row of its own on the two
+output lines. Both run in ``signoff run signoff/lobuf.toml``.
+
+``corbleed symmetry -c lobuf`` reads the buffer's extracted netlist as the
+mixer's reader does, sums the capacitance of LOP and of LON to ground and to
+every other net, and prints their mean as ``out_cap_ff`` and the magnitude of
+their difference as ``out_cap_difference_ff``. The row output_cap_symmetry
+holds the difference to at most 1.6 fF.
+
+The limit is the difference that adds 0.5 degrees of phase error at the
+mixer's LO pins. Each output line is the top plate of a 600 fF coupling
+capacitor, whose bottom plate is the third stage's drain. ``corbleed size
+design/lobuf.tcl`` gives that node as 59.6 fF and 776 ohm at 2.1 GHz, so
+wRC is 0.61. A capacitance C on one line reaches the drain through the
+divider of the coupling capacitor and the mixer's pin of about 48 fF, as
+C (600 / 648)^2 = 0.86 C, and lags that side by w R 0.86 C / (1 + (wRC)^2).
+For 10 fF this is 0.088 rad / 1.37 = 3.7 degrees. On the schematic at tt,
+10 fF more at LOP moved the phase error of the drive bench from 0.46 to 3.43
+degrees, 3.0 degrees, and the imbalance from 0.02 to 0.41 dB. Each fF is
+therefore worth about 0.3 degrees and 0.04 dB, the phase limits first, and
+0.5 degrees needs 1.6 fF. Test symmetry-7.1 puts 1.6 fF at LOP and then at
+LON on the schematic at tt and requires each to move the phase error by
+0.35 to 0.65 degrees. It moved it by 0.49 and 0.43 degrees.
+
+On the layout of commit e9ea5ad, the extraction gave LOP 5.504 fF and LON
+5.482 fF, a mean of 5.49 fF and a difference of 0.022 fF. The ring check
+found the ring from (-60.35, 0.00) to (60.35, 184.92) um around 273 devices,
+with VSS at (-60.20, 92.46) um.
+
+Two layout faults are planted in the buffer. opened_tail_gate leaves the gate
+lane of the first stage's tail mirror (XMT1) off its VTG trunks, so that the
+tail gate floats, and LVS must catch it. missing_output_cap leaves the output
+coupling capacitor XCOP out of the top cell, and the amplitude imbalance row
+must catch it. On a faulted copy, ``signoff run signoff/lobuf.toml --only
+lvs`` reported the floating gate net as unmatched, and ``signoff sim
+signoff/lobuf.toml drive --corner tt`` read an imbalance of 25.4 dB. A fault
+that both halves share, such as a wider load on both sides, is not planted,
+because the design's symmetry hides it from the imbalance and phase rows.
 
 Kit rules
 ---------

@@ -115,4 +115,44 @@ test symmetry-5.3 {100 fF more at LOP moves neither the LO feedthrough by 0.5 mV
     expr {$feedthrough < 0.5 && abs($moved - $base) < 0.1}
 } -result 1
 
+test symmetry-6.1 {the buffer's output lines: their mean and difference by hand, pieces joined} -body {
+    rounded [symmetry::measure [file join $cases symmetry_lobuf.spice] lobuf]
+} -result {out_cap_ff 3.4 out_cap_difference_ff 0.8}
+
+test symmetry-6.2 {the difference of the output lines is positive with either line the larger} -body {
+    set one [symmetry::line_figures [symmetry::couplings [symmetry::capacitors {{C0 LOP VSS 2f} {C1 LON VSS 3f}}]]]
+    set other [symmetry::line_figures [symmetry::couplings [symmetry::capacitors {{C0 LOP VSS 3f} {C1 LON VSS 2f}}]]]
+    list [rounded $one] [rounded $other]
+} -result {{out_cap_ff 2.5 out_cap_difference_ff 1} {out_cap_ff 2.5 out_cap_difference_ff 1}}
+
+test symmetry-6.3 {an output line missing from the extracted netlist fails} -body {
+    symmetry::line_figures [symmetry::couplings [symmetry::capacitors {{C0 LOP VSS 2f} {C1 X3N VSS 3f}}]]
+} -returnCodes error -result {net LON is missing from the extracted netlist}
+
+test symmetry-6.4 {a cell with no symmetry figures fails} -body {
+    symmetry::measure [file join $cases symmetry_lobuf.spice] nokit
+} -returnCodes error -match glob -result {*nokit*}
+
+test symmetry-6.5 {the limit of the output lines comes from the project's row} -body {
+    symmetry::line_limit [list [file join $root signoff lobuf.limits.toml] [file join $root signoff lobuf.toml]]
+} -result 1.6
+
+# Drive bench of the buffer on the schematic at tt with extra elements
+proc drive_with {name extra} {
+    global root scratch
+    set head [join [list [kit::header tt] ".include [file normalize [file join $root build netlist lobuf.spice]]" \
+                       ".include [file normalize [file join $root build netlist mixer.spice]]"] \n]
+    set deck [kit::bench_deck [file join $root benches lobuf drive.sp] $head "drive bench"]
+    regsub {\nXBUF} $deck "\n[join $extra \n]\nXBUF" deck
+    return [kit::printed [kit::run [file join $scratch $name] run $deck]]
+}
+
+test symmetry-7.1 {1.6 fF more at LOP adds about 0.5 degrees of phase error on the schematic, and 1.6 fF at LON about as much} -body {
+    set base [dict get [drive_with drive_base {}] phase_error_deg]
+    set lop [dict get [drive_with drive_lop {"CX lop 0 1.6f"}] phase_error_deg]
+    set lon [dict get [drive_with drive_lon {"CX lon 0 1.6f"}] phase_error_deg]
+    puts "symmetry-7.1: phase error [format %.3f $base] deg, with 1.6 fF at LOP [format %.3f $lop] deg, at LON [format %.3f $lon] deg"
+    expr {abs($lop - $base) > 0.35 && abs($lop - $base) < 0.65 && abs($lon - $base) > 0.35 && abs($lon - $base) < 0.65}
+} -result 1
+
 cleanupTests
