@@ -67,12 +67,15 @@ build/noise/ratio%/figure.log: build/sweep/ratio%/mixer.spice
 sweep: tables
 	$(CORBLEED) sweep $(DESIGN)
 
-# Corner crossings on the extracted block, outside CI: the specification's
-# crossings, then every corner of signoff/crossings.toml
+# Corner crossings on the extracted blocks, outside CI: the specification's
+# crossings, then every corner of signoff/crossings.toml, and the LO
+# buffer's drive and chain at every corner of signoff/lobuf_crossings.toml
 CROSSINGS = ss_cold_low,ss_cold_high,ff_hot_low,$(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/crossings.toml | paste -sd, -)
+LOBUF_CROSSINGS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/lobuf_crossings.toml | paste -sd, -)
 
 crossings: netlist layout
 	signoff sim signoff/crossings.toml dc gain s11 --samples 0 --out build/signoff/crossings --corner $(CROSSINGS)
+	signoff sim signoff/lobuf_crossings.toml drive chain --samples 0 --out build/signoff/lobuf_crossings --corner $(LOBUF_CROSSINGS)
 	$(CORBLEED) crossings
 
 # Verilog-A model of the block, compiled by OpenVAF
@@ -102,6 +105,8 @@ SCHEMATIC_BENCHES = dc gain s11 loft p1db ip3 noise
 datasheet: netlist
 	signoff sim signoff/mixer.toml $(SCHEMATIC_BENCHES) --schematic --out build/signoff/schematic
 	$(CORBLEED) datasheet
+	signoff sim signoff/lobuf.toml dc drive s11 chain loft --schematic --out build/signoff/lobuf-schematic
+	$(CORBLEED) datasheet -c lobuf
 
 include layout/layout.mk
 

@@ -76,4 +76,34 @@ test crossings-4.4 {the corners of the study are the specification's crossings a
     list [llength $corners] [lrange $corners 0 3]
 } -result {19 {ss_cold_low ss_cold_high ff_hot_low ss_cold_low_res_bcs_cap_bcs}}
 
+set buffer_limits [crossings::limits [list [file join $root signoff lobuf.limits.toml] [file join $root signoff lobuf.toml]]]
+
+# The LO buffer's part at one corner, with some figures changed
+proc buffer_part {corner changes} {
+    global buffer_limits
+    set values {}
+    foreach {row value} [dict merge {lo_amplitude 0.7 lo_phase_error 1 lo_amplitude_imbalance 0.1 chain_conversion_gain 4} $changes] {
+        dict set values [list $row $corner] $value
+    }
+    return [dict create values $values limits $buffer_limits corners [list $corner] run "a buffer test run"]
+}
+
+test crossings-5.1 {the buffer's part has its own table, and an amplitude 0.001 V under its limit is a miss of the buffer} -body {
+    lassign [crossings::report [corner_values a {}] $limits {a} "a test run" [buffer_part c {lo_amplitude 0.599}]] text misses
+    list $misses [string match "*## LO buffer*| c | 0.599 (-0.001) | 1 (+2) | 0.1 (+0.2) | 4 (+4) |*" $text] \
+        [string match "*- LO buffer lo_amplitude at c: 0.599 V, 0.001 past its limit*" $text]
+} -result {1 1 1}
+
+test crossings-5.2 {a phase error 0.01 degrees under its limit is met, 0.01 over is a miss} -body {
+    lassign [crossings::report [corner_values a {}] $limits {a} "a test run" [buffer_part c {lo_phase_error 2.99}]] - under
+    lassign [crossings::report [corner_values a {}] $limits {a} "a test run" [buffer_part c {lo_phase_error 3.01}]] - over
+    list $under $over
+} -result {0 1}
+
+test crossings-5.3 {a buffer corner without a value is an error} -body {
+    set part [buffer_part c {}]
+    dict set part values [dict remove [dict get $part values] {chain_conversion_gain c}]
+    crossings::report [corner_values a {}] $limits {a} "a test run" $part
+} -returnCodes error -result {the run holds no value of chain_conversion_gain at c}
+
 cleanupTests

@@ -35,9 +35,10 @@ proc write {path text} {
 }
 
 # Text of the symbol
-proc symbol_text {} {
+proc symbol_text {{path ""}} {
     global symbol
-    set handle [open $symbol]
+    if {$path eq ""} {set path $symbol}
+    set handle [open $path]
     set text [read $handle]
     close $handle
     return $text
@@ -133,5 +134,19 @@ test symbol-3.6 {a netlist without .subckt mixer is an error} -body {
     set netlist [write [file join $scratch other.spice] ".subckt other a b\nR1 a b 1k\n.ends\n"]
     check "a netlist without the subcircuit" nosubckt $symbol -n $netlist
 } -match glob -result {1 {symbol: error: */symbol_scratch/other.spice holds no .subckt mixer}}
+
+set lobuf_symbol [file join $root views lobuf.sym]
+set lobuf_args [list -c [file join $root tests cases symbol_lobuf.sch] -n [file join $root netlist lobuf.spice] -k lobuf]
+
+test symbol-4.1 {the LO buffer's symbol follows the ports of .subckt lobuf, and its pins carry their directions} -body {
+    check "views/lobuf.sym" lobuf $lobuf_symbol {*}$lobuf_args
+} -match glob -result {0 {symbol: views/lobuf.sym, pins VDD inout, VSS inout, LOIN in, LOP out, LON out, IBIAS in} {symbol: xschem netlisted tests/cases/symbol_lobuf.sch into *} {symbol: X1 vdd_rail gnd_rail lo_in lo_out_p lo_out_n iref_10u lobuf} {symbol: pass, the nodes of X1 reach VDD VSS LOIN LOP LON IBIAS, the port order of .subckt lobuf in netlist/lobuf.spice}}
+
+test symbol-4.2 {the LO buffer's symbol with the places of LOP and LON exchanged fails on both nodes} -body {
+    set text [string map {"97.5 -22.5 102.5 -17.5 \{name=LOP" "97.5 17.5 102.5 22.5 \{name=LOP"
+                          "97.5 17.5 102.5 22.5 \{name=LON" "97.5 -22.5 102.5 -17.5 \{name=LON"} [symbol_text $lobuf_symbol]]
+    regsub {^v \{} $text "v \{Deliberate test bug: LOP and LON in each other's place\n" text
+    check "a buffer symbol with its outputs exchanged" lobuf_swapped [write [file join $scratch lobuf_swapped lobuf.sym] $text] {*}$lobuf_args
+} -match glob -result {1 * {symbol: MISS node 4:*} {symbol: MISS node 5:*} {symbol: FAIL, 2 of 6 nodes of X1 are out of the port order of .subckt lobuf in netlist/lobuf.spice}}
 
 cleanupTests

@@ -21,7 +21,7 @@ The bias is derived from IBIAS. The reference flows into the diode-connected NMO
 
 ## The LO buffer
 
-The LO buffer (cell lobuf) turns a single-ended LO at LOIN into the differential LO that drives the mixer's LO pins, with three NMOS differential pairs in cascade as in Fig. 3 of the paper. design/lobuf.tcl holds its design inputs, `corbleed size design/lobuf.tcl` sizes it against the mixer's LO pin and writes netlist/lobuf.spice, and signoff/lobuf.toml signs it off with the mixer as its load. doc/lobuf.rst describes it, and reports/lobuf-schematic.md gives every row on the schematic. Its layout is not drawn yet, so its rows are open in signoff/pending and held to the schematic.
+The LO buffer (cell lobuf) turns a single-ended LO at LOIN into the differential LO that drives the mixer's LO pins, with three NMOS differential pairs in cascade as in Fig. 3 of the paper. design/lobuf.tcl holds its design inputs, `corbleed size design/lobuf.tcl` sizes it against the mixer's LO pin and writes netlist/lobuf.spice, and signoff/lobuf.toml signs it off with the mixer as its load. doc/lobuf.rst describes it, and reports/lobuf-schematic.md gives every row on the schematic. Its layout is drawn by the Magic Tcl scripts in layout/lobuf/, and signoff/lobuf.toml signs it off extracted, with the extracted mixer as its load. After extraction the LO amplitude and the phase error miss their limits, so those three rows stay open in signoff/pending with their figures.
 
 ## Sizing
 
@@ -69,12 +69,12 @@ You need Tcl 8.6 with tcllib, ngspice, Magic, netgen, KLayout, xschem, OpenVAF, 
     make model         # compile the Verilog-A model views/mixer.va with OpenVAF
     make model-check   # compare the model with the last whole sign-off run at tt
     make model-fit     # fit the model's parameters to the last whole sign-off run
-    make lef           # write the LEF abstract of the mixer with Magic to build/lef/mixer.lef, committed as views/mixer.lef
-    make datasheet     # run the benches on the schematic and write doc/datasheet.md with the last whole sign-off run (outside CI)
+    make lef           # write the LEF abstracts of the mixer and the LO buffer with Magic to build/lef/, committed as views/mixer.lef and views/lobuf.lef
+    make datasheet     # run the benches on the schematic and write doc/datasheet.md and doc/datasheet-lobuf.md with the last whole sign-off runs (outside CI)
     make -j6 noise-study  # run the noise study and write reports/noise-figure.md
     make sweep         # run the bleed sweep and write reports/bleed-sweep.md
     make lobuf-schematic  # run the LO buffer's benches on the schematic and write reports/lobuf-schematic.md
-    make crossings     # run the corner crossing study and write reports/crossings.md
+    make crossings     # run the corner crossing study of the mixer and the LO buffer and write reports/crossings.md
     make charts        # draw the gm/ID charts of the device tables
 
 `make test` fails on any unit test that fails, except a listed miss of tests/misses.txt, which it prints with its reason.
@@ -84,16 +84,16 @@ The netlist is committed as netlist/mixer.spice, and sign-off holds it equal to 
     corbleed/corbleed size DESIGN [-t FOLDER] [-o FILE]
     corbleed/corbleed check-sizing DESIGN [-t FOLDER] [-b BENCH] [-o FILE]
     corbleed/corbleed sweep DESIGN [-t FOLDER] [-b BENCH] [-o FILE]
-    corbleed/corbleed crossings [-c CONFIG] [-v VALUES] [-o FILE]
+    corbleed/corbleed crossings [-c CONFIG] [-v VALUES] [-b CONFIG] [-w VALUES] [-o FILE]
     corbleed/corbleed schematic-report -c CONFIG [-v VALUES] [-t TITLE] [-r COMMIT] [-o FILE]
     corbleed/corbleed noise [-n NETLIST] [-e HEADER] [-o FOLDER] [-s SAMPLES]
     corbleed/corbleed noise-check [-n NETLIST] [-o FOLDER] [-s SAMPLES]
     corbleed/corbleed noise-report [-f FOLDER] [-c LOG] [-r COMMIT] [-o FILE]
-    corbleed/corbleed symmetry [-n NETLIST]
+    corbleed/corbleed symmetry [-n NETLIST] [-c CELL]
     corbleed/corbleed model-fit [-v VALUES] [-n NETLIST] [-m MODEL] [-r RUN]
     corbleed/corbleed model-compile [-m MODEL] [-o OSDI]
     corbleed/corbleed model-check [-m OSDI] [-v VALUES] [-n NETLIST] [-b FOLDER] [-o FOLDER]
-    corbleed/corbleed datasheet [-s FOLDER] [-w FOLDER] [-r COMMIT] [-o FILE]
+    corbleed/corbleed datasheet [-c CELL] [-s FOLDER] [-w FOLDER] [-r COMMIT] [-o FILE]
     corbleed/corbleed tables [-o FOLDER]
     corbleed/corbleed check-tables [-t FOLDER] [-p FILE] [-d TABLES]
     corbleed/corbleed charts [-t FOLDER] [-o FOLDER]
@@ -173,7 +173,7 @@ The transient testbenches must read a settled record. Each of them is run on the
 
 LVS cannot see the substrate guard ring, because the substrate is VSS with or without it, so the guard_ring row reads the layout. The ring must be one closed loop of substrate tap (Activ under pSD, outside the n-well) that encloses every transistor gate, rppd body and cmim plate. It must have a contact within 1 um of every point and metal1 over its whole area, and the VSS label must sit on that metal1. The check prints the ring it found or the condition that failed, with coordinates, before its figure. A layout that is missing, is not GDS or has no top cell makes it exit 1. The number of devices inside the ring must also equal the number of kit devices in the extracted netlist that `signoff` hands the bench, which holds the layout that was read to the circuit that was signed off.
 
-`make crossings` runs dc, gain and s11 on the extracted block at the corners that the specification's ranges allow beyond its 13 corners, with `signoff sim signoff/crossings.toml`. These are slow and cold (ss, -40 C, 1.08 V and 1.32 V), fast and hot at the low supply (ff, 85 C, 1.08 V), and rppd and MIM each at their bcs and wcs corners against ss at 1.08 V and ff at 1.32 V at both temperatures. `corbleed crossings` then writes reports/crossings.md, with every figure and its margin. The study stays out of CI.
+`make crossings` runs dc, gain and s11 on the extracted block at the corners that the specification's ranges allow beyond its 13 corners, with `signoff sim signoff/crossings.toml`. These are slow and cold (ss, -40 C, 1.08 V and 1.32 V), fast and hot at the low supply (ff, 85 C, 1.08 V), and rppd and MIM each at their bcs and wcs corners against ss at 1.08 V and ff at 1.32 V at both temperatures. It also runs the LO buffer's drive and chain benches with `signoff sim signoff/lobuf_crossings.toml` at ss, -40 C and both supplies and at ff, 85 C and 1.08 V, with rppd and MIM both at bcs or both at wcs. `corbleed crossings` then writes reports/crossings.md, with every figure and its margin. The study stays out of CI.
 
 Sign-off also plants each fault of tests/faults/ in a copy of the project and requires it to be caught.
 
@@ -185,6 +185,8 @@ Sign-off also plants each fault of tests/faults/ in a copy of the project and re
 | missing_table | the table build, which removes the table of sg13_lv_pmos at ss | `corbleed check-tables`, on the missing table |
 | tripled_bleed_width | the netlist writer, which triples the bleed PMOS width after the prediction | `corbleed check-sizing`, on the bleed current |
 | deleted_guard_ring | layout/mixer/mixer.tcl, which draws the guard ring's metal1 without its pSD diffusion and contacts | the guard_ring row |
+| opened_tail_gate | layout/lobuf/stage.tcl, which leaves the gate lane of the first stage's tail mirror off its VTG trunks | LVS of the LO buffer |
+| missing_output_cap | layout/lobuf/lobuf.tcl, which leaves the output coupling capacitor XCOP out | the LO buffer's lo_amplitude_imbalance row |
 
 The supply current cannot catch the tripled bleed width, because the input mirrors fix the total and the extra PMOS current only starves the switches.
 
@@ -200,5 +202,5 @@ The supply current cannot catch the tripled bleed width, because the input mirro
 | signoff/ | the sign-off configuration, the copy of the specification and the list of open items |
 | tests/ | the unit tests, with their cases in tests/cases/, the files they take from sign-off runs in tests/fixtures/, their planted faults in tests/faults/ and the test cases that fail and stay in, each with its reason, in tests/misses.txt |
 | doc/ | the datasheet, the design review table, the noise figure's method, the layout checks and the views |
-| views/ | the xschem symbol of the mixer and its check, the LEF abstract and the Verilog-A model, described in doc/views.rst and doc/lef.rst |
+| views/ | the xschem symbols of the mixer and the LO buffer and their check, the LEF abstracts and the Verilog-A model, described in doc/views.rst and doc/lef.rst |
 | reports/ | reports of sign-off runs, of the device tables, of the bleed sweep and of the noise study |
