@@ -219,8 +219,128 @@ Results
 and over the 40 samples and writes reports/lobuf-schematic.md, which gives
 every row with its margin. The amplitude is the row that binds: on the
 schematic of commit 1841859 its worst is 0.689 V, at ff, 85 C and 1.08 V with
-rppd at wcs. ``make test`` runs ``signoff run signoff/lobuf.toml``, where the
-mixer is the extracted one, and there the same row reads about 0.66 V
-(0.659 V at that corner in ``signoff sim signoff/lobuf.toml drive`` on
-5c2314b), because the extracted LO pins are heavier. Until the buffer's layout exists, each row is
-open in signoff/pending and held to the schematic by its ``/schematic`` item.
+rppd at wcs. ``make test`` runs ``signoff run signoff/lobuf.toml``, where both blocks are
+extracted from their layouts.
+
+Layout
+------
+
+layout/lobuf/ draws the block in Magic Tcl from build/netlist/lobuf.sizes.tcl,
+with the drawing procedures that the mixer uses. From the bottom up, the
+output capacitors XCOP and XCON sit on the axis between XCGND1 on the left
+and XCIN with the termination on the right, then stages 3, 2 and 1 with
+their loads, coupling capacitors and gate feeds beside them, the bias
+references with the lifts and the bypass capacitors XCB2 and XCB3 beside
+them, the bias tracks, and a row of XCGND2, XCTG, XCBP and XCB1. Each pair
+alternates its units along one row with a dummy at each end, so that its two
+devices are mirror images about the axis, and its drain and gate lanes cross
+at the axis. LOP and LON leave the output capacitors straight down to the
+bottom edge. One substrate ring on VSS encloses the core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Label
+   * - VDD
+     - metal3, right edge
+   * - VSS
+     - metal1, left side of the guard ring
+   * - LOIN, LOP, LON
+     - metal4, bottom edge
+   * - IBIAS
+     - metal3, left edge
+
+The block is 120.70 by 184.92 um inside its ring's outer edge, and signoff
+reads 22438 um2. DRC and LVS pass, and the layout checks of the block are
+described in doc/layout-checks.rst.
+
+Extracted results
+-----------------
+
+The whole sign-off run on the layout and configuration of commit 32bacb3 gave
+the figures below, with the extracted mixer as the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst, extracted
+     - Where
+     - Margin
+   * - supply_current
+     - at most 2000 uA
+     - 1767.7 uA
+     - ff_hot_high
+     - +232 uA
+   * - lo_amplitude
+     - at least 0.6 V
+     - 0.347 V
+     - tt_hot_low
+     - -0.253 V
+   * - lo_phase_error
+     - at most 3 deg
+     - 3.77 deg
+     - ss_hot_low_res_wcs_cap_bcs
+     - -0.77 deg
+   * - lo_phase_error_mismatch
+     - at most 3 deg
+     - 4.00 deg
+     - tt sample 22
+     - -1.00 deg
+   * - lo_amplitude_imbalance
+     - at most 0.3 dB
+     - 0.296 dB
+     - ss_cold_high
+     - +0.004 dB
+   * - lo_amplitude_imbalance_mismatch
+     - at most 0.3 dB
+     - 0.266 dB
+     - tt sample 37
+     - +0.034 dB
+   * - lo_input_s11
+     - at most -10 dB
+     - -16.05 dB
+     - ss_hot_low_res_wcs_cap_bcs
+     - +6.05 dB
+   * - core_area
+     - at most 30000 um2
+     - 22438 um2
+     - the bounding box
+     - +7562 um2
+   * - chain_conversion_gain
+     - at least 0 dB
+     - 1.41 dB
+     - ss_hot_low_res_bcs_cap_wcs
+     - +1.41 dB
+   * - chain_lo_feedthrough
+     - at most 6 mV
+     - 2.75 mV
+     - tt sample 38
+     - +3.25 mV
+   * - guard_ring
+     - at least 1
+     - 1
+     -
+     -
+   * - output_cap_symmetry
+     - at most 1.6 fF
+     - 0.022 fF
+     -
+     - +1.58 fF
+
+The amplitude and the phase error miss, and they stay open in
+signoff/pending. At tt the amplitude falls from 0.794 V on the schematic to
+0.407 V extracted. The wiring of each stage's drain and gate nodes adds 12 to
+20 fF (X1P 12.8 fF, X2P 12.9 fF, X3P 20.5 fF, G2P 12.0 fF, G3P 15.0 fF), and
+at the stages' high load resistance this takes about 5 dB. With the
+schematic mixer at tt, the extracted buffer gave 0.43 V, and the same
+netlist with every wiring capacitor removed gave 0.73 V. Removing the
+capacitors of any one pair of nodes recovered 0.01 to 0.07 V, so the loss is
+spread over every stage. The same runs put 1.2 degrees of the phase error on
+the tails' coupling to the stage outputs. A narrower source lane over the
+pairs took X1P's coupling to its tail from 5.4 to 4.9 fF and changed the
+amplitude by under 0.002 V, so it was not kept. Closing the gap needs either
+stages with more bandwidth, which design/lobuf.tcl would have to buy within
+the 2000 uA limit, or a much more compact drawing of each stage's nodes.

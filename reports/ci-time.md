@@ -42,6 +42,26 @@ The planted faults took 36 to 43 s of wall time in the later runs, against 85 s.
 
 Split into four records, the noise figure keeps its record length (65536 samples, 1463 ns, 876 bins from 2.15 to 2.75 GHz) and its step. Five runs of `corbleed noise` on the extracted netlist of the run on ab9f839 gave 13.89, 14.30, 14.21, 13.99 and 14.34 dB, a spread of 0.45 dB (limit 0.5 dB) about a mean of 14.14 dB. The five runs of the single record on 2d81cba (reports/noise-figure.md) gave 14.09 to 14.39 dB. The four records of one run take the time of one quarter of the record on a machine with four free cores, so the noise bench no longer holds the spec stage on eight cores.
 
+## LO buffer sign-off
+
+The buffer's first extracted sign-off was timed with `/usr/bin/time -v` around `signoff run signoff/lobuf.toml`, held to three cores with `taskset -c 0-2` while other work loaded the rest of the machine (load average 9 to 19 on eight cores). The CPU time is user and system time of the run and its children. Both runs extract the buffer and the mixer with "rc" and simulate every bench on both extracted netlists.
+
+| Run | What it held | CPU | Wall | Budget |
+|---|---|---|---|---|
+| First, on the layout of e9ea5ad | every row but output_cap_symmetry, no LEF and no faults | 63.1 min | 28.1 min | 18 min |
+| Second, on the layout and configuration of 32bacb3 | every row, the LEF and both faults | 58.2 min | 26.7 min | 18 min |
+
+The sign-off is over its budget by a factor of three. The spec stage took 1104 s of wall time in the second run and the two faults 497 s. Each bench was run once more alone at tt on the second run's extracted netlists, one ngspice on one core, to see where the time goes.
+
+| Bench | Runs in the sign-off | CPU of one run | Share |
+|---|---|---|---|
+| drive | 57 (17 corners and 40 samples) | 54 s | 50 % |
+| loft | 40 samples | 42 s | 27 % |
+| chain | 17 corners | 70 s | 19 % |
+| dc, s11 | 17 corners each | 7 s and 6 s | 4 % |
+
+These single runs add up to about 100 CPU-minutes, more than the whole sign-off measured, because the machine was busier when they ran. The shares show that the drive bench's 20 LO periods of both extracted blocks carry half of the time. Nothing was dropped to save time, and the budget stays unmet until the benches get cheaper.
+
 ## Room for the new blocks
 
 Of the 100 CPU-minutes, the mixer and the shared stages now take 37.5 to 49 minutes, depending on the machine's load and the number of cores. The LO buffer's budget is 18 CPU-minutes, the PA driver's 10 and the hv mixer's 20, 48 in all.
