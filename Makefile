@@ -73,10 +73,13 @@ sweep: tables
 CROSSINGS = ss_cold_low,ss_cold_high,ff_hot_low,$(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/crossings.toml | paste -sd, -)
 LOBUF_CROSSINGS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/lobuf_crossings.toml | paste -sd, -)
 
+# signoff sim exits 1 when a figure misses its row, so the report is still
+# written from both runs, and make then fails with the runs' status.
 crossings: netlist layout
-	signoff sim signoff/crossings.toml dc gain s11 --samples 0 --out build/signoff/crossings --corner $(CROSSINGS)
-	signoff sim signoff/lobuf_crossings.toml drive chain --samples 0 --out build/signoff/lobuf_crossings --corner $(LOBUF_CROSSINGS)
-	$(CORBLEED) crossings
+	@status=0; \
+	signoff sim signoff/crossings.toml dc gain s11 --samples 0 --out build/signoff/crossings --corner $(CROSSINGS) || status=$$?; \
+	signoff sim signoff/lobuf_crossings.toml drive chain --samples 0 --out build/signoff/lobuf_crossings --corner $(LOBUF_CROSSINGS) || status=$$?; \
+	$(CORBLEED) crossings && exit $$status
 
 # Verilog-A model of the block, compiled by OpenVAF
 model: build/model/mixer.osdi
