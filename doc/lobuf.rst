@@ -341,6 +341,12 @@ capacitors of any one pair of nodes recovered 0.01 to 0.07 V, so the loss is
 spread over every stage. The same runs put 1.2 degrees of the phase error on
 the tails' coupling to the stage outputs. A narrower source lane over the
 pairs took X1P's coupling to its tail from 5.4 to 4.9 fF and changed the
-amplitude by under 0.002 V, so it was not kept. Closing the gap needs either
+amplitude by under 0.002 V, so it was not kept. ``make crossings`` on the same layout ran the drive and chain benches at
+the six crossings that the 17 corners leave out (reports/crossings.md). The
+amplitude misses at all six and the phase error at three, as at the
+corners, and the imbalance also misses at ss, -40 C and 1.32 V with rppd and
+MIM at wcs, with 0.321 dB. That crossing is not yet a row of
+signoff/lobuf.toml, because a new row that misses cannot be listed in
+signoff/pending, whose project copy takes only 'tool:' rows. Closing the gap needs either
 stages with more bandwidth, which design/lobuf.tcl would have to buy within
 the 2000 uA limit, or a much more compact drawing of each stage's nodes.

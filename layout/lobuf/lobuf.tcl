@@ -397,6 +397,10 @@ proc buffer::draw {design} {
     }
 
     # Stack the tracks above the references
+    #
+    # The capacitors above drop onto G1N, VB1, VTG, VBP, VDD and VSS, so
+    # those tracks come last and their drops pass over the lower tracks
+    # only. VBP sits above VTG because XCBP's drop lies over the VTG spine.
     set order {VR1 VR2 VR3 IBIAS VB2 VB3 G1N VB1 VTG VBP VDD VSS}
     set tracks {}
     set y [expr {$y_refs_top + 1.2}]

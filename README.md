@@ -165,6 +165,8 @@ Only a last line of SIGNOFF PASS means that the block is signed off. SIGNOFF OPE
 | `corbleed noise` | `nf_ssb_db` | trnoise sources sized by `.noise` at 16 frozen LO phases, four records of 16384 samples at 1/128 of the IF period run side by side with the LO running and the IF source at rest, averaged, output density from 2.15 to 2.75 GHz over 4kTR times the squared gain from the source's EMF; method in doc/noise-figure.rst |
 | `corbleed symmetry` | `lo_cap_mismatch_pct`, `rf_cap_mismatch_pct`, `lo_rf_coupling_mismatch_ff` | the extracted capacitors summed for LOP, LON, RFP and RFN to ground and to every other net, the difference of each pair over its mean, and the difference of the straight and crossed LO-to-RF couplings; the limits and their derivation are in doc/layout-checks.rst |
 
+`make test` also runs `signoff run signoff/lobuf.toml` for the LO buffer, with the extracted mixer as its load. Its benches are in benches/lobuf/ and described in doc/lobuf.rst. The same guard ring script reads build/layout/lobuf.gds, and `corbleed symmetry -c lobuf` prints `out_cap_difference_ff`, the difference of the extracted capacitance of LOP and LON, which the row output_cap_symmetry holds to 1.6 fF.
+
 A p1db sweep whose gain never falls by 1 dB below its value at -30 dBm prints no `op1db_mvpk`, only the reason in its log, so the row output_p1db fails rather than reading the last level.
 
 The intercept is that of the lower level, averaged over the products below and above the tones. `oip3_mvpk` is printed only where both products rise at 2.7 to 3.3 dB per dB of input and the intercepts at the two levels agree within 1 dB. Otherwise the bench says why and prints no intercept. The tones start at a null of their beat, so they leave almost no offset on the 100 pF coupling capacitors, and the settle of 171 ns lets the bleed bias recover from the start of the LO.
