@@ -9,9 +9,10 @@ cell lobuf
 kit ihp-sg13g2
 
 # Supply current budget at tt in uA, bias and reference included. The
-# specification's limit is 2000 uA at every corner, and the fast, hot,
-# high-supply corner draws about 12 % more than tt.
-budget 1800
+# specification's limit is 2000 uA at every corner. The extracted buffer
+# draws about 4 % less than the prediction at tt, and the fast, hot,
+# high-supply corner about 8 % more than tt.
+budget 1900
 
 # LO at LOIN in dBm available from 50 ohm, and the netlist of the block
 # whose LO pins the outputs drive, as its cell name and file
@@ -22,25 +23,25 @@ load {cell mixer netlist netlist/mixer.spice}
 # fingers of each pair device, drop across each load, lift of the gate
 # bias above a replica of the pair's gate-source voltage, and load width
 stage1 {
-    tail 20
+    tail 28
     gm_id 13.5
     length 0.13
     fingers 8
     drop 0.49
     lift 0.2
-    load_width 1.0
+    load_width 1.7
 }
 stage2 {
-    tail 36
+    tail 40
     gm_id 9.9
     length 0.13
     fingers 4
     drop 0.44
     lift 0.18
-    load_width 1.0
+    load_width 1.3
 }
 stage3 {
-    tail 76
+    tail 72
     gm_id 9.7
     length 0.13
     fingers 10
@@ -50,9 +51,11 @@ stage3 {
 }
 
 # Tail fingers, each carrying one reference unit, and the loop that sets
-# their gate line from a replica of the third stage
+# their gate line from a replica of the third stage. A narrow tail keeps the
+# capacitance of the pair's sources low, and with it the common-mode LO
+# that the single-ended first stage passes on as phase error.
 tail {
-    gm_id 17.0
+    gm_id 12.0
     length 0.25
 }
 loop 4

@@ -408,12 +408,14 @@ proc draw::lanes {ys height lanes twists x1 x2} {
 # gate_space between the lanes of each kind. Optional drains (nets of the
 # lanes below the row, top first) with drain_twists and drain_space take
 # the strips of their nets on metal2 stubs down, so that no lane over the
-# channel carries them. A unit whose gate, drain and source are one net is
+# channel carries them. With bare_drains 1 those stubs are metal1, for
+# drain strips that the generator draws without vias (viasrc 0), and the
+# dummies keep their vias. A unit whose gate, drain and source are one net is
 # a dummy: its gate is tied to an outer strip.
 proc draw::row {spec} {
     variable space
     set spec [dict merge [dict create lane_space $space gate_space $space \
-        drains {} drain_twists {} drain_space $space] $spec]
+        drains {} drain_twists {} drain_space $space bare_drains 0] $spec]
     dict with spec {}
     set geometry [mos_geometry $params]
     set nf [dict get $params nf]
@@ -421,13 +423,20 @@ proc draw::row {spec} {
     set reach [dict get $geometry reach]
     set gate [dict get $geometry gate]
 
-    # A narrow finger drawn without vias on its strips leaves them on metal1
-    set bare [expr {[dict exists $params viasrc] && [dict get $params viasrc] == 0}]
+    # Find the strips left on metal1, every strip of a narrow finger drawn
+    # without vias or the drain strips alone
+    set bare [expr {[dict exists $params viasrc] && [dict get $params viasrc] == 0
+                    && [dict exists $params viadrn] && [dict get $params viadrn] == 0}]
+    set bare_drains [expr {$bare || $bare_drains}]
 
-    # Place the units
+    # Place the units, dummies with vias on every strip
     foreach unit $units {
         lassign $unit name g d s x
-        device $kind $name $params $x $y
+        set unit_params $params
+        if {$bare_drains && !$bare && $g eq $d && $g eq $s} {
+            dict set unit_params viasrc [dict get $params viadrn]
+        }
+        device $kind $name $unit_params $x $y
     }
 
     # Draw the lanes over the channel
@@ -477,7 +486,7 @@ proc draw::row {spec} {
             foreach ly $drain_ys nets $drains {
                 if {!$found && [lane_net $nets $drain_twists $sx] eq $net} {
                     set hh [expr {$drain_height / 2.0 - 0.05}]
-                    if {$bare} {
+                    if {$bare_drains} {
                         rect m1 [expr {$sx - 0.1}] [expr {$ly - 0.15}] [expr {$sx + 0.1}] $y
                         via_at 1 $sx $ly 0.2 0.4
                         via_at 2 $sx $ly

@@ -79,7 +79,7 @@ test lobuf-1.4 {the amplitude is the peak of LOP less LON} -body {
 test lobuf-1.5 {a record shorter than the two periods it reads fails} -body {
     set path [file join $scratch short.sp]
     set handle [open $path w]
-    puts $handle [string map {{let stop = 20*period} {let stop = 1.5*period}} \
+    puts $handle [string map {{let stop = 18*period} {let stop = 1.5*period}} \
                       [deck drive [list ".include [file join $cases synthetic_lobuf.spice]"]]]
     close $handle
     set log [exec env SPICE_USERINIT_DIR=$scratch ngspice -b $path 2>@1]

@@ -78,7 +78,7 @@ test settled-1.2 {the LO feedthrough bench reads the same line one IF period lat
 test settled-1.3 {the buffer's drive bench reads the same figures one LO period later} -body {
     # The amplitude is compared in dB, and the phase error within 0.05 degrees
     set normal [figures drive drive_normal {} lobuf]
-    set later [figures drive drive_later {{let stop = 20*period} {let stop = 21*period}} lobuf]
+    set later [figures drive drive_later {{let stop = 18*period} {let stop = 19*period}} lobuf]
     foreach run {normal later} {
         dict set $run lo_vpk_db [expr {20 * log10([dict get [set $run] lo_vpk])}]
     }

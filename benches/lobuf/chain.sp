@@ -39,15 +39,15 @@ XDUT vdd 0 ifp ifn lop lon rfp rfn ibias mixer
 .control
 * Run two IF periods to settle and two to record
 let period = 1/350e6
-let step = period/512
+let step = period/256
 let settle = 2
 let stop = (settle + 2)*period
 tran $&step $&stop 0 $&step
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 
 * Take the record after the settle
-let first = settle*512
-let last = first + 1023
+let first = settle*256
+let last = first + 511
 let t = time[first,last]
 let vin = v(ifp)[first,last] - v(ifn)[first,last]
 let vout = v(rfp)[first,last] - v(rfn)[first,last]

@@ -2,7 +2,7 @@ Mixer LO feedthrough at 2.1 GHz driven by the LO buffer
 * The mixer's LO feedthrough bench with the buffer in place of the ideal LO,
 * LOIN at -10 dBm available from 50 ohm and the IF source terminated and
 * off. The record is two whole LO periods after a settle of 18, on a fixed
-* step of 1/64 of the LO period, so the 2.1 GHz line sits on an exact bin.
+* step of 1/32 of the LO period, so the 2.1 GHz line sits on an exact bin.
 
 .param vdd=1.2 flo=2.1e9
 
@@ -36,12 +36,12 @@ XDUT vdd 0 ifp ifn lop lon rfp rfn ibias mixer
 
 .control
 let period = 1/2.1e9
-let step = period/64
+let step = period/32
 let stop = 20*period
 tran $&step $&stop 0 $&step
 linearize v(rfp) v(rfn)
 let last = length(time) - 2
-let first = last - 127
+let first = last - 63
 let t = time[first,last]
 let vout = v(rfp)[first,last] - v(rfn)[first,last]
 let inphase = 2*mean(vout*cos(2*pi*2.1e9*t))

@@ -13,9 +13,13 @@ namespace eval stage {
     # Centre gap for the lane crossings, and the space between the two
     # drain lanes and between the two gate lanes, in um. The lanes of a
     # pair carry opposite phases, so their coupling counts twice on each
-    # node, and they are kept 1 um apart.
+    # node, and they are kept 2 um apart.
     variable gap 2.0
-    variable pair_space 1.0
+    variable pair_space 2.0
+
+    # Space between the pair's gate lanes and the source lane of the first
+    # tail row, whose coupling loads the gates, in um
+    variable tail_gap 1.5
 
     # Trunks on each side from the inside out, each 0.6 um wide
     variable trunks {S VSS VTG}
@@ -42,8 +46,12 @@ proc stage::params {design k} {
     if {[dict get $tail fingers] % $rows || ([dict get $tail fingers] / $rows) % 2} {
         error "tail$k: [dict get $tail fingers] fingers do not split into $rows rows of an even number of fingers"
     }
-    return [list [draw::mos_params $design pair$k nf [expr {$fingers / $units}] botc 0] \
-                [draw::mos_params $design tail$k nf [expr {[dict get $tail fingers] / $rows}] botc 0]]
+    # Leave the drain strips on metal1, because a drain strip on metal2
+    # beside two source strips couples the node to the sources, which the
+    # device model does not carry. The generator's viasrc sets the vias of
+    # the odd strips, which carry the drains here.
+    return [list [draw::mos_params $design pair$k nf [expr {$fingers / $units}] botc 0 viasrc 0] \
+                [draw::mos_params $design tail$k nf [expr {[dict get $tail fingers] / $rows}] botc 0 viasrc 0]]
 }
 
 # Half width of the rows of a stage, trunks excluded
@@ -71,7 +79,8 @@ proc stage::trunk_x {half} {
 #
 # From the bottom up: a tap strip, the two drain lanes, the pair row with
 # its source lane over the channel, the two gate lanes, the tail rows, each
-# with its VTG lane above it, and a tap strip. The pair alternates units of
+# with its source lane below it, its VSS lane over the channel and its VTG
+# lane above it, and a tap strip. The pair alternates units of
 # a and b from the left, with a dummy at each end, so that the two devices
 # are mirror images about x = 0 with their nets exchanged. The drain and
 # gate lanes cross at x = 0, and each net leaves on its own side, a on the
@@ -81,6 +90,7 @@ proc stage::trunk_x {half} {
 proc stage::draw {design k half} {
     variable gap
     variable pair_space
+    variable tail_gap
     variable trunks
     set spec [spec $k]
     set a [dict get $spec a]
@@ -124,7 +134,7 @@ proc stage::draw {design k half} {
     set row [draw::row [dict create kind sg13_lv_nmos params $pair y $y_pair units $rows \
         lanes [list [list $source]] lane_twists {} \
         gates [list [list $gate_b $gate_a] [list $gate_a $gate_b]] gate_twists 0 gate_space $pair_space \
-        drains [list [list $drain_a $drain_b] [list $drain_b $drain_a]] drain_twists 0 drain_space $pair_space \
+        drains [list [list $drain_a $drain_b] [list $drain_b $drain_a]] drain_twists 0 drain_space $pair_space bare_drains 1 \
         x1 -$pair_end x2 $pair_end]]
 
     # Place the cross capacitors over the two halves of the row and drop
@@ -149,10 +159,11 @@ proc stage::draw {design k half} {
     set last [dict get $row top]
     set tail_rows {}
     for {set r 1} {$r <= [dict get $spec rows]} {incr r} {
-        set y [expr {$last + $space + 0.4 + [dict get $tail_geometry half] + 0.2}]
+        set y [expr {$last + 2 * $space + 0.4 + [dict get $tail_geometry top] + ($r == 1 ? $tail_gap : 0.0)}]
         set unit [list [dict get $spec tail]_$r $vtg $source $vss 0.0]
         set tail_row [draw::row [dict create kind sg13_lv_nmos params $tail y $y units [list $unit] \
-            lanes [list [list $source] [list $vss]] lane_twists {} gates [list [list $vtg]] gate_twists {} \
+            lanes [list [list $vss]] lane_twists {} gates [list [list $vtg]] gate_twists {} \
+            drains [list [list $source]] drain_twists {} bare_drains 1 \
             x1 -$tail_end x2 $tail_end]]
         lappend tail_rows $tail_row
         set last [dict get $tail_row top]
@@ -162,9 +173,8 @@ proc stage::draw {design k half} {
     # Run the source, VSS and VTG lanes out to their trunks
     set trunk_x [trunk_x $half]
     foreach tail_row $tail_rows {
-        foreach ly [dict get $tail_row lanes] net [list $source $vss] {
-            draw::exit_lane $ly [dict get $tail_row lane_height] [list $net] $names $names $trunk_x $tail_end
-        }
+        draw::exit_lane [dict get $tail_row drains] [dict get $tail_row drain_height] [list $source] $names $names $trunk_x $tail_end
+        draw::exit_lane [dict get $tail_row lanes] [dict get $tail_row lane_height] [list $vss] $names $names $trunk_x $tail_end
         draw::exit_lane [dict get $tail_row gates] [dict get $tail_row gate_height] [list $vtg] $names $names $trunk_x $tail_end
     }
     draw::exit_lane [dict get $row lanes] [dict get $row lane_height] [list $source] $names $names $trunk_x $pair_end
@@ -180,7 +190,7 @@ proc stage::draw {design k half} {
 
     # Draw the trunks: the sources over the stage's rows, VSS and VTG over its height
     set y_source [lindex [dict get $row lanes] 0]
-    set y_source_top [lindex [dict get [lindex $tail_rows end] lanes] 0]
+    set y_source_top [lindex [dict get [lindex $tail_rows end] drains] 0]
     foreach x $trunk_x net $names {
         set y1 [expr {$net eq $source ? $y_source - 0.5 : -0.5}]
         set y2 [expr {$net eq $source ? $y_source_top + 0.5 : $y_top + 0.5}]
