@@ -9,10 +9,12 @@ cell lobuf
 kit ihp-sg13g2
 
 # Supply current budget at tt in uA, bias and reference included. The
-# specification's limit is 2000 uA at every corner. The extracted buffer
-# draws about 4 % less than the prediction at tt, and the fast, hot,
-# high-supply corner about 8 % more than tt.
-budget 1900
+# specification's limit is 2000 uA at every corner. On the schematic the
+# fast, hot, high-supply corner draws about 8 % more than tt, and the
+# budget holds it below the limit there too. The extracted buffer draws
+# about 5 % less, because the resistance of the VSS wiring degenerates the
+# tails.
+budget 1800
 
 # LO at LOIN in dBm available from 50 ohm, and the netlist of the block
 # whose LO pins the outputs drive, as its cell name and file
@@ -23,7 +25,7 @@ load {cell mixer netlist netlist/mixer.spice}
 # fingers of each pair device, drop across each load, lift of the gate
 # bias above a replica of the pair's gate-source voltage, and load width
 stage1 {
-    tail 28
+    tail 26
     gm_id 13.5
     length 0.13
     fingers 8
@@ -41,7 +43,7 @@ stage2 {
     load_width 1.3
 }
 stage3 {
-    tail 72
+    tail 68
     gm_id 9.7
     length 0.13
     fingers 10

@@ -74,7 +74,11 @@ copies of it feed the three gate biases and the tail loop.
 The first and second stages keep their tails in saturation. A tail in triode
 passes common-mode signal, and the first stage's single-ended drive then
 turns into phase error at the outputs: with wider tails (gm/ID 22) the phase
-error reached 3.9 degrees on the schematic.
+error reached 3.9 degrees on the schematic. The tails are sized at gm/ID 12,
+so the pairs' sources carry little capacitance. While the design of commit
+bfb5feb was found, ``signoff sim`` on the extracted layout gave 2.64 degrees
+at tt with tails at gm/ID 17 and 0.74 degrees at gm/ID 12, with tail currents
+of 30, 44 and 72 units and the other inputs equal.
 
 Design inputs
 -------------
@@ -141,7 +145,7 @@ Note that the tables carry no body effect, so the predicted sources sit 10 to
 does, then simulates it at tt with the mixer's netlist as load: an operating
 point for each tail current and benches/lobuf/drive.sp for the LO at the
 mixer's pins. Each tail must agree within 10 % and the LO within 1 dB. At the
-design point of commit 1841859:
+design point of commit bfb5feb:
 
 .. list-table::
    :header-rows: 1
@@ -150,28 +154,29 @@ design point of commit 1841859:
      - Predicted
      - Simulated
    * - Tail of stage 1
-     - 262.4 uA
-     - 266.7 uA
+     - 374.8 uA
+     - 379.3 uA
    * - Tail of stage 2
-     - 469.3 uA
-     - 478.1 uA
+     - 531.4 uA
+     - 538.3 uA
    * - Tail of stage 3
-     - 893.2 uA
-     - 921.7 uA
+     - 850.0 uA
+     - 874.7 uA
    * - LO at the mixer's pins
-     - 0.796 V
      - 0.794 V
+     - 0.785 V
    * - Supply current
-     - 1718.9 uA
-     - 1760.5 uA
+     - 1850.1 uA
+     - 1886.1 uA
    * - Mixer's LO pin, antiphase
      - 45.2 fF in parallel with 4975 ohm
      -
 
-The prediction puts the stages' small-signal gains at 2.1 GHz at 4.8, 2.6
-and 2.9, with poles at 3.3, 1.8 and 3.4 GHz. The third stage's node is
-59.6 fF, of which about 42 fF is the mixer's pin seen through the output
-capacitor.
+The prediction puts the stages' small-signal gains at 2.1 GHz at 5.0, 2.9
+and 2.8, with poles at 3.3, 2.0 and 3.3 GHz. The third stage's node is
+59.0 fF, of which about 42 fF is the mixer's pin seen through the output
+capacitor. The prediction carries no wiring, which the extracted results
+below show to be the larger part of each node.
 
 Testbenches
 -----------
@@ -191,7 +196,7 @@ terminated and 50 fF on each RF output.
      - operating point, the buffer's supply and its reference
    * - benches/lobuf/drive.sp
      - ``lo_vpk``, ``imbalance_db``, ``phase_error_deg``
-     - transient of 20 LO periods at 1/64 of the period, the last two
+     - transient of 18 LO periods at 1/48 of the period, the last two
        projected on the 2.1 GHz line at LOP and at LON. The amplitude is the
        peak of LOP less LON, and the imbalance and the phase error from 180
        degrees are magnitudes. A record shorter than two periods prints no
@@ -201,14 +206,16 @@ terminated and 50 fF on each RF output.
      - AC at 2.1 GHz against 50 ohm
    * - benches/lobuf/chain.sp
      - ``cg_db``
-     - the mixer's gain bench with the buffer in place of the ideal LO
+     - the mixer's gain bench with the buffer in place of the ideal LO, at
+       1/256 of the IF period
    * - benches/lobuf/loft.sp
      - ``lo_mvpk``
-     - the mixer's LO feedthrough bench with the buffer, 20 LO periods
+     - the mixer's LO feedthrough bench with the buffer, 20 LO periods at
+       1/32 of the period
 
 The phase error settles over about 15 LO periods, as the stages' bias shifts
 under the drive through the gate feeds, so the drive bench reads its last two
-of 20. tests/settled.test moves each read window one period later on the
+of 18. tests/settled.test moves each read window one period later on the
 schematic and requires the figures to move by less than 0.05 dB, 0.05 degrees
 or 2 %.
 

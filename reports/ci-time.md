@@ -44,23 +44,27 @@ Split into four records, the noise figure keeps its record length (65536 samples
 
 ## LO buffer sign-off
 
-The buffer's first extracted sign-off was timed with `/usr/bin/time -v` around `signoff run signoff/lobuf.toml`, held to three cores with `taskset -c 0-2` while other work loaded the rest of the machine (load average 9 to 19 on eight cores). The CPU time is user and system time of the run and its children. Both runs extract the buffer and the mixer with "rc" and simulate every bench on both extracted netlists.
+The buffer's extracted sign-off was timed with `/usr/bin/time -v` around `signoff run signoff/lobuf.toml`. The CPU time is user and system time of the run and its children. Each run extracts the buffer and the mixer with "rc", simulates every bench on both extracted netlists and runs both faults.
 
 | Run | What it held | CPU | Wall | Budget |
 |---|---|---|---|---|
-| First, on the layout of e9ea5ad | every row but output_cap_symmetry, no LEF and no faults | 63.1 min | 28.1 min | 18 min |
-| Second, on the layout and configuration of 32bacb3 | every row, the LEF and both faults | 58.2 min | 26.7 min | 18 min |
+| First, on the layout of e9ea5ad, three cores | every row but output_cap_symmetry, no LEF and no faults | 63.1 min | 28.1 min | 18 min |
+| Second, on 32bacb3, three cores | every row, the LEF and both faults | 58.2 min | 26.7 min | 18 min |
+| Third, on bfb5feb, two cores (`taskset -c 0,1`) | every row, the LEF and both faults | 20.2 min | 11.5 min | 18 min |
 
-The sign-off is over its budget by a factor of three. The spec stage took 1104 s of wall time in the second run and the two faults 497 s. Each bench was run once more alone at tt on the second run's extracted netlists, one ngspice on one core, to see where the time goes.
+The second and third runs had other work on the rest of the machine. In the third run the spec stage took 539 s of wall time (1104 s in the second) and the faults 147 s (497 s).
 
-| Bench | Runs in the sign-off | CPU of one run | Share |
-|---|---|---|---|
-| drive | 57 (17 corners and 40 samples) | 54 s | 50 % |
-| loft | 40 samples | 42 s | 27 % |
-| chain | 17 corners | 70 s | 19 % |
-| dc, s11 | 17 corners each | 7 s and 6 s | 4 % |
+Part of the fall comes from the machine's load. The single-bench times taken after the second run (54 s for one drive run) were measured at a load average of 9 to 19, and the extracted netlists of bfb5feb are no smaller than those of 32bacb3 (757 capacitors and 2209 resistors in the buffer, against 793 and 2175). The rest comes from coarser steps. Each bench was run alone at tt on the extracted netlists of bfb5feb, one ngspice on one core, before and after the change of its step.
 
-These single runs add up to about 100 CPU-minutes, more than the whole sign-off measured, because the machine was busier when they ran. The shares show that the drive bench's 20 LO periods of both extracted blocks carry half of the time. Nothing was dropped to save time, and the budget stays unmet until the benches get cheaper.
+| Bench | Runs in the sign-off | CPU of one run, before | After | What changed |
+|---|---|---|---|---|
+| drive | 57 (17 corners and 40 samples) | 12.5 s | 8.5 s | 18 LO periods at 1/48 of the period, against 20 at 1/64 |
+| loft | 40 samples | 11.8 s | 6.8 s | 1/32 of the LO period, against 1/64 |
+| chain | 17 corners | 17.9 s | 10.1 s | 1/256 of the IF period, against 1/512 |
+
+Every figure moved by less than the tolerance of the settled-record tests (0.05 dB, 0.05 degrees, 2 %) against the finer run. The drive bench was compared at tt, at tt_hot_low and at ss_hot_low_res_wcs_cap_bcs, where it moved by at most 0.016 dB in amplitude, 0.034 degrees in phase error and 0.005 dB in imbalance. The chain bench was compared at tt, at tt_hot_low and at ss_hot_low_res_bcs_cap_wcs, its worst corner, and its gain moved by at most 0.032 dB. The feedthrough moved by 0.35 % at tt. The drive bench's phase error moves by 0.013 to 0.018 degrees for each LO period that its read window moves between 18 and 21 periods, so its record of 18 periods is settled as tests/settled.test requires. No row, sample or corner was dropped.
+
+The sign-off is still 2.2 CPU-minutes over its budget. The drive bench's 57 runs take about 8 of the 20 minutes, the feedthrough's 40 runs about 4.5, the chain's 17 runs about 3, and the rest goes to extraction, DRC, dc, s11 and the two faults.
 
 ## Room for the new blocks
 
