@@ -2,20 +2,22 @@
 
 # LO buffer on the schematic
 
-This report was written by `corbleed schematic-report` from `signoff sim signoff/lobuf.toml --schematic` on commit 1841859, whose values are build/signoff/lobuf-schematic/spec/values.csv. Every figure is from the schematic netlists of the cells that the configuration holds, at the corners of its specification, and a row with samples draws them at tt. A margin is positive when the row is met.
+This report was written by `corbleed schematic-report` from `signoff sim signoff/lobuf.toml --schematic` on commit e6c3e10, whose values are build/signoff/lobuf-schematic/spec/values.csv. Every figure is from the schematic netlists of the cells that the configuration holds, at the corners of its specification, and a row with samples draws them at tt. A margin is positive when the row is met.
 
 | Row | Limit | Unit | Worst | Where | Margin |
 |---|---|---|---|---|---|
-| supply_current | at most 2000 | uA | 1907 | ff_hot_high | +92.7 |
-| lo_amplitude | at least 0.6 | V | 0.6894 | ff_hot_low_res_wcs_cap_bcs | +0.0894 |
-| lo_phase_error | at most 3 | deg | 0.5205 | ss_cold_high | +2.48 |
-| lo_phase_error_mismatch | at most 3 | deg | 1.151 | tt sample 26 | +1.85 |
-| lo_amplitude_imbalance | at most 0.3 | dB | 0.04983 | ff_hot_low_res_bcs_cap_wcs | +0.25 |
-| lo_amplitude_imbalance_mismatch | at most 0.3 | dB | 0.1228 | tt sample 4 | +0.177 |
-| lo_input_s11 | at most -10 | dB | -26.69 | ff_hot_low_res_bcs_cap_wcs | +16.7 |
+| supply_current | at most 2000 | uA | 1950 | ff_hot_high | +50.2 |
+| lo_amplitude | at least 0.6 | V | 0.6875 | ff_hot_low_res_wcs_cap_bcs | +0.0875 |
+| lo_phase_error | at most 3 | deg | 0.3573 | ff_hot_low_res_bcs_cap_wcs | +2.64 |
+| lo_phase_error_mismatch | at most 3 | deg | 0.6637 | tt sample 14 | +2.34 |
+| lo_amplitude_imbalance | at most 0.3 | dB | 0.03106 | ss_hot_low_res_bcs_cap_wcs | +0.269 |
+| lo_amplitude_imbalance_mismatch | at most 0.3 | dB | 0.09052 | tt sample 4 | +0.209 |
+| lo_input_s11 | at most -10 | dB | -26.51 | ff_hot_low_res_bcs_cap_wcs | +16.5 |
 | core_area | at most 30000 | um2 | not measured on the schematic | | |
-| chain_conversion_gain | at least 0 | dB | 4.462 | ss_hot_low_res_bcs_cap_wcs | +4.46 |
+| chain_conversion_gain | at least 0 | dB | 4.472 | ss_hot_low_res_bcs_cap_wcs | +4.47 |
 | chain_lo_feedthrough | at most 6 | mV | 3.347 | tt sample 17 | +2.65 |
+| guard_ring | at least 1 |  | not measured on the schematic | | |
+| output_cap_symmetry | at most 1.6 | fF | not measured on the schematic | | |
 
 ## Every corner
 
@@ -23,31 +25,31 @@ Each cell gives the figure and, in brackets, its margin.
 
 | Corner | supply_current (uA) | lo_amplitude (V) | lo_phase_error (deg) | lo_amplitude_imbalance (dB) | lo_input_s11 (dB) | chain_conversion_gain (dB) |
 |---|---|---|---|---|---|---|
-| tt | 1761 (+239) | 0.794 (+0.194) | 0.4607 (+2.54) | 0.02091 (+0.279) | -39.63 (+29.6) | 6.394 (+6.39) |
-| tt_cold_low | 1653 (+347) | 0.7298 (+0.13) | 0.4765 (+2.52) | 0.0129 (+0.287) | -40.77 (+30.8) | 7.46 (+7.46) |
-| tt_cold_high | 1770 (+230) | 0.8472 (+0.247) | 0.5065 (+2.49) | 0.01617 (+0.284) | -40.81 (+30.8) | 8.069 (+8.07) |
-| tt_hot_low | 1769 (+231) | 0.7026 (+0.103) | 0.3889 (+2.61) | 0.0424 (+0.258) | -37.04 (+27) | 4.807 (+4.81) |
-| tt_hot_high | 1867 (+133) | 0.8444 (+0.244) | 0.4697 (+2.53) | 0.03089 (+0.269) | -36.9 (+26.9) | 5.433 (+5.43) |
-| ss_cold_low | 1609 (+391) | 0.7325 (+0.132) | 0.506 (+2.49) | 0.009982 (+0.29) | -40.92 (+30.9) | 7.22 (+7.22) |
-| ss_cold_high | 1724 (+276) | 0.8439 (+0.244) | 0.5205 (+2.48) | 0.01597 (+0.284) | -40.95 (+30.9) | 7.884 (+7.88) |
-| ss_hot_low | 1728 (+272) | 0.7135 (+0.113) | 0.4454 (+2.55) | 0.03679 (+0.263) | -37.06 (+27.1) | 4.586 (+4.59) |
-| ss_hot_high | 1822 (+178) | 0.8436 (+0.244) | 0.5103 (+2.49) | 0.02784 (+0.272) | -36.92 (+26.9) | 5.259 (+5.26) |
-| ff_cold_low | 1693 (+307) | 0.734 (+0.134) | 0.4428 (+2.56) | 0.0121 (+0.288) | -40.56 (+30.6) | 7.762 (+7.76) |
-| ff_cold_high | 1810 (+190) | 0.8571 (+0.257) | 0.4798 (+2.52) | 0.0145 (+0.286) | -40.6 (+30.6) | 8.293 (+8.29) |
-| ff_hot_low | 1808 (+192) | 0.7041 (+0.104) | 0.3414 (+2.66) | 0.03994 (+0.26) | -36.9 (+26.9) | 5.072 (+5.07) |
-| ff_hot_high | 1907 (+92.7) | 0.8553 (+0.255) | 0.4306 (+2.57) | 0.02833 (+0.272) | -36.75 (+26.8) | 5.657 (+5.66) |
-| ss_hot_low_res_bcs_cap_wcs | 1779 (+221) | 0.7052 (+0.105) | 0.3974 (+2.6) | 0.04864 (+0.251) | -26.71 (+16.7) | 4.462 (+4.46) |
-| ss_hot_low_res_wcs_cap_bcs | 1689 (+311) | 0.7088 (+0.109) | 0.4914 (+2.51) | 0.0314 (+0.269) | -33 (+23) | 4.54 (+4.54) |
-| ff_hot_low_res_bcs_cap_wcs | 1858 (+142) | 0.7026 (+0.103) | 0.3012 (+2.7) | 0.04983 (+0.25) | -26.69 (+16.7) | 4.884 (+4.88) |
-| ff_hot_low_res_wcs_cap_bcs | 1771 (+229) | 0.6894 (+0.0894) | 0.3703 (+2.63) | 0.03428 (+0.266) | -32.94 (+22.9) | 5.12 (+5.12) |
+| tt | 1809 (+191) | 0.7741 (+0.174) | 0.007658 (+2.99) | 0.004867 (+0.295) | -37.83 (+27.8) | 6.393 (+6.39) |
+| tt_cold_low | 1700 (+300) | 0.7123 (+0.112) | 0.02367 (+2.98) | 0.00072 (+0.299) | -38.67 (+28.7) | 7.496 (+7.5) |
+| tt_cold_high | 1813 (+187) | 0.8083 (+0.208) | 0.1063 (+2.89) | 0.001001 (+0.299) | -38.63 (+28.6) | 8.061 (+8.06) |
+| tt_hot_low | 1813 (+187) | 0.6984 (+0.0984) | 0.2401 (+2.76) | 0.01954 (+0.28) | -35.93 (+25.9) | 4.816 (+4.82) |
+| tt_hot_high | 1916 (+83.7) | 0.8247 (+0.225) | 0.0442 (+2.96) | 0.01292 (+0.287) | -35.82 (+25.8) | 5.419 (+5.42) |
+| ss_cold_low | 1657 (+343) | 0.713 (+0.113) | 0.04571 (+2.95) | 0.001137 (+0.299) | -38.76 (+28.8) | 7.272 (+7.27) |
+| ss_cold_high | 1768 (+232) | 0.8027 (+0.203) | 0.1116 (+2.89) | 0.002016 (+0.298) | -38.68 (+28.7) | 7.883 (+7.88) |
+| ss_hot_low | 1777 (+223) | 0.7084 (+0.108) | 0.198 (+2.8) | 0.01851 (+0.281) | -35.94 (+25.9) | 4.607 (+4.61) |
+| ss_hot_high | 1876 (+124) | 0.8241 (+0.224) | 0.01654 (+2.98) | 0.01253 (+0.287) | -35.84 (+25.8) | 5.252 (+5.25) |
+| ff_cold_low | 1738 (+262) | 0.7165 (+0.117) | 0.01637 (+2.98) | 0.00236 (+0.298) | -38.46 (+28.5) | 7.782 (+7.78) |
+| ff_cold_high | 1852 (+148) | 0.8184 (+0.218) | 0.102 (+2.9) | 0.001055 (+0.299) | -38.41 (+28.4) | 8.281 (+8.28) |
+| ff_hot_low | 1846 (+154) | 0.6989 (+0.0989) | 0.2535 (+2.75) | 0.01585 (+0.284) | -35.78 (+25.8) | 5.07 (+5.07) |
+| ff_hot_high | 1950 (+50.2) | 0.833 (+0.233) | 0.05771 (+2.94) | 0.0103 (+0.29) | -35.67 (+25.7) | 5.634 (+5.63) |
+| ss_hot_low_res_bcs_cap_wcs | 1835 (+165) | 0.7011 (+0.101) | 0.3014 (+2.7) | 0.03106 (+0.269) | -26.54 (+16.5) | 4.472 (+4.47) |
+| ss_hot_low_res_wcs_cap_bcs | 1730 (+270) | 0.7042 (+0.104) | 0.1307 (+2.87) | 0.01204 (+0.288) | -32.83 (+22.8) | 4.57 (+4.57) |
+| ff_hot_low_res_bcs_cap_wcs | 1902 (+98.1) | 0.6963 (+0.0963) | 0.3573 (+2.64) | 0.02827 (+0.272) | -26.51 (+16.5) | 4.874 (+4.87) |
+| ff_hot_low_res_wcs_cap_bcs | 1801 (+199) | 0.6875 (+0.0875) | 0.1841 (+2.82) | 0.007132 (+0.293) | -32.76 (+22.8) | 5.124 (+5.12) |
 
 ## Mismatch samples
 
 | Row | Samples | Least | Median | Worst | Margin of the worst |
 |---|---|---|---|---|---|
-| lo_phase_error_mismatch | 40 | 0.06125 | 0.4922 | 1.151 (tt sample 26) | +1.85 |
-| lo_amplitude_imbalance_mismatch | 40 | 0.001805 | 0.02976 | 0.1228 (tt sample 4) | +0.177 |
-| chain_lo_feedthrough | 40 | 0.2296 | 1.294 | 3.347 (tt sample 17) | +2.65 |
+| lo_phase_error_mismatch | 40 | 0.003355 | 0.1648 | 0.6637 (tt sample 14) | +2.34 |
+| lo_amplitude_imbalance_mismatch | 40 | 0.001431 | 0.02431 | 0.09052 (tt sample 4) | +0.209 |
+| chain_lo_feedthrough | 40 | 0.2347 | 1.298 | 3.347 (tt sample 17) | +2.65 |
 
 ## Misses
 
