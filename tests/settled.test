@@ -7,6 +7,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root corbleed lib kit.tcl]
 set netlist [file join $root build netlist mixer.spice]
 set buffer [file join $root build netlist lobuf.spice]
+set driver [file join $root build netlist padriver.spice]
 set scratch [makeDirectory settled_scratch]
 
 # Mismatch sample of the runs, so that the LO and 2LO lines stand clear of
@@ -14,10 +15,11 @@ set scratch [makeDirectory settled_scratch]
 set seed 3
 
 # Figures of a bench of a block on the schematic at tt, its text edited
-# by a map; the LO buffer's benches take the mixer's netlist too
+# by a map; the LO buffer's and the PA driver's benches take the mixer's
+# netlist too
 proc figures {bench name edits {block mixer}} {
-    global root netlist buffer scratch seed
-    set netlists [expr {$block eq "lobuf" ? [list $buffer $netlist] : [list $netlist]}]
+    global root netlist buffer driver scratch seed
+    set netlists [dict get [list mixer [list $netlist] lobuf [list $buffer $netlist] padriver [list $driver $netlist]] $block]
     foreach path $netlists {
         if {![file isfile $path]} {
             error "schematic netlist $path is missing: run make netlist"
@@ -99,6 +101,27 @@ test settled-1.5 {the LO feedthrough bench with the buffer reads the same line o
     set later [figures loft bloft_later {{let stop = 20*period} {let stop = 26*period}} lobuf]
     set changes [moves $normal $later {} {lo_mvpk}]
     list [settled $changes {}] $changes
+} -match glob -result {1 *}
+
+test settled-1.6 {the chain bench with the PA driver reads the same figures one IF period later} -body {
+    set normal [figures chain pchain_normal {} padriver]
+    set later [figures chain pchain_later {{let settle = 2} {let settle = 3}} padriver]
+    set changes [moves $normal $later {gain_db image_dbc lo2_dbc} {out_mvpk}]
+    list [settled $changes {gain_db image_dbc lo2_dbc}] $changes
+} -match glob -result {1 *}
+
+test settled-1.7 {the PA driver's p1db reads its point low by at most 0.7 dB against a settle of 100 periods} -body {
+    # The pair's drains shift their mean under a large tone, and the
+    # coupling capacitor passes the shift to the balun's gate G6, which
+    # returns to its bias through the 20 kohm feed over about 20 ns. Until
+    # then XM6 carries less current, so the short settle reads the
+    # compression low, never high. It read 0.40 dB low without mismatch
+    # and 0.50 dB low with this seed.
+    set normal [figures p1db p1db_normal {} padriver]
+    set later [figures p1db p1db_settled {{.param count=10 settle=6} {.param count=10 settle=100}} padriver]
+    set low [expr {[dict get $later op1db_dbm] - [dict get $normal op1db_dbm]}]
+    puts "p1db: [dict get $normal op1db_dbm] dBm at a settle of 6 periods, [dict get $later op1db_dbm] dBm at 100"
+    list [expr {$low >= 0.0 && $low <= 0.7}] [format %.3f $low]
 } -match glob -result {1 *}
 
 test settled-2.1 {a bench without the line that sets its window is an error} -body {
