@@ -1,0 +1,299 @@
+PA driver
+=========
+
+The PA driver takes the mixer's differential 2.45 GHz output and drives a
+single-ended 50 ohm port. Its output stage is the common-drain common-source
+balun of "2.45GHz CMOS Up-conversion Mixer & LO Buffer Design" (Choi, Lee,
+Hyun, Park and Park), section II and Fig. 2 (M5 and M6, with a series
+resistor at the source of M5). A small NMOS differential pair in front of the
+balun keeps the load on each mixer output far below the 50 fF that the
+mixer's rows assume, and gives the gain that the balun alone lacks. Every
+device is an sg13_lv_nmos, an sg13_lv_pmos, an rppd or a cap_cmim, and the
+cell holds no inductor, because the kit has no inductor model.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 1.2 V, 1.08 to 1.32 V at the corners
+   * - VSS
+     - ground
+     - ground and substrate
+   * - INP, INN
+     - input
+     - RF at 2.45 GHz, differential, from the mixer's RFP and RFN, coupled
+       to the pair's gates through 220 fF inside the cell
+   * - OUT
+     - output
+     - RF at 2.45 GHz, single-ended, for a 50 ohm load, coupled through
+       5.4 pF inside the cell
+   * - IBIAS
+     - input
+     - 10 uA reference current, sunk by the block
+
+Connect INP to the mixer's RFP and INN to its RFN. The mixer's rppd loads set
+the DC level of its outputs, and the driver's coupling capacitors block it.
+OUT carries no DC path of its own.
+
+Circuit
+-------
+
+The input pair XM1P and XM1N has an rppd load on each drain and a tail XMT of
+80 reference units, 0.75 mA. Its gates are fed their bias VB1 through 20 kohm
+rppd bars. VB1 is a replica of one pair device at the pair's current density,
+carrying the reference, under an rppd lift of 0.3 V, so the pair's sources
+sit about the lift above VSS at every corner. The tail takes the finger of
+the reference diode XMB0, so it mirrors IBIAS finger for finger.
+
+The balun takes the pair's drains through 940 fF couplings. DP, the drain in
+phase with INP, drives the gate of the follower XM5, whose drain is at VDD and
+whose gate is fed from VDD through 20 kohm. DN drives the gate of the
+common-source device XM6, fed from VB2 through 20 kohm. Both paths then push
+the output node X the same way: when INP rises, XM5 sources more current into
+X and XM6 sinks less. XM5 and XM6 are drawn alike and carry the same current,
+1.75 mA at tt, which XM6's replica XMR2 sets from a PMOS copy of the
+reference. The source resistor XRS of 10 ohm between XM5 and X is the paper's
+series resistor. It is kept small, because the gate of XM5 already receives
+the larger swing (DN carries the Miller load of XM6's gate), and a larger
+resistor only lowers the gain and the compression point.
+
+Every bias comes from IBIAS. The reference flows into XMB0, which XMBP
+copies into the PMOS diode XMP0. PMOS copies of it feed VB1 (XMP1) and VB2
+(XMP2). VBP, VB1, VB2 and IBIAS each have a 600 fF bypass.
+
+Design inputs
+-------------
+
+design/padriver.tcl holds the design inputs, not sizes. ``corbleed size
+design/padriver.tcl`` reads its cell and sizes the driver with the block's
+own file, corbleed/lib/blocks/padriver.tcl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Meaning
+   * - budget
+     - largest predicted supply current at tt in uA; a design that needs more
+       is refused
+   * - input_limit
+     - largest predicted input capacitance of INP or INN in fF; a design
+       that needs more is refused. It is 40 fF, so 10 fF of the 50 fF limit
+       are left for the layout.
+   * - pair
+     - tail in reference units, gm/ID, length and fingers of each pair
+       device, drop across each load, lift of the gate bias, load width
+   * - balun
+     - current of XM6 in reference units, its gm/ID, length and fingers
+   * - reference, mirror
+     - gm/ID and length of the NMOS reference finger and of the PMOS copies
+   * - source_resistor, gate_feed, lift_width
+     - rppd resistances in ohm and widths in um
+   * - capacitors
+     - cap_cmim capacitances in fF; a capacitor larger than the 30 um plate
+       is split into equal plates
+
+The sizing finds each finger width in the device tables at the predicted
+drain voltage. Each load takes its drop at the tail's half. The pair's
+replica carries the reference at the pair's density. XM6 works at a lower VDS
+than its replica, so the replica is widened by the excess of the predicted
+current over the target until the two agree. The sizing is repeated at the
+predicted operating point until the sizes stop changing.
+
+Prediction
+----------
+
+The prediction solves the bias from the tables, then the small-signal circuit
+at 2.45 GHz for a differential input of 1 V. Each input gate is its Cgg less
+Cgd times the ratio of its drain to its gate, behind the input capacitor and
+beside the end capacitance of its rppd feed (from the kit's model of rppd).
+Each pair drain carries its load, Cdd and the next gate behind its coupling
+capacitor. XM5's gate carries Cgs against its source and XM6's gate Cgd
+against X. The source node of XM5 and the node X are then solved as two node
+equations, with the output capacitor and 50 ohm at X. The Miller shares are
+repeated with the last voltages until they settle. S22 comes from the
+impedance at OUT with the balun's gates at AC ground.
+
+Note that the tables carry no body effect. The follower's body transconductance
+is taken as 0.09 of its gm, the share that PSP gives at its source voltage at
+tt, and the predicted X sits about 50 mV above the simulated one.
+
+``corbleed check-sizing design/padriver.tcl`` sizes the driver as ``size``
+does, then simulates it at tt: an operating point for the branch currents and
+benches/padriver/zin.sp for the gain and the input capacitance. Each current
+and each input capacitance must agree within 10 %, and the gain within 1 dB.
+At the design point of commit 70a4c75:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Predicted
+     - Simulated
+   * - Tail XMT
+     - 752.0 uA
+     - 727.3 uA
+   * - Each pair device
+     - 376.0 uA
+     - 363.6 uA
+   * - Balun, XM5 and XM6
+     - 1745.0 uA
+     - 1697.1 uA
+   * - Gain from the differential input to 50 ohm
+     - -5.65 dB
+     - -5.17 dB
+   * - Input capacitance of INP
+     - 11.8 fF
+     - 11.3 fF
+   * - Input capacitance of INN
+     - 14.0 fF
+     - 13.7 fF
+   * - Supply current
+     - 2538.3 uA
+     - 2466.3 uA
+
+``corbleed size`` gives each stage's current against the budget of 2700 uA:
+41 uA for the reference and the gate biases, 752 uA for the pair and
+1745 uA for the balun. INN carries more than INP, because its drain DN drives
+XM6, whose gate carries the Miller share of its Cgd.
+
+Testbenches
+-----------
+
+The dc, zin, s22 and p1db benches hold the driver alone with ideal sources at
+its inputs. The chain bench is the mixer's gain bench with the driver in
+place of the two 50 fF loads, the mixer and the driver each with a supply and
+a reference of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Figures
+     - Method
+   * - benches/padriver/dc.sp
+     - ``idd_ua``
+     - operating point, the driver's supply and its reference
+   * - benches/padriver/zin.sp
+     - ``cin_ff``, ``cinp_ff``, ``cinn_ff``, ``gain_db``
+     - AC at 2.45 GHz with INP and INN driven in antiphase. Each side's
+       capacitance is the imaginary part of its admittance over 2 pi f, and
+       ``cin_ff`` is the larger.
+   * - benches/padriver/s22.sp
+     - ``s22_db``
+     - AC at 2.45 GHz against 50 ohm, inputs at AC ground
+   * - benches/padriver/p1db.sp
+     - ``op1db_dbm``, ``ip1db_dbv``
+     - one transient with the differential input stepped over ten levels
+       from -40 to -3 dBV peak, each held for 6 periods of settle and 2 of
+       record at 64 steps a period. The first level 1 dB below the gain of
+       the first is interpolated in dB. A sweep that never compresses prints
+       no figure.
+   * - benches/padriver/chain.sp
+     - ``gain_db``, ``image_dbc``, ``lo2_dbc``
+     - the mixer's gain bench, IF -30 dBm available from 200 ohm
+       differential. The gain is the power at 2.45 GHz in 50 ohm over 1 uW.
+
+Note that the p1db bench reads the compression point low. Under a large tone
+the pair's drains shift their mean, the coupling capacitor passes the shift to
+XM6's gate, and the gate returns to VB2 through its 20 kohm feed over about
+20 ns. Until then XM6 carries less current. At tt the bench reads -6.52 dBm,
+and settles of 100 and 200 periods read -6.17 and -6.13 dBm. A settle that
+long would take about 8 times the CPU time, so the short settle stays, and the
+row is read up to 0.5 dB low, never high. tests/settled.test holds the
+difference between 0 and 0.7 dB on the schematic, and holds the chain
+bench's figures when its read window moves one IF period later.
+
+Results
+-------
+
+``make padriver-schematic`` runs every bench on the schematic at the 17
+corners and writes reports/padriver-schematic.md. On the schematic of commit
+70a4c75 every row is met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Margin
+   * - Supply current
+     - at most 3000 uA
+     - 2719 uA
+     - ff, 85 C, 1.32 V
+     - 281 uA
+   * - Input capacitance, the larger side
+     - at most 50 fF
+     - 14.4 fF
+     - ff, -40 C, 1.08 V
+     - 35.6 fF
+   * - OUT \|S22\|
+     - at most -10 dB
+     - -13.2 dB
+     - ss, 85 C, 1.08 V, rppd wcs, MIM bcs
+     - 3.2 dB
+   * - Output 1 dB compression
+     - at least -10 dBm
+     - -8.96 dBm
+     - ff, 85 C, 1.08 V, rppd wcs, MIM bcs
+     - 1.04 dB
+   * - Chain power gain
+     - at least 0 dB
+     - 4.00 dB
+     - ss, 85 C, 1.08 V, rppd bcs, MIM wcs
+     - 4.00 dB
+
+The compression point binds. It is lowest at 1.08 V and 85 C with rppd at
+wcs, where the pair's loads drop the most and its drains come nearest its
+triode edge. The driver's own area row waits for its layout, and until then
+every row is open in signoff/pending and held to the schematic by its
+``/schematic`` item.
+
+The chain beside the paper
+--------------------------
+
+The paper's Table 2 gives its mixer with its output balun, at 3 V and with
+on-chip inductors, from -30 dBm of IF at 350 MHz. The chain here is the
+mixer of this project with the driver, at 1.2 V without inductors, on the
+schematic of commit 70a4c75 at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Paper, simulated
+     - Paper, measured
+     - This chain at tt
+     - This chain, worst corner
+   * - Current of the output stage
+     - 4.52 mA
+     - 4.9 mA
+     - 2.47 mA, bias and pair included
+     - 2.72 mA
+   * - Conversion gain to 50 ohm
+     - 11.85 dB
+     - 12.17 dB
+     - 8.55 dB
+     - 4.00 dB
+   * - Image at 1.75 GHz against the wanted tone
+     - -6.95 dBc
+     - -6.67 dBc
+     - +1.80 dBc
+     - +1.98 dBc
+
+The paper's image figures are its image power less its RF power. The image
+here stands above the wanted tone, because the mixer's output pole lies near
+1.5 GHz without an inductive load, so its gain at 1.75 GHz exceeds that at
+2.45 GHz, and the driver passes both alike. The driver's output compression
+point (-6.5 dBm at tt) is that of the driver alone, and the paper's
+P1dB(out) of +1.15 dBm is that of its whole mixer at 3 V, so the two are not
+compared.

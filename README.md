@@ -23,6 +23,10 @@ The bias is derived from IBIAS. The reference flows into the diode-connected NMO
 
 The LO buffer (cell lobuf) turns a single-ended LO at LOIN into the differential LO that drives the mixer's LO pins, with three NMOS differential pairs in cascade as in Fig. 3 of the paper. design/lobuf.tcl holds its design inputs, `corbleed size design/lobuf.tcl` sizes it against the mixer's LO pin and writes netlist/lobuf.spice, and signoff/lobuf.toml signs it off with the mixer as its load. doc/lobuf.rst describes it, and reports/lobuf-schematic.md gives every row on the schematic. Its layout is not drawn yet, so its rows are open in signoff/pending and held to the schematic.
 
+## The PA driver
+
+The PA driver (cell padriver) turns the mixer's differential 2.45 GHz output into a single-ended 50 ohm port. A small NMOS differential pair takes RFP and RFN and drives the common-drain common-source balun of the paper's Fig. 2 (M5 and M6 with the series resistor at the source of M5), which drives OUT through a coupling capacitor. The pair keeps each mixer output's load near 14 fF, far within the 50 fF that the mixer's rows assume. design/padriver.tcl holds its design inputs, `corbleed size design/padriver.tcl` sizes it and writes netlist/padriver.spice with the predicted current of each stage against the budget, and signoff/padriver.toml signs it off with the mixer as its source. doc/padriver.rst describes it, and reports/padriver-schematic.md gives every row on the schematic. Its layout is not drawn yet, so its rows are open in signoff/pending and held to the schematic.
+
 ## Sizing
 
 design/mixer.tcl holds the design inputs, not sizes. `corbleed size design/mixer.tcl` turns them into every device size, predicts the operating point, the gain and the LO feedthrough from the device tables, and writes build/netlist/mixer.spice and the sizes for the layout scripts (build/netlist/mixer.sizes.tcl). `corbleed size` reads the design file's `cell` and hands the inputs to that block's sizing, which its own file in corbleed/lib/blocks/ registers. A cell that no block registers is refused with a message that names the blocks.
@@ -74,6 +78,7 @@ You need Tcl 8.6 with tcllib, ngspice, Magic, netgen, KLayout, xschem, OpenVAF, 
     make -j6 noise-study  # run the noise study and write reports/noise-figure.md
     make sweep         # run the bleed sweep and write reports/bleed-sweep.md
     make lobuf-schematic  # run the LO buffer's benches on the schematic and write reports/lobuf-schematic.md
+    make padriver-schematic  # run the PA driver's benches on the schematic and write reports/padriver-schematic.md
     make crossings     # run the corner crossing study and write reports/crossings.md
     make charts        # draw the gm/ID charts of the device tables
 
