@@ -26,7 +26,7 @@ pair {
     gm_id 6.2
     length 0.13
     fingers 3
-    drop 0.5
+    drop 0.45
     lift 0.3
     load_width 1.0
 }
