@@ -90,7 +90,7 @@ The review of the later release (R8 to R12) read the plan of the LO buffer, the 
    * - R9, PA driver. A stage whose gain and swing follow its rppd load moves with the passive corners, and the driver's pair has rppd loads.
      - high
      - The driver's specification has the four passive crossings. The pair's gate bias is a replica of its device under an rppd lift, and its tail mirrors IBIAS finger for finger, so its current holds at every corner. The balun's current is set by a replica of XM6, not by a resistor.
-     - reports/padriver-schematic.md (commit 70a4c75): every padriver row is met on the schematic at the 17 corners. The compression point binds at -8.96 dBm against -10 dBm, at ff, 85 C, 1.08 V with rppd at wcs, and the chain gain is least at 4.00 dB, at ss, 85 C, 1.08 V with rppd at bcs. The rows on the extracted netlist follow with the driver's layout.
+     - reports/padriver-schematic.md (commit 80a0e49): every padriver row is met on the schematic at the 17 corners. The compression point binds at -8.45 dBm against -10 dBm, at ff, 85 C, 1.08 V with rppd at wcs, and the chain gain is least at 3.65 dB, at ss, 85 C, 1.08 V with rppd at bcs. With loads that dropped 0.50 V the compression point was -8.96 dBm at the same corner (commit 70a4c75). The rows on the extracted netlist follow with the driver's layout.
    * - Noted for the designers. The PA driver's 3000 uA leaves little for a first stage beside a 2 mA balun.
      - medium
      - The balun takes 1.75 mA and the pair 0.75 mA at tt, with 41 uA of bias. ``corbleed size`` prints each stage's current against the budget of 2700 uA and refuses a design whose predicted supply current exceeds it, and refuses a pair whose predicted input capacitance exceeds the design's input limit of 40 fF.

@@ -129,7 +129,7 @@ tt, and the predicted X sits about 50 mV above the simulated one.
 does, then simulates it at tt: an operating point for the branch currents and
 benches/padriver/zin.sp for the gain and the input capacitance. Each current
 and each input capacitance must agree within 10 %, and the gain within 1 dB.
-At the design point of commit 70a4c75:
+At the design point of commit 80a0e49:
 
 .. list-table::
    :header-rows: 1
@@ -138,31 +138,36 @@ At the design point of commit 70a4c75:
      - Predicted
      - Simulated
    * - Tail XMT
-     - 752.0 uA
-     - 727.3 uA
+     - 752.5 uA
+     - 727.6 uA
    * - Each pair device
-     - 376.0 uA
-     - 363.6 uA
+     - 376.3 uA
+     - 363.8 uA
    * - Balun, XM5 and XM6
      - 1745.0 uA
      - 1697.1 uA
    * - Gain from the differential input to 50 ohm
-     - -5.65 dB
-     - -5.17 dB
+     - -5.88 dB
+     - -5.49 dB
    * - Input capacitance of INP
-     - 11.8 fF
+     - 11.7 fF
      - 11.3 fF
    * - Input capacitance of INN
-     - 14.0 fF
-     - 13.7 fF
+     - 13.8 fF
+     - 13.5 fF
+   * - OUT S22
+     - -14.8 dB
+     - -15.4 dB
    * - Supply current
-     - 2538.3 uA
-     - 2466.3 uA
+     - 2538.7 uA
+     - 2466.6 uA
 
 ``corbleed size`` gives each stage's current against the budget of 2700 uA:
-41 uA for the reference and the gate biases, 752 uA for the pair and
-1745 uA for the balun. INN carries more than INP, because its drain DN drives
-XM6, whose gate carries the Miller share of its Cgd.
+41 uA for the reference and the gate biases, 753 uA for the pair and
+1745 uA for the balun. The simulated S22 is that of the s22 bench at tt in
+reports/padriver-schematic.md. INN's capacitance is the larger. Its device
+drains into DP, which drives the follower's light gate and swings further
+than DN, which carries XM6's gate, so its Cgd takes a larger Miller share.
 
 Testbenches
 -----------
@@ -204,10 +209,11 @@ a reference of its own.
 Note that the p1db bench reads the compression point low. Under a large tone
 the pair's drains shift their mean, the coupling capacitor passes the shift to
 XM6's gate, and the gate returns to VB2 through its 20 kohm feed over about
-20 ns. Until then XM6 carries less current. At tt the bench reads -6.52 dBm,
-and settles of 100 and 200 periods read -6.17 and -6.13 dBm. A settle that
+20 ns. Until then XM6 carries less current. At tt on the schematic of commit
+80a0e49 the bench reads -6.58 dBm, and settles of 100 and 200 periods read
+-6.26 and -6.23 dBm. A settle that
 long would take about 8 times the CPU time, so the short settle stays, and the
-row is read up to 0.5 dB low, never high. tests/settled.test holds the
+row is read up to about 0.5 dB low, never high. tests/settled.test holds the
 difference between 0 and 0.7 dB on the schematic, and holds the chain
 bench's figures when its read window moves one IF period later.
 
@@ -216,7 +222,7 @@ Results
 
 ``make padriver-schematic`` runs every bench on the schematic at the 17
 corners and writes reports/padriver-schematic.md. On the schematic of commit
-70a4c75 every row is met:
+80a0e49 every row is met:
 
 .. list-table::
    :header-rows: 1
@@ -233,28 +239,29 @@ corners and writes reports/padriver-schematic.md. On the schematic of commit
      - 281 uA
    * - Input capacitance, the larger side
      - at most 50 fF
-     - 14.4 fF
+     - 14.2 fF
      - ff, -40 C, 1.08 V
-     - 35.6 fF
+     - 35.8 fF
    * - OUT \|S22\|
      - at most -10 dB
      - -13.2 dB
      - ss, 85 C, 1.08 V, rppd wcs, MIM bcs
-     - 3.2 dB
+     - 3.25 dB
    * - Output 1 dB compression
      - at least -10 dBm
-     - -8.96 dBm
+     - -8.45 dBm
      - ff, 85 C, 1.08 V, rppd wcs, MIM bcs
-     - 1.04 dB
+     - 1.55 dB
    * - Chain power gain
      - at least 0 dB
-     - 4.00 dB
+     - 3.65 dB
      - ss, 85 C, 1.08 V, rppd bcs, MIM wcs
-     - 4.00 dB
+     - 3.65 dB
 
 The compression point binds. It is lowest at 1.08 V and 85 C with rppd at
 wcs, where the pair's loads drop the most and its drains come nearest its
-triode edge. The driver's own area row waits for its layout, and until then
+triode edge. A drop of 0.50 V put it at -8.96 dBm (commit 70a4c75), so the
+drop is 0.45 V. The driver's own area row waits for its layout, and until then
 every row is open in signoff/pending and held to the schematic by its
 ``/schematic`` item.
 
@@ -264,7 +271,7 @@ The chain beside the paper
 The paper's Table 2 gives its mixer with its output balun, at 3 V and with
 on-chip inductors, from -30 dBm of IF at 350 MHz. The chain here is the
 mixer of this project with the driver, at 1.2 V without inductors, on the
-schematic of commit 70a4c75 at tt.
+schematic of commit 80a0e49 at tt.
 
 .. list-table::
    :header-rows: 1
@@ -282,18 +289,18 @@ schematic of commit 70a4c75 at tt.
    * - Conversion gain to 50 ohm
      - 11.85 dB
      - 12.17 dB
-     - 8.55 dB
-     - 4.00 dB
+     - 8.27 dB
+     - 3.65 dB
    * - Image at 1.75 GHz against the wanted tone
      - -6.95 dBc
      - -6.67 dBc
-     - +1.80 dBc
-     - +1.98 dBc
+     - +1.72 dBc
+     - +1.90 dBc
 
 The paper's image figures are its image power less its RF power. The image
 here stands above the wanted tone, because the mixer's output pole lies near
 1.5 GHz without an inductive load, so its gain at 1.75 GHz exceeds that at
 2.45 GHz, and the driver passes both alike. The driver's output compression
-point (-6.5 dBm at tt) is that of the driver alone, and the paper's
+point (-6.6 dBm at tt) is that of the driver alone, and the paper's
 P1dB(out) of +1.15 dBm is that of its whole mixer at 3 V, so the two are not
 compared.

@@ -2,18 +2,18 @@
 
 # PA driver on the schematic
 
-This report was written by `corbleed schematic-report` from `signoff sim signoff/padriver.toml --schematic` on commit 70a4c75, whose values are build/signoff/padriver-schematic/spec/values.csv. Every figure is from the schematic netlists of the cells that the configuration holds, at the corners of its specification, and a row with samples draws them at tt. A margin is positive when the row is met.
+This report was written by `corbleed schematic-report` from `signoff sim signoff/padriver.toml --schematic` on commit 80a0e49, whose values are build/signoff/padriver-schematic/spec/values.csv. Every figure is from the schematic netlists of the cells that the configuration holds, at the corners of its specification, and a row with samples draws them at tt. A margin is positive when the row is met.
 
 | Row | Limit | Unit | Worst | Where | Margin |
 |---|---|---|---|---|---|
 | supply_current | at most 3000 | uA | 2719 | ff_hot_high | +281 |
-| input_capacitance | at most 50 | fF | 14.44 | ff_cold_low | +35.6 |
-| output_s22 | at most -10 | dB | -13.2 | ss_hot_low_res_wcs_cap_bcs | +3.2 |
-| output_p1db | at least -10 | dBm | -8.964 | ff_hot_low_res_wcs_cap_bcs | +1.04 |
-| chain_power_gain | at least 0 | dB | 4.003 | ss_hot_low_res_bcs_cap_wcs | +4 |
+| input_capacitance | at most 50 | fF | 14.19 | ff_cold_low | +35.8 |
+| output_s22 | at most -10 | dB | -13.25 | ss_hot_low_res_wcs_cap_bcs | +3.25 |
+| output_p1db | at least -10 | dBm | -8.452 | ff_hot_low_res_wcs_cap_bcs | +1.55 |
+| chain_power_gain | at least 0 | dB | 3.651 | ss_hot_low_res_bcs_cap_wcs | +3.65 |
 | core_area | at most 20000 | um2 | not measured on the schematic | | |
-| chain_lo2_level | no limit | dBc | -10.31 | ss_hot_low_res_bcs_cap_wcs |  |
-| chain_image_level | no limit | dBc | 1.979 | ss_cold_low |  |
+| chain_lo2_level | no limit | dBc | -10.02 | ss_hot_low_res_bcs_cap_wcs |  |
+| chain_image_level | no limit | dBc | 1.896 | ss_hot_low_res_wcs_cap_bcs |  |
 
 ## Every corner
 
@@ -21,23 +21,23 @@ Each cell gives the figure and, in brackets, its margin.
 
 | Corner | supply_current (uA) | input_capacitance (fF) | output_s22 (dB) | output_p1db (dBm) | chain_power_gain (dB) | chain_lo2_level (dBc) | chain_image_level (dBc) |
 |---|---|---|---|---|---|---|---|
-| tt | 2466 (+534) | 13.7 (+36.3) | -15.33 (+5.33) | -6.515 (+3.48) | 8.548 (+8.55) | -15.15 | 1.801 |
-| tt_cold_low | 2225 (+775) | 14.02 (+36) | -14.89 (+4.89) | -7.608 (+2.39) | 9.364 (+9.36) | -15.65 | 1.933 |
-| tt_cold_high | 2581 (+419) | 14.07 (+35.9) | -16.53 (+6.53) | -5.467 (+4.53) | 11.31 (+11.3) | -17.51 | 1.882 |
-| tt_hot_low | 2311 (+689) | 13.17 (+36.8) | -13.85 (+3.85) | -8.252 (+1.75) | 5.383 (+5.38) | -11.98 | 1.735 |
-| tt_hot_high | 2661 (+339) | 13.24 (+36.8) | -15.15 (+5.15) | -5.841 (+4.16) | 7.148 (+7.15) | -13.97 | 1.8 |
-| ss_cold_low | 2184 (+816) | 13.67 (+36.3) | -14.92 (+4.92) | -7.811 (+2.19) | 9.023 (+9.02) | -14.99 | 1.979 |
-| ss_cold_high | 2557 (+443) | 13.81 (+36.2) | -16.58 (+6.58) | -5.483 (+4.52) | 11.2 (+11.2) | -17.29 | 1.866 |
-| ss_hot_low | 2238 (+762) | 12.78 (+37.2) | -13.55 (+3.55) | -8.311 (+1.69) | 4.807 (+4.81) | -11.15 | 1.803 |
-| ss_hot_high | 2609 (+391) | 12.97 (+37) | -14.83 (+4.83) | -5.845 (+4.15) | 6.84 (+6.84) | -13.74 | 1.792 |
-| ff_cold_low | 2289 (+711) | 14.44 (+35.6) | -15.28 (+5.28) | -7.461 (+2.54) | 9.939 (+9.94) | -16.17 | 1.882 |
-| ff_cold_high | 2630 (+370) | 14.42 (+35.6) | -16.84 (+6.84) | -5.343 (+4.66) | 11.66 (+11.7) | -17.78 | 1.902 |
-| ff_hot_low | 2388 (+612) | 13.57 (+36.4) | -14.32 (+4.32) | -8.24 (+1.76) | 5.963 (+5.96) | -12.62 | 1.686 |
-| ff_hot_high | 2719 (+281) | 13.56 (+36.4) | -15.58 (+5.58) | -5.792 (+4.21) | 7.552 (+7.55) | -14.18 | 1.818 |
-| ss_hot_low_res_bcs_cap_wcs | 2232 (+768) | 12.69 (+37.3) | -13.89 (+3.89) | -8.272 (+1.73) | 4.003 (+4) | -10.31 | 1.618 |
-| ss_hot_low_res_wcs_cap_bcs | 2241 (+759) | 12.82 (+37.2) | -13.2 (+3.2) | -8.53 (+1.47) | 5.33 (+5.33) | -11.9 | 1.942 |
-| ff_hot_low_res_bcs_cap_wcs | 2375 (+625) | 13.42 (+36.6) | -14.69 (+4.69) | -7.908 (+2.09) | 5.07 (+5.07) | -11.51 | 1.584 |
-| ff_hot_low_res_wcs_cap_bcs | 2396 (+604) | 13.68 (+36.3) | -13.95 (+3.95) | -8.964 (+1.04) | 6.506 (+6.51) | -13.55 | 1.69 |
+| tt | 2467 (+533) | 13.46 (+36.5) | -15.38 (+5.38) | -6.577 (+3.42) | 8.267 (+8.27) | -14.89 | 1.716 |
+| tt_cold_low | 2226 (+774) | 13.78 (+36.2) | -14.95 (+4.95) | -7.547 (+2.45) | 9.097 (+9.1) | -15.43 | 1.858 |
+| tt_cold_high | 2581 (+419) | 13.82 (+36.2) | -16.59 (+6.59) | -5.701 (+4.3) | 11.04 (+11) | -17.21 | 1.775 |
+| tt_hot_low | 2312 (+688) | 12.94 (+37.1) | -13.9 (+3.9) | -8.142 (+1.86) | 5.104 (+5.1) | -11.73 | 1.681 |
+| tt_hot_high | 2661 (+339) | 13.01 (+37) | -15.2 (+5.2) | -5.951 (+4.05) | 6.856 (+6.86) | -13.69 | 1.703 |
+| ss_cold_low | 2185 (+815) | 13.43 (+36.6) | -15 (+5) | -7.858 (+2.14) | 8.736 (+8.74) | -14.72 | 1.888 |
+| ss_cold_high | 2557 (+443) | 13.57 (+36.4) | -16.64 (+6.64) | -5.722 (+4.28) | 10.91 (+10.9) | -16.97 | 1.759 |
+| ss_hot_low | 2239 (+761) | 12.56 (+37.4) | -13.61 (+3.61) | -8.305 (+1.7) | 4.504 (+4.5) | -10.88 | 1.726 |
+| ss_hot_high | 2609 (+391) | 12.74 (+37.3) | -14.9 (+4.9) | -6.04 (+3.96) | 6.535 (+6.54) | -13.45 | 1.692 |
+| ff_cold_low | 2289 (+711) | 14.19 (+35.8) | -15.34 (+5.34) | -7.288 (+2.71) | 9.69 (+9.69) | -15.98 | 1.825 |
+| ff_cold_high | 2630 (+370) | 14.17 (+35.8) | -16.9 (+6.9) | -5.556 (+4.44) | 11.4 (+11.4) | -17.49 | 1.797 |
+| ff_hot_low | 2389 (+611) | 13.33 (+36.7) | -14.37 (+4.37) | -8.045 (+1.95) | 5.707 (+5.71) | -12.4 | 1.653 |
+| ff_hot_high | 2719 (+281) | 13.33 (+36.7) | -15.64 (+5.64) | -5.879 (+4.12) | 7.274 (+7.27) | -13.93 | 1.723 |
+| ss_hot_low_res_bcs_cap_wcs | 2232 (+768) | 12.46 (+37.5) | -13.96 (+3.96) | -8.393 (+1.61) | 3.651 (+3.65) | -10.02 | 1.526 |
+| ss_hot_low_res_wcs_cap_bcs | 2243 (+757) | 12.62 (+37.4) | -13.25 (+3.25) | -8.377 (+1.62) | 5.077 (+5.08) | -11.66 | 1.896 |
+| ff_hot_low_res_bcs_cap_wcs | 2375 (+625) | 13.17 (+36.8) | -14.75 (+4.75) | -7.921 (+2.08) | 4.755 (+4.76) | -11.25 | 1.508 |
+| ff_hot_low_res_wcs_cap_bcs | 2398 (+602) | 13.45 (+36.6) | -13.97 (+3.97) | -8.452 (+1.55) | 6.316 (+6.32) | -13.36 | 1.732 |
 
 ## Misses
 
