@@ -1,4 +1,4 @@
-# Tests of the PA driver: its benches, its prediction and its design inputs
+# Tests of the PA driver
 
 package require tcltest 2
 namespace import tcltest::*

@@ -146,7 +146,7 @@ proc padriver::size {inputs tables {corner tt} {vdd 1.2}} {
     set p sg13_lv_pmos
     set design [dict create cell [dict get $inputs cell] kit [dict get $inputs kit]]
 
-    # Reference and tail fingers, each carrying one reference
+    # Size the reference and tail fingers, each carrying one reference
     set ref [dict get $inputs reference]
     set width [lobuf::diode_width $tables $n [dict get $ref length] [dict get $ref gm_id] 1 $reference "reference NMOS"]
     dict set design reference [lobuf::transistor $width [dict get $ref length] 1]
@@ -156,7 +156,7 @@ proc padriver::size {inputs tables {corner tt} {vdd 1.2}} {
     set width [lobuf::diode_width $tables $p [dict get $mirror length] [dict get $mirror gm_id] 1 $reference "PMOS mirror"]
     dict set design mirror [lobuf::transistor $width [dict get $mirror length] 1]
 
-    # Resistors and capacitors
+    # Size the resistors and capacitors
     foreach group {source_resistor gate_feed} {
         dict set design $group [lobuf::resistor [dict get $inputs $group ohm] [dict get $inputs $group width] [string map {_ " "} $group]]
     }
@@ -165,7 +165,7 @@ proc padriver::size {inputs tables {corner tt} {vdd 1.2}} {
         dict set design $group [lobuf::plate $ff "$group capacitor"]
     }
 
-    # Pair, balun and replicas at the predicted operating point, until nothing moves
+    # Size the pair, the balun and the replicas at the predicted operating point until nothing moves
     set half [expr {[dict get $pair tail] * $reference / 2.0}]
     set balun [dict get $inputs balun]
     set current [expr {[dict get $balun current] * $reference}]
@@ -179,7 +179,7 @@ proc padriver::size {inputs tables {corner tt} {vdd 1.2}} {
                        $fingers $half "input pair"]
         dict set design pair [lobuf::transistor $width [dict get $pair length] $fingers]
 
-        # Each replica carries the reference at its device's density
+        # Give each replica the reference at its device's density
         set replica [expr {max(0.15, [sizing::snap [expr {$width * $fingers * $reference / $half}]])}]
         dict set design pair_replica [lobuf::transistor $replica [dict get $pair length] 1]
         set fingers [dict get $balun fingers]
@@ -244,7 +244,7 @@ proc padriver::bias {design tables corner vdd} {
     set p sg13_lv_pmos
     set vref [lobuf::vgs $tables $n $corner [dict get $design reference] vgs $reference]
 
-    # Mirrors and gate biases, each settled against the VDS that it sets
+    # Settle the mirrors and the gate biases against the VDS that each sets
     set vbp [expr {$vdd - 0.5}]
     set vb1 0.8
     set vb2 0.6
@@ -266,7 +266,7 @@ proc padriver::bias {design tables corner vdd} {
     }
     settled $moved "the bias"
 
-    # Tail and pair: the sources settle where the pair carries the tail
+    # Settle the pair's sources where the pair carries the tail
     set st 0.2
     for {set i 0} {$i < 40} {incr i} {
         set tail [lobuf::current $tables $n $corner [dict get $design tail] $st $vref]
@@ -283,8 +283,8 @@ proc padriver::bias {design tables corner vdd} {
     }
     settled $moved "the input pair"
 
-    # Balun: the common-source half sets the current, the follower with
-    # its gate at VDD sets the output node
+    # Settle the balun: the common-source half sets the current, and the
+    # follower with its gate at VDD sets the output node
     set x 0.5
     for {set i 0} {$i < 40} {incr i} {
         set current [lobuf::current $tables $n $corner [dict get $design amplifier] $x $vb2]
@@ -371,7 +371,7 @@ proc padriver::solve {devices passives} {
     set ratio_5 {0.0 0.0}
     set ratio_6 {0.0 0.0}
     for {set pass 0} {$pass < $miller_passes} {incr pass} {
-        # Each input gate behind its coupling capacitor
+        # Load each input gate behind its coupling capacitor
         set result {}
         foreach side {p n} sign {0.5 -0.5} {
             set ratio [set ratio_$side]
@@ -384,15 +384,15 @@ proc padriver::solve {devices passives} {
             dict set result g$side $gate
         }
 
-        # Balun gates behind their couplings: G5 sees Cgs against its
-        # source, G6 sees Cgd against the output node
+        # Load the balun gates behind their couplings: G5 sees Cgs against
+        # its source, G6 sees Cgd against the output node
         set c5 [complex::add [list [dict get $m5 cgg] 0.0] [complex::multiply \
                     [list [expr {-([dict get $m5 cgg] - [dict get $m5 cgd])}] 0.0] $ratio_5]]
         set y5 [complex::add $y_feed [complex::multiply [list 0.0 $jw] $c5]]
         set c6 [complex::add [list [dict get $m6 cgg] 0.0] [complex::multiply [list [expr {-[dict get $m6 cgd]}] 0.0] $ratio_6]]
         set y6 [complex::add $y_feed [complex::multiply [list 0.0 $jw] $c6]]
 
-        # Pair drains: DN from INP's device into G6, DP from INN's into G5
+        # Solve the pair drains, DN from INP's device into G6 and DP from INN's into G5
         set drains {}
         foreach {drain gate y_gate} [list dn [dict get $result gp] $y6 dp [dict get $result gn] $y5] {
             set y_node [complex::add [list [expr {$load + [dict get $pair gds]}] 0.0] \
@@ -404,7 +404,7 @@ proc padriver::solve {devices passives} {
             dict set result [dict get {dn g6 dp g5} $drain] [complex::multiply $v $share]
         }
 
-        # Balun nodes S5 and X from two node equations
+        # Solve the balun nodes S5 and X from two node equations
         set g5 [dict get $result g5]
         set g6 [dict get $result g6]
         set cgs5 [expr {[dict get $m5 cgg] - [dict get $m5 cgd]}]
@@ -421,7 +421,7 @@ proc padriver::solve {devices passives} {
         dict set result x $x
         dict set result out [complex::multiply $x [complex::multiply $y_out [list $port_ohm 0.0]]]
 
-        # Miller shares for the next pass
+        # Keep the Miller shares for the next pass
         set ratio_p [complex::divide [dict get $result dn] [dict get $result gp]]
         set ratio_n [complex::divide [dict get $result dp] [dict get $result gn]]
         set ratio_5 [complex::divide $s5 $g5]
@@ -450,7 +450,7 @@ proc padriver::predict {design inputs tables {corner tt} {vdd 1.2}} {
     set op [bias $design $tables $corner $vdd]
     set prediction [dict merge [dict create corner $corner vdd $vdd] $op]
 
-    # Small-signal figures of the pair and the balun at their bias
+    # Look up the pair and the balun at their bias
     set half [expr {[dict get $op tail] / 2.0}]
     set vgs [lobuf::vgs $tables sg13_lv_nmos $corner [dict get $design pair] [expr {[dict get $op drain] - [dict get $op st]}] $half]
     set devices [dict create pair [small $tables $corner [dict get $design pair] [expr {[dict get $op drain] - [dict get $op st]}] $vgs]]
@@ -468,26 +468,26 @@ proc padriver::predict {design inputs tables {corner tt} {vdd 1.2}} {
     set solution [solve $devices $passives]
     dict set prediction devices $devices
 
-    # Input capacitance of each side, and the larger
+    # Take each side's input capacitance and the larger
     set omega [lindex [cap 1e15] 1]
     foreach side {p n} {
         dict set prediction cin${side}_ff [expr {1e15 * [lindex [dict get $solution y_$side] 1] / $omega}]
     }
     dict set prediction cin_ff [expr {max([dict get $prediction cinp_ff], [dict get $prediction cinn_ff])}]
 
-    # Stage gains and the gain from the differential input to 50 ohm
+    # Take the stage gains and the gain from the differential input to 50 ohm
     foreach {name node} {dn dn dp dp g5 g5 g6 g6 s5 s5 x x out out} {
         dict set prediction ${name}_v [complex::magnitude [dict get $solution $node]]
     }
     dict set prediction gain_db [expr {20 * log10([complex::magnitude [dict get $solution out]])}]
 
-    # S22 against 50 ohm
+    # Reflect OUT against 50 ohm
     set z [output_impedance $devices $passives]
     set gamma [complex::divide [complex::add $z [list -$port_ohm 0.0]] [complex::add $z [list $port_ohm 0.0]]]
     dict set prediction z_out $z
     dict set prediction s22_db [expr {20 * log10([complex::magnitude $gamma])}]
 
-    # Supply current: the reference, its feed, the gate biases, the tail and the balun
+    # Add up the reference, its feed, the gate biases, the tail and the balun
     dict set prediction idd_ua [expr {$reference + [dict get $op feed] + [tcl::mathop::+ {*}[dict get $op biases]]
                                       + [dict get $op tail] + [dict get $op current]}]
     return $prediction
@@ -595,7 +595,7 @@ proc padriver::check {design prediction netlist folder bench} {
     set zin [kit::expect [kit::printed [kit::run [file join $folder zin] zin $deck]] {cinp_ff cinn_ff cin_ff gain_db} "zin bench"]
     puts "check-sizing: zin bench simulated"
 
-    # Each branch within the current tolerance
+    # Hold each branch to the current tolerance
     set lines [list [format "%-30s %12s %12s %9s" Figure Predicted Simulated Error]]
     set misses {}
     set results {}
@@ -612,7 +612,7 @@ proc padriver::check {design prediction netlist folder bench} {
         }
     }
 
-    # The gain within the gain tolerance
+    # Hold the gain to the gain tolerance
     set difference [expr {[dict get $zin gain_db] - [dict get $prediction gain_db]}]
     lappend lines [format "%-30s %12s %12s %9s" "gain to 50 ohm" [format "%.2f dB" [dict get $prediction gain_db]] \
                        [format "%.2f dB" [dict get $zin gain_db]] [format "%+.2f dB" $difference]]
@@ -621,7 +621,7 @@ proc padriver::check {design prediction netlist folder bench} {
                             [dict get $prediction gain_db] [dict get $zin gain_db] $difference]
     }
 
-    # Each input capacitance within the current tolerance
+    # Hold each input capacitance to the same tolerance
     foreach side {p n} {
         set label "input capacitance IN[string toupper $side]"
         set predicted [dict get $prediction cin${side}_ff]
