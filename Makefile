@@ -71,13 +71,19 @@ build/noise/ratio%/figure.log: build/sweep/ratio%/mixer.spice
 sweep: tables
 	$(CORBLEED) sweep $(DESIGN)
 
-# Corner crossings on the extracted block, outside CI: the specification's
-# crossings, then every corner of signoff/crossings.toml
+# Corner crossings on the extracted blocks, outside CI: the specification's
+# crossings, then every corner of signoff/crossings.toml, and the PA
+# driver's benches at every corner of signoff/padriver_crossings.toml
 CROSSINGS = ss_cold_low,ss_cold_high,ff_hot_low,$(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/crossings.toml | paste -sd, -)
+PADRIVER_CROSSINGS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/padriver_crossings.toml | paste -sd, -)
 
+# signoff sim exits 1 when a figure misses its row, so the report is still
+# written from both runs, and make then fails with the runs' status.
 crossings: netlist layout
-	signoff sim signoff/crossings.toml dc gain s11 --samples 0 --out build/signoff/crossings --corner $(CROSSINGS)
-	$(CORBLEED) crossings
+	@status=0; \
+	signoff sim signoff/crossings.toml dc gain s11 --samples 0 --out build/signoff/crossings --corner $(CROSSINGS) || status=$$?; \
+	signoff sim signoff/padriver_crossings.toml dc zin s22 p1db chain --samples 0 --out build/signoff/padriver_crossings --corner $(PADRIVER_CROSSINGS) || status=$$?; \
+	$(CORBLEED) crossings && exit $$status
 
 # Verilog-A model of the block, compiled by OpenVAF
 model: build/model/mixer.osdi
@@ -112,6 +118,8 @@ SCHEMATIC_BENCHES = dc gain s11 loft p1db ip3 noise
 datasheet: netlist
 	signoff sim signoff/mixer.toml $(SCHEMATIC_BENCHES) --schematic --out build/signoff/schematic
 	$(CORBLEED) datasheet
+	signoff sim signoff/padriver.toml dc zin s22 p1db chain --schematic --out build/signoff/padriver-schematic
+	$(CORBLEED) datasheet -c padriver
 
 include layout/layout.mk
 

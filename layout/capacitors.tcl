@@ -7,10 +7,10 @@ namespace eval capacitors {
 
 # Draw one MIM capacitor into its own cell
 #
-# The top plate leaves on a TopMetal1 tab on side top (w or e) and drops
-# to metal4 beyond the bottom plate; the bottom plate drops to metal4 on
-# side bottom (w, e, s or n) through its rim outside the MIM. Returns the
-# cell, its bounds and the metal4 points of both plates.
+# The top plate leaves on a TopMetal1 tab on side top (w, e, s or n) and
+# drops to metal4 beyond the bottom plate; the bottom plate drops to metal4
+# on side bottom (w, e, s or n) through its rim outside the MIM. Returns
+# the cell, its bounds and the metal4 points of both plates.
 proc capacitors::cap {design cell name top bottom} {
     variable tab
     draw::open $cell
@@ -22,14 +22,25 @@ proc capacitors::cap {design cell name top bottom} {
     lassign [draw::nets $name] top_net bottom_net
 
     # Run the top plate out on a tab and drop it
-    set side [expr {$top eq "w" ? -1 : 1}]
-    set edge [expr {$side > 0 ? $x2 : $x1}]
-    set drop [expr {$edge + $side * 2.0}]
-    set plate [expr {$w / 2.0 - 0.5}]
     set h [expr {$tab / 2.0}]
-    draw::rect m6 [expr {$side * $plate}] -$h [expr {$drop + $side * 0.8}] $h
-    draw::stack 4 6 $drop 0 0.62 0.62
-    draw::rect m5 [expr {$drop - 0.5}] -0.5 [expr {$drop + 0.5}] 0.5
+    if {$top in {w e}} {
+        set side [expr {$top eq "w" ? -1 : 1}]
+        set edge [expr {$side > 0 ? $x2 : $x1}]
+        set drop [expr {$edge + $side * 2.0}]
+        set plate [expr {$w / 2.0 - 0.5}]
+        draw::rect m6 [expr {$side * $plate}] -$h [expr {$drop + $side * 0.8}] $h
+        set top_point [list $drop 0]
+    } else {
+        set side [expr {$top eq "s" ? -1 : 1}]
+        set edge [expr {$side > 0 ? $y2 : $y1}]
+        set drop [expr {$edge + $side * 2.0}]
+        set plate [expr {$l / 2.0 - 0.5}]
+        draw::rect m6 -$h [expr {$side * $plate}] $h [expr {$drop + $side * 0.8}]
+        set top_point [list 0 $drop]
+    }
+    lassign $top_point tx ty
+    draw::stack 4 6 $tx $ty 0.62 0.62
+    draw::rect m5 [expr {$tx - 0.5}] [expr {$ty - 0.5}] [expr {$tx + 0.5}] [expr {$ty + 0.5}]
 
     # Drop the bottom plate through its rim
     set rim 0.3
@@ -40,7 +51,8 @@ proc capacitors::cap {design cell name top bottom} {
         n {set point [list 0 [expr {$y2 - $rim}]]; set size {2.0 0.2}}
     }
     draw::via_at 4 {*}$point {*}$size 0.1
-    set bounds [list [expr {min($x1, $drop - 0.8)}] $y1 [expr {max($x2, $drop + 0.8)}] $y2]
+    set bounds [list [expr {min($x1, $tx - 0.8)}] [expr {min($y1, $ty - 0.8)}] \
+                    [expr {max($x2, $tx + 0.8)}] [expr {max($y2, $ty + 0.8)}]]
     return [dict create cell $cell bounds $bounds \
-                top [list $top_net $drop 0] bottom [list $bottom_net {*}$point]]
+                top [list $top_net {*}$top_point] bottom [list $bottom_net {*}$point]]
 }

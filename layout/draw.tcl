@@ -11,6 +11,9 @@ namespace eval draw {
     # Cell being drawn, and the devices measured so far by cell name
     variable cell ""
     variable origins {}
+
+    # Device table of the block being drawn, the mixer's when left empty
+    variable devices {}
 }
 
 # Snap to the 5 nm grid
@@ -213,7 +216,9 @@ proc draw::device {kind name params x y {flip 0}} {
 
 # Group and nodes of a netlist instance
 proc draw::lookup {name} {
-    foreach {instance group nodes} $netlist::devices {
+    variable devices
+    set table [expr {[llength $devices] ? $devices : $netlist::devices}]
+    foreach {instance group nodes} $table {
         if {$instance eq $name} {return [list $group $nodes]}
     }
     error "no instance $name in the netlist writer"
@@ -400,17 +405,24 @@ proc draw::lanes {ys height lanes twists x1 x2} {
 # lanes (nets of the lanes over the channel, top first) with lane_twists,
 # gates (nets of the gate lanes above the row, bottom first) with
 # gate_twists, the lane ends x1 and x2, and optionally lane_space and
-# gate_space between the lanes of each kind. A unit whose gate, drain and
-# source are one net is a dummy: its gate is tied to an outer strip.
+# gate_space between the lanes of each kind. Optional drains (nets of the
+# lanes below the row, top first) with drain_twists and drain_space take
+# the strips of their nets on metal2 stubs down, so that no lane over the
+# channel carries them. A unit whose gate, drain and source are one net is
+# a dummy: its gate is tied to an outer strip.
 proc draw::row {spec} {
     variable space
-    set spec [dict merge [dict create lane_space $space gate_space $space] $spec]
+    set spec [dict merge [dict create lane_space $space gate_space $space \
+        drains {} drain_twists {} drain_space $space] $spec]
     dict with spec {}
     set geometry [mos_geometry $params]
     set nf [dict get $params nf]
     set strips [dict get $geometry strips]
     set reach [dict get $geometry reach]
     set gate [dict get $geometry gate]
+
+    # A narrow finger drawn without vias on its strips leaves them on metal1
+    set bare [expr {[dict exists $params viasrc] && [dict get $params viasrc] == 0}]
 
     # Place the units
     foreach unit $units {
@@ -419,8 +431,12 @@ proc draw::row {spec} {
     }
 
     # Draw the lanes over the channel
-    lassign [lane_centres [expr {$y + $reach}] [expr {$y - $reach}] [llength $lanes] $lane_space] lane_ys lane_height
-    draw::lanes $lane_ys $lane_height $lanes $lane_twists $x1 $x2
+    set lane_ys {}
+    set lane_height 0
+    if {[llength $lanes]} {
+        lassign [lane_centres [expr {$y + $reach}] [expr {$y - $reach}] [llength $lanes] $lane_space] lane_ys lane_height
+        draw::lanes $lane_ys $lane_height $lanes $lane_twists $x1 $x2
+    }
 
     # Draw the gate lanes above the row
     set gate_height 0.4
@@ -433,10 +449,21 @@ proc draw::row {spec} {
         draw::lanes [lreverse $gate_ys] $gate_height [lreverse $gates] $gate_twists $x1 $x2
     }
 
+    # Draw the drain lanes below the row
+    set drain_height 0.4
+    set drain_ys {}
+    set base [expr {$y - [dict get $geometry top] - $space - $drain_height / 2.0}]
+    for {set i 0} {$i < [llength $drains]} {incr i} {
+        lappend drain_ys [expr {$base - $i * ($drain_height + $drain_space)}]
+    }
+    if {[llength $drains]} {
+        draw::lanes $drain_ys $drain_height $drains $drain_twists $x1 $x2
+    }
+
     foreach unit $units {
         lassign $unit name g d s x
 
-        # Drop each strip onto the lane of its net
+        # Drop each strip onto the lane of its net, over the channel or below
         foreach offset $strips net [strip_nets $nf $d $s] {
             set sx [expr {$x + $offset}]
             set found 0
@@ -447,12 +474,31 @@ proc draw::row {spec} {
                     set found 1
                 }
             }
+            foreach ly $drain_ys nets $drains {
+                if {!$found && [lane_net $nets $drain_twists $sx] eq $net} {
+                    set hh [expr {$drain_height / 2.0 - 0.05}]
+                    if {$bare} {
+                        rect m1 [expr {$sx - 0.1}] [expr {$ly - 0.15}] [expr {$sx + 0.1}] $y
+                        via_at 1 $sx $ly 0.2 0.4
+                        via_at 2 $sx $ly
+                    } else {
+                        rect m2 [expr {$sx - 0.1}] [expr {$ly - $hh - 0.05}] [expr {$sx + 0.1}] [expr {$y - $reach}]
+                        rect via2 [expr {$sx - 0.1}] [expr {$ly - $hh}] [expr {$sx + 0.1}] [expr {$ly + $hh}]
+                    }
+                    set found 1
+                }
+            }
             if {!$found} {error "$name: no lane carries $net at x = $sx"}
         }
 
         # Cover the gate contacts on metal2
+        #
+        # On a narrow finger the generator stretches the strips' metal2 to
+        # its least area, so the cover starts 0.21 um above them and takes
+        # the gate contacts through the generator's own metal2 pads.
         set gy [expr {$y + $gate}]
-        rect m2 [expr {$x + [lindex $strips 0]}] [expr {$gy - 0.145}] \
+        set cover [expr {$bare ? $gy - 0.145 : max($gy - 0.145, $y + max($reach + 0.045, 0.185) + 0.21)}]
+        rect m2 [expr {$x + [lindex $strips 0]}] $cover \
             [expr {$x + [lindex $strips end]}] [expr {$gy + 0.3}]
 
         # Tie a dummy gate to its first strip on metal1
@@ -468,7 +514,7 @@ proc draw::row {spec} {
         foreach ly $gate_ys nets $gates {
             if {[lane_net $nets $gate_twists $x] eq $g} {
                 set hh [expr {$gate_height / 2.0}]
-                rect m2 [expr {$x - 0.15}] [expr {$gy - 0.145}] [expr {$x + 0.15}] [expr {$ly + $hh}]
+                rect m2 [expr {$x - 0.15}] $cover [expr {$x + 0.15}] [expr {$ly + $hh}]
                 rect via2 [expr {$x - 0.1}] [expr {$ly - $hh + 0.05}] [expr {$x + 0.1}] [expr {$ly + $hh - 0.05}]
                 set found 1
                 break
@@ -477,8 +523,9 @@ proc draw::row {spec} {
         if {!$found} {error "$name: no gate lane carries $g at x = $x"}
     }
     set top [expr {[llength $gate_ys] ? [lindex $gate_ys end] + $gate_height / 2.0 : $y + [dict get $geometry top]}]
+    set bottom [expr {[llength $drain_ys] ? [lindex $drain_ys end] - $drain_height / 2.0 : $y - [dict get $geometry top]}]
     return [dict create lanes $lane_ys lane_height $lane_height gates $gate_ys \
-                gate_height $gate_height top $top bottom [expr {$y - [dict get $geometry top]}]]
+                gate_height $gate_height drains $drain_ys drain_height $drain_height top $top bottom $bottom]
 }
 
 # Split n pairs into rows of at most the given width

@@ -76,4 +76,40 @@ test crossings-4.4 {the corners of the study are the specification's crossings a
     list [llength $corners] [lrange $corners 0 3]
 } -result {19 {ss_cold_low ss_cold_high ff_hot_low ss_cold_low_res_bcs_cap_bcs}}
 
+set driver_limits [crossings::limits [list [file join $root signoff padriver.limits.toml] [file join $root signoff padriver.toml]]]
+
+# The PA driver's part at one corner, with some figures changed
+proc driver_part {corner changes} {
+    global driver_limits
+    set values {}
+    foreach {row value} [dict merge {supply_current 2500 input_capacitance 15 output_s22 -14 output_p1db -8 chain_power_gain 4} $changes] {
+        dict set values [list $row $corner] $value
+    }
+    return [dict create values $values limits $driver_limits corners [list $corner] run "a driver test run"]
+}
+
+test crossings-6.1 {the driver's part has its own table, and a chain gain 0.01 dB under its limit is a miss of the driver} -body {
+    lassign [crossings::report [corner_values a {}] $limits {a} "a test run" {} [driver_part c {chain_power_gain -0.01}]] text misses
+    list $misses [string match "*## PA driver*| c | 2500 (+500) | 15 (+35) | -14 (+4) | -8 (+2) | -0.01 (-0.01) |*" $text] \
+        [string match "*- PA driver chain_power_gain at c: -0.01 dB, 0.01 past its limit*" $text]
+} -result {1 1 1}
+
+test crossings-6.2 {an input capacitance 0.1 fF under its limit is met, 0.1 fF over is a miss} -body {
+    lassign [crossings::report [corner_values a {}] $limits {a} "a test run" {} [driver_part c {input_capacitance 49.9}]] - under
+    lassign [crossings::report [corner_values a {}] $limits {a} "a test run" {} [driver_part c {input_capacitance 50.1}]] - over
+    list $under $over
+} -result {0 1}
+
+test crossings-6.3 {a compression point 0.01 dB under its limit is a miss, 0.01 dB over is met} -body {
+    lassign [crossings::report [corner_values a {}] $limits {a} "a test run" {} [driver_part c {output_p1db -10.01}]] - under
+    lassign [crossings::report [corner_values a {}] $limits {a} "a test run" {} [driver_part c {output_p1db -9.99}]] - over
+    list $under $over
+} -result {1 0}
+
+test crossings-6.4 {a driver corner without a value is an error} -body {
+    set part [driver_part c {}]
+    dict set part values [dict remove [dict get $part values] {output_s22 c}]
+    crossings::report [corner_values a {}] $limits {a} "a test run" {} $part
+} -returnCodes error -result {the run holds no value of output_s22 at c}
+
 cleanupTests

@@ -35,9 +35,10 @@ proc write {path text} {
 }
 
 # Text of the symbol
-proc symbol_text {} {
+proc symbol_text {{path ""}} {
     global symbol
-    set handle [open $symbol]
+    if {$path eq ""} {set path $symbol}
+    set handle [open $path]
     set text [read $handle]
     close $handle
     return $text
@@ -133,5 +134,19 @@ test symbol-3.6 {a netlist without .subckt mixer is an error} -body {
     set netlist [write [file join $scratch other.spice] ".subckt other a b\nR1 a b 1k\n.ends\n"]
     check "a netlist without the subcircuit" nosubckt $symbol -n $netlist
 } -match glob -result {1 {symbol: error: */symbol_scratch/other.spice holds no .subckt mixer}}
+
+set padriver_symbol [file join $root views padriver.sym]
+set padriver_args [list -c [file join $root tests cases symbol_padriver.sch] -n [file join $root netlist padriver.spice] -k padriver]
+
+test symbol-5.1 {the PA driver's symbol follows the ports of .subckt padriver, and its pins carry their directions} -body {
+    check "views/padriver.sym" padriver $padriver_symbol {*}$padriver_args
+} -match glob -result {0 {symbol: views/padriver.sym, pins VDD inout, VSS inout, INP in, INN in, OUT out, IBIAS in} {symbol: xschem netlisted tests/cases/symbol_padriver.sch into *} {symbol: X1 vdd_rail gnd_rail rf_in_p rf_in_n rf_out iref_10u padriver} {symbol: pass, the nodes of X1 reach VDD VSS INP INN OUT IBIAS, the port order of .subckt padriver in netlist/padriver.spice}}
+
+test symbol-5.2 {the PA driver's symbol with the places of INP and INN exchanged fails on both nodes} -body {
+    set text [string map {"-102.5 -22.5 -97.5 -17.5 \{name=INP" "-102.5 17.5 -97.5 22.5 \{name=INP"
+                          "-102.5 17.5 -97.5 22.5 \{name=INN" "-102.5 -22.5 -97.5 -17.5 \{name=INN"} [symbol_text $padriver_symbol]]
+    regsub {^v \{} $text "v \{Deliberate test bug: INP and INN in each other's place\n" text
+    check "a driver symbol with its inputs exchanged" padriver_swapped [write [file join $scratch padriver_swapped padriver.sym] $text] {*}$padriver_args
+} -match glob -result {1 * {symbol: MISS node 3:*} {symbol: MISS node 4:*} {symbol: FAIL, 2 of 6 nodes of X1 are out of the port order of .subckt padriver in netlist/padriver.spice}}
 
 cleanupTests

@@ -115,4 +115,50 @@ test symmetry-5.3 {100 fF more at LOP moves neither the LO feedthrough by 0.5 mV
     expr {$feedthrough < 0.5 && abs($moved - $base) < 0.1}
 } -result 1
 
+test symmetry-8.1 {the driver's inputs: their mean and difference by hand, pieces joined} -body {
+    rounded [symmetry::measure [file join $cases symmetry_padriver.spice] padriver]
+} -result {in_cap_ff 3.85 in_cap_difference_ff 0.7}
+
+test symmetry-8.2 {the difference of the inputs is positive with either input the larger} -body {
+    set one [symmetry::input_figures [symmetry::couplings [symmetry::capacitors {{C0 INP VSS 2f} {C1 INN VSS 3f}}]]]
+    set other [symmetry::input_figures [symmetry::couplings [symmetry::capacitors {{C0 INP VSS 3f} {C1 INN VSS 2f}}]]]
+    list [rounded $one] [rounded $other]
+} -result {{in_cap_ff 2.5 in_cap_difference_ff 1} {in_cap_ff 2.5 in_cap_difference_ff 1}}
+
+test symmetry-8.3 {an input missing from the extracted netlist fails} -body {
+    symmetry::input_figures [symmetry::couplings [symmetry::capacitors {{C0 INP VSS 2f} {C1 GN VSS 3f}}]]
+} -returnCodes error -result {net INN is missing from the extracted netlist}
+
+test symmetry-8.4 {the limit of the inputs comes from the project's row} -body {
+    symmetry::input_limit [list [file join $root signoff padriver.limits.toml] [file join $root signoff padriver.toml]]
+} -result 1.0
+
+test symmetry-8.5 {a configuration without the input row fails} -body {
+    symmetry::input_limit [list [file join $root signoff mixer.limits.toml] [file join $root signoff mixer.toml]]
+} -returnCodes error -match glob -result {no row input_cap_symmetry with a max in *}
+
+test symmetry-8.6 {a netlist without the driver's subcircuit fails} -body {
+    symmetry::measure [file join $cases symmetry_extracted.spice] padriver
+} -returnCodes error -match glob -result {*padriver*}
+
+# Chain bench of the driver with the mixer on the schematic at tt, with
+# extra elements before the mixer, printing the 2.45 GHz line of each half
+proc chain_with {name extra} {
+    global root scratch
+    set head [join [list [kit::header tt] ".include [file normalize [file join $root build netlist padriver.spice]]" \
+                       ".include [file normalize [file join $root build netlist mixer.spice]]"] \n]
+    set deck [kit::bench_deck [file join $root benches padriver chain.sp] $head "chain bench"]
+    regsub {\nXDUT} $deck "\n[join $extra \n]\nXDUT" deck
+    regsub {linearize v\(out\)} $deck "linearize v(out) v(rfp) v(rfn)" deck
+    regsub {print gain_db} $deck "let rfp_mvpk = 1000*amplitude(v(rfp)\[first,last\], 2.45e9)\nlet rfn_mvpk = 1000*amplitude(v(rfn)\[first,last\], 2.45e9)\nprint rfp_mvpk rfn_mvpk\nprint gain_db" deck
+    return [kit::printed [kit::run [file join $scratch $name] run $deck]]
+}
+
+test symmetry-8.7 {1 fF more at INP moves the mixer's halves apart by more than 0.05 dB and at most 0.1 dB in the chain on the schematic} -body {
+    set base [halves [chain_with chain_base {}]]
+    set moved [halves [chain_with chain_moved {"CX rfp 0 1f"}]]
+    puts "symmetry-8.7: halves [format %+.4f $base] dB, with 1 fF at INP [format %+.4f $moved] dB"
+    expr {abs($moved - $base) > 0.05 && abs($moved - $base) <= 0.1}
+} -result 1
+
 cleanupTests

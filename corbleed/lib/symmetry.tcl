@@ -7,6 +7,14 @@ namespace eval symmetry {
     # Rows of the project that hold each pair's mismatch
     variable rows {lo lo_cap_symmetry rf rf_cap_symmetry}
 
+    # Output lines of the LO buffer, and the row that holds their difference
+    variable lines {lop lon}
+    variable line_row output_cap_symmetry
+
+    # Inputs of the PA driver, and the row that holds their difference
+    variable inputs {inp inn}
+    variable input_row input_cap_symmetry
+
     # Multipliers of SPICE value suffixes
     variable suffixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
 }
@@ -93,6 +101,44 @@ proc symmetry::figures {couplings} {
     return $figures
 }
 
+# Figures of the LO buffer's output lines: their mean and the difference of
+# their totals in fF
+proc symmetry::line_figures {couplings} {
+    variable lines
+    lassign [lmap net $lines {total $couplings $net}] first second
+    return [dict create out_cap_ff [expr {($first + $second) / 2.0}] \
+                out_cap_difference_ff [expr {abs($first - $second)}]]
+}
+
+# Limit of the output lines' difference from the rows of the sign-off files
+proc symmetry::line_limit {paths} {
+    variable line_row
+    set limits [crossings::limits $paths]
+    if {![dict exists $limits $line_row max] || [dict get $limits $line_row max] eq ""} {
+        error "no row $line_row with a max in [join $paths {, }]"
+    }
+    return [dict get $limits $line_row max]
+}
+
+# Figures of the PA driver's inputs: their mean and the difference of their
+# totals in fF
+proc symmetry::input_figures {couplings} {
+    variable inputs
+    lassign [lmap net $inputs {total $couplings $net}] first second
+    return [dict create in_cap_ff [expr {($first + $second) / 2.0}] \
+                in_cap_difference_ff [expr {abs($first - $second)}]]
+}
+
+# Limit of the inputs' difference from the rows of the sign-off files
+proc symmetry::input_limit {paths} {
+    variable input_row
+    set limits [crossings::limits $paths]
+    if {![dict exists $limits $input_row max] || [dict get $limits $input_row max] eq ""} {
+        error "no row $input_row with a max in [join $paths {, }]"
+    }
+    return [dict get $limits $input_row max]
+}
+
 # Pair with the larger mismatch against its limit, from pairs of name,
 # mismatch and limit
 proc symmetry::worst {pairs} {
@@ -123,10 +169,17 @@ proc symmetry::limits {paths} {
     return $result
 }
 
-# Figures of an extracted netlist file
+# Figures of an extracted netlist file, the mixer's pairs, the LO buffer's
+# lines or the PA driver's inputs
 proc symmetry::measure {netlist cell} {
     lassign [noise::subcircuit [noise::contents $netlist] $cell] ports body
-    return [figures [couplings [capacitors $body]]]
+    set couplings [couplings [capacitors $body]]
+    switch -- $cell {
+        mixer {return [figures $couplings]}
+        lobuf {return [line_figures $couplings]}
+        padriver {return [input_figures $couplings]}
+    }
+    error "no symmetry figures for cell $cell"
 }
 
 package provide corbleed::symmetry 0.1
