@@ -86,12 +86,12 @@ The review of the later release (R8 to R12) read the plan of the LO buffer, the 
    * - R12. CI cannot hold four blocks as planned: the mixer alone took 30 min on eight cores, mostly one core at a time, and the three new configurations add 45 to 80 CPU-minutes against about 100 on two cores.
      - high
      - Every stage has a CPU budget. ``make test`` runs its stages side by side (the sign-off, each unit test file, the checks, the kit rules, the model check and the charts), each with its own log and a verdict line. The loft, gain and ip3 benches solve with KLU, the noise transient runs as four records side by side, the table faults rebuild only the table they damage, and the datasheet's schematic runs left CI. No row, sample or corner was dropped.
-     - reports/ci-time.md: the mixer's sign-off took 29.9 CPU-minutes against 45.4 before (runs on ab9f839 and d93e2d6), and the shared stages 7 to 9 against their 12. A clean-clone CI run held to two cores took 26 min 37 s on e34197d (31 min 22 s on 894151d, with other runs on the rest of the machine), and one on eight cores took 11 min 48 s on 21e5421. On two cores the sign-off took 41.4 CPU-minutes, 1.4 over its budget.
+     - reports/ci-time.md: the mixer's sign-off took 29.9 CPU-minutes against 45.4 before (runs on ab9f839 and d93e2d6), and the shared stages 7 to 9 against their 12. A clean-clone CI run held to two cores took 26 min 37 s on e34197d (31 min 22 s on 894151d, with other runs on the rest of the machine), and one on eight cores took 11 min 48 s on 21e5421. On two cores the sign-off took 41.4 CPU-minutes, 1.4 over its budget. The PA driver's first extracted sign-off took 13.1 CPU-minutes on commit 2fc6fb4, 3.1 over its budget of 10.
    * - R9, PA driver. A stage whose gain and swing follow its rppd load moves with the passive corners, and the driver's pair has rppd loads.
      - high
      - The driver's specification has the four passive crossings. The pair's gate bias is a replica of its device under an rppd lift, and its tail mirrors IBIAS finger for finger, so its current holds at every corner. The balun's current is set by a replica of XM6, not by a resistor.
-     - reports/padriver-schematic.md (commit 80a0e49): every padriver row is met on the schematic at the 17 corners. The compression point binds at -8.45 dBm against -10 dBm, at ff, 85 C, 1.08 V with rppd at wcs, and the chain gain is least at 3.65 dB, at ss, 85 C, 1.08 V with rppd at bcs. With loads that dropped 0.50 V the compression point was -8.96 dBm at the same corner (commit 70a4c75). The rows on the extracted netlist follow with the driver's layout.
+     - reports/padriver-schematic.md (commit 2fc6fb4): every padriver row is met on the schematic at the 17 corners. The compression point binds at -7.92 dBm against -10 dBm, at ff, 85 C, 1.08 V with rppd at wcs, and the chain gain is least at 4.30 dB, at ss, 85 C, 1.08 V with rppd at bcs. With loads that dropped 0.50 V the compression point was -8.96 dBm at the same corner (commit 70a4c75). On the extracted layout of commit 2fc6fb4 (PA driver, section Sign-off) the same two corners bind, and both rows miss: -10.43 dBm and -1.78 dB. They stay open in signoff/pending with their cause, about 35 fF of wiring and plate on each pair drain and the resistance that the extraction puts in the balun's source and XRS. reports/crossings.md gives the driver at the six crossings that its corners leave out.
    * - Noted for the designers. The PA driver's 3000 uA leaves little for a first stage beside a 2 mA balun.
      - medium
-     - The balun takes 1.75 mA and the pair 0.75 mA at tt, with 41 uA of bias. ``corbleed size`` prints each stage's current against the budget of 2700 uA and refuses a design whose predicted supply current exceeds it, and refuses a pair whose predicted input capacitance exceeds the design's input limit of 40 fF.
-     - The supply_current row, 2719 uA worst at ff, 85 C, 1.32 V in reports/padriver-schematic.md. check-sizing of the driver in every ``make test`` holds each branch current within 10 % and each input capacitance within 10 % of the prediction. Unit tests padriver-6.4 and padriver-6.5 refuse a pair of about 59 fF and size one of about 49 fF, and padriver-6.6 refuses a balun current that the budget cannot hold.
+     - The balun takes 1.75 mA and the pair 0.94 mA at tt, with 41 uA of bias. ``corbleed size`` prints each stage's current against the budget of 2800 uA and refuses a design whose predicted supply current exceeds it, and refuses a pair whose predicted input capacitance exceeds the design's input limit of 40 fF.
+     - The supply_current row, 2909 uA worst on the schematic and 2667 uA on the extracted layout, both at ff, 85 C, 1.32 V (commit 2fc6fb4). The pair's tail was raised from 80 to 100 units for the extracted chain gain, which leaves 91 uA of margin on the schematic. check-sizing of the driver in every ``make test`` holds each branch current within 10 % and each input capacitance within 10 % of the prediction. Unit tests padriver-6.4 and padriver-6.5 refuse a pair of about 59 fF and size one of about 49 fF, and padriver-6.6 refuses a balun current that the budget cannot hold.

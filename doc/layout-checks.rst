@@ -153,6 +153,49 @@ applied to a copy of commit 0aace45's tree, its layout was built and
      - LO mismatch 1.5 %, RF mismatch 33.1 %, coupling difference 0.356 fF
      - rf_cap_symmetry and lo_rf_coupling_symmetry
 
+PA driver
+---------
+
+The PA driver has the same guard ring row as the mixer, read by the same
+script from build/layout/padriver.gds, and a symmetry row of its own on its
+two inputs. Both run in ``signoff run signoff/padriver.toml``.
+
+``corbleed symmetry -c padriver`` reads the driver's extracted netlist as the
+mixer's reader does, sums the capacitance of INP and of INN to ground and to
+every other net, and prints their mean as ``in_cap_ff`` and the magnitude of
+their difference as ``in_cap_difference_ff``. The row input_cap_symmetry holds
+the difference to at most 1.0 fF.
+
+INP and INN load the mixer's RFP and RFN, so a difference between them moves
+the mixer's output halves apart as the rf_cap_symmetry row above describes.
+A capacitance C more on one output, with the mixer's load RL of 1501 ohm,
+changes that half's gain by 8.69 x wRL x wRLC / (1 + (wRLC)^2) dB per farad
+at 2.45 GHz, where wRL is 2.31e13 ohm/s. The factor wRLC / (1 + (wRLC)^2)
+never exceeds one half, so each fF moves the half by at most 0.100 dB
+whatever the output's own capacitance. 1.0 fF is therefore the difference
+that can move the halves by 0.1 dB, the mixer's criterion. Test symmetry-8.7
+runs benches/padriver/chain.sp on the schematic at tt with 1 fF more at INP
+and requires the halves to move by more than 0.05 dB and at most 0.1 dB. It
+moved them by 0.075 dB, from +0.212 to +0.137 dB on the schematic of commit
+e86477a.
+
+On the layout of commit 2fc6fb4, the extraction gave INP and INN a mean of
+4.81 fF and a difference of 0.069 fF. The ring check found the ring from
+(-55.49, 0.00) to (55.49, 162.03) um around 187 devices, with VSS at (-55.39,
+86.14) um.
+
+Two layout faults are planted in the driver. opened_gate_feed leaves the VB1
+end of the gate feed XRGP off its track, so that the gate of XM1P takes no
+bias, and LVS must catch it. input_stub runs an open stub of metal4 from the
+lead of INP up beside its input capacitor, which LVS cannot see, and the
+input symmetry row must catch it. On a faulted copy of commit 2fc6fb4,
+``signoff extract signoff/padriver.toml padriver`` and ``corbleed symmetry -c
+padriver`` on its netlist read a difference of 2.25 fF, and the sign-off run
+of commit 2fc6fb4 counted both faults as caught. A doubled input device on one side was not planted: LVS
+would catch it, but its gate sits behind the 220 fF input capacitor, and the
+input capacitance row would read about 26 fF (an estimate from the
+schematic's 14 fF), well inside its 50 fF.
+
 Kit rules
 ---------
 

@@ -46,7 +46,7 @@ Circuit
 -------
 
 The input pair XM1P and XM1N has an rppd load on each drain and a tail XMT of
-80 reference units, 0.75 mA. Its gates are fed their bias VB1 through 20 kohm
+100 reference units, 0.94 mA. Its gates are fed their bias VB1 through 20 kohm
 rppd bars. VB1 is a replica of one pair device at the pair's current density,
 carrying the reference, under an rppd lift of 0.3 V, so the pair's sources
 sit about the lift above VSS at every corner. The tail takes the finger of
@@ -129,7 +129,7 @@ tt, and the predicted X sits about 50 mV above the simulated one.
 does, then simulates it at tt: an operating point for the branch currents and
 benches/padriver/zin.sp for the gain and the input capacitance. Each current
 and each input capacitance must agree within 10 %, and the gain within 1 dB.
-At the design point of commit 80a0e49:
+At the design point of commit 2fc6fb4:
 
 .. list-table::
    :header-rows: 1
@@ -138,36 +138,41 @@ At the design point of commit 80a0e49:
      - Predicted
      - Simulated
    * - Tail XMT
-     - 752.5 uA
-     - 727.6 uA
+     - 941.7 uA
+     - 910.6 uA
    * - Each pair device
-     - 376.3 uA
-     - 363.8 uA
+     - 470.8 uA
+     - 455.3 uA
    * - Balun, XM5 and XM6
      - 1745.0 uA
      - 1697.1 uA
    * - Gain from the differential input to 50 ohm
-     - -5.88 dB
-     - -5.49 dB
+     - -5.06 dB
+     - -4.76 dB
    * - Input capacitance of INP
-     - 11.7 fF
-     - 11.3 fF
+     - 14.5 fF
+     - 13.9 fF
    * - Input capacitance of INN
-     - 13.8 fF
-     - 13.5 fF
+     - 17.1 fF
+     - 16.6 fF
    * - OUT S22
      - -14.8 dB
-     - -15.4 dB
+     - -15.5 dB
    * - Supply current
-     - 2538.7 uA
-     - 2466.6 uA
+     - 2727.9 uA
+     - 2649.6 uA
 
-``corbleed size`` gives each stage's current against the budget of 2700 uA:
-41 uA for the reference and the gate biases, 753 uA for the pair and
+``corbleed size`` gives each stage's current against the budget of 2800 uA:
+41 uA for the reference and the gate biases, 942 uA for the pair and
 1745 uA for the balun. The simulated S22 is that of the s22 bench at tt in
 reports/padriver-schematic.md. INN's capacitance is the larger. Its device
 drains into DP, which drives the follower's light gate and swings further
 than DN, which carries XM6's gate, so its Cgd takes a larger Miller share.
+
+The tail was 80 units (0.75 mA) up to commit e86477a. It was raised to 100,
+and the budget from 2700 to 2800 uA, because the extracted layout loads each
+pair drain with about 35 fF more than the schematic (see Sign-off), and more
+current in the pair gains back part of that.
 
 Testbenches
 -----------
@@ -217,12 +222,12 @@ row is read up to about 0.5 dB low, never high. tests/settled.test holds the
 difference between 0 and 0.7 dB on the schematic, and holds the chain
 bench's figures when its read window moves one IF period later.
 
-Results
--------
+Results on the schematic
+------------------------
 
 ``make padriver-schematic`` runs every bench on the schematic at the 17
 corners and writes reports/padriver-schematic.md. On the schematic of commit
-80a0e49 every row is met:
+2fc6fb4 every row is met:
 
 .. list-table::
    :header-rows: 1
@@ -234,44 +239,237 @@ corners and writes reports/padriver-schematic.md. On the schematic of commit
      - Margin
    * - Supply current
      - at most 3000 uA
-     - 2719 uA
+     - 2909 uA
      - ff, 85 C, 1.32 V
-     - 281 uA
+     - 91 uA
    * - Input capacitance, the larger side
      - at most 50 fF
-     - 14.2 fF
+     - 17.6 fF
      - ff, -40 C, 1.08 V
-     - 35.8 fF
+     - 32.4 fF
    * - OUT \|S22\|
      - at most -10 dB
-     - -13.2 dB
+     - -13.4 dB
      - ss, 85 C, 1.08 V, rppd wcs, MIM bcs
-     - 3.25 dB
+     - 3.37 dB
    * - Output 1 dB compression
      - at least -10 dBm
-     - -8.45 dBm
+     - -7.92 dBm
      - ff, 85 C, 1.08 V, rppd wcs, MIM bcs
-     - 1.55 dB
+     - 2.08 dB
    * - Chain power gain
      - at least 0 dB
-     - 3.65 dB
+     - 4.30 dB
      - ss, 85 C, 1.08 V, rppd bcs, MIM wcs
-     - 3.65 dB
+     - 4.30 dB
 
-The compression point binds. It is lowest at 1.08 V and 85 C with rppd at
-wcs, where the pair's loads drop the most and its drains come nearest its
-triode edge. A drop of 0.50 V put it at -8.96 dBm (commit 70a4c75), so the
-drop is 0.45 V. The driver's own area row waits for its layout, and until then
-every row is open in signoff/pending and held to the schematic by its
-``/schematic`` item.
+The compression point is lowest at 1.08 V and 85 C with rppd at wcs, where
+the pair's loads drop the most and its drains come nearest its triode edge.
+A drop of 0.50 V put it at -8.96 dBm (commit 70a4c75), so the drop is
+0.45 V.
+
+Layout
+------
+
+layout/padriver/ draws the driver in Magic Tcl from the sizes that
+``corbleed size design/padriver.tcl`` writes (build/netlist/padriver.sizes.tcl),
+with the drawing procedures that every block shares. ``make layout`` builds
+build/layout/padriver.gds beside the mixer's, and ``make lef`` writes its LEF
+abstract (LEF abstract, section PA driver). On commit 2fc6fb4 the ring
+measures 110.98 by 162.03 um (17982 um2), and the extraction reads the area
+as 18042 um2.
+
+The inputs enter at the bottom edge, the side that faces the mixer's RF pins
+when the driver sits above the mixer, and OUT leaves at the top. The drawing
+is mirrored about the vertical axis wherever the circuit allows. From the
+bottom up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Script
+     - Contents
+   * - Inputs
+     - padriver.tcl
+     - XCIP and XCIN on each side of the axis, their bottom plates on leads of
+       equal length down to INP and INN, and their top plates on risers to the
+       gate lanes
+   * - Input stage
+     - stage.tcl
+     - the pair as six units of one finger, XM1P and XM1N alternating with a
+       dummy at each end, its gate lanes crossing at the axis so that GP
+       leaves on the left and GN on the right, its drain lanes above the row,
+       and the tail XMT in five rows of 20 fingers. The cell is placed upside
+       down, so the gate lanes face the inputs and the drain lanes the balun.
+   * - Gate feeds, loads
+     - padriver.tcl
+     - XRGP and XRGN hang from the gate lanes beside the stage, and XRLN and
+       XRLP stand on the drain lanes, their VDD ends on one strap
+   * - Coupling capacitors
+     - padriver.tcl
+     - XC6 left and XC5 right above the stage, bottom plates on risers from
+       the drain lanes, top plates on risers to the balun's gate lanes
+   * - Balun
+     - balun.tcl
+     - XM6 left and XM5 right in one row over a tap strip, XRS above them as
+       five parallel bars, and the feeds XRG6 and XRG5 outside the output
+       capacitors
+   * - Outputs
+     - padriver.tcl
+     - XCO1 to XCO4 in two columns, their bottom plates joined on metal5 to X
+       and their top plates joined on TopMetal1 to OUT
+   * - References
+     - bias.tcl
+     - XMR1, XMR2, XMB0 with XMBP, and the PMOS row XMP1, XMP0 and XMP2, each
+       row with dummies, left of XC6, with XRB1 above them. The bypass
+       capacitors sit beside and below the stage.
+
+VDD, IBIAS, VB1 and VB2 run on metal4 buses inside the ring on the left, and
+VDD on one on the right. One substrate ring on VSS encloses the core, lined
+with metal1 on its sides. The ports are labelled on their metal at the edge:
+INP and INN on metal4 at the bottom, OUT on TopMetal1 at the top, VDD on
+metal3 at the right, IBIAS on metal3 and VSS on the ring's metal1 at the left.
+
+Some parts are drawn against the resistance that the RC extraction reads, not
+only the layout rules:
+
+- XM6's source current leaves on its lane of metal3 and on a TopMetal1 strap
+  above it to the ring, where the VSS port sits at the same height.
+- X and S5 reach XRS on wide risers with via arrays, and each strip of XRS
+  takes stubs straight down to the lane below it. Drawn as one bar of 20 um,
+  XRS read 9 and 5 ohm between its ends and their wiring, against its own
+  10 ohm, so it is drawn as five bars of 4 um in parallel, which LVS merges
+  into the netlist's one.
+- OUT runs on TopMetal1, because the 50 ohm port takes the output current
+  through it.
+
+Sign-off
+--------
+
+``signoff run signoff/padriver.toml`` checks DRC and LVS of the driver and
+of the mixer, extracts both with "rc" parasitics, runs every bench on the
+extracted netlists at the 17 corners, and reads the guard ring and the input
+symmetry from the layout and the extracted netlist (Layout checks, section
+PA driver).
+The chain bench takes the extracted mixer as the driver's source. The run
+of commit 2fc6fb4 passed DRC, LVS, the LEF and the rebuilt views, caught
+both planted faults, and gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extracted
+     - Corner of the extracted worst
+     - Margin
+   * - Supply current
+     - at most 3000 uA
+     - 2909 uA
+     - 2667 uA
+     - ff, 85 C, 1.32 V
+     - 333 uA
+   * - Input capacitance, the larger side
+     - at most 50 fF
+     - 17.6 fF
+     - 28.3 fF
+     - ff, -40 C, 1.32 V
+     - 21.7 fF
+   * - OUT \|S22\|
+     - at most -10 dB
+     - -13.4 dB
+     - -10.6 dB
+     - ss, 85 C, 1.08 V, rppd wcs, MIM bcs
+     - 0.58 dB
+   * - Output 1 dB compression
+     - at least -10 dBm
+     - -7.92 dBm
+     - -10.43 dBm
+     - ff, 85 C, 1.08 V, rppd wcs, MIM bcs
+     - -0.43 dB, missed
+   * - Chain power gain
+     - at least 0 dB
+     - 4.30 dB
+     - -1.78 dB
+     - ss, 85 C, 1.08 V, rppd bcs, MIM wcs
+     - -1.78 dB, missed
+   * - Core area
+     - at most 20000 um2
+     -
+     - 18042 um2
+     -
+     - 1958 um2
+   * - Guard ring
+     - 1
+     -
+     - 1
+     -
+     - met
+   * - Difference of INP and INN
+     - at most 1.0 fF
+     -
+     - 0.069 fF
+     -
+     - 0.93 fF
+
+The stretch rows read a 2LO level of -12.9 to -7.2 dBc and an image of +2.7
+to +3.1 dBc over the corners. The two missed rows stay open in
+signoff/pending with these figures. ``corbleed datasheet -c padriver`` (in
+``make datasheet``) gives every row before and after extraction in
+doc/datasheet-padriver.md, from the same two runs.
+
+``make crossings`` also runs the driver's benches at the six corners of
+signoff/padriver_crossings.toml, which the 17 corners leave out, and
+reports/crossings.md gives them. On the extracted layout of commit 2fc6fb4
+the supply current, the input capacitance and S22 are met at all six. The
+compression point misses at three, worst -10.32 dBm at ff, 85 C, 1.08 V with
+rppd and MIM at wcs, and the chain gain at one, -0.96 dB at ff, 85 C, 1.08 V
+with both at bcs, which is not below the worst of the 17 corners.
+
+The extraction costs the driver 3.6 dB of gain at tt. An AC run of
+benches/padriver/zin.sp at tt on the schematic and on the extracted netlist
+of commit 2fc6fb4, printing the internal nodes, gave the loss stage by stage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - From, to
+     - Loss
+     - Cause
+   * - Inputs to the pair's drains
+     - 2.5 dB
+     - The drain lanes, loads, risers and the coupling capacitors' bottom
+       plates add about 18 fF to each drain, and the balun's gate, which sits
+       behind 940 fF, about 18 fF more. The drains' pole falls near 2.45 GHz.
+   * - Drains to S5
+     - 0.6 dB
+     - G5's riser, lane and feed load the coupling
+   * - S5 to X
+     - 0.2 dB
+     - 26.6 mV across XRS and its wiring at rest, against 17.0 mV on the
+       schematic
+   * - X to OUT
+     - 0.4 dB
+     - the output capacitors' bottom plates, 61 fF from X to the substrate
+
+An operating point of the same two netlists at tt gave a supply current of
+2423 uA against 2650 uA. The extraction puts XM6's sources 9.2 mV above the
+VSS port, through about 28 ohm between each source strip and its lane, which
+takes about 230 uA from the balun and costs the compression point. The
+figures of the two misses depend on these parasitics, so closing them needs
+a driver that keeps its gain with 35 fF more on the pair's drains, such as a
+lower load with more pair current, and a balun that carries more current
+within the supply row. That redesign was not made in issue 24.
 
 The chain beside the paper
 --------------------------
 
 The paper's Table 2 gives its mixer with its output balun, at 3 V and with
 on-chip inductors, from -30 dBm of IF at 350 MHz. The chain here is the
-mixer of this project with the driver, at 1.2 V without inductors, on the
-schematic of commit 80a0e49 at tt.
+mixer of this project with the driver, at 1.2 V without inductors, from the
+runs of commit 2fc6fb4 on the schematic and on the extracted layouts.
 
 .. list-table::
    :header-rows: 1
@@ -279,28 +477,32 @@ schematic of commit 80a0e49 at tt.
    * - Figure
      - Paper, simulated
      - Paper, measured
-     - This chain at tt
-     - This chain, worst corner
+     - This chain at tt, schematic
+     - This chain at tt, extracted
+     - Worst corner, extracted
    * - Current of the output stage
      - 4.52 mA
      - 4.9 mA
-     - 2.47 mA, bias and pair included
-     - 2.72 mA
+     - 2.65 mA, bias and pair included
+     - 2.42 mA
+     - 2.67 mA
    * - Conversion gain to 50 ohm
      - 11.85 dB
      - 12.17 dB
-     - 8.27 dB
-     - 3.65 dB
+     - 8.89 dB
+     - 2.35 dB
+     - -1.78 dB
    * - Image at 1.75 GHz against the wanted tone
      - -6.95 dBc
      - -6.67 dBc
-     - +1.72 dBc
-     - +1.90 dBc
+     - +1.50 dBc
+     - +2.96 dBc
+     - +3.08 dBc
 
 The paper's image figures are its image power less its RF power. The image
 here stands above the wanted tone, because the mixer's output pole lies near
 1.5 GHz without an inductive load, so its gain at 1.75 GHz exceeds that at
 2.45 GHz, and the driver passes both alike. The driver's output compression
-point (-6.6 dBm at tt) is that of the driver alone, and the paper's
+point (-5.9 dBm at tt on the schematic, -8.9 dBm extracted) is that of the driver alone, and the paper's
 P1dB(out) of +1.15 dBm is that of its whole mixer at 3 V, so the two are not
 compared.

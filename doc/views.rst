@@ -95,7 +95,7 @@ Placing it
 The check
 ---------
 
-``tclsh views/check_symbol.tcl [-s SYMBOL] [-c SCHEMATIC] [-n NETLIST] [-o FOLDER]``
+``tclsh views/check_symbol.tcl [-s SYMBOL] [-c SCHEMATIC] [-n NETLIST] [-o FOLDER] [-k CELL]``
 netlists a schematic that places the symbol (default
 tests/cases/symbol_top.sch) with xschem in batch mode, with the kit's
 xschemrc, ``PDK=ihp-sg13g2`` and the folder of SYMBOL (default
@@ -128,6 +128,14 @@ on any of these, each with a ``symbol: error:`` line that names it:
 
 A pin whose labelled wire does not reach it gets a net that no label names,
 which fails as a miss.
+
+The PA driver's symbol views/padriver.sym is checked the same way, with
+``-s views/padriver.sym -c tests/cases/symbol_padriver.sch -n
+netlist/padriver.spice -k padriver``. It takes INP and INN on the left, gives
+OUT on the right, and has VDD and IBIAS on top and VSS at the bottom. CELL
+(default mixer) names the subcircuit that the check looks for. Tests
+symbol-5.1 and symbol-5.2 check it, and a copy with INP and INN in each
+other's place, which must fail on both nodes.
 
 tests/symbol.test runs the check on the symbol, which must pass, and on
 copies that it writes into its scratch folder, whose first line says that

@@ -116,7 +116,6 @@ proc driver::draw {design} {
     variable ring_width
     variable left_buses
     variable right_buses
-    set space $draw::space
 
     # Build the groups
     set stage [stage::draw $design]
@@ -322,9 +321,8 @@ proc driver::draw {design} {
     draw::via_at 2 [expr {-$x_ring - 0.6}] $y_vss 0.8 [expr {$v_height - 0.2}]
     draw::via_at 1 [expr {-$x_ring - 0.6}] $y_vss 0.8 [expr {$v_height - 0.2}]
 
-    # Carry the same current on a TopMetal1 strap over the lane, which has
-    # a twentieth of the lane's resistance, stacked onto the lane over XM6
-    # and onto the ring at its end
+    # Carry the same current on a TopMetal1 strap over the lane, stacked
+    # onto the lane over XM6 and onto the ring at its end
     set x_six [dict get $balun x6]
     set span [expr {2 * [dict get $balun end] - 2.0}]
     draw::via_at 3 $x_six $y_vss $span [expr {$v_height - 0.2}]

@@ -25,7 +25,7 @@ The LO buffer (cell lobuf) turns a single-ended LO at LOIN into the differential
 
 ## The PA driver
 
-The PA driver (cell padriver) turns the mixer's differential 2.45 GHz output into a single-ended 50 ohm port. A small NMOS differential pair takes RFP and RFN and drives the common-drain common-source balun of the paper's Fig. 2 (M5 and M6 with the series resistor at the source of M5), which drives OUT through a coupling capacitor. The pair keeps each mixer output's load near 14 fF, far within the 50 fF that the mixer's rows assume. design/padriver.tcl holds its design inputs, `corbleed size design/padriver.tcl` sizes it and writes netlist/padriver.spice with the predicted current of each stage against the budget, and signoff/padriver.toml signs it off with the mixer as its source. doc/padriver.rst describes it, and reports/padriver-schematic.md gives every row on the schematic. Its layout is not drawn yet, so its rows are open in signoff/pending and held to the schematic.
+The PA driver (cell padriver) turns the mixer's differential 2.45 GHz output into a single-ended 50 ohm port. A small NMOS differential pair takes RFP and RFN and drives the common-drain common-source balun of the paper's Fig. 2 (M5 and M6 with the series resistor at the source of M5), which drives OUT through a coupling capacitor. The pair keeps each mixer output's load at 28 fF or less on the extracted layout, within the 50 fF that the mixer's rows assume. design/padriver.tcl holds its design inputs, `corbleed size design/padriver.tcl` sizes it and writes netlist/padriver.spice with the predicted current of each stage against the budget, layout/padriver/ draws it, and signoff/padriver.toml signs it off on the extracted layout with the extracted mixer as its source. doc/padriver.rst describes it and its sign-off, and reports/padriver-schematic.md gives every row on the schematic. On the extracted layout of commit 2fc6fb4 the driver meets its supply, input capacitance, S22, area, guard ring and input symmetry rows. Its output compression point (-10.43 dBm) and the chain gain (-1.78 dB) miss, because the layout adds about 35 fF to each pair drain, and both stay open in signoff/pending.
 
 ## Sizing
 
@@ -73,13 +73,13 @@ You need Tcl 8.6 with tcllib, ngspice, Magic, netgen, KLayout, xschem, OpenVAF, 
     make model         # compile the Verilog-A model views/mixer.va with OpenVAF
     make model-check   # compare the model with the last whole sign-off run at tt
     make model-fit     # fit the model's parameters to the last whole sign-off run
-    make lef           # write the LEF abstract of the mixer with Magic to build/lef/mixer.lef, committed as views/mixer.lef
-    make datasheet     # run the benches on the schematic and write doc/datasheet.md with the last whole sign-off run (outside CI)
+    make lef           # write the LEF abstracts of the mixer and the PA driver with Magic to build/lef/, committed as views/mixer.lef and views/padriver.lef
+    make datasheet     # run the benches on the schematic and write doc/datasheet.md and doc/datasheet-padriver.md with the last whole sign-off runs (outside CI)
     make -j6 noise-study  # run the noise study and write reports/noise-figure.md
     make sweep         # run the bleed sweep and write reports/bleed-sweep.md
     make lobuf-schematic  # run the LO buffer's benches on the schematic and write reports/lobuf-schematic.md
     make padriver-schematic  # run the PA driver's benches on the schematic and write reports/padriver-schematic.md
-    make crossings     # run the corner crossing study and write reports/crossings.md
+    make crossings     # run the corner crossing studies of the mixer and the PA driver and write reports/crossings.md
     make charts        # draw the gm/ID charts of the device tables
 
 `make test` fails on any unit test that fails, except a listed miss of tests/misses.txt, which it prints with its reason.
@@ -89,16 +89,16 @@ The netlist is committed as netlist/mixer.spice, and sign-off holds it equal to 
     corbleed/corbleed size DESIGN [-t FOLDER] [-o FILE]
     corbleed/corbleed check-sizing DESIGN [-t FOLDER] [-b BENCH] [-o FILE]
     corbleed/corbleed sweep DESIGN [-t FOLDER] [-b BENCH] [-o FILE]
-    corbleed/corbleed crossings [-c CONFIG] [-v VALUES] [-o FILE]
+    corbleed/corbleed crossings [-c CONFIG] [-v VALUES] [-d CONFIG] [-e VALUES] [-o FILE]
     corbleed/corbleed schematic-report -c CONFIG [-v VALUES] [-t TITLE] [-r COMMIT] [-o FILE]
     corbleed/corbleed noise [-n NETLIST] [-e HEADER] [-o FOLDER] [-s SAMPLES]
     corbleed/corbleed noise-check [-n NETLIST] [-o FOLDER] [-s SAMPLES]
     corbleed/corbleed noise-report [-f FOLDER] [-c LOG] [-r COMMIT] [-o FILE]
-    corbleed/corbleed symmetry [-n NETLIST]
+    corbleed/corbleed symmetry [-n NETLIST] [-c CELL]
     corbleed/corbleed model-fit [-v VALUES] [-n NETLIST] [-m MODEL] [-r RUN]
     corbleed/corbleed model-compile [-m MODEL] [-o OSDI]
     corbleed/corbleed model-check [-m OSDI] [-v VALUES] [-n NETLIST] [-b FOLDER] [-o FOLDER]
-    corbleed/corbleed datasheet [-s FOLDER] [-w FOLDER] [-r COMMIT] [-o FILE]
+    corbleed/corbleed datasheet [-c CELL] [-s FOLDER] [-w FOLDER] [-r COMMIT] [-o FILE]
     corbleed/corbleed tables [-o FOLDER]
     corbleed/corbleed check-tables [-t FOLDER] [-p FILE] [-d TABLES]
     corbleed/corbleed charts [-t FOLDER] [-o FOLDER]
@@ -178,7 +178,7 @@ The transient testbenches must read a settled record. Each of them is run on the
 
 LVS cannot see the substrate guard ring, because the substrate is VSS with or without it, so the guard_ring row reads the layout. The ring must be one closed loop of substrate tap (Activ under pSD, outside the n-well) that encloses every transistor gate, rppd body and cmim plate. It must have a contact within 1 um of every point and metal1 over its whole area, and the VSS label must sit on that metal1. The check prints the ring it found or the condition that failed, with coordinates, before its figure. A layout that is missing, is not GDS or has no top cell makes it exit 1. The number of devices inside the ring must also equal the number of kit devices in the extracted netlist that `signoff` hands the bench, which holds the layout that was read to the circuit that was signed off.
 
-`make crossings` runs dc, gain and s11 on the extracted block at the corners that the specification's ranges allow beyond its 13 corners, with `signoff sim signoff/crossings.toml`. These are slow and cold (ss, -40 C, 1.08 V and 1.32 V), fast and hot at the low supply (ff, 85 C, 1.08 V), and rppd and MIM each at their bcs and wcs corners against ss at 1.08 V and ff at 1.32 V at both temperatures. `corbleed crossings` then writes reports/crossings.md, with every figure and its margin. The study stays out of CI.
+`make crossings` runs dc, gain and s11 on the extracted block at the corners that the specification's ranges allow beyond its 13 corners, with `signoff sim signoff/crossings.toml`. These are slow and cold (ss, -40 C, 1.08 V and 1.32 V), fast and hot at the low supply (ff, 85 C, 1.08 V), and rppd and MIM each at their bcs and wcs corners against ss at 1.08 V and ff at 1.32 V at both temperatures. `corbleed crossings` then writes reports/crossings.md, with every figure and its margin. `make crossings` also runs every bench of the PA driver on its extracted layout at the six corners of signoff/padriver_crossings.toml, ss at -40 C at either supply and ff at 85 C and 1.08 V with rppd and MIM both at bcs or both at wcs, which the driver's 17 corners leave out, and reports/crossings.md gives them in a part of their own. The study stays out of CI.
 
 Sign-off also plants each fault of tests/faults/ in a copy of the project and requires it to be caught.
 

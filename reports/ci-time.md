@@ -45,3 +45,13 @@ Split into four records, the noise figure keeps its record length (65536 samples
 ## Room for the new blocks
 
 Of the 100 CPU-minutes, the mixer and the shared stages now take 37.5 to 49 minutes, depending on the machine's load and the number of cores. The LO buffer's budget is 18 CPU-minutes, the PA driver's 10 and the hv mixer's 20, 48 in all.
+
+## PA driver sign-off
+
+The driver's first extracted sign-off was timed with `/usr/bin/time -v` around `signoff run signoff/padriver.toml`, held to two cores with `taskset -c 2,3` while other runs loaded the rest of the machine. The CPU time is user and system time of the run and its children. The run extracts the driver and the mixer with "rc", simulates every bench of the driver on the extracted netlists at the 17 corners, the chain bench with the extracted mixer as its source, and plants both faults.
+
+| Run | What it held | CPU | Wall | Budget |
+|---|---|---|---|---|
+| On the layout and configuration of 2fc6fb4 | every row, the LEF, the rebuilt views and both faults | 13.1 min | 6.6 min | 10 min |
+
+The spec stage took 390 s of wall time, DRC 17 s, LVS and extraction 9 s and the two faults 8 s. Two runs on earlier drafts of the same layout, before the commit, took 10.8 CPU-minutes without the faults and 11.5 with them. The sign-off is over its budget by about 3 CPU-minutes. Nothing was dropped to save time.

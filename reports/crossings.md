@@ -2,30 +2,46 @@
 
 # Corner crossings
 
-This report was written by `corbleed crossings` from `signoff sim signoff/crossings.toml dc gain s11` on commit f20c4b4, whose values are build/signoff/crossings/spec/values.csv. Each cell gives the figure on the extracted netlist, and for a row with a limit its margin in brackets, positive when the row is met. The first three corners are the specification's crossings of slow and cold and of fast and hot at the low supply. The others set rppd (res) and MIM (cap) to their bcs and wcs corners, against ss at 1.08 V and ff at 1.32 V at -40 C and 85 C.
+This report was written by `corbleed crossings` from `signoff sim signoff/crossings.toml dc gain s11` on commit 2fc6fb4, whose values are build/signoff/crossings/spec/values.csv. Each cell gives the figure on the extracted netlist, and for a row with a limit its margin in brackets, positive when the row is met. The first three corners are the specification's crossings of slow and cold and of fast and hot at the low supply. The others set rppd (res) and MIM (cap) to their bcs and wcs corners, against ss at 1.08 V and ff at 1.32 V at -40 C and 85 C.
 
 | Corner | supply_current (uA, at most 800) | conversion_gain (dB, at least 0) | if_s11 (dB, at most -10) | image_level (dBc, no limit) | lo2_level (mV, no limit) | if_pin_bias (mV, no limit) |
 |---|---|---|---|---|---|---|
-| ss_cold_low | 578.4 (+222) | 5.675 (+5.67) | -13.08 (+3.08) | 1.901 | 0.1474 | 453 |
-| ss_cold_high | 592.4 (+208) | 6.215 (+6.22) | -13.07 (+3.07) | 1.975 | 0.166 | 453.2 |
-| ff_hot_low | 600.7 (+199) | 3.408 (+3.41) | -12.91 (+2.91) | 1.901 | 0.1375 | 348.5 |
-| ss_cold_low_res_bcs_cap_bcs | 578.7 (+221) | 5.621 (+5.62) | -13.01 (+3.01) | 1.828 | 0.1607 | 453 |
-| ss_cold_low_res_bcs_cap_wcs | 578.7 (+221) | 5.681 (+5.68) | -12.97 (+2.97) | 1.829 | 0.1604 | 453 |
-| ss_cold_low_res_wcs_cap_bcs | 578.1 (+222) | 5.554 (+5.55) | -13.06 (+3.06) | 1.944 | 0.1342 | 453 |
-| ss_cold_low_res_wcs_cap_wcs | 578.1 (+222) | 5.617 (+5.62) | -13.01 (+3.01) | 1.944 | 0.134 | 453 |
-| ss_hot_low_res_bcs_cap_bcs | 594.5 (+206) | 2.858 (+2.86) | -13.09 (+3.09) | 1.813 | 0.1387 | 431.5 |
-| ss_hot_low_res_bcs_cap_wcs | 594.5 (+206) | 2.923 (+2.92) | -13.05 (+3.05) | 1.813 | 0.1385 | 431.5 |
-| ss_hot_low_res_wcs_cap_bcs | 593.8 (+206) | 2.883 (+2.88) | -13.24 (+3.24) | 1.932 | 0.1191 | 431.5 |
-| ss_hot_low_res_wcs_cap_wcs | 593.8 (+206) | 2.95 (+2.95) | -13.19 (+3.19) | 1.933 | 0.119 | 431.5 |
-| ff_cold_high_res_bcs_cap_bcs | 596.9 (+203) | 6.292 (+6.29) | -12.71 (+2.71) | 1.87 | 0.1735 | 371.4 |
-| ff_cold_high_res_bcs_cap_wcs | 596.9 (+203) | 6.356 (+6.36) | -12.67 (+2.67) | 1.871 | 0.1732 | 371.4 |
-| ff_cold_high_res_wcs_cap_bcs | 596.4 (+204) | 6.58 (+6.58) | -12.77 (+2.77) | 2.048 | 0.1595 | 371.4 |
-| ff_cold_high_res_wcs_cap_wcs | 596.4 (+204) | 6.644 (+6.64) | -12.73 (+2.73) | 2.048 | 0.1592 | 371.4 |
-| ff_hot_high_res_bcs_cap_bcs | 607.4 (+193) | 3.464 (+3.46) | -12.79 (+2.79) | 1.868 | 0.1489 | 348.6 |
-| ff_hot_high_res_bcs_cap_wcs | 607.4 (+193) | 3.533 (+3.53) | -12.75 (+2.75) | 1.868 | 0.1486 | 348.6 |
-| ff_hot_high_res_wcs_cap_bcs | 606.8 (+193) | 3.756 (+3.76) | -12.95 (+2.95) | 2.039 | 0.1371 | 348.6 |
-| ff_hot_high_res_wcs_cap_wcs | 606.8 (+193) | 3.825 (+3.83) | -12.91 (+2.91) | 2.039 | 0.137 | 348.6 |
+| ss_cold_low | 578.4 (+222) | 5.675 (+5.67) | -13.08 (+3.08) | 1.901 | 0.1463 | 453 |
+| ss_cold_high | 592.4 (+208) | 6.215 (+6.22) | -13.07 (+3.07) | 1.975 | 0.1646 | 453.2 |
+| ff_hot_low | 600.7 (+199) | 3.408 (+3.41) | -12.91 (+2.91) | 1.901 | 0.1365 | 348.5 |
+| ss_cold_low_res_bcs_cap_bcs | 578.7 (+221) | 5.621 (+5.62) | -13.01 (+3.01) | 1.828 | 0.1594 | 453 |
+| ss_cold_low_res_bcs_cap_wcs | 578.7 (+221) | 5.681 (+5.68) | -12.97 (+2.97) | 1.829 | 0.1591 | 453 |
+| ss_cold_low_res_wcs_cap_bcs | 578.1 (+222) | 5.554 (+5.55) | -13.06 (+3.06) | 1.944 | 0.1333 | 453 |
+| ss_cold_low_res_wcs_cap_wcs | 578.1 (+222) | 5.617 (+5.62) | -13.01 (+3.01) | 1.944 | 0.1331 | 453 |
+| ss_hot_low_res_bcs_cap_bcs | 594.5 (+206) | 2.858 (+2.86) | -13.09 (+3.09) | 1.813 | 0.1376 | 431.5 |
+| ss_hot_low_res_bcs_cap_wcs | 594.5 (+206) | 2.923 (+2.92) | -13.05 (+3.05) | 1.813 | 0.1375 | 431.5 |
+| ss_hot_low_res_wcs_cap_bcs | 593.8 (+206) | 2.883 (+2.88) | -13.24 (+3.24) | 1.932 | 0.1185 | 431.5 |
+| ss_hot_low_res_wcs_cap_wcs | 593.8 (+206) | 2.95 (+2.95) | -13.19 (+3.19) | 1.933 | 0.1184 | 431.5 |
+| ff_cold_high_res_bcs_cap_bcs | 596.9 (+203) | 6.293 (+6.29) | -12.71 (+2.71) | 1.87 | 0.1719 | 371.4 |
+| ff_cold_high_res_bcs_cap_wcs | 596.9 (+203) | 6.356 (+6.36) | -12.67 (+2.67) | 1.871 | 0.1717 | 371.4 |
+| ff_cold_high_res_wcs_cap_bcs | 596.4 (+204) | 6.58 (+6.58) | -12.77 (+2.77) | 2.048 | 0.1582 | 371.4 |
+| ff_cold_high_res_wcs_cap_wcs | 596.4 (+204) | 6.644 (+6.64) | -12.73 (+2.73) | 2.048 | 0.1579 | 371.4 |
+| ff_hot_high_res_bcs_cap_bcs | 607.4 (+193) | 3.464 (+3.46) | -12.79 (+2.79) | 1.868 | 0.1476 | 348.6 |
+| ff_hot_high_res_bcs_cap_wcs | 607.4 (+193) | 3.533 (+3.53) | -12.75 (+2.75) | 1.868 | 0.1473 | 348.6 |
+| ff_hot_high_res_wcs_cap_bcs | 606.8 (+193) | 3.756 (+3.76) | -12.95 (+2.95) | 2.039 | 0.1361 | 348.6 |
+| ff_hot_high_res_wcs_cap_wcs | 606.8 (+193) | 3.825 (+3.83) | -12.91 (+2.91) | 2.039 | 0.1361 | 348.6 |
+
+## PA driver
+
+The driver's part comes from `signoff sim signoff/padriver_crossings.toml dc zin s22 p1db chain` on commit 2fc6fb4, whose values are build/signoff/padriver_crossings/spec/values.csv. Each corner is ss at -40 C at either supply, or ff at 85 C and 1.08 V, with rppd and MIM both at bcs or both at wcs, which the driver's 17 corners leave out. Every figure is from the extracted driver, with the extracted mixer as its source in the chain bench.
+
+| Corner | supply_current (uA, at most 3000) | input_capacitance (fF, at most 50) | output_s22 (dB, at most -10) | output_p1db (dBm, at least -10) | chain_power_gain (dB, at least 0) |
+|---|---|---|---|---|---|
+| ss_cold_low_res_bcs_cap_bcs | 2142 (+858) | 27.49 (+22.5) | -11.44 (+1.44) | -10.22 (-0.217) | 2.196 (+2.2) |
+| ss_cold_low_res_wcs_cap_wcs | 2147 (+853) | 27.94 (+22.1) | -11.74 (+1.74) | -9.843 (+0.157) | 3.303 (+3.3) |
+| ss_cold_high_res_bcs_cap_bcs | 2472 (+528) | 27.59 (+22.4) | -12.27 (+2.27) | -8.594 (+1.41) | 3.892 (+3.89) |
+| ss_cold_high_res_wcs_cap_wcs | 2487 (+513) | 28.09 (+21.9) | -12.67 (+2.67) | -8.004 (+2) | 5.533 (+5.53) |
+| ff_hot_low_res_bcs_cap_bcs | 2355 (+645) | 27.38 (+22.6) | -11.1 (+1.1) | -10.04 (-0.0404) | -0.9568 (-0.957) |
+| ff_hot_low_res_wcs_cap_wcs | 2378 (+622) | 27.94 (+22.1) | -11.38 (+1.38) | -10.32 (-0.323) | 0.5695 (+0.569) |
 
 ## Misses
 
-Every row with a limit is met at every corner of the study.
+- PA driver output_p1db at ss_cold_low_res_bcs_cap_bcs: -10.22 dBm, 0.217 past its limit
+- PA driver output_p1db at ff_hot_low_res_bcs_cap_bcs: -10.04 dBm, 0.0404 past its limit
+- PA driver chain_power_gain at ff_hot_low_res_bcs_cap_bcs: -0.9568 dB, 0.957 past its limit
+- PA driver output_p1db at ff_hot_low_res_wcs_cap_wcs: -10.32 dBm, 0.323 past its limit

@@ -2,18 +2,20 @@
 
 # PA driver on the schematic
 
-This report was written by `corbleed schematic-report` from `signoff sim signoff/padriver.toml --schematic` on commit 80a0e49, whose values are build/signoff/padriver-schematic/spec/values.csv. Every figure is from the schematic netlists of the cells that the configuration holds, at the corners of its specification, and a row with samples draws them at tt. A margin is positive when the row is met.
+This report was written by `corbleed schematic-report` from `signoff sim signoff/padriver.toml --schematic` on commit 2fc6fb4, whose values are build/signoff/padriver-schematic/spec/values.csv. Every figure is from the schematic netlists of the cells that the configuration holds, at the corners of its specification, and a row with samples draws them at tt. A margin is positive when the row is met.
 
 | Row | Limit | Unit | Worst | Where | Margin |
 |---|---|---|---|---|---|
-| supply_current | at most 3000 | uA | 2719 | ff_hot_high | +281 |
-| input_capacitance | at most 50 | fF | 14.19 | ff_cold_low | +35.8 |
-| output_s22 | at most -10 | dB | -13.25 | ss_hot_low_res_wcs_cap_bcs | +3.25 |
-| output_p1db | at least -10 | dBm | -8.452 | ff_hot_low_res_wcs_cap_bcs | +1.55 |
-| chain_power_gain | at least 0 | dB | 3.651 | ss_hot_low_res_bcs_cap_wcs | +3.65 |
+| supply_current | at most 3000 | uA | 2909 | ff_hot_high | +91.2 |
+| input_capacitance | at most 50 | fF | 17.58 | ff_cold_low | +32.4 |
+| output_s22 | at most -10 | dB | -13.37 | ss_hot_low_res_wcs_cap_bcs | +3.37 |
+| output_p1db | at least -10 | dBm | -7.922 | ff_hot_low_res_wcs_cap_bcs | +2.08 |
+| chain_power_gain | at least 0 | dB | 4.297 | ss_hot_low_res_bcs_cap_wcs | +4.3 |
 | core_area | at most 20000 | um2 | not measured on the schematic | | |
-| chain_lo2_level | no limit | dBc | -10.02 | ss_hot_low_res_bcs_cap_wcs |  |
-| chain_image_level | no limit | dBc | 1.896 | ss_hot_low_res_wcs_cap_bcs |  |
+| chain_lo2_level | no limit | dBc | -9.591 | ss_hot_low_res_bcs_cap_wcs |  |
+| chain_image_level | no limit | dBc | 1.641 | ss_cold_low |  |
+| guard_ring | at least 1 |  | not measured on the schematic | | |
+| input_cap_symmetry | at most 1.0 | fF | not measured on the schematic | | |
 
 ## Every corner
 
@@ -21,23 +23,23 @@ Each cell gives the figure and, in brackets, its margin.
 
 | Corner | supply_current (uA) | input_capacitance (fF) | output_s22 (dB) | output_p1db (dBm) | chain_power_gain (dB) | chain_lo2_level (dBc) | chain_image_level (dBc) |
 |---|---|---|---|---|---|---|---|
-| tt | 2467 (+533) | 13.46 (+36.5) | -15.38 (+5.38) | -6.577 (+3.42) | 8.267 (+8.27) | -14.89 | 1.716 |
-| tt_cold_low | 2226 (+774) | 13.78 (+36.2) | -14.95 (+4.95) | -7.547 (+2.45) | 9.097 (+9.1) | -15.43 | 1.858 |
-| tt_cold_high | 2581 (+419) | 13.82 (+36.2) | -16.59 (+6.59) | -5.701 (+4.3) | 11.04 (+11) | -17.21 | 1.775 |
-| tt_hot_low | 2312 (+688) | 12.94 (+37.1) | -13.9 (+3.9) | -8.142 (+1.86) | 5.104 (+5.1) | -11.73 | 1.681 |
-| tt_hot_high | 2661 (+339) | 13.01 (+37) | -15.2 (+5.2) | -5.951 (+4.05) | 6.856 (+6.86) | -13.69 | 1.703 |
-| ss_cold_low | 2185 (+815) | 13.43 (+36.6) | -15 (+5) | -7.858 (+2.14) | 8.736 (+8.74) | -14.72 | 1.888 |
-| ss_cold_high | 2557 (+443) | 13.57 (+36.4) | -16.64 (+6.64) | -5.722 (+4.28) | 10.91 (+10.9) | -16.97 | 1.759 |
-| ss_hot_low | 2239 (+761) | 12.56 (+37.4) | -13.61 (+3.61) | -8.305 (+1.7) | 4.504 (+4.5) | -10.88 | 1.726 |
-| ss_hot_high | 2609 (+391) | 12.74 (+37.3) | -14.9 (+4.9) | -6.04 (+3.96) | 6.535 (+6.54) | -13.45 | 1.692 |
-| ff_cold_low | 2289 (+711) | 14.19 (+35.8) | -15.34 (+5.34) | -7.288 (+2.71) | 9.69 (+9.69) | -15.98 | 1.825 |
-| ff_cold_high | 2630 (+370) | 14.17 (+35.8) | -16.9 (+6.9) | -5.556 (+4.44) | 11.4 (+11.4) | -17.49 | 1.797 |
-| ff_hot_low | 2389 (+611) | 13.33 (+36.7) | -14.37 (+4.37) | -8.045 (+1.95) | 5.707 (+5.71) | -12.4 | 1.653 |
-| ff_hot_high | 2719 (+281) | 13.33 (+36.7) | -15.64 (+5.64) | -5.879 (+4.12) | 7.274 (+7.27) | -13.93 | 1.723 |
-| ss_hot_low_res_bcs_cap_wcs | 2232 (+768) | 12.46 (+37.5) | -13.96 (+3.96) | -8.393 (+1.61) | 3.651 (+3.65) | -10.02 | 1.526 |
-| ss_hot_low_res_wcs_cap_bcs | 2243 (+757) | 12.62 (+37.4) | -13.25 (+3.25) | -8.377 (+1.62) | 5.077 (+5.08) | -11.66 | 1.896 |
-| ff_hot_low_res_bcs_cap_wcs | 2375 (+625) | 13.17 (+36.8) | -14.75 (+4.75) | -7.921 (+2.08) | 4.755 (+4.76) | -11.25 | 1.508 |
-| ff_hot_low_res_wcs_cap_bcs | 2398 (+602) | 13.45 (+36.6) | -13.97 (+3.97) | -8.452 (+1.55) | 6.316 (+6.32) | -13.36 | 1.732 |
+| tt | 2650 (+350) | 16.59 (+33.4) | -15.49 (+5.49) | -5.863 (+4.14) | 8.888 (+8.89) | -14.19 | 1.499 |
+| tt_cold_low | 2401 (+599) | 17.04 (+33) | -15.09 (+5.09) | -6.978 (+3.02) | 9.755 (+9.76) | -14.7 | 1.616 |
+| tt_cold_high | 2763 (+237) | 17.11 (+32.9) | -16.69 (+6.69) | -4.838 (+5.16) | 11.67 (+11.7) | -16.28 | 1.561 |
+| tt_hot_low | 2490 (+510) | 15.9 (+34.1) | -14.02 (+4.02) | -7.58 (+2.42) | 5.748 (+5.75) | -11.21 | 1.448 |
+| tt_hot_high | 2848 (+152) | 16.01 (+34) | -15.33 (+5.33) | -5.173 (+4.83) | 7.457 (+7.46) | -13.06 | 1.491 |
+| ss_cold_low | 2355 (+645) | 16.59 (+33.4) | -15.15 (+5.15) | -7.377 (+2.62) | 9.392 (+9.39) | -14.03 | 1.641 |
+| ss_cold_high | 2736 (+264) | 16.76 (+33.2) | -16.75 (+6.75) | -4.942 (+5.06) | 11.53 (+11.5) | -16.07 | 1.545 |
+| ss_hot_low | 2410 (+590) | 15.4 (+34.6) | -13.74 (+3.74) | -7.779 (+2.22) | 5.165 (+5.16) | -10.39 | 1.487 |
+| ss_hot_high | 2794 (+206) | 15.64 (+34.4) | -15.04 (+5.04) | -5.319 (+4.68) | 7.125 (+7.13) | -12.81 | 1.482 |
+| ff_cold_low | 2469 (+531) | 17.58 (+32.4) | -15.47 (+5.47) | -6.666 (+3.33) | 10.35 (+10.3) | -15.21 | 1.588 |
+| ff_cold_high | 2815 (+185) | 17.58 (+32.4) | -17 (+7) | -4.657 (+5.34) | 12.04 (+12) | -16.54 | 1.583 |
+| ff_hot_low | 2572 (+428) | 16.4 (+33.6) | -14.49 (+4.49) | -7.471 (+2.53) | 6.342 (+6.34) | -11.87 | 1.426 |
+| ff_hot_high | 2909 (+91.2) | 16.43 (+33.6) | -15.76 (+5.76) | -5.053 (+4.95) | 7.879 (+7.88) | -13.29 | 1.509 |
+| ss_hot_low_res_bcs_cap_wcs | 2402 (+598) | 15.21 (+34.8) | -14.09 (+4.09) | -7.866 (+2.13) | 4.297 (+4.3) | -9.591 | 1.312 |
+| ss_hot_low_res_wcs_cap_bcs | 2416 (+584) | 15.53 (+34.5) | -13.37 (+3.37) | -7.858 (+2.14) | 5.741 (+5.74) | -11.12 | 1.635 |
+| ff_hot_low_res_bcs_cap_wcs | 2555 (+445) | 16.13 (+33.9) | -14.87 (+4.87) | -7.315 (+2.69) | 5.393 (+5.39) | -10.78 | 1.298 |
+| ff_hot_low_res_wcs_cap_bcs | 2583 (+417) | 16.58 (+33.4) | -14.08 (+4.08) | -7.922 (+2.08) | 6.937 (+6.94) | -12.78 | 1.494 |
 
 ## Misses
 
