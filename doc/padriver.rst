@@ -461,7 +461,7 @@ takes about 230 uA from the balun and costs the compression point. The
 figures of the two misses depend on these parasitics, so closing them needs
 a driver that keeps its gain with 35 fF more on the pair's drains, such as a
 lower load with more pair current, and a balun that carries more current
-within the supply row. That redesign was not made in issue 24.
+within the supply row. That redesign is not made here.
 
 The chain beside the paper
 --------------------------

@@ -53,5 +53,6 @@ The driver's first extracted sign-off was timed with `/usr/bin/time -v` around `
 | Run | What it held | CPU | Wall | Budget |
 |---|---|---|---|---|
 | On the layout and configuration of 2fc6fb4 | every row, the LEF, the rebuilt views and both faults | 13.1 min | 6.6 min | 10 min |
+| Again on 8059737, the same layout with the misses listed in signoff/pending | the same, ending SIGNOFF OPEN | 11.4 min | 5.8 min | 10 min |
 
-The spec stage took 390 s of wall time, DRC 17 s, LVS and extraction 9 s and the two faults 8 s. Two runs on earlier drafts of the same layout, before the commit, took 10.8 CPU-minutes without the faults and 11.5 with them. The sign-off is over its budget by about 3 CPU-minutes. Nothing was dropped to save time.
+In the run on 2fc6fb4 the spec stage took 390 s of wall time, DRC 17 s, LVS and extraction 9 s and the two faults 8 s. Two runs on earlier drafts of the same layout, before the commit, took 10.8 CPU-minutes without the faults and 11.5 with them. The sign-off is over its budget by 1.4 to 3.1 CPU-minutes. Nothing was dropped to save time.
