@@ -135,6 +135,14 @@ The LO buffer's symbol views/lobuf.sym is checked the same way, with
 has VDD and IBIAS on top and VSS at the bottom. CELL (default mixer) names
 the subcircuit that the check looks for.
 
+The PA driver's symbol views/padriver.sym is checked the same way, with
+``-s views/padriver.sym -c tests/cases/symbol_padriver.sch -n
+netlist/padriver.spice -k padriver``. It takes INP and INN on the left, gives
+OUT on the right, and has VDD and IBIAS on top and VSS at the bottom. CELL
+(default mixer) names the subcircuit that the check looks for. Tests
+symbol-5.1 and symbol-5.2 check it, and a copy with INP and INN in each
+other's place, which must fail on both nodes.
+
 tests/symbol.test runs the check on the symbol, which must pass, and on
 copies that it writes into its scratch folder, whose first line says that
 they are deliberate test bugs: one with LOP and LON in each other's place,

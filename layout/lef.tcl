@@ -5,6 +5,7 @@ set root [file dirname $here]
 source [file join $root corbleed lib netlist.tcl]
 source [file join $root corbleed lib blocks.tcl]
 source [file join $root corbleed lib blocks lobuf.tcl]
+source [file join $root corbleed lib blocks padriver.tcl]
 
 namespace eval lef {
     # Magic's class and use of each port of each block
@@ -28,11 +29,19 @@ namespace eval lef {
             LON   {output signal}
             IBIAS {input signal}
         }
+        padriver {
+            VDD   {bidirectional power}
+            VSS   {bidirectional ground}
+            INP   {input signal}
+            INN   {input signal}
+            OUT   {output signal}
+            IBIAS {input signal}
+        }
     }
 
     # Ports of each block's netlist, and the folder of its built cells
-    variable netlists [dict create mixer $netlist::ports lobuf $lobuf::ports]
-    variable folders {mixer {} lobuf lobuf}
+    variable netlists [dict create mixer $netlist::ports lobuf $lobuf::ports padriver $padriver::ports]
+    variable folders {mixer {} lobuf lobuf padriver padriver}
 }
 
 # Names of the ports of the loaded cell, by index

@@ -13,6 +13,9 @@ testConstraint lefBuilt [expr {[file exists $lef_built] && [file exists $lef_gds
 set buffer_lef [file join $root build lef lobuf.lef]
 set buffer_gds [file join $root build layout lobuf.gds]
 testConstraint bufferLefBuilt [expr {[file exists $buffer_lef] && [file exists $buffer_gds]}]
+set driver_lef [file join $root build lef padriver.lef]
+set driver_gds [file join $root build layout padriver.gds]
+testConstraint driverLefBuilt [expr {[file exists $driver_lef] && [file exists $driver_gds]}]
 
 source [file join $root tests klayout.tcl]
 
@@ -28,6 +31,12 @@ namespace eval leftest {
     variable buffer_ports {
         VDD {INOUT POWER} VSS {INOUT GROUND} LOIN {INPUT SIGNAL}
         LOP {OUTPUT SIGNAL} LON {OUTPUT SIGNAL} IBIAS {INPUT SIGNAL}
+    }
+
+    # DIRECTION and USE of each port of the PA driver
+    variable driver_ports {
+        VDD {INOUT POWER} VSS {INOUT GROUND} INP {INPUT SIGNAL}
+        INN {INPUT SIGNAL} OUT {OUTPUT SIGNAL} IBIAS {INPUT SIGNAL}
     }
 }
 
@@ -219,5 +228,15 @@ test lef-4.2 {the mixer's LEF is refused as the LO buffer's} -constraints lefBui
     lassign [klayout_run [file join $root tests cases gds_outline.py] gds $lef_gds] code outline
     leftest::check $lef_built $outline lobuf $leftest::buffer_ports
 } -returnCodes error -match glob -result {*MACRO is not lobuf*PIN LOP is {INPUT SIGNAL}, not {OUTPUT SIGNAL}*PIN IFP is no port*}
+
+test lef-5.1 {the PA driver's built LEF has its six pins with their direction and use, on the GDS outline} -constraints driverLefBuilt -body {
+    lassign [klayout_run [file join $root tests cases gds_outline.py] gds $driver_gds] code outline
+    list $code [llength $outline] [leftest::check $driver_lef $outline padriver $leftest::driver_ports]
+} -match glob -result {0 4 {6 pins, SIZE * BY *, ORIGIN *}}
+
+test lef-5.2 {the mixer's LEF is refused as the PA driver's} -constraints lefBuilt -body {
+    lassign [klayout_run [file join $root tests cases gds_outline.py] gds $lef_gds] code outline
+    leftest::check $lef_built $outline padriver $leftest::driver_ports
+} -returnCodes error -match glob -result {*MACRO is not padriver*PIN IFP is no port*}
 
 cleanupTests

@@ -149,4 +149,18 @@ test symbol-4.2 {the LO buffer's symbol with the places of LOP and LON exchanged
     check "a buffer symbol with its outputs exchanged" lobuf_swapped [write [file join $scratch lobuf_swapped lobuf.sym] $text] {*}$lobuf_args
 } -match glob -result {1 * {symbol: MISS node 4:*} {symbol: MISS node 5:*} {symbol: FAIL, 2 of 6 nodes of X1 are out of the port order of .subckt lobuf in netlist/lobuf.spice}}
 
+set padriver_symbol [file join $root views padriver.sym]
+set padriver_args [list -c [file join $root tests cases symbol_padriver.sch] -n [file join $root netlist padriver.spice] -k padriver]
+
+test symbol-5.1 {the PA driver's symbol follows the ports of .subckt padriver, and its pins carry their directions} -body {
+    check "views/padriver.sym" padriver $padriver_symbol {*}$padriver_args
+} -match glob -result {0 {symbol: views/padriver.sym, pins VDD inout, VSS inout, INP in, INN in, OUT out, IBIAS in} {symbol: xschem netlisted tests/cases/symbol_padriver.sch into *} {symbol: X1 vdd_rail gnd_rail rf_in_p rf_in_n rf_out iref_10u padriver} {symbol: pass, the nodes of X1 reach VDD VSS INP INN OUT IBIAS, the port order of .subckt padriver in netlist/padriver.spice}}
+
+test symbol-5.2 {the PA driver's symbol with the places of INP and INN exchanged fails on both nodes} -body {
+    set text [string map {"-102.5 -22.5 -97.5 -17.5 \{name=INP" "-102.5 17.5 -97.5 22.5 \{name=INP"
+                          "-102.5 17.5 -97.5 22.5 \{name=INN" "-102.5 -22.5 -97.5 -17.5 \{name=INN"} [symbol_text $padriver_symbol]]
+    regsub {^v \{} $text "v \{Deliberate test bug: INP and INN in each other's place\n" text
+    check "a driver symbol with its inputs exchanged" padriver_swapped [write [file join $scratch padriver_swapped padriver.sym] $text] {*}$padriver_args
+} -match glob -result {1 * {symbol: MISS node 3:*} {symbol: MISS node 4:*} {symbol: FAIL, 2 of 6 nodes of X1 are out of the port order of .subckt padriver in netlist/padriver.spice}}
+
 cleanupTests

@@ -39,6 +39,19 @@ The buffer's part comes from `signoff sim signoff/lobuf_crossings.toml drive cha
 | ff_hot_low_res_bcs_cap_bcs | 0.4059 (-0.194) | 0.7105 (+2.29) | 0.1045 (+0.195) | 2.118 (+2.12) |
 | ff_hot_low_res_wcs_cap_wcs | 0.4354 (-0.165) | 0.3479 (+2.65) | 0.02128 (+0.279) | 2.726 (+2.73) |
 
+## PA driver
+
+The driver's part comes from `signoff sim signoff/padriver_crossings.toml dc zin s22 p1db chain` on commit 2fc6fb4, whose values are build/signoff/padriver_crossings/spec/values.csv. Each corner is ss at -40 C at either supply, or ff at 85 C and 1.08 V, with rppd and MIM both at bcs or both at wcs, which the driver's 17 corners leave out. Every figure is from the extracted driver, with the extracted mixer as its source in the chain bench.
+
+| Corner | supply_current (uA, at most 3000) | input_capacitance (fF, at most 50) | output_s22 (dB, at most -10) | output_p1db (dBm, at least -10) | chain_power_gain (dB, at least 0) |
+|---|---|---|---|---|---|
+| ss_cold_low_res_bcs_cap_bcs | 2142 (+858) | 27.49 (+22.5) | -11.44 (+1.44) | -10.22 (-0.217) | 2.196 (+2.2) |
+| ss_cold_low_res_wcs_cap_wcs | 2147 (+853) | 27.94 (+22.1) | -11.74 (+1.74) | -9.843 (+0.157) | 3.303 (+3.3) |
+| ss_cold_high_res_bcs_cap_bcs | 2472 (+528) | 27.59 (+22.4) | -12.27 (+2.27) | -8.594 (+1.41) | 3.892 (+3.89) |
+| ss_cold_high_res_wcs_cap_wcs | 2487 (+513) | 28.09 (+21.9) | -12.67 (+2.67) | -8.004 (+2) | 5.533 (+5.53) |
+| ff_hot_low_res_bcs_cap_bcs | 2355 (+645) | 27.38 (+22.6) | -11.1 (+1.1) | -10.04 (-0.0404) | -0.9568 (-0.957) |
+| ff_hot_low_res_wcs_cap_wcs | 2378 (+622) | 27.94 (+22.1) | -11.38 (+1.38) | -10.32 (-0.323) | 0.5695 (+0.569) |
+
 ## Misses
 
 - LO buffer lo_amplitude at ss_cold_low_res_bcs_cap_bcs: 0.4567 V, 0.143 past its limit
@@ -47,3 +60,7 @@ The buffer's part comes from `signoff sim signoff/lobuf_crossings.toml drive cha
 - LO buffer lo_amplitude at ss_cold_high_res_wcs_cap_wcs: 0.5562 V, 0.0438 past its limit
 - LO buffer lo_amplitude at ff_hot_low_res_bcs_cap_bcs: 0.4059 V, 0.194 past its limit
 - LO buffer lo_amplitude at ff_hot_low_res_wcs_cap_wcs: 0.4354 V, 0.165 past its limit
+- PA driver output_p1db at ss_cold_low_res_bcs_cap_bcs: -10.22 dBm, 0.217 past its limit
+- PA driver output_p1db at ff_hot_low_res_bcs_cap_bcs: -10.04 dBm, 0.0404 past its limit
+- PA driver chain_power_gain at ff_hot_low_res_bcs_cap_bcs: -0.9568 dB, 0.957 past its limit
+- PA driver output_p1db at ff_hot_low_res_wcs_cap_wcs: -10.32 dBm, 0.323 past its limit
