@@ -245,7 +245,7 @@ test tables-7.2 {a missing probe file is an error} -body {
 
 test tables-7.3 {check-tables on a folder without tables fails and names the missing tables} -body {
     lassign [corbleed check-tables -t [file join $scratch empty]] code output
-    list $code [regexp {MISS table sg13_lv_pmos.ss: table .* is missing} $output] [regexp {check-tables: FAIL, 31 misses} $output]
+    list $code [regexp {MISS table sg13_lv_pmos.ss: table .* is missing} $output] [regexp {check-tables: FAIL, 61 misses} $output]
 } -result {1 1 1}
 
 test tables-7.4 {a garbled mismatch summary is an error} -body {
@@ -290,7 +290,7 @@ test tables-9.1 {a chart is drawn as a PNG} -body {
 test tables-9.2 {a chart of a table without the charted curves is an error} -body {
     set folder [table_folder nochart [small_table]]
     set saved $charts::vds
-    set charts::vds 0.3
+    set charts::vds {lv 0.3 hv 0.3}
     catch {charts::draw [file join $folder sg13_lv_nmos.tt.tbl] [file join $scratch nochart.png]} message
     set charts::vds $saved
     set message
@@ -387,5 +387,85 @@ foreach {number device corner column factor caught} $draws {
         list $code [expr {[llength [lsearch -all -regexp $misses "^MISS ($caught)( at|\\M)"]] > 0}]
     } -result {1 1}
 }
+
+# hv cases: one column of one hv table scaled by 2 or 0.5, each of which
+# check-tables must catch on that column
+set hv_draws {
+    11.11 sg13_hv_nmos tt Cgd/W 2 {Cgd/W}
+    11.12 sg13_hv_pmos ss gds/W 0.5 {gds/W}
+    11.13 sg13_hv_nmos tt_cold VTH 0.5 {VTH}
+    11.14 sg13_hv_pmos tt_hot Cdd/W 2 {Cdd/W}
+    11.15 sg13_hv_nmos ff ID/W 0.5 {ID/W|fT row}
+    11.16 sg13_hv_pmos tt_cold Cdg/W 0.5 {Cdg/W}
+}
+foreach {number device corner column factor caught} $hv_draws {
+    test tables-$number "check-tables fails on $column of $device at $corner scaled by $factor" -body {
+        set folder [scaled_table $number $device $corner $column $factor]
+        lassign [corbleed check-tables -t $folder -d $device.$corner] code output
+        set misses [regexp -all -inline -line {^MISS .*$} $output]
+        list $code [expr {[llength [lsearch -all -regexp $misses "^MISS ($caught)( at|\\M)"]] > 0}]
+    } -result {1 1}
+}
+
+# Probe point of the probe file by name
+proc probe_point {name} {
+    global cases
+    foreach point [tablecheck::points [file join $cases table_probes.tcl]] {
+        if {[dict get $point name] eq $name} {
+            return $point
+        }
+    }
+    error "no probe point $name"
+}
+
+# Error of one figure of a probe against a folder of tables
+proc probe_error {folder name figure} {
+    global scratch
+    set point [probe_point $name]
+    tables::forget
+    foreach result [tablecheck::probe $folder [file join $scratch probe_runs] $point] {
+        if {[dict get $result figure] eq $figure} {
+            return [list [dict get $result error] [dict get $result pass]]
+        }
+    }
+    error "probe $name gave no $figure"
+}
+
+# hv probes just past and just inside each tolerance, in both directions.
+# The column is scaled so that the probe's error, which is the scale times
+# one plus its clean error less one, lands 0.1 % past or inside the
+# tolerance, whatever the clean error is.
+set built [file join $root build tables]
+set hv_probes {
+    12.1 hvcasc sg13_hv_nmos tt gm/ID 0.03
+    12.2 hvpslow sg13_hv_pmos ss gm/ID 0.03
+    12.3 hvswitch sg13_hv_nmos ff ID/W 0.05
+    12.4 hvphot sg13_hv_pmos tt_hot ID/W 0.05
+}
+foreach {number name device corner figure tolerance} $hv_probes {
+    test tables-$number "hv probe $name: $figure 0.1 % past its tolerance fails and 0.1 % inside passes, both ways" -body {
+        lassign [probe_error $built $name $figure] clean
+        set verdicts {}
+        foreach {sign margin} {1 0.001 1 -0.001 -1 0.001 -1 -0.001} {
+            set target [expr {$sign * ($tolerance + $margin)}]
+            set factor [expr {(1.0 + $target) / (1.0 + $clean)}]
+            set folder [scaled_table $number.[llength $verdicts] $device $corner $figure $factor]
+            lassign [probe_error $folder $name $figure] error pass
+            puts "tables-$number: $name $figure scaled by [format %.5f $factor], error [format %+.3f%% [expr {100 * $error}]]"
+            lappend verdicts $pass
+        }
+        set verdicts
+    } -result {0 1 0 1}
+}
+
+test tables-12.5 {a missing hv table fails check-tables and names it, while its neighbour passes} -body {
+    set folder [file join $scratch hv_missing]
+    file mkdir $folder
+    file copy -force [file join $built sg13_hv_pmos.tt.tbl] $folder
+    lassign [corbleed check-tables -t $folder -d sg13_hv_pmos.tt,sg13_hv_pmos.ss] code output
+    list $code [regexp {MISS table sg13_hv_pmos.ss: table .* is missing} $output] \
+        [regexp {MISS gm/ID at probe hvpslow: the table of sg13_hv_pmos at ss is missing} $output] \
+        [regexp -line {^MISS.*hvbleed} $output] [regexp {check-tables: FAIL, 3 misses} $output]
+} -result {1 1 1 0 1}
 
 cleanupTests

@@ -16,6 +16,8 @@ namespace eval kit {
     variable devices {
         sg13_lv_nmos {instance nsg13_lv_nmos polarity 1}
         sg13_lv_pmos {instance nsg13_lv_pmos polarity -1}
+        sg13_hv_nmos {instance nsg13_hv_nmos polarity 1}
+        sg13_hv_pmos {instance nsg13_hv_pmos polarity -1}
     }
 
     # Log lines that make a run worthless, whatever its exit status

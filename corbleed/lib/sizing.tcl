@@ -263,13 +263,14 @@ proc sizing::side {point v} {
     set n sg13_lv_nmos
     set p sg13_lv_pmos
     dict with point {}
+    set ceiling [lindex [tables::grid $n vgs] 1]
     set half [expr {abs($v) / 2.0}]
     set low 0.1
     set high [expr {$vlo + $half}]
     for {set i 0} {$i < 36} {incr i} {
         set vs [expr {0.5 * ($low + $high)}]
         set vds [expr {max($vrf - $vs, 0.1)}]
-        set on [current $tables $n $corner $switch $vds [expr {min($vlo + $half - $vs, 1.2)}]]
+        set on [current $tables $n $corner $switch $vds [expr {min($vlo + $half - $vs, $ceiling)}]]
         set off [current $tables $n $corner $switch $vds [expr {max($vlo - $half - $vs, 0.0)}]]
         set tail [expr {[current $tables $n $corner $input $vs $vbn]
                         - ($bleed eq "" ? 0.0 : [current $tables $p $corner $bleed [expr {$vdd - $vs}] $vsg])}]
@@ -293,7 +294,7 @@ proc sizing::side {point v} {
         set cdg [expr {$cdg + $coupling * [dict get $row_p Cdg/W] * [width $bleed]}]
     }
     set c_drain 0.0
-    foreach vgs [list [expr {min($vlo + $half - $vs, 1.2)}] [expr {max($vlo - $half - $vs, 0.0)}]] {
+    foreach vgs [list [expr {min($vlo + $half - $vs, $ceiling)}] [expr {max($vlo - $half - $vs, 0.0)}]] {
         set c_drain [expr {$c_drain + [dict get [row $tables $n $corner $switch $vds $vgs] Cdd/W] * [width $switch]}]
     }
     set fraction [expr {($on - $off) / ($on + $off)}]

@@ -4,11 +4,22 @@ namespace eval tables {
     variable columns {Wf(um) L(um) VDS(V) VGS(V) ID/W(uA/um) gm/ID(1/V) fT(GHz) gds/W(uS/um) Cgg/W(fF/um) Cgd/W(fF/um) Cdd/W(fF/um) Cdg/W(fF/um) VTH(V)}
     variable names {Wf L VDS VGS ID/W gm/ID fT gds/W Cgg/W Cgd/W Cdd/W Cdg/W VTH}
 
-    # Sweep of every table: finger widths and lengths in um, VGS and VDS magnitudes in V
-    variable finger_widths {0.25 0.5 1.0 2.0 3.0 5.0 10.0}
-    variable lengths {0.13 0.18 0.25 0.35 0.5 0.7 1.0 1.5 2.0}
-    variable vgs {0 1.2 0.005}
-    variable vds {0.1 1.2 0.1}
+    # Sweep of each device's tables: finger widths and lengths in um, VGS
+    # and VDS magnitudes in V as start, stop and step, and the bias of its
+    # mismatch sample. The hv devices start at their least lengths and reach
+    # the coin cell's 3.3 V on coarser steps. They are looked up at their
+    # lengths only, because their threshold bends so much with length that
+    # a current interpolated between lengths missed by up to 15 %.
+    variable grids {
+        sg13_lv_nmos {finger_widths {0.25 0.5 1.0 2.0 3.0 5.0 10.0} lengths {0.13 0.18 0.25 0.35 0.5 0.7 1.0 1.5 2.0}
+                      vgs {0 1.2 0.005} vds {0.1 1.2 0.1} bias 0.6}
+        sg13_lv_pmos {finger_widths {0.25 0.5 1.0 2.0 3.0 5.0 10.0} lengths {0.13 0.18 0.25 0.35 0.5 0.7 1.0 1.5 2.0}
+                      vgs {0 1.2 0.005} vds {0.1 1.2 0.1} bias 0.6}
+        sg13_hv_nmos {finger_widths {0.5 1.0 2.0 5.0 10.0} lengths {0.45 0.6 1.0 1.5 2.0}
+                      vgs {0 3.3 0.01} vds {0.1 3.3 0.2} bias 1.5 exact_lengths 1 gate_bulk_overlap 1}
+        sg13_hv_pmos {finger_widths {0.5 1.0 2.0 5.0 10.0} lengths {0.4 0.6 1.0 1.5 2.0}
+                      vgs {0 3.3 0.01} vds {0.1 3.3 0.2} bias 1.5 exact_lengths 1}
+    }
 
     # Each swept device has two fingers
     variable fingers 2
@@ -16,20 +27,23 @@ namespace eval tables {
     # Mismatch sample: pairs at two gate areas, W and L in um
     variable pairs 40
     variable areas {{1.0 1.0} {5.0 2.0}}
-    variable mismatch_bias 0.6
     variable mismatch_columns {device W(um) L(um) area(um2) pairs sigma_dVTH(mV) AVT(mV*um) kit_AVT(mV*um)}
 
     # Column values of each sweep point, computed by ngspice from the PSP
     # instance's own quantities. The totals take in the overlap and
     # junction capacitances, which PSP reports apart from cgg, cgd and cdd.
+    # @B is the gate-bulk overlap of every finger, which PSP leaves out of
+    # cgg too. Only sg13_hv_nmos has one worth counting (its Cgg/W read up
+    # to 13 % below an AC run without it), so the others take zero and
+    # keep their tables as they were.
     # Cdg is the drain's transcapacitance to the gate, so that the drain
     # current for a gate voltage at frequency f is (gm - j 2 pi f Cdg) v.
     variable formulas {
         idw   {1e6*abs(@I[ids])/@W}
         gmid  {abs(@I[gm])/abs(@I[ids])}
-        ft    {abs(@I[gm])/(2*pi*(@I[cgg]+@I[cgsol]+@I[cgdol]))/1e9}
+        ft    {abs(@I[gm])/(2*pi*(@I[cgg]+@I[cgsol]+@I[cgdol]+@B))/1e9}
         gdsw  {1e6*abs(@I[gds])/@W}
-        cggw  {1e15*(@I[cgg]+@I[cgsol]+@I[cgdol])/@W}
+        cggw  {1e15*(@I[cgg]+@I[cgsol]+@I[cgdol]+@B)/@W}
         cgdw  {1e15*(@I[cgd]+@I[cgdol])/@W}
         cddw  {1e15*(@I[cdd]+@I[cgdol]+@I[cjd])/@W}
         cdgw  {1e15*(@I[cdg]+@I[cgdol])/@W}
@@ -66,6 +80,13 @@ proc tables::numbers {line count} {
     return $values
 }
 
+# One setting of a device's sweep grid
+proc tables::grid {device key} {
+    variable grids
+    kit::device $device
+    return [dict get $grids $device $key]
+}
+
 # Output file of one finger width and length
 proc tables::sweep_file {width_index length_index} {
     return sweep_${width_index}_$length_index.dat
@@ -73,22 +94,26 @@ proc tables::sweep_file {width_index length_index} {
 
 # Deck that sweeps one device at one corner over every finger width and length
 proc tables::sweep_deck {device corner} {
-    variable finger_widths
-    variable lengths
-    variable vgs
-    variable vds
+    variable grids
     variable fingers
     variable formulas
     variable quantities
     set settings [kit::device $device]
     set instance "n.xm1.[dict get $settings instance]"
     set sign [dict get $settings polarity]
-    lassign $vgs gate_start gate_stop gate_step
-    lassign $vds drain_start drain_stop drain_step
+    set finger_widths [grid $device finger_widths]
+    set lengths [grid $device lengths]
+    lassign [grid $device vgs] gate_start gate_stop gate_step
+    lassign [grid $device vds] drain_start drain_stop drain_step
 
+    set overlap 0
     set saved [list v(d)]
     foreach quantity $quantities {
         lappend saved "@$instance\[$quantity\]"
+    }
+    if {[dict exists $grids $device gate_bulk_overlap] && [dict get $grids $device gate_bulk_overlap]} {
+        set overlap "$fingers*@$instance\[lp_cgbov\]"
+        lappend saved "@$instance\[lp_cgbov\]"
     }
     set lines [list "* corbleed device table of $device at $corner" [kit::header $corner]]
     lappend lines ".param width=[expr {$fingers * [lindex $finger_widths 0]}]u length=[lindex $lengths 0]u" \
@@ -106,7 +131,7 @@ proc tables::sweep_deck {device corner} {
                 "dc VG 0 [expr {$sign * $gate_stop}] [expr {$sign * $gate_step}] VD [expr {$sign * $drain_start}] [expr {$sign * $drain_stop}] [expr {$sign * $drain_step}]" \
                 "let vds = abs(v(d))"
             foreach {name formula} $formulas {
-                lappend lines "let $name = [string map [list @I "@$instance" @W $total] $formula]"
+                lappend lines "let $name = [string map [list @I "@$instance" @W $total @B $overlap] $formula]"
             }
             lappend lines "wrdata [sweep_file $i $j] vds [join [dict keys $formulas]]"
         }
@@ -153,12 +178,10 @@ proc tables::write {path device corner lines} {
 }
 
 # Outputs of one device's sweep
-proc tables::sweep_outputs {} {
-    variable finger_widths
-    variable lengths
+proc tables::sweep_outputs {device} {
     set outputs {}
-    for {set i 1} {$i <= [llength $finger_widths]} {incr i} {
-        for {set j 1} {$j <= [llength $lengths]} {incr j} {
+    for {set i 1} {$i <= [llength [grid $device finger_widths]]} {incr i} {
+        for {set j 1} {$j <= [llength [grid $device lengths]]} {incr j} {
             lappend outputs [sweep_file $i $j]
         }
     }
@@ -172,15 +195,13 @@ proc tables::run_folder {folder device corner} {
 
 # Write the table of one finished sweep and drop its outputs
 proc tables::finish_one {folder device corner} {
-    variable finger_widths
-    variable lengths
     set run [run_folder $folder $device $corner]
     set lines {}
     set i 0
-    foreach finger_width $finger_widths {
+    foreach finger_width [grid $device finger_widths] {
         incr i
         set j 0
-        foreach length $lengths {
+        foreach length [grid $device lengths] {
             incr j
             lappend lines {*}[tables::lines [file join $run [sweep_file $i $j]] $finger_width $length]
         }
@@ -189,7 +210,7 @@ proc tables::finish_one {folder device corner} {
     write $path $device $corner $lines
 
     # Drop the sweep outputs, which the table now holds
-    foreach output [sweep_outputs] {
+    foreach output [sweep_outputs $device] {
         file delete [file join $run $output]
     }
     return $path
@@ -225,7 +246,7 @@ proc tables::build {folder {only {}}} {
     set runs {}
     foreach name $names {
         lassign [split $name .] device corner
-        lappend runs [list [run_folder $folder $device $corner] sweep [sweep_deck $device $corner] [sweep_outputs]]
+        lappend runs [list [run_folder $folder $device $corner] sweep [sweep_deck $device $corner] [sweep_outputs $device]]
     }
     if {![llength $only]} {
         foreach device [kit::device] {
@@ -401,7 +422,14 @@ proc tables::lookup {folder device corner finger_width length vds gmid} {
 # Row picked by a command from each curve around a finger width, length
 # and VDS, blended linearly. The command takes the rows and a description.
 proc tables::across {folder device corner finger_width length vds pick} {
+    variable grids
     set table [read [path $folder $device $corner]]
+
+    # Refuse a length between the grid's where the device asks for it
+    if {[dict exists $grids $device exact_lengths] && [dict get $grids $device exact_lengths]
+            && [llength [bracket [dict get $table lengths] $length "length in um"]] > 2} {
+        error "$device is looked up only at the lengths of its tables, [join [dict get $table lengths] {, }] um, not at $length um"
+    }
     set weighted {}
     foreach {w ww} [bracket [dict get $table widths] $finger_width "finger width in um"] {
         foreach {l lw} [bracket [dict get $table lengths] $length "length in um"] {
@@ -438,7 +466,7 @@ proc tables::at_vgs {folder device corner finger_width length vds vgs} {
 # equal to VGS (a diode)
 proc tables::vgs_for {folder device corner finger_width length vds current_per_width} {
     set low 0.0
-    set high 1.2
+    set high [lindex [grid $device vgs] 1]
     set diode [expr {$vds eq "vgs"}]
     set where "of $device at $corner, Wf $finger_width um, L $length um"
     set top [expr {[dict get [at_vgs $folder $device $corner $finger_width $length [expr {$diode ? $high : $vds}] $high] ID/W]}]
@@ -485,10 +513,9 @@ proc tables::row {folder device corner finger_width length vds vgs} {
 proc tables::mismatch_deck {device} {
     variable pairs
     variable areas
-    variable mismatch_bias
     set settings [kit::device $device]
     set instance [dict get $settings instance]
-    set bias [expr {[dict get $settings polarity] * $mismatch_bias}]
+    set bias [expr {[dict get $settings polarity] * [grid $device bias]}]
     set lines [list "* corbleed mismatch sample of $device" [kit::header tt 1] \
                    "VD d 0 $bias" "VG g 0 $bias"]
     set prints {}
@@ -507,7 +534,8 @@ proc tables::mismatch_deck {device} {
 
 # Kit's own threshold mismatch coefficient, in mV um per device
 proc tables::kit_avt {device} {
-    set path [file join [kit::root] libs.tech ngspice models sg13g2_moslv_mismatch.lib]
+    set family [lindex [split $device _] 1]
+    set path [file join [kit::root] libs.tech ngspice models sg13g2_mos${family}_mismatch.lib]
     set handle [open $path]
     set text [::read $handle]
     close $handle

@@ -372,7 +372,7 @@ proc lobuf::tabled {tables device corner sizes} {
 # Table row and current of a transistor group at a bias; currents in uA
 proc lobuf::row {tables device corner sizes vds vgs} {
     return [sizing::row $tables $device $corner [tabled $tables $device $corner $sizes] \
-                [expr {max($vds, 0.1)}] [expr {min(max($vgs, 0.0), 1.2)}]]
+                [expr {max($vds, 0.1)}] [expr {min(max($vgs, 0.0), [lindex [tables::grid $device vgs] 1])}]]
 }
 proc lobuf::current {tables device corner sizes vds vgs} {
     set sizes [tabled $tables $device $corner $sizes]

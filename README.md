@@ -100,13 +100,18 @@ The netlist is committed as netlist/mixer.spice, and sign-off holds it equal to 
 
 ## Device tables
 
-`corbleed tables` characterises sg13_lv_nmos and sg13_lv_pmos for gm/ID sizing. For each device and corner it starts one batch ngspice run with one thread, in a run folder of its own under build/tables/run, as many side by side as `nproc` gives cores, with the kit's models loaded as `signoff` loads them. The device has two fingers, its source and bulk are grounded, and VGS is swept from 0 to 1.2 V in 5 mV steps at VDS from 0.1 to 1.2 V in 0.1 V steps. Every length and finger width of the grid below is swept.
+`corbleed tables` characterises sg13_lv_nmos and sg13_lv_pmos for the 1.2 V blocks, and sg13_hv_nmos and sg13_hv_pmos for the cascoded mixer that runs from the coin cell. For each device and corner it starts one batch ngspice run with one thread, in a run folder of its own under build/tables/run, as many side by side as `nproc` gives cores, with the kit's models loaded as `signoff` loads them. The device has two fingers, and its source and bulk are grounded. Every length and finger width of the device's grid below is swept, at each VDS of its grid.
 
-| Quantity | Values |
-|---|---|
-| Corner | tt, ss and ff at 27 C, tt_cold (tt at -40 C), tt_hot (tt at 85 C) |
-| Length | 0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5 and 2.0 um |
-| Finger width | 0.25, 0.5, 1, 2, 3, 5 and 10 um |
+| Quantity | sg13_lv_nmos, sg13_lv_pmos | sg13_hv_nmos, sg13_hv_pmos |
+|---|---|---|
+| Corner | tt, ss and ff at 27 C, tt_cold (tt at -40 C), tt_hot (tt at 85 C) | the same |
+| Length | 0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5 and 2.0 um | 0.45 (NMOS) or 0.4 (PMOS), 0.6, 1.0, 1.5 and 2.0 um |
+| Finger width | 0.25, 0.5, 1, 2, 3, 5 and 10 um | 0.5, 1, 2, 5 and 10 um |
+| VGS | 0 to 1.2 V in 5 mV steps | 0 to 3.3 V in 10 mV steps |
+| VDS | 0.1 to 1.2 V in 0.1 V steps | 0.1 to 3.3 V in 0.2 V steps |
+| Mismatch sample bias, VGS and VDS | 0.6 V | 1.5 V |
+
+The hv grids start at the kit's least length of each device and reach the coin cell's 3.3 V on coarser steps. Note that the lookup interpolates linearly between VDS values 0.2 V apart, so a VDS near 0.1 V on an hv device is looked up where the curves bend most.
 
 The finger width is a dimension of its own because the kit's model gives an NMOS current per width that rises with the finger width, by more than a factor of two from 1 um to 10 um fingers in weak inversion at -40 C. reports/device-tables.md gives the figures.
 
@@ -127,14 +132,14 @@ Each table, build/tables/DEVICE.CORNER.tbl, has a comment line, a header line th
 
 The lookup in Tcl (`tables::lookup FOLDER DEVICE CORNER Wf L VDS gm/ID`) finds the gate voltage where gm/ID equals the target on the strong-inversion side of each curve's peak, and interpolates linearly in finger width, length and VDS within one table. A request outside the table is an error, never an extrapolation. A table that is missing, garbled or cut short, or that holds a word or an infinite value, is refused with a message that names the file and line.
 
-build/tables/mismatch.tbl gives each device's threshold mismatch coefficient from 40 pairs at each of two gate areas (1 um by 1 um and 5 um by 2 um), drawn with the kit's mismatch models at tt with seed 1, beside the kit's own parameter.
+build/tables/mismatch.tbl gives each device's threshold mismatch coefficient from 40 pairs at each of two gate areas (1 um by 1 um and 5 um by 2 um), drawn with the kit's mismatch models at tt with seed 1, beside the kit's own parameter from the mismatch library of the device's family.
 
 `corbleed check-tables` reads every table, checks each row against itself and compares every table with separate ngspice runs. It prints each point's table value, simulated value and error, and the worst error of each figure. It exits 1 on any miss, and on a table that is missing or unreadable.
 
 | Comparison | Points | Tolerance |
 |---|---|---|
 | fT against gm/ID times ID/W over 2 pi Cgg/W from the same row | every row of every table | 1 % |
-| gm/ID, from a separate `.op` at the interpolated VGS on a device of its own width and finger count | the probe points in tests/cases/table_probes.tcl, at least one per table | 3 % |
+| gm/ID, from a separate `.op` at the interpolated VGS on a device of its own width and finger count | the probe points in tests/cases/table_probes.tcl, at least one per table and five per hv device | 3 % |
 | ID/W, likewise | the same | 5 % |
 | fT, where the AC current gain of the device falls to one | one grid point per table | 15 % |
 | Cgg/W, Cgd/W, Cdd/W, Cdg/W and gds/W, from the admittances of an AC run at 100 MHz | the same | 3 % |
@@ -145,7 +150,13 @@ The row check costs no simulation and catches a scaled fT, gm/ID, ID/W or Cgg/W 
 
 Note that the current gain falls to one about 8 % above gm / (2 pi Cgg), because the drain current also carries the drain-gate transcapacitance. The fT tolerance allows for this, and still catches a factor of two.
 
-`make charts` draws build/charts/DEVICE.CORNER.png with gnuplot, for every table. Each chart plots ID/W and fT against gm/ID for every length, at a finger width of 5 um and VDS of 0.6 V.
+The hv devices differ from the lv ones in three ways that the check shows.
+
+- Their threshold bends so much with length that a probe between two lengths of the grid missed ID/W by up to 15 % (0.5 um, between 0.45 and 0.6 um). The lookup therefore refuses an hv length that is not on the grid, and every hv probe sits on one.
+- PSP leaves the gate-bulk overlap out of cgg, and only sg13_hv_nmos has one worth counting. Its tables add the overlap of every finger to Cgg/W and fT, because without it Cgg/W read up to 13 % below the AC run.
+- At VDS of 1.5 V and above, the drain-side figures of the hv tables miss the AC run: gds/W by about 10 % (sg13_hv_nmos at 3.3 V, sg13_hv_pmos at 2.1 V), Cdd/W by 4 to 5 % and Cdg/W by 6 to 7 % (sg13_hv_nmos at 1.5 and 3.3 V, sg13_hv_pmos at 3.1 V). On sg13_hv_nmos at 3.3 V and -40 C, a DC sweep of the drain gave 10.5 uS against the operating point's gds of 9.5 uS, while PSP reported 1.2 uA of impact-ionisation current to the bulk, which gds leaves out. The cause of the capacitance misses was not found. These seven points fail `corbleed check-tables`, and they stay in the probe file.
+
+`make charts` draws build/charts/DEVICE.CORNER.png with gnuplot, for every table. Each chart plots ID/W and fT against gm/ID for every length, at a finger width of 5 um and VDS of 0.6 V (lv) or 1.5 V (hv).
 
 ## Sign-off
 
