@@ -8,13 +8,13 @@ SIZES = build/netlist/mixer.sizes.tcl
 SIZING = corbleed/corbleed corbleed/lib/blocks.tcl $(wildcard corbleed/lib/blocks/*.tcl) corbleed/lib/design.tcl \
 	corbleed/lib/netlist.tcl corbleed/lib/kit.tcl corbleed/lib/tables.tcl corbleed/lib/sizing.tcl
 
-.PHONY: all netlist layout tables check-tables check-sizing noise-check noise-study sweep crossings charts model model-check model-fit datasheet lobuf-schematic test clean
+.PHONY: all netlist layout tables check-tables check-sizing noise-check noise-study sweep crossings charts model model-check model-fit datasheet lobuf-schematic mixer_hv-schematic mixer_hv-cascode-study test clean
 
 all: netlist layout tables
 
 # Netlists and sizes of every block, sized from its design inputs. The LO
 # buffer is sized against the committed netlist of the mixer that it drives.
-BLOCKS = mixer lobuf
+BLOCKS = mixer lobuf mixer_hv
 netlist: $(BLOCKS:%=build/netlist/%.spice)
 
 build/netlist/mixer.spice: $(DESIGN) $(TABLES) $(SIZING)
@@ -22,6 +22,9 @@ build/netlist/mixer.spice: $(DESIGN) $(TABLES) $(SIZING)
 
 build/netlist/lobuf.spice: design/lobuf.tcl netlist/mixer.spice $(TABLES) $(SIZING)
 	$(CORBLEED) size design/lobuf.tcl
+
+build/netlist/mixer_hv.spice: design/mixer_hv.tcl $(TABLES) $(SIZING)
+	$(CORBLEED) size design/mixer_hv.tcl
 
 $(SIZES): build/netlist/mixer.spice
 
@@ -40,6 +43,7 @@ charts: tables
 check-sizing: tables
 	$(CORBLEED) check-sizing $(DESIGN)
 	$(CORBLEED) check-sizing design/lobuf.tcl
+	$(CORBLEED) check-sizing design/mixer_hv.tcl
 
 # Static check of the noise sources on the schematic, its lines kept for the report
 noise-check: netlist
@@ -95,6 +99,19 @@ lobuf-schematic: netlist
 	signoff sim signoff/lobuf.toml dc drive s11 chain loft --schematic --out build/signoff/lobuf-schematic
 	$(CORBLEED) schematic-report -c signoff/lobuf.toml -t "LO buffer on the schematic"
 
+# Every bench of the hv mixer on the schematic at every corner and over
+# the samples, with the LO buffer in the chain row, and its report, outside CI
+mixer_hv-schematic: netlist
+	signoff sim signoff/mixer_hv.toml dc gain s11 loft p1db chain --schematic --out build/signoff/mixer_hv-schematic
+	$(CORBLEED) schematic-report -c signoff/mixer_hv.toml -t "Cascoded mixer on sg13_hv on the schematic"
+
+# The cascode study, outside CI: the same netlist with each cascode shorted
+# from drain to source, for gain and P1dB at every corner and the LO
+# feedthrough and 2LO over the samples
+mixer_hv-cascode-study: netlist
+	sed -e 's/^XMC\([12]\) \(CN[12]\) VCAS \(DN[12]\) .*/VSHORT\1 \2 \3 0/' build/netlist/mixer_hv.spice > build/netlist/mixer_hv_shorted.spice
+	signoff sim benches/mixer_hv/shorted.toml gain p1db loft --schematic --out build/signoff/mixer_hv-shorted
+
 # Datasheet: the benches on the schematic, then the last whole sign-off run;
 # it stays out of CI, and the committed datasheet names its run
 SCHEMATIC_BENCHES = dc gain s11 loft p1db ip3 noise
@@ -109,7 +126,8 @@ include layout/layout.mk
 # and every other stage waits for it. Sign-off comes next, because it is the
 # longest and make starts the stages in this order.
 UNIT_STAGES = $(patsubst tests/%.test,unit-%,$(wildcard tests/*.test))
-STAGES = build signoff-mixer signoff-lobuf $(UNIT_STAGES) check-tables check-sizing check-sizing-lobuf noise-check rules \
+STAGES = build signoff-mixer signoff-lobuf signoff-mixer_hv $(UNIT_STAGES) check-tables check-sizing check-sizing-lobuf \
+	check-sizing-mixer_hv noise-check rules \
 	model-check charts
 STAGE = bash tests/stage.sh
 JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
@@ -134,6 +152,9 @@ stage-signoff-mixer: stage-build
 stage-signoff-lobuf: stage-build
 	@$(STAGE) signoff-lobuf signoff run signoff/lobuf.toml
 
+stage-signoff-mixer_hv: stage-build
+	@$(STAGE) signoff-mixer_hv signoff run signoff/mixer_hv.toml
+
 $(addprefix stage-,$(UNIT_STAGES)): stage-unit-%: stage-build
 	@$(STAGE) unit-$* $(TCLSH) tests/all.tcl -file $*.test
 
@@ -145,6 +166,9 @@ stage-check-sizing: stage-build
 
 stage-check-sizing-lobuf: stage-build
 	@$(STAGE) check-sizing-lobuf $(CORBLEED) check-sizing design/lobuf.tcl -o build/netlist/check/lobuf.spice
+
+stage-check-sizing-mixer_hv: stage-build
+	@$(STAGE) check-sizing-mixer_hv $(CORBLEED) check-sizing design/mixer_hv.tcl -o build/netlist/check/mixer_hv.spice
 
 stage-noise-check: stage-build
 	@$(STAGE) noise-check $(MAKE) --no-print-directory noise-check

@@ -87,7 +87,7 @@ test sizing-1.11 {a kit that is not on this machine is a clear error} -body {
 
 test sizing-1.12 {a cell that no block of corbleed sizes is a clear error} -body {
     design::inputs [edited nocell [list dict set design cell oscillator]]
-} -returnCodes error -match glob -result {*nocell.tcl: cell 'oscillator' is not a block that corbleed sizes, which are lobuf, mixer}
+} -returnCodes error -match glob -result {*nocell.tcl: cell 'oscillator' is not a block that corbleed sizes, which are lobuf, mixer, mixer_hv}
 
 test sizing-1.13 {corbleed size refuses a cell that no block sizes and keeps the old netlist} -body {
     set output [file join $scratch kept mixer.spice]
