@@ -1,0 +1,268 @@
+Cascoded mixer on sg13_hv
+=========================
+
+The hv mixer is the 1.2 V mixer's circuit built from sg13_hv devices, with a
+common-gate cascode between each transconductor drain and the switching
+quad. It runs straight from a lithium coin cell, at 3.0 V nominally and from
+2.0 V at the end of the cell's life up to 3.3 V. The cascode follows the
+transconductance stage of "2.45GHz CMOS Up-conversion Mixer & LO Buffer
+Design" (Choi, Lee, Hyun, Park and Park), section II and Fig. 2, which adds
+it to suppress the 2LO tone. Every transistor is an sg13_hv_nmos or an
+sg13_hv_pmos, every resistor an rppd and every capacitor a cap_cmim.
+
+Ports
+-----
+
+The ports are those of the 1.2 V mixer, so the two cells are placed alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 3.0 V, 2.0 to 3.3 V at the corners
+   * - VSS
+     - ground
+     - ground and substrate
+   * - IFP, IFN
+     - input
+     - IF at 350 MHz, differential, 200 ohm match inside the cell. The pins
+       take their DC bias from inside the cell, so the source must be AC
+       coupled.
+   * - LOP, LON
+     - input
+     - LO at 2.1 GHz, 0.6 V peak differential, AC coupled. Each pin is
+       biased through 5 kohm from VLO, 0.15 V below VDD.
+   * - RFP, RFN
+     - output
+     - RF at 2.45 GHz, differential, with RL to VDD
+   * - IBIAS
+     - input
+     - 10 uA reference current, sunk by the block
+
+Circuit
+-------
+
+The transconductors XM1 and XM2 take the IF on their gates and carry the
+reference mirrored by their finger count. The bleed PMOS XMP1 and XMP2 feed
+their current into the transconductor drains DN1 and DN2, below the
+cascodes, and take the IF on their gates through XC1 and XC2, so their gm
+adds to the transconductors' (current reuse). The cascodes XMC1 and XMC2
+carry what is left, from DN1 and DN2 to CN1 and CN2, the common sources of
+the quad XM3 to XM6. RL (XR7, XR8) loads the outputs.
+
+Every bias comes from IBIAS.
+
+- VBN is the gate of the diode XMB1, which also biases the IF pins through
+  the match resistors XR1 and XR2.
+- VBP is the gate of the diode XMP3, fed by XMB2, and biases the bleed gates
+  through XR3 and XR4.
+- VCAS is a replica: XMP4 feeds the reference into XMCR, one finger at the
+  cascodes' current density, whose source sits on XRCR. The cascodes'
+  sources, DN1 and DN2, therefore sit near the drop across XRCR (0.45 V) at
+  every supply, while their drains follow the supply.
+- VLO is 0.15 V below VDD, the drop of the reference sunk by XMB3 through
+  XRLO, so the quad's sources CN1 and CN2 follow the supply too.
+
+DN1, DN2, CN1 and CN2 are the nets that the headroom rows read. The layout
+must label them in the top cell, so that they keep their names after
+extraction.
+
+Design inputs
+-------------
+
+design/mixer_hv.tcl holds the design inputs, not sizes. ``corbleed size
+design/mixer_hv.tcl`` reads its cell and sizes the block with its own file,
+corbleed/lib/blocks/mixer_hv.tcl, and writes netlist/mixer_hv.spice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Meaning
+   * - supply
+     - nominal supply, and the low and high ends at which the headroom and
+       the device rating are checked, in V
+   * - budget
+     - supply current at tt and the nominal supply in uA, which sets the
+       number of transconductor fingers, each carrying the reference
+   * - bleed_ratio
+     - bleed current over transconductor current, which sets the number of
+       bleed units
+   * - lo_drive, output_load
+     - LO at the pins in V peak differential, and the load on each output in
+       fF, for the prediction
+   * - transconductor_vds
+     - drop across XRCR, which sets DN1 and DN2
+   * - lo_drop
+     - drop across XRLO, which sets VLO below VDD
+   * - input, bleed, cascode, switch
+     - gm/ID, length and fingers of each unit, and the units of the cascodes
+       and switches
+   * - match, gate_bias, lo_bias, load
+     - rppd resistance in ohm and width in um
+   * - cascode_bias, lo_reference
+     - rppd width of XRCR and XRLO
+   * - coupling, vbn_bypass, vbp_bypass, vlo_bypass, vcas_bypass
+     - cap_cmim plates in um
+
+The sizing finds each finger width in the hv tables at the predicted drain
+voltage, then repeats at the new operating point until the sizes stop
+changing. The hv tables are looked up only at their own lengths, so every
+length of the design must be one of them.
+
+Prediction
+----------
+
+The prediction solves the operating point with the LO at rest from the
+tables, at tt and the nominal supply. The tables carry no body effect, so it
+adds the threshold rise of an hv NMOS whose source sits above VSS, fitted
+to operating points of a 20 um by 0.45 um device at tt. The conversion gain
+follows the 1.2 V mixer's method, with the IF current of each side divided
+at DN between the cascode's gm and the node's capacitance. The LO pin is two
+switch gates at rest and the 5 kohm bias resistor. The LO feedthrough is
+(4/pi) |ZL(2.1 GHz)| sqrt((gm_n dVT_n)^2 + (gm_p dVT_p)^2) at one sigma.
+
+The operating point is then solved again at tt and ss at the low supply,
+and at tt and ff at the high one. A design is refused when a cascode or a
+transconductor is left less VDS than its saturation voltage, taken as
+2/(gm/ID), at the low supply, or when any device sees more than 3.3 V at
+the high supply.
+
+``corbleed check-sizing design/mixer_hv.tcl`` simulates the netlist at tt:
+an operating point at 3.0 V and at 2.0 V, an AC run of the LO pin and
+benches/mixer_hv/gain.sp. The branch currents must agree within 10 %, the
+gain within 1 dB and the headroom at 2.0 V within 50 mV. At the design
+point of commit d39da6c:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Predicted
+     - Simulated
+   * - Transconductor XM1
+     - 273.7 uA
+     - 273.5 uA
+   * - Bleed PMOS XMP1
+     - 87.6 uA
+     - 87.6 uA
+   * - Cascode XMC1
+     - 186.1 uA
+     - 185.9 uA
+   * - Conversion gain
+     - 4.64 dB
+     - 4.38 dB
+   * - Cascode VDS at 2.0 V
+     - 0.434 V
+     - 0.433 V
+   * - Transconductor VDS at 2.0 V
+     - 0.446 V
+     - 0.440 V
+   * - LO pin
+     - 49.0 fF in parallel with 5000 ohm
+     - 47.4 fF in parallel with 4784 ohm
+   * - Supply current
+     - 590.0 uA
+     - 589.7 uA
+
+The LO pin is close to the 1.2 V mixer's (about 45 fF in parallel with
+5 kohm), because the switches were sized for the LO buffer: four fingers of
+3.5 um at 0.45 um, where a pair of 40 um would have put about 100 fF on each
+pin. The predicted LO feedthrough is 1.63 mV at one sigma.
+
+Testbenches
+-----------
+
+The benches are the 1.2 V mixer's at 3.0 V, with these additions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Figures
+     - Method
+   * - benches/mixer_hv/dc.sp
+     - ``idd_ua``, ``cascode_vds_mv``, ``transconductor_vds_mv``
+     - operating point with the LO at rest. The headroom figures are the
+       lesser of CN1 less DN1 and CN2 less DN2, and the lesser of DN1 and
+       DN2.
+   * - benches/mixer_hv/loft.sp
+     - ``lo_mvpk``, ``lo2_mvpk``, ``lo2cm_mvpk``
+     - the mixer's LO feedthrough bench, which also reads the 2LO line at
+       4.2 GHz of the differential output and of its common mode
+   * - benches/mixer_hv/chain.sp
+     - ``cg_db``
+     - the gain bench with the LO buffer driving the LO pins from LOIN at
+       -10 dBm from 50 ohm, the buffer at its own supply vdd_lo (1.08, 1.2
+       or 1.32 V by corner)
+
+gain.sp, p1db.sp and s11.sp are the mixer's benches at 3.0 V. The
+configuration signoff/mixer_hv.toml holds the cells mixer_hv and lobuf.
+
+Results
+-------
+
+``make mixer_hv-schematic`` runs every bench on the schematic at the 17
+corners and over the 40 samples, and writes reports/mixer_hv-schematic.md,
+which gives every row with its margin. On the schematic of commit
+d39da6c every row is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - Where
+   * - Supply current
+     - at most 800 uA
+     - 595.9 uA
+     - ff, 85 C, 3.3 V
+   * - Conversion gain
+     - at least 0 dB
+     - 2.56 dB
+     - ss, 85 C, 2.0 V, rppd bcs, MIM wcs
+   * - Output P1dB
+     - at least 80 mV
+     - 260.8 mV
+     - the same corner
+   * - LO feedthrough, worst of 40 samples
+     - at most 6 mV
+     - 3.30 mV
+     - tt, sample 28
+   * - IF \|S11\|
+     - at most -10 dB
+     - -13.39 dB
+     - ff, -40 C, 3.3 V
+   * - Cascode headroom
+     - at least 250 mV
+     - 309.8 mV
+     - ss, 85 C, 2.0 V, rppd wcs, MIM bcs
+   * - Transconductor headroom
+     - at least 250 mV
+     - 398.5 mV
+     - ss, 85 C, 2.0 V, rppd bcs, MIM wcs
+   * - Chain conversion gain
+     - at least 0 dB
+     - 3.15 dB
+     - ss, 85 C, 2.0 V, rppd bcs, MIM wcs
+
+The cascode headroom binds. Its worst corner has rppd at wcs, which lifts
+DN1 and DN2 with the drop across XRCR and lowers VLO with the drop across
+XRLO. The area row waits for the layout.
+
+``make mixer_hv-cascode-study`` runs the same netlist with each cascode
+replaced by a short from drain to source, outside CI, and
+reports/mixer_hv-cascode.md compares the two runs of d39da6c. The cascode
+cuts the common-mode 2LO at the outputs from 69.3 to 38.2 mV, and the RMS of
+the differential 2LO over the 40 samples from 2.19 to 1.79 mV, for 0.6 to
+0.9 dB of gain. The worst of the 40 differential 2LO samples is 5.21 mV with
+the cascode and 4.97 mV without.
+
+Until the layout exists, each row is open in signoff/pending and held to the
+schematic by its ``/schematic`` item, which ``signoff run
+signoff/mixer_hv.toml`` runs in ``make test``.

@@ -23,6 +23,10 @@ The bias is derived from IBIAS. The reference flows into the diode-connected NMO
 
 The LO buffer (cell lobuf) turns a single-ended LO at LOIN into the differential LO that drives the mixer's LO pins, with three NMOS differential pairs in cascade as in Fig. 3 of the paper. design/lobuf.tcl holds its design inputs, `corbleed size design/lobuf.tcl` sizes it against the mixer's LO pin and writes netlist/lobuf.spice, and signoff/lobuf.toml signs it off with the mixer as its load. doc/lobuf.rst describes it, and reports/lobuf-schematic.md gives every row on the schematic. Its layout is not drawn yet, so its rows are open in signoff/pending and held to the schematic.
 
+## The cascoded mixer on sg13_hv
+
+The hv mixer (cell mixer_hv) is the mixer's circuit built from sg13_hv devices, with a common-gate cascode between each transconductor drain and the quad, as in Fig. 2 of the paper. It runs straight from the coin cell, at 3.0 V nominally and from 2.0 to 3.3 V, within the same 800 uA. design/mixer_hv.tcl holds its design inputs, `corbleed size design/mixer_hv.tcl` sizes it from the hv tables and writes netlist/mixer_hv.spice, and signoff/mixer_hv.toml signs it off with the LO buffer driving its LO pins in the chain row. doc/mixer_hv.rst describes it, reports/mixer_hv-schematic.md gives every row on the schematic, and reports/mixer_hv-cascode.md what the cascode changes. Its layout is not drawn yet, so its rows are open in signoff/pending and held to the schematic.
+
 ## Sizing
 
 design/mixer.tcl holds the design inputs, not sizes. `corbleed size design/mixer.tcl` turns them into every device size, predicts the operating point, the gain and the LO feedthrough from the device tables, and writes build/netlist/mixer.spice and the sizes for the layout scripts (build/netlist/mixer.sizes.tcl). `corbleed size` reads the design file's `cell` and hands the inputs to that block's sizing, which its own file in corbleed/lib/blocks/ registers. A cell that no block registers is refused with a message that names the blocks.
@@ -74,6 +78,8 @@ You need Tcl 8.6 with tcllib, ngspice, Magic, netgen, KLayout, xschem, OpenVAF, 
     make -j6 noise-study  # run the noise study and write reports/noise-figure.md
     make sweep         # run the bleed sweep and write reports/bleed-sweep.md
     make lobuf-schematic  # run the LO buffer's benches on the schematic and write reports/lobuf-schematic.md
+    make mixer_hv-schematic  # run the hv mixer's benches on the schematic and write reports/mixer_hv-schematic.md
+    make mixer_hv-cascode-study  # run the hv mixer with its cascodes shorted, for the report's comparison
     make crossings     # run the corner crossing study and write reports/crossings.md
     make charts        # draw the gm/ID charts of the device tables
 
