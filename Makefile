@@ -8,7 +8,7 @@ SIZES = build/netlist/mixer.sizes.tcl
 SIZING = corbleed/corbleed corbleed/lib/blocks.tcl $(wildcard corbleed/lib/blocks/*.tcl) corbleed/lib/design.tcl \
 	corbleed/lib/netlist.tcl corbleed/lib/kit.tcl corbleed/lib/tables.tcl corbleed/lib/sizing.tcl
 
-.PHONY: all netlist layout tables check-tables check-sizing noise-check noise-study sweep crossings charts model model-check model-fit datasheet lobuf-schematic mixer_hv-schematic mixer_hv-cascode-study test clean
+.PHONY: all netlist layout tables check-tables check-sizing noise-check noise-study sweep sweep-hv crossings charts model model-check model-fit datasheet lobuf-schematic mixer_hv-schematic mixer_hv-cascode-study test clean
 
 all: netlist layout tables
 
@@ -70,6 +70,10 @@ build/noise/ratio%/figure.log: build/sweep/ratio%/mixer.spice
 # Bleed sweep on the schematic, outside CI
 sweep: tables
 	$(CORBLEED) sweep $(DESIGN)
+
+# Bleed sweep of the hv mixer on the schematic, outside CI
+sweep-hv: tables
+	$(CORBLEED) sweep design/mixer_hv.tcl -b benches/mixer_hv/gain.sp -o reports/bleed-sweep-hv.md
 
 # Corner crossings on the extracted block, outside CI: the specification's
 # crossings, then every corner of signoff/crossings.toml

@@ -228,6 +228,12 @@ test mixer_hv-5.7 {a design that puts more than 3.3 V across an hv device at its
     list $code [string match "*puts * V across * at * and 3.60 V, above the hv devices' 3.3 V*" $message] $kept
 } -result [list 1 1 "old netlist\n"]
 
+test mixer_hv-5.9 {a bleed ratio of zero, which the sweep can ask for, is refused} -body {
+    set inputs [design::inputs $good]
+    dict set inputs bleed_ratio 0
+    mixer_hv::counts $inputs
+} -returnCodes error -match glob -result {a bleed ratio of 0 leaves no bleed unit*}
+
 test mixer_hv-5.8 {a cell that is no block is refused with the blocks named} -body {
     lassign [sized_over_old nocell [edited nocell {dict set design cell mixer_lv}]] code message kept
     list $code [string match "*cell 'mixer_lv' is not a block that corbleed sizes, which are lobuf, mixer, mixer_hv*" $message]

@@ -256,8 +256,11 @@ proc mixer_hv::counts {inputs} {
     if {$input < $per_unit} {
         error "a budget of [dict get $inputs budget] uA leaves [format %.4g $side] uA for each side, less than one input unit of [expr {$per_unit * $reference}] uA"
     }
-    return [dict create input $input bleed [sizing::bleed_units [dict get $inputs bleed_ratio] \
-                                                [expr {$input * $reference}] $reference $input]]
+    set bleed [sizing::bleed_units [dict get $inputs bleed_ratio] [expr {$input * $reference}] $reference $input]
+    if {$bleed < 1} {
+        error "a bleed ratio of [dict get $inputs bleed_ratio] leaves no bleed unit, and the hv mixer always has its bleed PMOS"
+    }
+    return [dict create input $input bleed $bleed]
 }
 
 # Sized design of the inputs, with the prediction at tt and the nominal
