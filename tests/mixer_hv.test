@@ -1,4 +1,4 @@
-# Tests of the cascoded hv mixer: its benches, its prediction and its design inputs
+# Tests of the cascoded hv mixer
 
 package require tcltest 2
 namespace import tcltest::*

@@ -1,5 +1,5 @@
 hv mixer conversion gain at 2.45 GHz driven by the LO buffer
-* The mixer's gain bench with the buffer in place of the ideal LO: LOIN
+* The gain bench with the buffer in place of the ideal LO: LOIN
 * takes -10 dBm available from 50 ohm, and the buffer has a supply and a
 * reference of its own. The buffer runs from its own supply vdd_lo, which
 * every corner sets.

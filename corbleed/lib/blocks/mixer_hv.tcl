@@ -28,7 +28,7 @@ namespace eval mixer_hv {
     # threshold rises by gamma (sqrt(phi + VSB) - sqrt(phi)). The values fit
     # an operating point of a 20 um by 0.45 um device at tt within 2 mV
     # from VSB 0 to 2 V (a rise of 94, 171, 239 and 300 mV at 0.5, 1, 1.5
-    # and 2 V), and serve every corner.
+    # and 2 V), and are used at every corner.
     variable gamma 0.383
     variable phi 0.8
 
@@ -276,7 +276,7 @@ proc mixer_hv::size {inputs tables {corner tt} {vdd ""}} {
     set counts [counts $inputs]
     set design [dict create cell [dict get $inputs cell] kit [dict get $inputs kit]]
 
-    # Resistors and capacitors
+    # Size the resistors and capacitors
     foreach group {match gate_bias lo_bias load} {
         dict set design $group [resistor [dict get $inputs $group ohm] [dict get $inputs $group width] "$group resistor"]
     }
@@ -288,7 +288,7 @@ proc mixer_hv::size {inputs tables {corner tt} {vdd ""}} {
         dict set design $group [dict create width [dict get $inputs $group width] length [dict get $inputs $group length]]
     }
 
-    # First guess of the operating point
+    # Guess the operating point
     set dn [dict get $inputs transconductor_vds]
     set cn [expr {$vdd / 2.0}]
     set vrf [expr {$vdd - 0.3}]
@@ -330,7 +330,7 @@ proc mixer_hv::size {inputs tables {corner tt} {vdd ""}} {
                        [dict get $switch gm_id] $fingers [expr {$cascode_current / 2.0}] "switch"]
         dict set design switch [transistor $width [dict get $switch length] [dict get $switch fingers] [dict get $switch units]]
 
-        # Size again at the predicted operating point until nothing moves
+        # Size again until nothing moves
         set prediction [predict $design $inputs $tables $corner $vdd]
         set dn [dict get $prediction dn]
         set cn [dict get $prediction cn]
@@ -346,7 +346,7 @@ proc mixer_hv::size {inputs tables {corner tt} {vdd ""}} {
     }
     check_sizes $design "sized design"
 
-    # Headroom at the low supply and the rating at the high one
+    # Check the headroom low and the rating high
     set supply [dict get $inputs supply]
     set ends {}
     foreach {end ends_corner} [list low tt low ss high tt high ff] {
@@ -459,7 +459,7 @@ proc mixer_hv::operating_point {design inputs tables corner vdd} {
         error "the operating point at $corner and $vdd V did not settle: it still moves by [format %.3g [expr {1000 * $moved}]] mV"
     }
 
-    # Saturation voltages of the transconductors and cascodes
+    # Find the saturation voltages
     set row_n [row $tables $n $corner $input $dn $vbn]
     set row_c [row $tables $n $corner $cascode [expr {$cn - $dn}] [expr {$vcas - $dn}] $dn]
     set vds [dict create XM1 $dn XMC1 [expr {$cn - $dn}] XM3 [expr {$vrf - $cn}] XMP1 [expr {$vdd - $dn}] \
@@ -521,7 +521,7 @@ proc mixer_hv::predict {design inputs tables {corner tt} {vdd 3.0}} {
     set switch [dict get $design switch]
     set load [ohms [dict get $design load]]
 
-    # Small-signal figures at the operating point
+    # Take the small-signal figures
     set row_n [row $tables $n $corner $input $dn $vbn]
     set row_p [row $tables $p $corner $bleed [expr {$vdd - $dn}] $vsg]
     set row_c [row $tables $n $corner $cascode [expr {$cn - $dn}] [expr {$vcas - $dn}] $dn]
@@ -536,7 +536,7 @@ proc mixer_hv::predict {design inputs tables {corner tt} {vdd 3.0}} {
                       + [dict get $row_c Cgg/W] * [sizing::width $cascode]}]
     set division [expr {$gm_c / hypot($gm_c, 2 * $pi * $f_if * 1e-12 * $c_node)}]
 
-    # Switching over the LO cycle at the LO drive
+    # Follow the switching over the LO cycle
     set drive [dict get $inputs lo_drive]
     set efficiency 0.0
     set c_drain 0.0
@@ -549,7 +549,7 @@ proc mixer_hv::predict {design inputs tables {corner tt} {vdd 3.0}} {
     set efficiency [expr {$efficiency * $pi / (2.0 * $steps)}]
     set c_drain [expr {2.0 * $c_drain / $steps}]
 
-    # Output pole from RL, the load and the two switch drains of each output
+    # Place the output pole
     set c_out [expr {[dict get $inputs output_load] + $c_drain}]
     set pole [expr {1.0 / (2 * $pi * $load * 1e-15 * $c_out)}]
     set z_rf [expr {$load / sqrt(1.0 + ($f_rf / $pole) ** 2)}]
@@ -557,12 +557,12 @@ proc mixer_hv::predict {design inputs tables {corner tt} {vdd 3.0}} {
     set conversion [expr {2.0 / $pi * $efficiency * $gm_side * $division}]
     set gain [expr {$conversion * 1e-3 * $z_rf}]
 
-    # LO pin at rest: two switch gates and the LO bias resistor
+    # Sum the LO pin at rest
     set row_s [row $tables $n $corner $switch [expr {$vrf - $cn}] [expr {$vlo - $cn}] $cn]
     set pin_ff [expr {2.0 * [dict get $row_s Cgg/W] * [sizing::width $switch]}]
     set pin_ohm [ohms [dict get $design lo_bias]]
 
-    # LO feedthrough of the transconductors' and bleed PMOS' threshold mismatch
+    # Predict the LO feedthrough
     set sigma_n [expr {sqrt(2.0) * [tables::avt $tables $n] / sqrt([sizing::width $input] * [dict get $input length])}]
     set sigma_p [expr {sqrt(2.0) * [tables::avt $tables $p] / sqrt([sizing::width $bleed] * [dict get $bleed length])}]
     set lo_sigma [expr {4.0 / $pi * $z_lo * 1e-3 * sqrt(($gm_n * $sigma_n) ** 2 + ($gm_p * $sigma_p) ** 2)}]
@@ -741,7 +741,7 @@ proc mixer_hv::check {design prediction netlist folder bench} {
                   {cg_db} "gain bench"]
     puts "check-sizing: gain bench simulated"
 
-    # Branch currents within the current tolerance
+    # Compare the branch currents
     set lines [list [format "%-34s %12s %12s %9s" Figure Predicted Simulated Error]]
     set misses {}
     set results {}
@@ -759,7 +759,7 @@ proc mixer_hv::check {design prediction netlist folder bench} {
         }
     }
 
-    # Gain within the gain tolerance
+    # Compare the gain
     set difference [expr {[dict get $gain cg_db] - [dict get $prediction cg_db]}]
     lappend lines [format "%-34s %12s %12s %9s" "conversion gain" [format "%.2f dB" [dict get $prediction cg_db]] \
                        [format "%.2f dB" [dict get $gain cg_db]] [format "%+.2f dB" $difference]]
@@ -768,7 +768,7 @@ proc mixer_hv::check {design prediction netlist folder bench} {
                             [dict get $prediction cg_db] [dict get $gain cg_db] $difference]
     }
 
-    # Headroom at the low supply within its tolerance
+    # Compare the headroom at the low supply
     foreach {label key simulated} [list "cascode VDS at [dict get $low_op vdd] V" cascode_vds [dict get $low cascode_vds] \
                                        "transconductor VDS at [dict get $low_op vdd] V" dn [dict get $low dn]] {
         set predicted [dict get $low_op $key]
@@ -780,7 +780,7 @@ proc mixer_hv::check {design prediction netlist folder bench} {
         }
     }
 
-    # Figures shown beside them
+    # Show the other figures
     foreach {label predicted simulated format} [list \
             "LO pin capacitance" [dict get $prediction pin_ff] [dict get $pin pin_ff] "%.1f fF" \
             "LO pin resistance" [dict get $prediction pin_ohm] [dict get $pin pin_ohm] "%.0f ohm" \
