@@ -255,6 +255,34 @@ The cascode headroom binds. Its worst corner has rppd at wcs, which lifts
 DN1 and DN2 with the drop across XRCR and lowers VLO with the drop across
 XRLO. The area row waits for the layout.
 
+Beside the 1.2 V mixer, the hv mixer gives up gain and P1dB on the
+schematic, and its LO feedthrough is higher, because an hv NMOS has nearly
+twice the threshold mismatch per gate area. The 1.2 V mixer's figures are the
+schematic columns of its datasheet (commit 443908c), at its own 13 corners
+from 1.08 to 1.32 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - hv mixer, worst of 17 corners
+     - 1.2 V mixer, worst of 13 corners
+   * - Supply current
+     - 595.9 uA
+     - 629.8 uA
+   * - Conversion gain
+     - 2.56 dB
+     - 4.17 dB
+   * - Output P1dB
+     - 260.8 mV
+     - 304.7 mV
+   * - LO feedthrough, worst of 40 samples
+     - 3.30 mV
+     - 2.60 mV
+   * - IF \|S11\|
+     - -13.39 dB
+     - -12.20 dB
+
 ``make mixer_hv-cascode-study`` runs the same netlist with each cascode
 replaced by a short from drain to source, outside CI, and
 reports/mixer_hv-cascode.md compares the two runs of d39da6c. The cascode
