@@ -9,16 +9,18 @@ namespace eval tables {
     # mismatch sample. The hv devices start at their least lengths and reach
     # the coin cell's 3.3 V on coarser steps. They are looked up at their
     # lengths only, because their threshold bends so much with length that
-    # a current interpolated between lengths missed by up to 15 %.
+    # a current interpolated between lengths missed by up to 15 %. Their
+    # gds/W is the terminal conductance (see below).
     variable grids {
         sg13_lv_nmos {finger_widths {0.25 0.5 1.0 2.0 3.0 5.0 10.0} lengths {0.13 0.18 0.25 0.35 0.5 0.7 1.0 1.5 2.0}
                       vgs {0 1.2 0.005} vds {0.1 1.2 0.1} bias 0.6}
         sg13_lv_pmos {finger_widths {0.25 0.5 1.0 2.0 3.0 5.0 10.0} lengths {0.13 0.18 0.25 0.35 0.5 0.7 1.0 1.5 2.0}
                       vgs {0 1.2 0.005} vds {0.1 1.2 0.1} bias 0.6}
         sg13_hv_nmos {finger_widths {0.5 1.0 2.0 5.0 10.0} lengths {0.45 0.6 1.0 1.5 2.0}
-                      vgs {0 3.3 0.01} vds {0.1 3.3 0.2} bias 1.5 exact_lengths 1 gate_bulk_overlap 1}
+                      vgs {0 3.3 0.01} vds {0.1 3.3 0.2} bias 1.5 exact_lengths 1 gate_bulk_overlap 1
+                      terminal_conductance 1}
         sg13_hv_pmos {finger_widths {0.5 1.0 2.0 5.0 10.0} lengths {0.4 0.6 1.0 1.5 2.0}
-                      vgs {0 3.3 0.01} vds {0.1 3.3 0.2} bias 1.5 exact_lengths 1}
+                      vgs {0 3.3 0.01} vds {0.1 3.3 0.2} bias 1.5 exact_lengths 1 terminal_conductance 1}
     }
 
     # Each swept device has two fingers
@@ -38,6 +40,9 @@ namespace eval tables {
     # keep their tables as they were.
     # Cdg is the drain's transcapacitance to the gate, so that the drain
     # current for a gate voltage at frequency f is (gm - j 2 pi f Cdg) v.
+    # Note that PSP's cdd and cdg split the channel charge between drain
+    # and source otherwise than the charges it applies, so Cdd/W and Cdg/W
+    # of the hv devices miss an AC run by up to 7 %.
     variable formulas {
         idw   {1e6*abs(@I[ids])/@W}
         gmid  {abs(@I[gm])/abs(@I[ids])}
@@ -50,6 +55,15 @@ namespace eval tables {
         vth   {abs(@I[vth])}
     }
     variable quantities {ids gm gds cgg cgsol cgdol cgd cdd cdg cjd vth}
+
+    # Terminal conductance of the hv devices. PSP's gds leaves out what the
+    # impact-ionisation current does through the bulk resistance, where it
+    # lifts the internal bulk and so the drain current (10 % of gds on
+    # sg13_hv_nmos at 3.3 V and -40 C). A twin instance @J sits a step @D
+    # lower in VDS in the same sweep, and the rise of the internal bulk
+    # (PSP's vsb) over that step, times gmb, is added to gds.
+    variable terminal_formula {1e6*(abs(@I[gds]) + abs(@I[gmb])*(abs(@I[vsb]) - abs(@J[vsb]))/@D)/@W}
+    variable terminal_step 0.01
 
     # Tables read so far, by path
     variable cache {}
@@ -87,6 +101,13 @@ proc tables::grid {device key} {
     return [dict get $grids $device $key]
 }
 
+# Switch of a device's grid, 0 where the grid leaves it out
+proc tables::setting {device key} {
+    variable grids
+    kit::device $device
+    return [expr {[dict exists $grids $device $key] && [dict get $grids $device $key]}]
+}
+
 # Output file of one finger width and length
 proc tables::sweep_file {width_index length_index} {
     return sweep_${width_index}_$length_index.dat
@@ -94,10 +115,11 @@ proc tables::sweep_file {width_index length_index} {
 
 # Deck that sweeps one device at one corner over every finger width and length
 proc tables::sweep_deck {device corner} {
-    variable grids
     variable fingers
     variable formulas
     variable quantities
+    variable terminal_formula
+    variable terminal_step
     set settings [kit::device $device]
     set instance "n.xm1.[dict get $settings instance]"
     set sign [dict get $settings polarity]
@@ -111,15 +133,25 @@ proc tables::sweep_deck {device corner} {
     foreach quantity $quantities {
         lappend saved "@$instance\[$quantity\]"
     }
-    if {[dict exists $grids $device gate_bulk_overlap] && [dict get $grids $device gate_bulk_overlap]} {
+    if {[setting $device gate_bulk_overlap]} {
         set overlap "$fingers*@$instance\[lp_cgbov\]"
         lappend saved "@$instance\[lp_cgbov\]"
     }
     set lines [list "* corbleed device table of $device at $corner" [kit::header $corner]]
     lappend lines ".param width=[expr {$fingers * [lindex $finger_widths 0]}]u length=[lindex $lengths 0]u" \
         "VD d 0 0" "VG g 0 0" \
-        "XM1 d g 0 0 $device w={width} l={length} ng=$fingers" \
-        ".control" "set wr_singlescale" "set wr_vecnames"
+        "XM1 d g 0 0 $device w={width} l={length} ng=$fingers"
+
+    # Add the twin a step lower in VDS
+    set gdsw [dict get $formulas gdsw]
+    if {[setting $device terminal_conductance]} {
+        set twin "n.xm2.[dict get $settings instance]"
+        lappend lines "VSTEP d d2 [expr {$sign * $terminal_step}]" \
+            "XM2 d2 g 0 0 $device w={width} l={length} ng=$fingers"
+        lappend saved "@$instance\[gmb\]" "@$instance\[vsb\]" "@$twin\[vsb\]"
+        set gdsw [string map [list @J "@$twin" @D $terminal_step] $terminal_formula]
+    }
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames"
     set i 0
     foreach finger_width $finger_widths {
         incr i
@@ -130,7 +162,7 @@ proc tables::sweep_deck {device corner} {
             lappend lines "alterparam width=${total}u" "alterparam length=${length}u" "reset" "save [join $saved]" \
                 "dc VG 0 [expr {$sign * $gate_stop}] [expr {$sign * $gate_step}] VD [expr {$sign * $drain_start}] [expr {$sign * $drain_stop}] [expr {$sign * $drain_step}]" \
                 "let vds = abs(v(d))"
-            foreach {name formula} $formulas {
+            foreach {name formula} [dict replace $formulas gdsw $gdsw] {
                 lappend lines "let $name = [string map [list @I "@$instance" @W $total @B $overlap] $formula]"
             }
             lappend lines "wrdata [sweep_file $i $j] vds [join [dict keys $formulas]]"
