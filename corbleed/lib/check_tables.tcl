@@ -18,6 +18,13 @@ namespace eval tablecheck {
 
     # Frequency of the admittance runs, in Hz
     variable frequency 1e8
+
+    # Frequency of the drain conductance, in Hz. Read gds well below the
+    # capacitance runs, because at 100 MHz the real part of the drain
+    # admittance also holds the drain-bulk capacitance through PSP's bulk
+    # resistances, which grows with the square of frequency (twice the
+    # conductance of a 10 um by 2 um sg13_hv_pmos at 300 MHz).
+    variable conductance_frequency 1e6
 }
 
 # Relative error of a table value against a simulated one
@@ -122,6 +129,7 @@ proc tablecheck::probe {tables run point} {
 # Cross-check: every other column at a grid point against AC and operating-point runs
 proc tablecheck::cross {tables run point} {
     variable frequency
+    variable conductance_frequency
     dict with point {}
     set settings [kit::device $device]
     set instance [dict get $settings instance]
@@ -143,8 +151,9 @@ proc tablecheck::cross {tables run point} {
         "ac dec 200 1e6 1e12" "let h21 = mag(i(vd1))" "meas ac ft when h21=1" \
         "ac lin 1 $frequency $frequency" "let cgg = imag(-i(vg2))/$omega" "let cdg = -imag(-i(vd2))/$omega" "print cgg cdg" \
         "alter VG2 ac = 0" "alter VD2 ac = 1" "ac lin 1 $frequency $frequency" \
-        "let cdd = imag(-i(vd2))/$omega" "let gds = real(-i(vd2))" "let cgd = -imag(-i(vg2))/$omega" \
-        "print cdd gds cgd" ".endc" ".end"] \n]
+        "let cdd = imag(-i(vd2))/$omega" "let cgd = -imag(-i(vg2))/$omega" "print cdd cgd" \
+        "ac lin 1 $conductance_frequency $conductance_frequency" "let gds = real(-i(vd2))" \
+        "print gds" ".endc" ".end"] \n]
     set values [kit::expect [kit::printed [kit::run [file join $run cross.$name] cross $text]] \
                     {vth ft cgg cdg cdd gds cgd} "cross-check $name"]
     set results {}
@@ -258,7 +267,7 @@ proc tablecheck::run {tables points_path {only {}}} {
     set headings {
         probe {probe points on a device of their own width and finger count (gm/ID within 3 %, ID/W within 5 %)}
         cross {cross-checks at grid points of the sweep (fT where the AC current gain falls to one, within 15 %;
-  capacitances and gds from the admittances at 100 MHz, VTH from an operating point, within 3 %)}
+  capacitances from the admittances at 100 MHz, gds at 1 MHz, VTH from an operating point, within 3 %)}
     }
     set misnames {probe "gm/ID at probe" cross "cross-check"}
     foreach kind {probe cross} {
