@@ -468,4 +468,130 @@ test tables-12.5 {a missing hv table fails check-tables and names it, while its 
         [regexp -line {^MISS.*hvbleed} $output] [regexp {check-tables: FAIL, 3 misses} $output]
 } -result {1 1 1 0 1}
 
+# Write a list of table misses of the given lines in the scratch folder
+proc misses_file {name lines} {
+    global scratch
+    set path [file join $scratch $name.txt]
+    set handle [open $path w]
+    puts $handle [join [linsert $lines 0 "# List of the tests"] \n]
+    close $handle
+    return $path
+}
+
+test tables-13.1 {a list of table misses is read as point and figure, error and reason} -body {
+    set path [misses_file listed {"hvncoldx Cdg/W +6.72 reason of the test"}]
+    tablecheck::listed_misses $path [tablecheck::points [file join $cases table_probes.tcl]]
+} -result {{hvncoldx Cdg/W} {error +6.72 reason {reason of the test}}}
+
+test tables-13.2 {a garbled line of the list of table misses is an error} -body {
+    set path [misses_file garbled {"hvncoldx Cdg/W six reason"}]
+    tablecheck::listed_misses $path [tablecheck::points [file join $cases table_probes.tcl]]
+} -returnCodes error -match glob -result {*line 2: 'hvncoldx Cdg/W six reason' is not a point, a figure, an error in percent and a reason}
+
+test tables-13.3 {a listed point that the probe file lacks is an error} -body {
+    set path [misses_file unknown {"hvnowhere Cdg/W +6.72 reason"}]
+    tablecheck::listed_misses $path [tablecheck::points [file join $cases table_probes.tcl]]
+} -returnCodes error -match glob -result {*hvnowhere is no point of the probe file}
+
+test tables-13.4 {a listed figure that check-tables lacks is an error} -body {
+    set path [misses_file figure {"hvncoldx Cdx/W +6.72 reason"}]
+    tablecheck::listed_misses $path [tablecheck::points [file join $cases table_probes.tcl]]
+} -returnCodes error -match glob -result {*Cdx/W is no figure of check-tables}
+
+test tables-13.5 {a miss listed twice is an error} -body {
+    set path [misses_file twice {"hvncoldx Cdg/W +6.72 reason" "hvncoldx Cdg/W +6.70 reason"}]
+    tablecheck::listed_misses $path [tablecheck::points [file join $cases table_probes.tcl]]
+} -returnCodes error -match glob -result {*Cdg/W at hvncoldx is listed twice}
+
+test tables-13.6 {a missing list of table misses is an error} -body {
+    tablecheck::listed_misses [file join $scratch nolist.txt] {}
+} -returnCodes error -match glob -result {list of table misses * is missing}
+
+test tables-13.7 {a miss is its listed one within half a percentage point of its listed error, either way} -body {
+    set listed [dict create {hvncoldx Cdg/W} {error 6.72 reason test}]
+    lmap error {0.0721 0.0723 0.0623 0.0621 -0.0672} {
+        tablecheck::is_listed $listed [dict create point hvncoldx figure Cdg/W error $error]
+    }
+} -result {1 0 1 0 0}
+
+test tables-13.8 {check-tables passes with the listed misses of a table and prints them with their reasons} -body {
+    lassign [corbleed check-tables -t $built -d sg13_hv_nmos.tt_cold] code output
+    list $code [regexp -line {^listed miss Cdd/W at hvncoldx: .* error -4.\d\d%, PSP's} $output] \
+        [regexp -line {^listed miss Cdg/W at hvncoldx: .* error \+6.\d\d%, PSP's} $output] \
+        [regexp -line {^MISS} $output] [regexp {check-tables: PASS} $output]
+} -result {0 1 1 0 1}
+
+test tables-13.9 {an unlisted miss fails check-tables beside a listed one} -body {
+    set path [misses_file partial {"hvncoldx Cdd/W -4.06 reason of the test"}]
+    lassign [corbleed check-tables -t $built -d sg13_hv_nmos.tt_cold -m $path] code output
+    list $code [regexp -line {^listed miss Cdd/W at hvncoldx} $output] [regexp -line {^MISS Cdg/W at hvncoldx} $output] \
+        [regexp {check-tables: FAIL, 1 misses} $output]
+} -result {1 1 1 1}
+
+test tables-13.15 {a listed point that passes fails check-tables as a stale list} -body {
+    set path [misses_file stale [list "hvncoldx Cdd/W -4.06 reason of the test" \
+        "hvncoldx Cdg/W +6.72 reason of the test" "hvncoldx VTH +5.00 reason of the test"]]
+    lassign [corbleed check-tables -t $built -d sg13_hv_nmos.tt_cold -m $path] code output
+    list $code [regexp -line {^MISS listed miss VTH at hvncoldx passes, error [-+]\d\.\d\d% against its listed \+5\.00%, so the list is stale$} $output] \
+        [regexp {check-tables: FAIL, 1 misses} $output]
+} -result {1 1 1}
+
+test tables-13.10 {a listed miss whose error moved fails check-tables} -body {
+    set folder [scaled_table 13.10 sg13_hv_nmos tt_cold Cdg/W 0.5]
+    lassign [corbleed check-tables -t $folder -d sg13_hv_nmos.tt_cold] code output
+    list $code [regexp -line {^MISS Cdg/W at hvncoldx: .*, listed as a miss of \+6.72%, which it no longer is$} $output]
+} -result {1 1}
+
+test tables-13.11 {a garbled or missing list of table misses fails check-tables} -body {
+    set path [misses_file garbled_run {"hvncoldx Cdg/W"}]
+    lassign [corbleed check-tables -t [file join $scratch empty] -d sg13_hv_nmos.tt_cold -m $path] garbled first
+    lassign [corbleed check-tables -t [file join $scratch empty] -d sg13_hv_nmos.tt_cold \
+                 -m [file join $scratch nolist.txt]] missing second
+    list $garbled [regexp {MISS check-tables could not run: list of table misses .* is not a point} $first] \
+        $missing [regexp {MISS check-tables could not run: list of table misses .* is missing} $second]
+} -result {1 1 1 1}
+
+test tables-13.12 {a listed miss passes 0.1 percentage point inside its window and fails 0.1 past it, both ways} -body {
+    lassign [corbleed check-tables -t $built -d sg13_hv_nmos.tt_cold] code output
+    regexp -line {^listed miss Cdg/W at hvncoldx: .* error ([-+]\d+\.\d+)%} $output -> clean
+    set verdicts {}
+    foreach offset {0.4 0.6 -0.4 -0.6} {
+        set listed [format %+.2f [expr {$clean + $offset}]]
+        set path [misses_file window[llength $verdicts] [list "hvncoldx Cdd/W -4.06 reason of the test" \
+            "hvncoldx Cdg/W $listed reason of the test"]]
+        lassign [corbleed check-tables -t $built -d sg13_hv_nmos.tt_cold -m $path] code output
+        puts "tables-13.12: Cdg/W at hvncoldx, error $clean%, listed $listed%, exit $code"
+        lappend verdicts $code
+    }
+    set verdicts
+} -result {0 1 0 1}
+
+test tables-13.13 {a listed error within the figure's tolerance is an error} -body {
+    set path [misses_file within {"hvncoldx Cdg/W +2.90 reason"}]
+    tablecheck::listed_misses $path [tablecheck::points [file join $cases table_probes.tcl]]
+} -returnCodes error -match glob -result {*line 2: +2.90 % lies within the tolerance of Cdg/W, so it is no miss}
+
+# The hv tables' gds/W against the drain current's central difference over
+# 10 mV of VDS, at the cross-check point where impact ionisation lifts the
+# bulk most. PSP's own gds misses it by about 10 %.
+test tables-13.14 {the hv terminal conductance matches the drain current's finite difference} -body {
+    set point [probe_point hvncoldx]
+    dict with point {}
+    set row [tables::row $built $device $corner $finger_width $length $vds $vgs]
+    set width [expr {$tables::fingers * $finger_width}]
+    set size "w=${width}u l=${length}u ng=$tables::fingers"
+    set text [join [list "* finite difference of the drain current" [kit::header $corner] \
+        "VH dh 0 [expr {$vds + 0.005}]" "VL dl 0 [expr {$vds - 0.005}]" "VM dm 0 $vds" "VG g 0 $vgs" \
+        "XH dh g 0 0 $device $size" "XL dl g 0 0 $device $size" "XM dm g 0 0 $device $size" \
+        ".control" "op" "let difference = (i(vl) - i(vh))/0.01" "let gds = @n.xm.nsg13_hv_nmos\[gds\]" \
+        "print difference gds" ".endc" ".end"] \n]
+    set values [kit::expect [kit::printed [kit::run [file join $scratch difference] difference $text]] \
+                    {difference gds} "finite difference"]
+    set difference [expr {1e6 * [dict get $values difference] / $width}]
+    set operating [expr {1e6 * [dict get $values gds] / $width}]
+    set table [dict get $row gds/W]
+    puts [format "tables-13.14: gds/W table %.5g, finite difference %.5g, PSP's gds %.5g uS/um" $table $difference $operating]
+    list [expr {abs($table / $difference - 1) < 0.005}] [expr {abs($operating / $difference - 1) > 0.05}]
+} -result {1 1}
+
 cleanupTests

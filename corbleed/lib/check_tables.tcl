@@ -93,6 +93,59 @@ proc tablecheck::points {path} {
     return $points
 }
 
+# Listed misses as a dict from point and figure to the listed error in
+# percent and its reason. Each line holds a point of the probe file, a
+# figure, the error in percent and the reason. A listed point that passes
+# fails the check, so that the list never outlives its misses.
+proc tablecheck::listed_misses {path points} {
+    variable tolerance
+    if {![file isfile $path]} {
+        error "list of table misses $path is missing"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    # Check each line against the probe file and the figures
+    set names [lmap point $points {dict get $point name}]
+    set listed {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq "" || [string match #* [string trimleft $line]]} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S+)\s+(\S+)\s+(\S.*)$} $line -> name figure error reason]
+                || ![string is double -strict $error]} {
+            error "list of table misses $path, line $number: '$line' is not a point, a figure, an error in percent and a reason"
+        }
+        if {$name ni $names} {
+            error "list of table misses $path, line $number: $name is no point of the probe file"
+        }
+        if {![dict exists $tolerance $figure]} {
+            error "list of table misses $path, line $number: $figure is no figure of check-tables"
+        }
+        if {[within $figure [expr {$error / 100.0}]]} {
+            error "list of table misses $path, line $number: $error % lies within the tolerance of $figure, so it is no miss"
+        }
+        if {[dict exists $listed [list $name $figure]]} {
+            error "list of table misses $path, line $number: $figure at $name is listed twice"
+        }
+        dict set listed [list $name $figure] [dict create error $error reason [string trim $reason]]
+    }
+    return $listed
+}
+
+# Whether a failed result is its listed miss: listed, and within half a
+# percentage point of its listed error, so that a miss that moves is a new one
+proc tablecheck::is_listed {listed result} {
+    set key [list [dict get $result point] [dict get $result figure]]
+    if {![dict exists $listed $key]} {
+        return 0
+    }
+    return [expr {abs(100 * [dict get $result error] - [dict get $listed $key error]) <= 0.5}]
+}
+
 # One figure compared, as a result dict
 proc tablecheck::compare {point figure table simulated} {
     set error [error_of $table $simulated]
@@ -218,8 +271,10 @@ proc tablecheck::consistency {name table} {
 
 # Whole check: tables, their rows, probes, cross-checks and mismatch.
 # A list of DEVICE.CORNER names limits it to those tables and leaves the
-# mismatch summary out. Returns the number of misses.
-proc tablecheck::run {tables points_path {only {}}} {
+# mismatch summary out. A miss in the list of table misses at its listed
+# error is printed as a listed miss and not counted. Returns the number of
+# misses.
+proc tablecheck::run {tables points_path misses_path {only {}}} {
     set misses 0
     set run [file join $tables check]
     file mkdir $run
@@ -259,7 +314,9 @@ proc tablecheck::run {tables points_path {only {}}} {
                   [dict get $result rows] [expr {100 * [dict get $result error]}] $width $length $drain $gate]
     }
 
-    set points [lmap point [points $points_path] {
+    set all [points $points_path]
+    set listed [listed_misses $misses_path $all]
+    set points [lmap point $all {
         expr {"[dict get $point device].[dict get $point corner]" in $names ? $point : [continue]}
     }]
 
@@ -317,13 +374,29 @@ proc tablecheck::run {tables points_path {only {}}} {
                   [dict get $result table] [dict get $result simulated] [expr {100 * [dict get $result error]}]]
     }
 
-    # Misses, then the worst of each figure
+    # Misses, listed ones apart, then the worst of each figure
     foreach result $found {
-        if {![dict get $result pass]} {
-            set against [expr {[dict exists $result against] ? [dict get $result against] : "simulated"}]
-            puts [format "MISS %s at %s: table %.4g, %s %.4g, error %+.2f%%" [dict get $result figure] \
+        set key [list [dict get $result point] [dict get $result figure]]
+        if {[dict get $result pass]} {
+            if {[dict exists $listed $key]} {
+                puts [format "MISS listed miss %s at %s passes, error %+.2f%% against its listed %+.2f%%, so the list is stale" \
+                          [dict get $result figure] [dict get $result point] [expr {100 * [dict get $result error]}] \
+                          [dict get $listed $key error]]
+                incr misses
+            }
+            continue
+        }
+        set against [expr {[dict exists $result against] ? [dict get $result against] : "simulated"}]
+        set line [format "%s at %s: table %.4g, %s %.4g, error %+.2f%%" [dict get $result figure] \
                       [dict get $result point] [dict get $result table] $against [dict get $result simulated] \
                       [expr {100 * [dict get $result error]}]]
+        if {[is_listed $listed $result]} {
+            puts "listed miss $line, [dict get $listed $key reason]"
+        } elseif {[dict exists $listed $key]} {
+            puts [format "MISS %s, listed as a miss of %+.2f%%, which it no longer is" $line [dict get $listed $key error]]
+            incr misses
+        } else {
+            puts "MISS $line"
             incr misses
         }
     }

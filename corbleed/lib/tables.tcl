@@ -40,9 +40,9 @@ namespace eval tables {
     # keep their tables as they were.
     # Cdg is the drain's transcapacitance to the gate, so that the drain
     # current for a gate voltage at frequency f is (gm - j 2 pi f Cdg) v.
-    # Note that PSP's cdd and cdg split the channel charge between drain
-    # and source otherwise than the charges it applies, so Cdd/W and Cdg/W
-    # of the hv devices miss an AC run by up to 7 %.
+    # Note that PSP's cdd and cdg split the channel charge between the
+    # drain and the other terminals otherwise than the charges it applies,
+    # so Cdd/W and Cdg/W of the hv devices miss an AC run by up to 7 %.
     variable formulas {
         idw   {1e6*abs(@I[ids])/@W}
         gmid  {abs(@I[gm])/abs(@I[ids])}
