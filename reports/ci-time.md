@@ -21,6 +21,18 @@ The run on ab9f839 ran the four noise records one after another, because nproc u
 
 The runs on 894151d and e34197d were held to two cores with `taskset -c 0,1`. The first took 31 min 22 s while other runs used the remaining six cores, 1.4 min over the 30 minutes that the budget asks of two cores. The second took 26 min 37 s with the rest of the machine nearly idle. On two cores the same stages took up to 38 % more CPU time than in the quiet run on eight (the sign-off 41.4 against 29.9 CPU-minutes), so the mixer's sign-off meets its budget of 40 CPU-minutes in a quiet run and exceeds it by 1.4 minutes in the run on two cores.
 
+## Device tables with the hv devices
+
+The stage figures above come from runs before the hv devices joined the tables. The table below gives the parts of the stage "Tables, unit tests, the tool's checks and the kit rules" that the hv tables' terminal conductance and the list of table misses change. Each was run once on 2c78f6c, before the change, and once on 239cbd8, under `/usr/bin/time` with `taskset -c 4,5` while other work used the remaining cores.
+
+| Step | 2c78f6c, CPU | 2c78f6c, wall | 239cbd8, CPU | 239cbd8, wall |
+|---|---|---|---|---|
+| `corbleed tables`, every table and the mismatch summary | 148 s | 114 s | 165 s | 116 s |
+| `corbleed check-tables` | 58 s (7 misses) | 58 s | 58 s (pass) | 58 s |
+| tests/tables.test | 107 s (72 tests) | 107 s | 131 s (87 tests) | 131 s |
+
+Earlier runs of the same code during the change took 159 s for the tables and 143 s for tests/tables.test, so the load of the other work moves these figures by about 10 %. The change adds 30 to 50 s of CPU time to the stage, 11 to 17 s of it for the twin instance in the hv sweeps and the rest for the new tests. `make check-sizing` took 35 s of CPU time for the three blocks during the change. Whether the whole stage stays within its 12 CPU-minutes with the hv tables is not shown by these runs, because no whole CI run has been timed since the hv tables were added.
+
 ## Benches of the mixer's sign-off
 
 The CPU time of every ngspice run of the sign-off was logged in the run on ab9f839 (an ngspice wrapper around `/usr/bin/time` on the PATH, for that measurement only). The times before the repair are the span of each run folder's files in the run on d93e2d6, on eight busy cores.
