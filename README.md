@@ -163,12 +163,12 @@ The hv devices differ from the lv ones in four ways that the check shows.
 
 - Their threshold bends so much with length that a probe between two lengths of the grid missed ID/W by up to 15 % (0.5 um, between 0.45 and 0.6 um). The lookup therefore refuses an hv length that is not on the grid, and every hv probe sits on one.
 - PSP leaves the gate-bulk overlap out of cgg, and only sg13_hv_nmos has one worth counting. Its tables add the overlap of every finger to Cgg/W and fT, because without it Cgg/W read up to 13 % below the AC run.
-- Impact ionisation drives a current from drain to bulk, which flows through PSP's bulk resistances (hundreds of ohms to a few kilohms, larger on narrower devices) and lifts the internal bulk. The drain current rises with it through gmb, and PSP's gds leaves this out. On sg13_hv_nmos at 3.3 V and -40 C (2 um by 0.6 um, VGS 1.3 V), gds read 9.49 uS against 10.55 uS in the AC run and in the drain current's difference over 10 mV of VDS. The hv tables therefore give the terminal conductance, described below.
+- Impact ionisation drives a current from drain to bulk, which flows through PSP's bulk resistances and lifts the internal bulk. The drain current rises with it through gmb, and PSP's gds leaves this out. On sg13_hv_nmos at 3.3 V and -40 C (2 um by 0.6 um, VGS 1.3 V), gds read 9.49 uS against 10.55 uS in the AC run and in the drain current's difference over 10 mV of VDS. The hv tables therefore give the terminal conductance, described below.
 - PSP's operating-point cdd and cdg split the channel charge between the drain and the other terminals otherwise than the charges that the model applies to its terminals. At the three cross-check points that miss, Cgg/W matches the AC run within 0.05 %, so the gate's total charge is right, while Cdd/W and Cdg/W miss by 4 to 7 %. A transient with a 5 mV sine at 100 MHz on the gate gave a Cdg of 7.554 fF against 7.549 fF in the AC run (sg13_hv_nmos at tt, 10 um by 0.45 um, VDS 1.5 V, VGS 0.9 V), where the operating point with the drain overlap gives 7.086 fF. The AC run gives the same Cdg at 1 MHz, 100 MHz and 1 GHz within 0.01 %, so no gate or bulk resistance causes the offset. The lv devices show the same offset within their tolerance (sg13_lv_nmos Cdg/W up to -1.7 %, sg13_lv_pmos within 0.2 %). No term was found that the operating-point quantities could add to correct it, so Cdd/W and Cdg/W keep their formulas.
 
 The terminal conductance is found in the same sweep. A twin of the device sits 10 mV lower in VDS, and the rise of PSP's internal bulk voltage (vsb) over that step, times gmb, is added to gds. Where no current flows to the bulk, the column equals gds. Where the bulk current is large the column rises above gds by up to 16 % (sg13_hv_nmos at tt_cold, 10 um fingers, 0.6 um long, VDS 3.3 V), and by at most 1.6 % on sg13_hv_pmos. At the cross-check point of sg13_hv_nmos at tt_cold the column lies within 0.2 % of the drain current's central difference over 10 mV, where PSP's gds misses by 10 %. The twin adds 11 to 17 s of CPU time to building all tables (159 and 165 s in two runs against 148 s, on two cores). The lv tables and the mismatch summary are the same as before, byte for byte, and the other columns of the hv tables are the same to their sixth digit.
 
-tests/cases/table_misses.txt lists the points that still miss, each with its figure, its error and its reason. A listed miss is printed with its reason and does not fail the check, as long as its error stays within half a percentage point of the listed one. The check fails on a listed miss whose error moves further, on a listed point that passes (the list is then stale), on a listed error within the figure's tolerance, and on a missing or garbled list. The check on the commit that added the list gives these listed misses. Every one is a miss of the table, because the AC run and the transient agree with each other.
+tests/cases/table_misses.txt lists the points that still miss, each with its figure, its error and its reason. A listed miss is printed with its reason and does not fail the check, as long as its error stays within half a percentage point of the listed one. The check fails on a listed miss whose error moves further, on a listed point that passes (the list is then stale), on a listed error within the figure's tolerance, and on a missing or garbled list. `make check-tables` on 239cbd8 gave these listed misses and passed. Each is counted a miss of the table, because the AC run gives what a circuit sees, and the transient at hvncross agreed with it.
 
 | Point | Device, corner | Figure | Error |
 |---|---|---|---|
