@@ -8,13 +8,13 @@ SIZES = build/netlist/mixer.sizes.tcl
 SIZING = corbleed/corbleed corbleed/lib/blocks.tcl $(wildcard corbleed/lib/blocks/*.tcl) corbleed/lib/design.tcl \
 	corbleed/lib/netlist.tcl corbleed/lib/kit.tcl corbleed/lib/tables.tcl corbleed/lib/sizing.tcl
 
-.PHONY: all netlist layout tables check-tables check-sizing noise-check noise-study sweep crossings charts model model-check model-fit datasheet lobuf-schematic padriver-schematic test clean
+.PHONY: all netlist layout tables check-tables check-sizing noise-check noise-study sweep sweep-hv crossings charts model model-check model-fit datasheet lobuf-schematic padriver-schematic mixer_hv-schematic mixer_hv-cascode-study test clean
 
 all: netlist layout tables
 
 # Netlists and sizes of every block, sized from its design inputs. The LO
 # buffer is sized against the committed netlist of the mixer that it drives.
-BLOCKS = mixer lobuf padriver
+BLOCKS = mixer lobuf padriver mixer_hv
 netlist: $(BLOCKS:%=build/netlist/%.spice)
 
 build/netlist/mixer.spice: $(DESIGN) $(TABLES) $(SIZING)
@@ -25,6 +25,9 @@ build/netlist/lobuf.spice: design/lobuf.tcl netlist/mixer.spice $(TABLES) $(SIZI
 
 build/netlist/padriver.spice: design/padriver.tcl $(TABLES) $(SIZING)
 	$(CORBLEED) size design/padriver.tcl
+
+build/netlist/mixer_hv.spice: design/mixer_hv.tcl $(TABLES) $(SIZING)
+	$(CORBLEED) size design/mixer_hv.tcl
 
 $(SIZES): build/netlist/mixer.spice
 
@@ -44,6 +47,7 @@ check-sizing: tables
 	$(CORBLEED) check-sizing $(DESIGN)
 	$(CORBLEED) check-sizing design/lobuf.tcl
 	$(CORBLEED) check-sizing design/padriver.tcl
+	$(CORBLEED) check-sizing design/mixer_hv.tcl
 
 # Static check of the noise sources on the schematic, its lines kept for the report
 noise-check: netlist
@@ -70,6 +74,10 @@ build/noise/ratio%/figure.log: build/sweep/ratio%/mixer.spice
 # Bleed sweep on the schematic, outside CI
 sweep: tables
 	$(CORBLEED) sweep $(DESIGN)
+
+# Bleed sweep of the hv mixer on the schematic, outside CI
+sweep-hv: tables
+	$(CORBLEED) sweep design/mixer_hv.tcl -b benches/mixer_hv/gain.sp -o reports/bleed-sweep-hv.md
 
 # Corner crossings on the extracted blocks, outside CI: the specification's
 # crossings, then every corner of signoff/crossings.toml, the LO buffer's
@@ -114,6 +122,19 @@ padriver-schematic: netlist
 	signoff sim signoff/padriver.toml dc zin s22 p1db chain --schematic --out build/signoff/padriver-schematic
 	$(CORBLEED) schematic-report -c signoff/padriver.toml -t "PA driver on the schematic"
 
+# Every bench of the hv mixer on the schematic at every corner and over
+# the samples, with the LO buffer in the chain row, and its report, outside CI
+mixer_hv-schematic: netlist
+	signoff sim signoff/mixer_hv.toml dc gain s11 loft p1db chain --schematic --out build/signoff/mixer_hv-schematic
+	$(CORBLEED) schematic-report -c signoff/mixer_hv.toml -t "Cascoded mixer on sg13_hv on the schematic"
+
+# The cascode study, outside CI: the same netlist with each cascode shorted
+# from drain to source, for gain and P1dB at every corner and the LO
+# feedthrough and 2LO over the samples
+mixer_hv-cascode-study: netlist
+	sed -e 's/^XMC\([12]\) \(CN[12]\) VCAS \(DN[12]\) .*/VSHORT\1 \2 \3 0/' build/netlist/mixer_hv.spice > build/netlist/mixer_hv_shorted.spice
+	signoff sim benches/mixer_hv/shorted.toml gain p1db loft --schematic --out build/signoff/mixer_hv-shorted
+
 # Datasheet: the benches on the schematic, then the last whole sign-off run;
 # it stays out of CI, and the committed datasheet names its run
 SCHEMATIC_BENCHES = dc gain s11 loft p1db ip3 noise
@@ -132,8 +153,8 @@ include layout/layout.mk
 # and every other stage waits for it. Sign-off comes next, because it is the
 # longest and make starts the stages in this order.
 UNIT_STAGES = $(patsubst tests/%.test,unit-%,$(wildcard tests/*.test))
-STAGES = build signoff-mixer signoff-lobuf signoff-padriver $(UNIT_STAGES) check-tables check-sizing check-sizing-lobuf \
-	check-sizing-padriver noise-check rules \
+STAGES = build signoff-mixer signoff-lobuf signoff-padriver signoff-mixer_hv $(UNIT_STAGES) check-tables check-sizing \
+	check-sizing-lobuf check-sizing-padriver check-sizing-mixer_hv noise-check rules \
 	model-check charts
 STAGE = bash tests/stage.sh
 JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
@@ -161,6 +182,9 @@ stage-signoff-lobuf: stage-build
 stage-signoff-padriver: stage-build
 	@$(STAGE) signoff-padriver signoff run signoff/padriver.toml
 
+stage-signoff-mixer_hv: stage-build
+	@$(STAGE) signoff-mixer_hv signoff run signoff/mixer_hv.toml
+
 $(addprefix stage-,$(UNIT_STAGES)): stage-unit-%: stage-build
 	@$(STAGE) unit-$* $(TCLSH) tests/all.tcl -file $*.test
 
@@ -175,6 +199,9 @@ stage-check-sizing-lobuf: stage-build
 
 stage-check-sizing-padriver: stage-build
 	@$(STAGE) check-sizing-padriver $(CORBLEED) check-sizing design/padriver.tcl -o build/netlist/check/padriver.spice
+
+stage-check-sizing-mixer_hv: stage-build
+	@$(STAGE) check-sizing-mixer_hv $(CORBLEED) check-sizing design/mixer_hv.tcl -o build/netlist/check/mixer_hv.spice
 
 stage-noise-check: stage-build
 	@$(STAGE) noise-check $(MAKE) --no-print-directory noise-check

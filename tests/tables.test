@@ -245,7 +245,7 @@ test tables-7.2 {a missing probe file is an error} -body {
 
 test tables-7.3 {check-tables on a folder without tables fails and names the missing tables} -body {
     lassign [corbleed check-tables -t [file join $scratch empty]] code output
-    list $code [regexp {MISS table sg13_lv_pmos.ss: table .* is missing} $output] [regexp {check-tables: FAIL, 31 misses} $output]
+    list $code [regexp {MISS table sg13_lv_pmos.ss: table .* is missing} $output] [regexp {check-tables: FAIL, 61 misses} $output]
 } -result {1 1 1}
 
 test tables-7.4 {a garbled mismatch summary is an error} -body {
@@ -290,7 +290,7 @@ test tables-9.1 {a chart is drawn as a PNG} -body {
 test tables-9.2 {a chart of a table without the charted curves is an error} -body {
     set folder [table_folder nochart [small_table]]
     set saved $charts::vds
-    set charts::vds 0.3
+    set charts::vds {lv 0.3 hv 0.3}
     catch {charts::draw [file join $folder sg13_lv_nmos.tt.tbl] [file join $scratch nochart.png]} message
     set charts::vds $saved
     set message
@@ -387,5 +387,211 @@ foreach {number device corner column factor caught} $draws {
         list $code [expr {[llength [lsearch -all -regexp $misses "^MISS ($caught)( at|\\M)"]] > 0}]
     } -result {1 1}
 }
+
+# hv cases: one column of one hv table scaled by 2 or 0.5, each of which
+# check-tables must catch on that column
+set hv_draws {
+    11.11 sg13_hv_nmos tt Cgd/W 2 {Cgd/W}
+    11.12 sg13_hv_pmos ss gds/W 0.5 {gds/W}
+    11.13 sg13_hv_nmos tt_cold VTH 0.5 {VTH}
+    11.14 sg13_hv_pmos tt_hot Cdd/W 2 {Cdd/W}
+    11.15 sg13_hv_nmos ff ID/W 0.5 {ID/W|fT row}
+    11.16 sg13_hv_pmos tt_cold Cdg/W 0.5 {Cdg/W}
+}
+foreach {number device corner column factor caught} $hv_draws {
+    test tables-$number "check-tables fails on $column of $device at $corner scaled by $factor" -body {
+        set folder [scaled_table $number $device $corner $column $factor]
+        lassign [corbleed check-tables -t $folder -d $device.$corner] code output
+        set misses [regexp -all -inline -line {^MISS .*$} $output]
+        list $code [expr {[llength [lsearch -all -regexp $misses "^MISS ($caught)( at|\\M)"]] > 0}]
+    } -result {1 1}
+}
+
+# Probe point of the probe file by name
+proc probe_point {name} {
+    global cases
+    foreach point [tablecheck::points [file join $cases table_probes.tcl]] {
+        if {[dict get $point name] eq $name} {
+            return $point
+        }
+    }
+    error "no probe point $name"
+}
+
+# Error of one figure of a probe against a folder of tables
+proc probe_error {folder name figure} {
+    global scratch
+    set point [probe_point $name]
+    tables::forget
+    foreach result [tablecheck::probe $folder [file join $scratch probe_runs] $point] {
+        if {[dict get $result figure] eq $figure} {
+            return [list [dict get $result error] [dict get $result pass]]
+        }
+    }
+    error "probe $name gave no $figure"
+}
+
+# hv probes just past and just inside each tolerance, in both directions.
+# The column is scaled so that the probe's error, which is the scale times
+# one plus its clean error less one, lands 0.1 % past or inside the
+# tolerance, whatever the clean error is.
+set built [file join $root build tables]
+set hv_probes {
+    12.1 hvcasc sg13_hv_nmos tt gm/ID 0.03
+    12.2 hvpslow sg13_hv_pmos ss gm/ID 0.03
+    12.3 hvswitch sg13_hv_nmos ff ID/W 0.05
+    12.4 hvphot sg13_hv_pmos tt_hot ID/W 0.05
+}
+foreach {number name device corner figure tolerance} $hv_probes {
+    test tables-$number "hv probe $name: $figure 0.1 % past its tolerance fails and 0.1 % inside passes, both ways" -body {
+        lassign [probe_error $built $name $figure] clean
+        set verdicts {}
+        foreach {sign margin} {1 0.001 1 -0.001 -1 0.001 -1 -0.001} {
+            set target [expr {$sign * ($tolerance + $margin)}]
+            set factor [expr {(1.0 + $target) / (1.0 + $clean)}]
+            set folder [scaled_table $number.[llength $verdicts] $device $corner $figure $factor]
+            lassign [probe_error $folder $name $figure] error pass
+            puts "tables-$number: $name $figure scaled by [format %.5f $factor], error [format %+.3f%% [expr {100 * $error}]]"
+            lappend verdicts $pass
+        }
+        set verdicts
+    } -result {0 1 0 1}
+}
+
+test tables-12.5 {a missing hv table fails check-tables and names it, while its neighbour passes} -body {
+    set folder [file join $scratch hv_missing]
+    file mkdir $folder
+    file copy -force [file join $built sg13_hv_pmos.tt.tbl] $folder
+    lassign [corbleed check-tables -t $folder -d sg13_hv_pmos.tt,sg13_hv_pmos.ss] code output
+    list $code [regexp {MISS table sg13_hv_pmos.ss: table .* is missing} $output] \
+        [regexp {MISS gm/ID at probe hvpslow: the table of sg13_hv_pmos at ss is missing} $output] \
+        [regexp -line {^MISS.*hvbleed} $output] [regexp {check-tables: FAIL, 3 misses} $output]
+} -result {1 1 1 0 1}
+
+# Write a list of table misses of the given lines in the scratch folder
+proc misses_file {name lines} {
+    global scratch
+    set path [file join $scratch $name.txt]
+    set handle [open $path w]
+    puts $handle [join [linsert $lines 0 "# List of the tests"] \n]
+    close $handle
+    return $path
+}
+
+test tables-13.1 {a list of table misses is read as point and figure, error and reason} -body {
+    set path [misses_file listed {"hvncoldx Cdg/W +6.72 reason of the test"}]
+    tablecheck::listed_misses $path [tablecheck::points [file join $cases table_probes.tcl]]
+} -result {{hvncoldx Cdg/W} {error +6.72 reason {reason of the test}}}
+
+test tables-13.2 {a garbled line of the list of table misses is an error} -body {
+    set path [misses_file garbled {"hvncoldx Cdg/W six reason"}]
+    tablecheck::listed_misses $path [tablecheck::points [file join $cases table_probes.tcl]]
+} -returnCodes error -match glob -result {*line 2: 'hvncoldx Cdg/W six reason' is not a point, a figure, an error in percent and a reason}
+
+test tables-13.3 {a listed point that the probe file lacks is an error} -body {
+    set path [misses_file unknown {"hvnowhere Cdg/W +6.72 reason"}]
+    tablecheck::listed_misses $path [tablecheck::points [file join $cases table_probes.tcl]]
+} -returnCodes error -match glob -result {*hvnowhere is no point of the probe file}
+
+test tables-13.4 {a listed figure that check-tables lacks is an error} -body {
+    set path [misses_file figure {"hvncoldx Cdx/W +6.72 reason"}]
+    tablecheck::listed_misses $path [tablecheck::points [file join $cases table_probes.tcl]]
+} -returnCodes error -match glob -result {*Cdx/W is no figure of check-tables}
+
+test tables-13.5 {a miss listed twice is an error} -body {
+    set path [misses_file twice {"hvncoldx Cdg/W +6.72 reason" "hvncoldx Cdg/W +6.70 reason"}]
+    tablecheck::listed_misses $path [tablecheck::points [file join $cases table_probes.tcl]]
+} -returnCodes error -match glob -result {*Cdg/W at hvncoldx is listed twice}
+
+test tables-13.6 {a missing list of table misses is an error} -body {
+    tablecheck::listed_misses [file join $scratch nolist.txt] {}
+} -returnCodes error -match glob -result {list of table misses * is missing}
+
+test tables-13.7 {a miss is its listed one within half a percentage point of its listed error, either way} -body {
+    set listed [dict create {hvncoldx Cdg/W} {error 6.72 reason test}]
+    lmap error {0.0721 0.0723 0.0623 0.0621 -0.0672} {
+        tablecheck::is_listed $listed [dict create point hvncoldx figure Cdg/W error $error]
+    }
+} -result {1 0 1 0 0}
+
+test tables-13.8 {check-tables passes with the listed misses of a table and prints them with their reasons} -body {
+    lassign [corbleed check-tables -t $built -d sg13_hv_nmos.tt_cold] code output
+    list $code [regexp -line {^listed miss Cdd/W at hvncoldx: .* error -4.\d\d%, PSP's} $output] \
+        [regexp -line {^listed miss Cdg/W at hvncoldx: .* error \+6.\d\d%, PSP's} $output] \
+        [regexp -line {^MISS} $output] [regexp {check-tables: PASS} $output]
+} -result {0 1 1 0 1}
+
+test tables-13.9 {an unlisted miss fails check-tables beside a listed one} -body {
+    set path [misses_file partial {"hvncoldx Cdd/W -4.06 reason of the test"}]
+    lassign [corbleed check-tables -t $built -d sg13_hv_nmos.tt_cold -m $path] code output
+    list $code [regexp -line {^listed miss Cdd/W at hvncoldx} $output] [regexp -line {^MISS Cdg/W at hvncoldx} $output] \
+        [regexp {check-tables: FAIL, 1 misses} $output]
+} -result {1 1 1 1}
+
+test tables-13.15 {a listed point that passes fails check-tables as a stale list} -body {
+    set path [misses_file stale [list "hvncoldx Cdd/W -4.06 reason of the test" \
+        "hvncoldx Cdg/W +6.72 reason of the test" "hvncoldx VTH +5.00 reason of the test"]]
+    lassign [corbleed check-tables -t $built -d sg13_hv_nmos.tt_cold -m $path] code output
+    list $code [regexp -line {^MISS listed miss VTH at hvncoldx passes, error [-+]\d\.\d\d% against its listed \+5\.00%, so the list is stale$} $output] \
+        [regexp {check-tables: FAIL, 1 misses} $output]
+} -result {1 1 1}
+
+test tables-13.10 {a listed miss whose error moved fails check-tables} -body {
+    set folder [scaled_table 13.10 sg13_hv_nmos tt_cold Cdg/W 0.5]
+    lassign [corbleed check-tables -t $folder -d sg13_hv_nmos.tt_cold] code output
+    list $code [regexp -line {^MISS Cdg/W at hvncoldx: .*, listed as a miss of \+6.72%, which it no longer is$} $output]
+} -result {1 1}
+
+test tables-13.11 {a garbled or missing list of table misses fails check-tables} -body {
+    set path [misses_file garbled_run {"hvncoldx Cdg/W"}]
+    lassign [corbleed check-tables -t [file join $scratch empty] -d sg13_hv_nmos.tt_cold -m $path] garbled first
+    lassign [corbleed check-tables -t [file join $scratch empty] -d sg13_hv_nmos.tt_cold \
+                 -m [file join $scratch nolist.txt]] missing second
+    list $garbled [regexp {MISS check-tables could not run: list of table misses .* is not a point} $first] \
+        $missing [regexp {MISS check-tables could not run: list of table misses .* is missing} $second]
+} -result {1 1 1 1}
+
+test tables-13.12 {a listed miss passes 0.1 percentage point inside its window and fails 0.1 past it, both ways} -body {
+    lassign [corbleed check-tables -t $built -d sg13_hv_nmos.tt_cold] code output
+    regexp -line {^listed miss Cdg/W at hvncoldx: .* error ([-+]\d+\.\d+)%} $output -> clean
+    set verdicts {}
+    foreach offset {0.4 0.6 -0.4 -0.6} {
+        set listed [format %+.2f [expr {$clean + $offset}]]
+        set path [misses_file window[llength $verdicts] [list "hvncoldx Cdd/W -4.06 reason of the test" \
+            "hvncoldx Cdg/W $listed reason of the test"]]
+        lassign [corbleed check-tables -t $built -d sg13_hv_nmos.tt_cold -m $path] code output
+        puts "tables-13.12: Cdg/W at hvncoldx, error $clean%, listed $listed%, exit $code"
+        lappend verdicts $code
+    }
+    set verdicts
+} -result {0 1 0 1}
+
+test tables-13.13 {a listed error within the figure's tolerance is an error} -body {
+    set path [misses_file within {"hvncoldx Cdg/W +2.90 reason"}]
+    tablecheck::listed_misses $path [tablecheck::points [file join $cases table_probes.tcl]]
+} -returnCodes error -match glob -result {*line 2: +2.90 % lies within the tolerance of Cdg/W, so it is no miss}
+
+# The hv tables' gds/W against the drain current's central difference over
+# 10 mV of VDS, at the cross-check point where impact ionisation lifts the
+# bulk most. PSP's own gds misses it by about 10 %.
+test tables-13.14 {the hv terminal conductance matches the drain current's finite difference} -body {
+    set point [probe_point hvncoldx]
+    dict with point {}
+    set row [tables::row $built $device $corner $finger_width $length $vds $vgs]
+    set width [expr {$tables::fingers * $finger_width}]
+    set size "w=${width}u l=${length}u ng=$tables::fingers"
+    set text [join [list "* finite difference of the drain current" [kit::header $corner] \
+        "VH dh 0 [expr {$vds + 0.005}]" "VL dl 0 [expr {$vds - 0.005}]" "VM dm 0 $vds" "VG g 0 $vgs" \
+        "XH dh g 0 0 $device $size" "XL dl g 0 0 $device $size" "XM dm g 0 0 $device $size" \
+        ".control" "op" "let difference = (i(vl) - i(vh))/0.01" "let gds = @n.xm.nsg13_hv_nmos\[gds\]" \
+        "print difference gds" ".endc" ".end"] \n]
+    set values [kit::expect [kit::printed [kit::run [file join $scratch difference] difference $text]] \
+                    {difference gds} "finite difference"]
+    set difference [expr {1e6 * [dict get $values difference] / $width}]
+    set operating [expr {1e6 * [dict get $values gds] / $width}]
+    set table [dict get $row gds/W]
+    puts [format "tables-13.14: gds/W table %.5g, finite difference %.5g, PSP's gds %.5g uS/um" $table $difference $operating]
+    list [expr {abs($table / $difference - 1) < 0.005}] [expr {abs($operating / $difference - 1) > 0.05}]
+} -result {1 1}
 
 cleanupTests
