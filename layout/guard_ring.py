@@ -10,7 +10,7 @@ from gdsfile import LAYERS, read, shapes, where
 import gdsfile
 
 # Kit devices of the extracted netlist
-DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
+DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim")
 
 # Require a contact within 1 um of every point of the ring, so that no
 # stretch of it is left without a tie to its metal1

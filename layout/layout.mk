@@ -6,13 +6,25 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SCRIPTS = $(wildcard layout/mixer/*.tcl) layout/draw.tcl layout/resistors.tcl layout/capacitors.tcl
 
 .PHONY: layout
-layout: build/layout/mixer.gds
+layout: build/layout/mixer.gds build/layout/mixer_hv.gds
 
 # Magic quits with status 0 even when its script fails, so the rule checks
 # that the GDS was written before it finishes the file.
 build/layout/mixer.gds: $(LAYOUT_SCRIPTS) $(SIZES) corbleed/lib/design.tcl corbleed/lib/netlist.tcl
 	rm -f $@
 	SIZES=$(SIZES) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/mixer/mixer.tcl </dev/null
+	test -f $@
+	$(TCLSH) layout/finish_gds.tcl $@
+
+# The hv mixer, drawn from its own sizes with the same shared procedures
+HV_SIZES = build/netlist/mixer_hv.sizes.tcl
+HV_LAYOUT_SCRIPTS = $(wildcard layout/mixer_hv/*.tcl) layout/draw.tcl layout/resistors.tcl layout/capacitors.tcl
+
+$(HV_SIZES): build/netlist/mixer_hv.spice
+
+build/layout/mixer_hv.gds: $(HV_LAYOUT_SCRIPTS) $(HV_SIZES) corbleed/lib/design.tcl corbleed/lib/netlist.tcl corbleed/lib/blocks/mixer_hv.tcl
+	rm -f $@
+	SIZES=$(HV_SIZES) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/mixer_hv/mixer_hv.tcl </dev/null
 	test -f $@
 	$(TCLSH) layout/finish_gds.tcl $@
 
