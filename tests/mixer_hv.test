@@ -161,8 +161,10 @@ test mixer_hv-3.2 {the predicted cascode headroom at 2.0 V lies within 50 mV of 
 test mixer_hv-3.3 {a cascode gate tied to VDD, planted as a fault, fails the cascode headroom row} -body {
     set copy [file join $scratch fault]
     file delete -force $copy
-    file mkdir [file join $copy netlist]
-    file copy [file join $root netlist mixer_hv.spice] [file join $copy netlist]
+    foreach path {netlist/mixer_hv.spice corbleed/lib/blocks/mixer_hv.tcl layout/mixer_hv/mixer_hv.tcl} {
+        file mkdir [file join $copy [file dirname $path]]
+        file copy [file join $root $path] [file join $copy $path]
+    }
     exec patch -d $copy -p1 -i [file join $root tests faults cascode_gate_vdd.patch]
     set log [dc_on fault [file join $copy netlist mixer_hv.spice] tt 3.0]
     puts "mixer_hv-3.3: cascode headroom [figure $log cascode_vds_mv] mV with the gate at VDD"

@@ -86,13 +86,13 @@ proc top::draw {design} {
     lassign $netlist::ports vdd vss ifp ifn lop lon rfp rfn ibias
     lassign [draw::nets XM1] dn1
     lassign [draw::nets XM2] dn2
-    lassign [draw::nets XMC1] cn1 vcas
+    lassign [draw::nets XMC1] cn1
     lassign [draw::nets XMC2] cn2
     lassign [draw::nets XMP1] - gp1
     lassign [draw::nets XMP2] - gp2
     lassign [draw::nets XMB2] vbp
     lassign [draw::nets XMB3] vlo
-    lassign [draw::nets XMCR] - - ncr
+    lassign [draw::nets XMCR] vcas - ncr
 
     # Build the groups, the two arrays with their trunks in line
     set edge [expr {max([input_pair::edge $design], [bleed_pair::edge $design])}]
