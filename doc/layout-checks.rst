@@ -92,6 +92,34 @@ with the kit's rules and reads it back. 50 um2 at 18.180 aF/um2 and 201 um at
 7.903 fF, and the extraction reads 7.903 fF. Test symmetry-1.1 reads a
 synthetic extracted netlist with known sums.
 
+Pair symmetry of the hv mixer
+-----------------------------
+
+signoff/mixer_hv.toml runs ``corbleed symmetry -c mixer_hv``, which reads the
+hv mixer's extracted netlist and takes its limits from the rows of that
+configuration. The limits follow from the same criteria as above. The sizes
+come from ``corbleed size design/mixer_hv.tcl``: RL is 1501 ohm and each
+output carries 63.2 fF, so the output pole is at 1.677 GHz.
+
+LO-to-RF coupling. RL in parallel with the output capacitance is 937 ohm at
+2.1 GHz, and each LO pin swings 0.3 V peak, so 0.5 mV of LO feedthrough needs
+D = 0.5 mV / (2 pi 2.1 GHz x 0.3 V x 937 ohm) = 0.135 fF. The limit is
+0.13 fF. On the schematic at tt, 0.13 fF from LOP to RFP gives 0.470 mV in
+the loft bench (test symmetry-6.1).
+
+RF pair. At 2.45 GHz the output is 1.46 times past its pole, so a relative
+change of the output capacitance moves the gain of that half by 8.69 x
+1.46^2 / (1 + 1.46^2) = 5.9 dB per unit. 0.1 dB needs 1.7 % of 63.2 fF, which
+is 1.07 fF. The extracted RF pins carry 10.5 fF each, so the limit is 10 % of
+their mean. On the schematic at tt, 1.07 fF more at RFP moves the halves of
+the gain bench apart by 0.099 dB (test symmetry-6.2).
+
+LO pair. The reasoning of the 1.2 V mixer holds, because the LO reaches the
+pins through the source's 10 pF in the same way. On the schematic at tt,
+100 fF more at LOP moved the LO feedthrough by under 1 uV and the halves by
+under 0.001 dB (test symmetry-6.3), so the row holds the mismatch at 100 % of
+the pair's mean, as the mixer's does.
+
 Guard ring
 ----------
 

@@ -19,11 +19,11 @@ proc rounded {figures} {
     dict map {name value} $figures {format %.4g $value}
 }
 
-# Bench on the schematic at tt with extra elements before the mixer; the
+# Bench on the schematic at tt with extra elements before the block; the
 # gain bench also prints the 2.45 GHz line of each half
-proc bench_with {name bench extra} {
+proc bench_with {name bench extra {block mixer}} {
     global root scratch
-    set deck [sizecheck::gain_deck [file join $root benches mixer $bench] [file normalize [file join $root build netlist mixer.spice]] tt]
+    set deck [sizecheck::gain_deck [file join $root benches $block $bench] [file normalize [file join $root build netlist $block.spice]] tt]
     regsub {\nXDUT} $deck "\n[join $extra \n]\nXDUT" deck
     regsub {print cg_db} $deck "let rfp_mvpk = 1000*amplitude(v(rfp)\[first,last\], 2.45e9)\nlet rfn_mvpk = 1000*amplitude(v(rfn)\[first,last\], 2.45e9)\nprint rfp_mvpk rfn_mvpk\nprint cg_db" deck
     return [kit::printed [kit::run [file join $scratch $name] run $deck]]
@@ -114,5 +114,81 @@ test symmetry-5.3 {100 fF more at LOP moves neither the LO feedthrough by 0.5 mV
     puts "symmetry-5.3: LO feedthrough [format %.2e $feedthrough] mV, halves moved [format %+.4f [expr {$moved - $base}]] dB"
     expr {$feedthrough < 0.5 && abs($moved - $base) < 0.1}
 } -result 1
+
+test symmetry-6.1 {0.13 fF more from LOP to RFP gives about 0.5 mV of LO feedthrough in the hv mixer on the schematic} -body {
+    set values [bench_with hv_coupling loft.sp {"CX lop rfp 0.13f"} mixer_hv]
+    puts "symmetry-6.1: LO feedthrough [format %.3f [dict get $values lo_mvpk]] mV"
+    expr {[dict get $values lo_mvpk] > 0.35 && [dict get $values lo_mvpk] < 0.65}
+} -result 1
+
+test symmetry-6.2 {1.07 fF more at RFP moves the hv mixer's halves apart by about 0.1 dB on the schematic} -body {
+    set base [halves [bench_with hv_rf_base gain.sp {} mixer_hv]]
+    set moved [halves [bench_with hv_rf_moved gain.sp {"CX rfp 0 1.07f"} mixer_hv]]
+    puts "symmetry-6.2: halves [format %+.4f $base] dB, with 1.07 fF at RFP [format %+.4f $moved] dB"
+    expr {abs($moved - $base) > 0.07 && abs($moved - $base) < 0.13}
+} -result 1
+
+test symmetry-6.3 {100 fF more at LOP moves neither the hv mixer's LO feedthrough by 0.5 mV nor its halves by 0.1 dB} -body {
+    set feedthrough [dict get [bench_with hv_lo_loft loft.sp {"CX lop 0 100f"} mixer_hv] lo_mvpk]
+    set moved [halves [bench_with hv_lo_gain gain.sp {"CX lop 0 100f"} mixer_hv]]
+    set base [halves [bench_with hv_lo_base gain.sp {} mixer_hv]]
+    puts "symmetry-6.3: LO feedthrough [format %.2e $feedthrough] mV, halves moved [format %+.4f [expr {$moved - $base}]] dB"
+    expr {$feedthrough < 0.5 && abs($moved - $base) < 0.1}
+} -result 1
+
+test symmetry-6.4 {the hv mixer's limits come from its own rows} -body {
+    symmetry::limits [list [file join $root signoff mixer_hv.limits.toml] [file join $root signoff mixer_hv.toml]]
+} -result {lo 100 rf 10}
+
+# Run the command line tool from the project's root, where it finds the
+# rows of signoff/CELL.toml; returns its exit code and lines
+#
+# Tcl adds a line of its own to the output of a failing command, so it is
+# taken off.
+proc symmetry_command {args} {
+    global root
+    set here [pwd]
+    cd $root
+    set status [catch {exec tclsh [file join $root corbleed corbleed] symmetry {*}$args 2>@1} output options]
+    cd $here
+    set code [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}]
+    regsub {\n?child process exited abnormally$} $output {} output
+    return [list $code [split [string trim $output] \n]]
+}
+
+# Copy of the case with its subcircuit renamed to the hv mixer
+proc hv_case {} {
+    global cases scratch
+    set handle [open [file join $cases symmetry_extracted.spice]]
+    set text [read $handle]
+    close $handle
+    set path [file join $scratch symmetry_extracted_hv.spice]
+    set handle [open $path w]
+    puts -nonewline $handle [string map {".subckt mixer " ".subckt mixer_hv " sg13_lv_nmos sg13_hv_nmos} $text]
+    close $handle
+    return $path
+}
+
+test symmetry-7.1 {-c mixer_hv reads the hv mixer's subcircuit and judges it against the hv mixer's rows} -body {
+    lassign [symmetry_command -c mixer_hv -n [hv_case]] code lines
+    puts "symmetry-7.1: [join $lines {; }]"
+    list $code [lrange $lines 1 end]
+} -result {0 {{symmetry: worst pair against its limit: RF} {lo_cap_ff = 13.4} {lo_cap_mismatch_pct = 14.9254} {rf_cap_ff = 20.9} {rf_cap_mismatch_pct = 5.26316} {lo_rf_coupling_mismatch_ff = 0.3}}}
+
+test symmetry-7.2 {without -c the cell is the mixer, whose subcircuit the hv case lacks} -body {
+    symmetry_command -n [hv_case]
+} -result {1 {{corbleed: symmetry: no subcircuit 'mixer' with its .ends in the netlist}}}
+
+test symmetry-7.3 {-c mixer_hv on a netlist of the mixer alone fails} -body {
+    symmetry_command -c mixer_hv -n [file join $cases symmetry_extracted.spice]
+} -result {1 {{corbleed: symmetry: no subcircuit 'mixer_hv' with its .ends in the netlist}}}
+
+test symmetry-7.4 {a cell without symmetry figures is refused with the cells that have them} -body {
+    symmetry_command -c padriver -n [hv_case]
+} -result {2 {{corbleed: symmetry: no symmetry figures for cell padriver; the cells are mixer and mixer_hv}}}
+
+test symmetry-7.5 {measure refuses a cell without symmetry figures} -body {
+    symmetry::measure [hv_case] padriver
+} -returnCodes error -result {no symmetry figures for cell padriver}
 
 cleanupTests

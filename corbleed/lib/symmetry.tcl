@@ -1,6 +1,9 @@
 # Pair symmetry of the extracted block
 
 namespace eval symmetry {
+    # Cells whose pairs are compared
+    variable cells {mixer mixer_hv}
+
     # Pairs whose capacitance is compared, and their nets
     variable pairs {lo {lop lon} rf {rfp rfn}}
 
@@ -125,6 +128,10 @@ proc symmetry::limits {paths} {
 
 # Figures of an extracted netlist file
 proc symmetry::measure {netlist cell} {
+    variable cells
+    if {$cell ni $cells} {
+        error "no symmetry figures for cell $cell"
+    }
     lassign [noise::subcircuit [noise::contents $netlist] $cell] ports body
     return [figures [couplings [capacitors $body]]]
 }
