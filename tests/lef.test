@@ -1,4 +1,4 @@
-# Tests of the mixer's LEF abstract
+# Tests of the LEF abstracts of the blocks
 
 package require tcltest 2
 namespace import tcltest::*
@@ -10,6 +10,9 @@ set lef_scratch [makeDirectory lef_scratch]
 
 # Skip the block's own LEF only when it is not built
 testConstraint lefBuilt [expr {[file exists $lef_built] && [file exists $lef_gds]}]
+set hv_lef [file join $root build lef mixer_hv.lef]
+set hv_gds [file join $root build layout mixer_hv.gds]
+testConstraint hvLefBuilt [expr {[file exists $hv_lef] && [file exists $hv_gds]}]
 
 source [file join $root tests klayout.tcl]
 
@@ -78,13 +81,14 @@ proc leftest::read {path} {
 }
 
 # Check a LEF against the ports and an outline {x1 y1 x2 y2} in um, and
-# return a summary or fail with every problem found
-proc leftest::check {path outline} {
-    variable ports
+# return a summary or fail with every problem found; the mixer's macro and
+# ports unless others are given
+proc leftest::check {path outline {macro mixer} {ports ""}} {
+    if {$ports eq ""} {set ports $leftest::ports}
     set lef [read $path]
     lassign $outline x1 y1 x2 y2
     set problems {}
-    foreach {key wanted} [list macro mixer class BLOCK] {
+    foreach {key wanted} [list macro $macro class BLOCK] {
         if {![dict exists $lef $key] || [dict get $lef $key] ne $wanted} {
             lappend problems "[string toupper $key] is not $wanted"
         }
@@ -199,5 +203,15 @@ test lef-3.4 {an END that names another pin is refused} -body {
 test lef-3.5 {a missing LEF is refused} -body {
     leftest::check [file join $lef_scratch no_such.lef] $lef_case_outline
 } -returnCodes error -match glob -result {cannot read */no_such.lef: couldn't open *: no such file or directory}
+
+test lef-5.1 {the hv mixer's built LEF has its nine pins with their direction and use, on the GDS outline} -constraints hvLefBuilt -body {
+    lassign [klayout_run [file join $root tests cases gds_outline.py] gds $hv_gds] code outline
+    list $code [llength $outline] [leftest::check $hv_lef $outline mixer_hv]
+} -match glob -result {0 4 {9 pins, SIZE * BY *, ORIGIN *}}
+
+test lef-5.2 {the mixer's LEF is refused as the hv mixer's} -constraints lefBuilt -body {
+    lassign [klayout_run [file join $root tests cases gds_outline.py] gds $hv_gds] code outline
+    leftest::check $lef_built $outline mixer_hv
+} -returnCodes error -match glob -result {*MACRO is not mixer_hv*}
 
 cleanupTests

@@ -35,9 +35,10 @@ proc write {path text} {
 }
 
 # Text of the symbol
-proc symbol_text {} {
+proc symbol_text {{path ""}} {
     global symbol
-    set handle [open $symbol]
+    if {$path eq ""} {set path $symbol}
+    set handle [open $path]
     set text [read $handle]
     close $handle
     return $text
@@ -133,5 +134,16 @@ test symbol-3.6 {a netlist without .subckt mixer is an error} -body {
     set netlist [write [file join $scratch other.spice] ".subckt other a b\nR1 a b 1k\n.ends\n"]
     check "a netlist without the subcircuit" nosubckt $symbol -n $netlist
 } -match glob -result {1 {symbol: error: */symbol_scratch/other.spice holds no .subckt mixer}}
+
+set hv_symbol [file join $root views mixer_hv.sym]
+set hv_args [list -c [file join $root tests cases symbol_mixer_hv.sch] -n [file join $root netlist mixer_hv.spice] -k mixer_hv]
+
+test symbol-5.1 {the hv mixer's symbol follows the ports of .subckt mixer_hv, and its pins carry their directions} -body {
+    check "views/mixer_hv.sym" mixer_hv $hv_symbol {*}$hv_args
+} -match glob -result {0 {symbol: views/mixer_hv.sym, pins VDD inout, VSS inout, IFP in, IFN in, LOP in, LON in, RFP out, RFN out, IBIAS in} {symbol: xschem netlisted tests/cases/symbol_mixer_hv.sch into *} {symbol: X1 vdd_rail gnd_rail if_in_p if_in_n lo_in_p lo_in_n rf_out_p rf_out_n iref_10u mixer_hv} {symbol: pass, the nodes of X1 reach VDD VSS IFP IFN LOP LON RFP RFN IBIAS, the port order of .subckt mixer_hv in netlist/mixer_hv.spice}}
+
+test symbol-5.2 {the hv mixer's symbol checked against the mixer's netlist finds no .subckt mixer_hv} -body {
+    check "the hv symbol against the mixer's netlist" mixer_hv_other $hv_symbol {*}[lreplace $hv_args 3 3 [file join $root netlist mixer.spice]]
+} -match glob -result {1 {symbol: error: netlist/mixer.spice holds no .subckt mixer_hv}}
 
 cleanupTests

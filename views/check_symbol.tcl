@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Symbol check of the mixer
+# Symbol check of a block
 
 namespace eval symcheck {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -231,10 +231,11 @@ proc symcheck::compare {symbol schematic netlist folder} {
 # Command line
 proc symcheck::main {arguments} {
     variable root
+    variable cell
     set options [dict create -s [file join $root views mixer.sym] -c [file join $root tests cases symbol_top.sch] \
-        -n [file join $root netlist mixer.spice] -o [file join $root build symbol]]
+        -n [file join $root netlist mixer.spice] -o [file join $root build symbol] -k mixer]
     if {[llength $arguments] % 2} {
-        puts stderr "usage: check_symbol.tcl \[-s SYMBOL\] \[-c SCHEMATIC\] \[-n NETLIST\] \[-o FOLDER\]"
+        puts stderr "usage: check_symbol.tcl \[-s SYMBOL\] \[-c SCHEMATIC\] \[-n NETLIST\] \[-o FOLDER\] \[-k CELL\]"
         exit 2
     }
     foreach {key value} $arguments {
@@ -244,6 +245,7 @@ proc symcheck::main {arguments} {
         }
         dict set options $key $value
     }
+    set cell [dict get $options -k]
     if {[catch {compare [dict get $options -s] [dict get $options -c] [dict get $options -n] [dict get $options -o]} result]} {
         puts "symbol: error: $result"
         exit 1

@@ -503,6 +503,16 @@ if {[catch {
     set size [top::draw $design]
     select clear
     load mixer_hv
+
+    # Fix the outline at the thick-oxide marker
+    #
+    # Magic writes the marker 0.27 um beyond every hv diffusion, the ring's
+    # included, so the LEF takes the cell's box grown by that much, which is
+    # the outline of the GDS.
+    select top cell
+    box grow c 0.27um
+    property FIXED_BBOX [box values]
+    select clear
     writeall force
     gds write [file join [file dirname $build] mixer_hv.gds]
 } message]} {
