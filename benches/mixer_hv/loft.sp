@@ -9,6 +9,11 @@ hv mixer LO feedthrough at 2.1 GHz and 2LO at 4.2 GHz
 * Solve with KLU
 .options klu
 
+* Start the operating point near the IF and reference bias (VBN is near
+* 0.78 V at tt), so that every mismatch sample of the extracted netlist
+* starts its search near the solution
+.nodeset v(ifp)=0.7 v(ifn)=0.7 v(ibias)=0.7
+
 * supply and reference
 VDD vdd 0 {vdd}
 IREF vdd ibias 10u
