@@ -116,13 +116,16 @@ mixer_hv-cascode-study: netlist
 	sed -e 's/^XMC\([12]\) \(CN[12]\) VCAS \(DN[12]\) .*/VSHORT\1 \2 \3 0/' build/netlist/mixer_hv.spice > build/netlist/mixer_hv_shorted.spice
 	signoff sim benches/mixer_hv/shorted.toml gain p1db loft --schematic --out build/signoff/mixer_hv-shorted
 
-# Datasheet: the benches on the schematic, then the last whole sign-off run;
-# it stays out of CI, and the committed datasheet names its run
+# Datasheets of the mixer and the hv mixer: the benches on the schematic,
+# then each block's last whole sign-off run; they stay out of CI, and each
+# committed datasheet names its run
 SCHEMATIC_BENCHES = dc gain s11 loft p1db ip3 noise
 
 datasheet: netlist
 	signoff sim signoff/mixer.toml $(SCHEMATIC_BENCHES) --schematic --out build/signoff/schematic
 	$(CORBLEED) datasheet
+	signoff sim signoff/mixer_hv.toml dc gain s11 loft p1db chain --schematic --out build/signoff/mixer_hv-schematic
+	$(CORBLEED) datasheet -c mixer_hv
 
 include layout/layout.mk
 

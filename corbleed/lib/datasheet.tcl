@@ -1,16 +1,17 @@
-# Datasheet of the mixer
+# Datasheets of the blocks
 
 namespace eval datasheet {
     # Benches whose figures exist only on the layout, with the reason
     variable layout_only {
         mixer "a figure of the drawn layout"
+        mixer_hv "a figure of the drawn layout"
         symmetry "it reads the extracted capacitors"
         ring "it reads the layout geometry"
     }
 
-    # Ports of the block in the subcircuit's order
+    # Ports of the mixers in the subcircuit's order, with the supply of each
     variable ports {
-        VDD inout "1.2 V supply"
+        VDD inout "SUPPLY"
         VSS inout "ground and substrate"
         IFP in "IF input, 350 MHz, differential with IFN, matched to 200 ohm, biased inside, AC coupled with at least 100 pF"
         IFN in "IF input, the other side"
@@ -19,6 +20,29 @@ namespace eval datasheet {
         RFP out "RF output, 2.45 GHz, differential with RFN, resistive loads to VDD"
         RFN out "RF output, the other side"
         IBIAS in "10 uA reference current into the block"
+    }
+
+    # Title, description, supply, conditions, runs, command and row of the LO
+    # feedthrough plot of each block
+    variable blocks {
+        mixer {
+            title "Mixer datasheet"
+            about "The block is a double-balanced Gilbert up-conversion mixer with PMOS current-reuse bleeding, on IHP SG13G2, for a 2.45 GHz transmitter that runs from a coin cell. A 350 MHz IF and a 2.1 GHz LO give the RF at 2.45 GHz. Grounded-source NMOS transconductors take the IF, PMOS bleed devices coupled to the IF pins carry part of their current and add their own transconductance, a cross-coupled quad switches the current, and rppd resistors load the outputs. The figures below are those of the testbenches in benches/mixer/, run by signoff on the schematic and on the RC-extracted layout."
+            supply "1.2 V supply"
+            conditions "Every row holds at each of the CORNERS corners below. The benches drive the IF at -30 dBm from 200 ohm differential through 100 pF per pin, the LO at 0.6 V peak differential through 10 pF per pin, and load each output with 50 fF. The reference is 10 uA."
+            runs "the whole sign-off run in build/signoff/mixer and the schematic run in build/signoff/schematic"
+            generator "corbleed datasheet (make datasheet)"
+            loft lo_feedthrough_corners
+        }
+        mixer_hv {
+            title "Cascoded hv mixer datasheet"
+            about "The block is the mixer's circuit built from sg13_hv devices on IHP SG13G2, with a common-gate cascode between each transconductor drain and the switching quad, and runs straight from a lithium coin cell. A 350 MHz IF and a 2.1 GHz LO give the RF at 2.45 GHz. Grounded-source NMOS transconductors take the IF, PMOS bleed devices coupled to the IF pins carry part of their current and add their own transconductance, the cascodes pass the current to a cross-coupled quad, and rppd resistors load the outputs. The figures below are those of the testbenches in benches/mixer_hv/, run by signoff on the schematic and on the RC-extracted layout, with the LO buffer driving the LO pins in the chain row."
+            supply "2.0 to 3.3 V supply"
+            conditions "Every row is specified at each of the CORNERS corners below, and the margin column shows where it is met. The benches drive the IF at -30 dBm from 200 ohm differential through 100 pF per pin, the LO at 0.6 V peak differential through 10 pF per pin, and load each output with 50 fF. In the chain row the LO buffer drives the LO pins from LOIN at -10 dBm, at its own supply (1.08, 1.2 or 1.32 V with the corner). The reference is 10 uA."
+            runs "the whole sign-off run in build/signoff/mixer_hv and the schematic run in build/signoff/mixer_hv-schematic"
+            generator "corbleed datasheet -c mixer_hv (make datasheet)"
+            loft lo_feedthrough
+        }
     }
 }
 
@@ -217,7 +241,7 @@ proc datasheet::over_corners {values row corners} {
 }
 
 # Draw the three plots into a folder
-proc datasheet::plots {folder work schematic_dir layout_dir schematic layout corners limit} {
+proc datasheet::plots {folder work schematic_dir layout_dir schematic layout corners limit {loft lo_feedthrough_corners}} {
     file mkdir $folder $work
     set written {}
 
@@ -239,12 +263,12 @@ proc datasheet::plots {folder work schematic_dir layout_dir schematic layout cor
         "plot '$base.dat' index 0 using 1:2 with linespoints title 'schematic', '$base.dat' index 1 using 1:2 with linespoints title 'extracted'"] \n] $png]
 
     # LO feedthrough samples at the worst corner
-    set corner [worst_corner $layout lo_feedthrough_corners]
+    set corner [worst_corner $layout $loft]
     set base [file join $work lo_feedthrough]
     set png [file join $folder lo_feedthrough.png]
     set handle [open $base.dat w]
     foreach run [list $schematic $layout] {
-        foreach {index value} [samples_at $run lo_feedthrough_corners $corner] {
+        foreach {index value} [samples_at $run $loft $corner] {
             puts $handle "$index $value"
         }
         puts $handle "\n"
@@ -273,7 +297,7 @@ proc datasheet::plots {folder work schematic_dir layout_dir schematic layout cor
     lappend written [charts::plot $base [join [list "set terminal pngcairo size 1000,700 font ',10'" \
         "set output '$png'" "set termoption noenhanced" "set grid" "set multiplot layout 2,1" \
         "set xtics rotate by 45 right" "set ylabel 'supply current (uA)'" \
-        "set title 'Supply current and conversion gain over the 13 corners'" \
+        "set title 'Supply current and conversion gain over the [dict size $corners] corners'" \
         "plot '$base.dat' using 1:3:xtic(2) with linespoints title 'schematic', '' using 1:4 with linespoints title 'extracted'" \
         "unset title" "set ylabel 'conversion gain (dB)'" \
         "plot '$base.dat' using 1:5:xtic(2) with linespoints title 'schematic', '' using 1:6 with linespoints title 'extracted'" \
@@ -282,17 +306,18 @@ proc datasheet::plots {folder work schematic_dir layout_dir schematic layout cor
 }
 
 # Text of the datasheet from both runs
-proc datasheet::text {corners table plots commit} {
+proc datasheet::text {corners table plots commit {block mixer}} {
     variable ports
-    set lines [list "Generated by corbleed datasheet (make datasheet) from the whole sign-off run in build/signoff/mixer and the schematic run in build/signoff/schematic, both made on commit $commit. Do not edit." "" \
-                   "# Mixer datasheet" "" \
-                   "The block is a double-balanced Gilbert up-conversion mixer with PMOS current-reuse bleeding, on IHP SG13G2, for a 2.45 GHz transmitter that runs from a coin cell. A 350 MHz IF and a 2.1 GHz LO give the RF at 2.45 GHz. Grounded-source NMOS transconductors take the IF, PMOS bleed devices coupled to the IF pins carry part of their current and add their own transconductance, a cross-coupled quad switches the current, and rppd resistors load the outputs. The figures below are those of the testbenches in benches/mixer/, run by signoff on the schematic and on the RC-extracted layout." "" \
+    variable blocks
+    set info [dict get $blocks $block]
+    set lines [list "Generated by [dict get $info generator] from [dict get $info runs], both made on commit $commit. Do not edit." "" \
+                   "# [dict get $info title]" "" [dict get $info about] "" \
                    "## Ports" "" "| Port | Direction | Meaning |" "|---|---|---|"]
-    foreach {name direction meaning} $ports {
+    foreach {name direction meaning} [string map [list SUPPLY [dict get $info supply]] $ports] {
         lappend lines "| $name | $direction | $meaning |"
     }
     lappend lines "" "## Operating conditions" "" \
-        "Every row holds at each of the 13 corners below. The benches drive the IF at -30 dBm from 200 ohm differential through 100 pF per pin, the LO at 0.6 V peak differential through 10 pF per pin, and load each output with 50 fF. The reference is 10 uA." "" \
+        [string map [list CORNERS [dict size $corners]] [dict get $info conditions]] "" \
         "| Corner | Process | Supply (V) | Temperature (C) |" "|---|---|---|---|"
     dict for {name corner} $corners {
         lappend lines "| $name | [dict get $corner process] | [dict get $corner vdd] | [dict get $corner temp] |"
@@ -307,19 +332,24 @@ proc datasheet::text {corners table plots commit} {
 }
 
 # Build the datasheet and its plots
-proc datasheet::build {limit_files schematic_dir layout_dir output commit work} {
+proc datasheet::build {limit_files schematic_dir layout_dir output commit work {block mixer}} {
+    variable blocks
+    if {![dict exists $blocks $block]} {
+        error "no datasheet of cell $block; the cells are [dict keys $blocks]"
+    }
+    set loft [dict get $blocks $block loft]
     set limits [crossings::limits $limit_files]
     set corners [corners [lindex $limit_files 0]]
     set schematic [crossings::values [file join $schematic_dir values.csv] "run make datasheet" schematic]
     set layout [crossings::values [file join $layout_dir values.csv] "run a whole sign-off first" layout]
     set table [figures_table $limits $schematic $layout]
-    set folder [file join [file dirname $output] datasheet]
+    set folder [file join [file dirname $output] [file rootname [file tail $output]]]
     lassign [plots $folder $work $schematic_dir $layout_dir $schematic $layout $corners \
-                 [dict get $limits lo_feedthrough_corners max]] gain loft spread
+                 [dict get $limits $loft max] $loft] gain loft spread
     set relative [file tail $folder]
     set plots [list "Conversion gain against IF level at tt, on the schematic and on the extracted layout." $relative/[file tail $gain] \
                    "LO feedthrough of the 40 mismatch samples at the worst corner, against the limit." $relative/[file tail $loft] \
-                   "Supply current and conversion gain over the 13 corners." $relative/[file tail $spread]]
-    netlist::save "[text $corners $table $plots $commit]\n" $output
+                   "Supply current and conversion gain over the [dict size $corners] corners." $relative/[file tail $spread]]
+    netlist::save "[text $corners $table $plots $commit $block]\n" $output
     return $output
 }
