@@ -8,7 +8,7 @@ SIZES = build/netlist/mixer.sizes.tcl
 SIZING = corbleed/corbleed corbleed/lib/blocks.tcl $(wildcard corbleed/lib/blocks/*.tcl) corbleed/lib/design.tcl \
 	corbleed/lib/netlist.tcl corbleed/lib/kit.tcl corbleed/lib/tables.tcl corbleed/lib/sizing.tcl
 
-.PHONY: all netlist layout tables check-tables check-sizing noise-check noise-study sweep sweep-hv crossings charts model model-check model-fit datasheet lobuf-schematic mixer_hv-schematic mixer_hv-cascode-study test clean
+.PHONY: all netlist layout tables check-tables check-sizing noise-check noise-study sweep sweep-hv crossings charts model model-check model-fit datasheet lobuf-schematic mixer_hv-schematic mixer_hv-cascode-study mixer_hv-cascode-extracted test clean
 
 all: netlist layout tables
 
@@ -115,6 +115,22 @@ mixer_hv-schematic: netlist
 mixer_hv-cascode-study: netlist
 	sed -e 's/^XMC\([12]\) \(CN[12]\) VCAS \(DN[12]\) .*/VSHORT\1 \2 \3 0/' build/netlist/mixer_hv.spice > build/netlist/mixer_hv_shorted.spice
 	signoff sim benches/mixer_hv/shorted.toml gain p1db loft --schematic --out build/signoff/mixer_hv-shorted
+
+# The cascode study on the extracted netlist of the last whole sign-off run,
+# outside CI: every cascode finger, a device whose gate is on VCAS between a
+# CN and a DN piece, becomes a 0 V source, and the fingers found must be
+# those of XMC1 and XMC2 in the committed netlist
+HV_EXTRACTED = build/signoff/mixer_hv/netlists/mixer_hv.spice
+HV_SHORTED = build/netlist/mixer_hv_extracted_shorted.spice
+
+mixer_hv-cascode-extracted: $(HV_EXTRACTED)
+	@mkdir -p $(dir $(HV_SHORTED))
+	sed -E 's/^X(\S+) ((cn|dn)[12]\S*) vcas\S* ((cn|dn)[12]\S*) \S+ sg13_hv_nmos .*/VSHORT\1 \2 \4 0/' $(HV_EXTRACTED) > $(HV_SHORTED)
+	@fingers=$$(sed -n -E 's/^XMC[12] .* ng=([0-9]+) m=([0-9]+)$$/\1 \2/p' netlist/mixer_hv.spice | awk '{n += $$1 * $$2} END {print n + 0}'); \
+	shorted=$$(grep -c '^VSHORT' $(HV_SHORTED)); \
+	echo "mixer_hv-cascode-extracted: $$shorted cascode fingers shorted, $$fingers in netlist/mixer_hv.spice"; \
+	test "$$shorted" -gt 0 && test "$$shorted" -eq "$$fingers"
+	signoff sim benches/mixer_hv/shorted_extracted.toml gain p1db loft --schematic --out build/signoff/mixer_hv-shorted-extracted
 
 # Datasheets of the mixer and the hv mixer: the benches on the schematic,
 # then each block's last whole sign-off run; they stay out of CI, and each
