@@ -22,8 +22,9 @@ namespace eval datasheet {
         IBIAS in "10 uA reference current into the block"
     }
 
-    # Title, description, supply, conditions, runs, command and row of the LO
-    # feedthrough plot of each block
+    # Title, description, supply, conditions, runs, command, row of the LO
+    # feedthrough plot and the rows that the whole run may take from a
+    # schematic, with the reason, of each block
     variable blocks {
         mixer {
             title "Mixer datasheet"
@@ -33,6 +34,7 @@ namespace eval datasheet {
             runs "the whole sign-off run in build/signoff/mixer and the schematic run in build/signoff/schematic"
             generator "corbleed datasheet (make datasheet)"
             loft lo_feedthrough_corners
+            partial {}
         }
         mixer_hv {
             title "Cascoded hv mixer datasheet"
@@ -42,6 +44,9 @@ namespace eval datasheet {
             runs "the whole sign-off run in build/signoff/mixer_hv and the schematic run in build/signoff/mixer_hv-schematic"
             generator "corbleed datasheet -c mixer_hv (make datasheet)"
             loft lo_feedthrough
+            partial {
+                chain_conversion_gain "on the extracted hv mixer with the LO buffer's schematic, because the buffer has no layout yet"
+            }
         }
     }
 }
@@ -154,7 +159,7 @@ proc datasheet::worst_text {summary} {
 }
 
 # Table of every row before and after extraction
-proc datasheet::figures_table {limits schematic layout} {
+proc datasheet::figures_table {limits schematic layout {partial {}}} {
     variable layout_only
     set lines [list "| Row | Limit | Unit | Typical, schematic | Worst, schematic | Typical, extracted | Worst, extracted | Margin of the worst, extracted |" \
                    "|---|---|---|---|---|---|---|---|"]
@@ -179,6 +184,9 @@ proc datasheet::figures_table {limits schematic layout} {
             set margin [number [dict get $after margin]]
         }
         set about [string map {| \\|} [dict get $entry about]]
+        if {[dict exists $partial $row]} {
+            append about " (extracted column [dict get $partial $row])"
+        }
         lappend lines "| $row: $about | [limit_text $entry] | [dict get $entry unit] | $typical_before | $worst_before\
             | [number [dict get $after typical]] | [worst_text $after] | $margin |"
     }
@@ -331,6 +339,24 @@ proc datasheet::text {corners table plots commit {block mixer}} {
     return [join $lines \n]
 }
 
+# Values of the whole sign-off run, each from the layout unless its row is
+# one that the block lets come from a schematic
+proc datasheet::whole_values {path partial} {
+    set values [crossings::values $path "run a whole sign-off first"]
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        lassign [split $line ,] row where - - source
+        if {$source ne "layout" && ![dict exists $partial $row]} {
+            error "values $path, line $number: '$row' at $where comes from the $source, not the layout"
+        }
+    }
+    return $values
+}
+
 # Build the datasheet and its plots
 proc datasheet::build {limit_files schematic_dir layout_dir output commit work {block mixer}} {
     variable blocks
@@ -341,8 +367,9 @@ proc datasheet::build {limit_files schematic_dir layout_dir output commit work {
     set limits [crossings::limits $limit_files]
     set corners [corners [lindex $limit_files 0]]
     set schematic [crossings::values [file join $schematic_dir values.csv] "run make datasheet" schematic]
-    set layout [crossings::values [file join $layout_dir values.csv] "run a whole sign-off first" layout]
-    set table [figures_table $limits $schematic $layout]
+    set partial [dict get $blocks $block partial]
+    set layout [whole_values [file join $layout_dir values.csv] $partial]
+    set table [figures_table $limits $schematic $layout $partial]
     set folder [file join [file dirname $output] [file rootname [file tail $output]]]
     lassign [plots $folder $work $schematic_dir $layout_dir $schematic $layout $corners \
                  [dict get $limits $loft max] $loft] gain loft spread
