@@ -70,7 +70,7 @@ The review of the later release (R8 to R12) read the plan of the LO buffer, the 
    * - R8. The hv mixer loads the LO buffer with about 100 fF on each LO pin, twice the 1.2 V mixer's pin that the buffer was proven on, and no row measured the buffer driving it.
      - high
      - The hv mixer's specification has the chain row chain_conversion_gain, with the buffer driving from LOIN at -10 dBm at its own supply (corner parameter vdd_lo), and the hv switches are to be sized for the buffer's load.
-     - The chain row of signoff/mixer_hv.toml. The hv switches are four fingers of 3.5 um at 0.45 um, which put 47.4 fF in parallel with 4784 ohm on each LO pin in check-sizing's AC run at tt, against about 45 fF on the 1.2 V mixer's pin. reports/mixer_hv-schematic.md (commit d39da6c): the chain gain with the buffer at its own supply is at least 3.15 dB at the 17 corners (ss, 85 C, 2.0 V, rppd bcs). The row on the extracted hv mixer and buffer follows with the layouts.
+     - The chain row of signoff/mixer_hv.toml. The hv switches are four fingers of 3.5 um at 0.45 um, which put 47.4 fF in parallel with 4784 ohm on each LO pin in check-sizing's AC run at tt, against about 45 fF on the 1.2 V mixer's pin. reports/mixer_hv-schematic.md (commit d39da6c): the chain gain with the buffer at its own supply is at least 3.15 dB at the 17 corners (ss, 85 C, 2.0 V, rppd bcs). In the whole sign-off run of commit 04d735d, with the extracted hv mixer and the buffer's schematic, the chain gain is at least 1.34 dB at the same corner. The row stays open in signoff/pending until the buffer's extracted layout joins it.
    * - R9. The buffer's amplitude row ignored the passive corners, and rppd at bcs takes about 0.9 dB from a limiting stage whose swing is its tail current times its load.
      - high
      - Every new block's specification has four passive crossings at the low supply and 85 C. Each stage has a gate bias of its own, a replica of its pair device under an rppd lift, and the tails share a loop that holds them at their reference units. The lifts were lowered to 0.20, 0.18 and 0.12 V and the tails set to 20, 36 and 76 units, so the third stage keeps its headroom at the low supply where rppd is at wcs.
@@ -78,12 +78,12 @@ The review of the later release (R8 to R12) read the plan of the LO buffer, the 
    * - R10. A cascode biased into triode or tied to VDD recovers about 1 dB of gain and passes every binding row of the hv mixer.
      - medium
      - Two binding rows hold the least DC drain-source voltage of the cascodes and of the transconductors to 250 mV with the LO at rest, read from nets labelled in the top cell.
-     - The cascode_headroom and transconductor_headroom rows of signoff/mixer_hv.toml, read from DN1, DN2, CN1 and CN2. reports/mixer_hv-schematic.md (commit d39da6c): at least 309.8 mV and 398.5 mV on the schematic. tests/faults/cascode_gate_vdd.patch ties both cascode gates to VDD, and mixer_hv-3.3 in tests/mixer_hv.test reads 33 mV of cascode headroom with it at tt and 3.0 V. reports/mixer_hv-cascode.md shows the cascode's cost of 0.6 to 0.9 dB of gain. The fault as a sign-off entry follows with the layout.
+     - The cascode_headroom and transconductor_headroom rows of signoff/mixer_hv.toml, read from DN1, DN2, CN1 and CN2. reports/mixer_hv-schematic.md (commit d39da6c): at least 309.8 mV and 398.5 mV on the schematic. tests/faults/cascode_gate_vdd.patch ties both cascode gates to VDD, and mixer_hv-3.3 in tests/mixer_hv.test reads 33 mV of cascode headroom with it at tt and 3.0 V. reports/mixer_hv-cascode.md shows the cascode's cost of 0.6 to 0.9 dB of gain. In the whole sign-off run of commit 04d735d the extracted headroom is at least 304.0 mV for the cascodes and 397.2 mV for the transconductors, and the fault entry cascode_gate_vdd, planted in the netlist writer, the netlist and the layout so that LVS passes, was caught by cascode_headroom at 30.5 to 47.6 mV.
    * - R11. The hv corners at 2.7 and 3.3 V miss the coin cell's life down to 2.0 V, where the four-device stack has the least headroom.
      - high
      - The hv mixer's low corners are at 2.0 V and its high corners at 3.3 V, with 3.0 V at tt.
-     - reports/mixer_hv-schematic.md (commit d39da6c): every mixer_hv row is met at the ten 2.0 V corners on the schematic, where the gain, the chain gain, P1dB and both headroom rows have their worst. ``corbleed size`` refuses a design that leaves a cascode or a transconductor less than its saturation voltage at 2.0 V (mixer_hv-5.6). The rows on the extracted netlist follow with the layout.
+     - reports/mixer_hv-schematic.md (commit d39da6c): every mixer_hv row is met at the ten 2.0 V corners on the schematic, where the gain, the chain gain, P1dB and both headroom rows have their worst. ``corbleed size`` refuses a design that leaves a cascode or a transconductor less than its saturation voltage at 2.0 V (mixer_hv-5.6). In the whole sign-off run of commit 04d735d every mixer_hv row but the chain row is met on the extracted netlist at the 17 corners, and the gain, P1dB, IF match, chain gain and both headroom rows again have their worst at 2.0 V.
    * - R12. CI cannot hold four blocks as planned: the mixer alone took 30 min on eight cores, mostly one core at a time, and the three new configurations add 45 to 80 CPU-minutes against about 100 on two cores.
      - high
      - Every stage has a CPU budget. ``make test`` runs its stages side by side (the sign-off, each unit test file, the checks, the kit rules, the model check and the charts), each with its own log and a verdict line. The loft, gain and ip3 benches solve with KLU, the noise transient runs as four records side by side, the table faults rebuild only the table they damage, and the datasheet's schematic runs left CI. No row, sample or corner was dropped.
-     - reports/ci-time.md: the mixer's sign-off took 29.9 CPU-minutes against 45.4 before (runs on ab9f839 and d93e2d6), and the shared stages 7 to 9 against their 12. A clean-clone CI run held to two cores took 26 min 37 s on e34197d (31 min 22 s on 894151d, with other runs on the rest of the machine), and one on eight cores took 11 min 48 s on 21e5421. On two cores the sign-off took 41.4 CPU-minutes, 1.4 over its budget.
+     - reports/ci-time.md: the mixer's sign-off took 29.9 CPU-minutes against 45.4 before (runs on ab9f839 and d93e2d6), and the shared stages 7 to 9 against their 12. A clean-clone CI run held to two cores took 26 min 37 s on e34197d (31 min 22 s on 894151d, with other runs on the rest of the machine), and one on eight cores took 11 min 48 s on 21e5421. On two cores the sign-off took 41.4 CPU-minutes, 1.4 over its budget. The hv mixer's first extracted sign-off took 18.3 CPU-minutes against its 20, held to two cores on 04d735d.

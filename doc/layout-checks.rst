@@ -120,6 +120,13 @@ pins through the source's 10 pF in the same way. On the schematic at tt,
 under 0.001 dB (test symmetry-6.3), so the row holds the mismatch at 100 % of
 the pair's mean, as the mixer's does.
 
+In the whole sign-off run of commit 04d735d, the hv mixer's extracted LO pins
+carried 12.72 fF with 1.14 % between them, the RF pins 10.53 fF with 0.47 %,
+and the LO-to-RF coupling difference was 0.0008 fF. The guard ring check
+found the ring from (-91.74, 0.00) to (91.74, 150.09) um around 180 devices,
+with VSS at (-91.59, 75.05) um, and the planted hv_deleted_guard_ring fault
+gave ``guard_ring = 0``.
+
 Guard ring
 ----------
 

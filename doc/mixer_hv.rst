@@ -203,8 +203,185 @@ The benches are the 1.2 V mixer's at 3.0 V, with these additions.
 gain.sp, p1db.sp and s11.sp are the mixer's benches at 3.0 V. The
 configuration signoff/mixer_hv.toml holds the cells mixer_hv and lobuf.
 
-Results
--------
+Layout
+------
+
+``make layout`` draws the block from build/netlist/mixer_hv.sizes.tcl, which
+``corbleed size design/mixer_hv.tcl`` writes, so a change of size needs only a
+rebuild. The scripts in layout/mixer_hv/ use the shared procedures of the
+1.2 V mixer's layout and follow its floor plan, with the cascode pair added
+between the bleed pair and the quad. The build writes
+build/layout/mixer_hv.gds and its cells in build/layout/mixer_hv/.
+
+From the bottom up, the block holds these groups:
+
+- the match pair XR1 and XR2 at the axis, in a band with XC3 and XC4 on the
+  left and the bias mirrors, XC5 and XC6 on the right
+- the tracks of IBIAS, VBP, VLO, VCAS, NCR and VDD
+- the input pair, interdigitated in three rows with a dummy at each row end,
+  and XC1 and XC2 beside it
+- the bleed pair in one n-well, interdigitated the same way
+- the cascode pair, whose left half is the mirror image of its right half
+  with XMC1 and XMC2 exchanged
+- the quad, each switch split into two units of half its fingers so that each
+  pair that shares a source has one centroid
+- the LO bias pair and the loads, with the LO and RF ports above them
+
+XRCR stands in the outer column on the left and XRLO in that on the right.
+The routing of the two halves is mirrored about the axis. Each drain trunk
+carries DN1 or DN2 from the input and bleed pairs to the cascode sources, and
+continues on the same column as CN1 or CN2 from the cascode drains to the
+quad. The four headroom nets are labelled on these trunks in the top cell. One
+substrate ring on VSS encloses the core.
+
+Every transistor is drawn with the thick-oxide device types of the kit's
+Magic technology, and every tap strip, the ring included, with the
+thick-oxide tap types. The thick-oxide marker that Magic writes into the GDS
+therefore covers every hv device whole, and no marker edge crosses a device.
+An n-well encloses each thick-oxide n-tap by 0.7 um, above the kit's 0.62 um.
+The core, as LVS measures it on the GDS, is 184.02 by 150.63 um
+(27719 um2).
+
+Sign-off on the extracted layout
+--------------------------------
+
+``signoff run signoff/mixer_hv.toml`` runs the kit's DRC, LVS by Magic and
+netgen, RC extraction, the LEF check and the benches on the extracted
+netlist at the 17 corners and over the 40 samples at tt, then the four
+planted faults. The run on commit 04d735d passed DRC, LVS (32 devices and 9
+ports), extraction (956 fF of wiring), the LEF and every row but the chain
+row, and caught every fault. It ended with SIGNOFF OPEN, because the chain
+row waits for the LO buffer's layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst, extracted
+     - Where
+     - Margin
+     - Worst on the schematic
+   * - Supply current
+     - at most 800 uA
+     - 574.7 uA
+     - ff, 85 C, 3.3 V
+     - 225.3 uA
+     - 595.9 uA
+   * - Conversion gain
+     - at least 0 dB
+     - 0.72 dB
+     - ss, 85 C, 2.0 V, rppd bcs, MIM wcs
+     - 0.72 dB
+     - 2.56 dB
+   * - Output P1dB
+     - at least 80 mV
+     - 210.4 mV
+     - the same corner
+     - 130.4 mV
+     - 260.8 mV
+   * - LO feedthrough, worst of 40 samples
+     - at most 6 mV
+     - 2.72 mV
+     - tt, sample 24
+     - 3.28 mV
+     - 3.30 mV
+   * - IF \|S11\|
+     - at most -10 dB
+     - -13.96 dB
+     - ff, 85 C, 2.0 V, rppd bcs, MIM wcs
+     - 3.96 dB
+     - -13.39 dB
+   * - Core area
+     - at most 40000 um2
+     - 27719 um2
+     - the GDS's bounding box
+     - 12281 um2
+     - not on the schematic
+   * - Cascode headroom
+     - at least 250 mV
+     - 304.0 mV
+     - ss, 85 C, 2.0 V, rppd wcs, MIM bcs
+     - 54.0 mV
+     - 309.8 mV
+   * - Transconductor headroom
+     - at least 250 mV
+     - 397.2 mV
+     - ss, 85 C, 2.0 V, rppd bcs, MIM wcs
+     - 147.2 mV
+     - 398.5 mV
+   * - Chain conversion gain, open
+     - at least 0 dB
+     - 1.34 dB with the buffer's schematic
+     - ss, 85 C, 2.0 V, rppd bcs, MIM wcs
+     - 1.34 dB
+     - 3.15 dB
+   * - Guard ring
+     - at least 1
+     - 1
+     - the GDS
+     - met
+     - not on the schematic
+   * - LO pair capacitance difference
+     - at most 100 %
+     - 1.14 % of 12.72 fF
+     - the extracted netlist
+     - 98.9 %
+     - not on the schematic
+   * - RF pair capacitance difference
+     - at most 10 %
+     - 0.47 % of 10.53 fF
+     - the extracted netlist
+     - 9.5 %
+     - not on the schematic
+   * - LO-to-RF coupling difference
+     - at most 0.13 fF
+     - 0.0008 fF
+     - the extracted netlist
+     - 0.129 fF
+     - not on the schematic
+
+Extraction takes 1.7 dB of conversion gain at tt (2.70 against 4.38 dB)
+and 1.84 dB at the worst corner, which leaves that row 0.72 dB. Each RF pin
+carries 10.5 fF of wiring, and by the RF pair's 5.9 dB of gain per unit of
+output capacitance (doc/layout-checks.rst) that accounts for about 1.0 dB.
+The headroom rows lose under 6 mV. The worst supply current falls by 21 uA, and
+the LO feedthrough's worst sample is 2.72 mV against 3.30 mV on the
+schematic, within the spread of 40 samples.
+
+signoff does not lay out the LO buffer yet (its cell has ``layout = ""``),
+so the chain bench runs the extracted hv mixer with the buffer's schematic.
+That row is recorded as met on the schematic and stays open in
+signoff/pending until the buffer's extracted layout joins it.
+
+The four planted faults were each caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Caught by
+     - What the check printed
+   * - hv_opened_switch_gate
+     - LVS
+     - 13 sg13_hv_nmos in the layout against 12 in the schematic, and a
+       net with one gate
+   * - hv_swapped_quad_drain
+     - LVS
+     - 13 sg13_hv_nmos in the layout against 12, with CN1 unmatched
+   * - hv_deleted_guard_ring
+     - guard_ring
+     - 0 at every corner
+   * - cascode_gate_vdd
+     - cascode_headroom
+     - 30.5 to 47.6 mV at the 17 corners, against at least 250 mV
+
+The cascode gate tied to VDD is planted in the netlist writer, the committed
+netlist and the layout alike, so LVS passes on the faulted copy and only the
+headroom row catches it.
+
+Results on the schematic
+------------------------
 
 ``make mixer_hv-schematic`` runs every bench on the schematic at the 17
 corners and over the 40 samples, and writes reports/mixer_hv-schematic.md,
@@ -253,7 +430,7 @@ d39da6c every row is met.
 
 The cascode headroom binds. Its worst corner has rppd at wcs, which lifts
 DN1 and DN2 with the drop across XRCR and lowers VLO with the drop across
-XRLO. The area row waits for the layout.
+XRLO.
 
 Beside the 1.2 V mixer, the hv mixer gives up gain and P1dB on the
 schematic, and its LO feedthrough is higher, because an hv NMOS has nearly
@@ -291,6 +468,15 @@ the differential 2LO over the 40 samples from 2.19 to 1.79 mV, for 0.6 to
 0.9 dB of gain. The worst of the 40 differential 2LO samples is 5.21 mV with
 the cascode and 4.97 mV without.
 
-Until the layout exists, each row is open in signoff/pending and held to the
-schematic by its ``/schematic`` item, which ``signoff run
-signoff/mixer_hv.toml`` runs in ``make test``.
+``make mixer_hv-cascode-extracted`` repeats the study on the extracted
+netlist of the last whole sign-off run, and the report's last section
+compares it with the run of 04d735d. After extraction the cascode cuts the
+common-mode 2LO from 63.3 to 43.1 mV (median of 40 samples), but the
+differential 2LO is higher with it, 0.092 against 0.066 mV at tt without
+mismatch and 1.31 against 0.65 mV in RMS over the 40 samples. Its cost in
+gain is 0.13 to 0.63 dB at tt and the cold corners, and it gains up to
+0.42 dB at the hot corners, where the gain row has its worst.
+
+Only the chain row is open in signoff/pending. It is held to the extracted
+hv mixer with the buffer's schematic by its ``/schematic`` item, which
+``signoff run signoff/mixer_hv.toml`` runs in ``make test``.

@@ -95,7 +95,7 @@ Placing it
 The check
 ---------
 
-``tclsh views/check_symbol.tcl [-s SYMBOL] [-c SCHEMATIC] [-n NETLIST] [-o FOLDER]``
+``tclsh views/check_symbol.tcl [-s SYMBOL] [-c SCHEMATIC] [-n NETLIST] [-o FOLDER] [-k CELL]``
 netlists a schematic that places the symbol (default
 tests/cases/symbol_top.sch) with xschem in batch mode, with the kit's
 xschemrc, ``PDK=ihp-sg13g2`` and the folder of SYMBOL (default
@@ -128,6 +128,18 @@ on any of these, each with a ``symbol: error:`` line that names it:
 
 A pin whose labelled wire does not reach it gets a net that no label names,
 which fails as a miss.
+
+The hv mixer's symbol
+---------------------
+
+views/mixer_hv.sym is the mixer's symbol for the cell mixer_hv, with the same
+pins in the same places and order, so that the two blocks are placed alike.
+Its VDD is the coin cell's supply, 2.0 to 3.3 V. The check takes the cell
+with ``-k CELL`` (default mixer), so ``tclsh views/check_symbol.tcl -s
+views/mixer_hv.sym -c tests/cases/symbol_mixer_hv.sch -n netlist/mixer_hv.spice
+-k mixer_hv`` checks it against ``.subckt mixer_hv``. Tests symbol-5.1 and
+symbol-5.2 run that check, and the second refuses the mixer's netlist, which
+holds no ``.subckt mixer_hv``.
 
 tests/symbol.test runs the check on the symbol, which must pass, and on
 copies that it writes into its scratch folder, whose first line says that

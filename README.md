@@ -25,7 +25,7 @@ The LO buffer (cell lobuf) turns a single-ended LO at LOIN into the differential
 
 ## The cascoded mixer on sg13_hv
 
-The hv mixer (cell mixer_hv) is the mixer's circuit built from sg13_hv devices, with a common-gate cascode between each transconductor drain and the quad, as in Fig. 2 of the paper. It runs straight from the coin cell, at 3.0 V nominally and from 2.0 to 3.3 V, within the same 800 uA. design/mixer_hv.tcl holds its design inputs, `corbleed size design/mixer_hv.tcl` sizes it from the hv tables and writes netlist/mixer_hv.spice, and signoff/mixer_hv.toml signs it off with the LO buffer driving its LO pins in the chain row. doc/mixer_hv.rst describes it, reports/mixer_hv-schematic.md gives every row on the schematic, and reports/mixer_hv-cascode.md what the cascode changes. Its layout is not drawn yet, so its rows are open in signoff/pending and held to the schematic.
+The hv mixer (cell mixer_hv) is the mixer's circuit built from sg13_hv devices, with a common-gate cascode between each transconductor drain and the quad, as in Fig. 2 of the paper. It runs straight from the coin cell, at 3.0 V nominally and from 2.0 to 3.3 V, within the same 800 uA. design/mixer_hv.tcl holds its design inputs, `corbleed size design/mixer_hv.tcl` sizes it from the hv tables and writes netlist/mixer_hv.spice, and signoff/mixer_hv.toml signs it off with the LO buffer driving its LO pins in the chain row. layout/mixer_hv/ draws it from the sizes with the mixer's drawing procedures, and its rows are signed off on the extracted layout. doc/mixer_hv.rst describes it and gives every row before and after extraction, doc/datasheet-mixer_hv.md is its datasheet, reports/mixer_hv-schematic.md gives every row on the schematic, and reports/mixer_hv-cascode.md what the cascode changes. Every row is met on the extracted netlist except the chain row, which waits for the LO buffer's layout in signoff/pending.
 
 ## Sizing
 
@@ -73,13 +73,14 @@ You need Tcl 8.6 with tcllib, ngspice, Magic, netgen, KLayout, xschem, OpenVAF, 
     make model         # compile the Verilog-A model views/mixer.va with OpenVAF
     make model-check   # compare the model with the last whole sign-off run at tt
     make model-fit     # fit the model's parameters to the last whole sign-off run
-    make lef           # write the LEF abstract of the mixer with Magic to build/lef/mixer.lef, committed as views/mixer.lef
-    make datasheet     # run the benches on the schematic and write doc/datasheet.md with the last whole sign-off run (outside CI)
+    make lef           # write the LEF abstracts of the mixer and the hv mixer with Magic to build/lef/, committed as views/mixer.lef and views/mixer_hv.lef
+    make datasheet     # run the benches of the mixer and the hv mixer on the schematic and write doc/datasheet.md and doc/datasheet-mixer_hv.md with their last whole sign-off runs (outside CI)
     make -j6 noise-study  # run the noise study and write reports/noise-figure.md
     make sweep         # run the bleed sweep and write reports/bleed-sweep.md
     make lobuf-schematic  # run the LO buffer's benches on the schematic and write reports/lobuf-schematic.md
     make mixer_hv-schematic  # run the hv mixer's benches on the schematic and write reports/mixer_hv-schematic.md
     make mixer_hv-cascode-study  # run the hv mixer with its cascodes shorted, for the report's comparison
+    make mixer_hv-cascode-extracted  # the same on the extracted netlist of the last whole sign-off run
     make crossings     # run the corner crossing study and write reports/crossings.md
     make charts        # draw the gm/ID charts of the device tables
 
@@ -95,11 +96,11 @@ The netlist is committed as netlist/mixer.spice, and sign-off holds it equal to 
     corbleed/corbleed noise [-n NETLIST] [-e HEADER] [-o FOLDER] [-s SAMPLES]
     corbleed/corbleed noise-check [-n NETLIST] [-o FOLDER] [-s SAMPLES]
     corbleed/corbleed noise-report [-f FOLDER] [-c LOG] [-r COMMIT] [-o FILE]
-    corbleed/corbleed symmetry [-n NETLIST]
+    corbleed/corbleed symmetry [-n NETLIST] [-c CELL]
     corbleed/corbleed model-fit [-v VALUES] [-n NETLIST] [-m MODEL] [-r RUN]
     corbleed/corbleed model-compile [-m MODEL] [-o OSDI]
     corbleed/corbleed model-check [-m OSDI] [-v VALUES] [-n NETLIST] [-b FOLDER] [-o FOLDER]
-    corbleed/corbleed datasheet [-s FOLDER] [-w FOLDER] [-r COMMIT] [-o FILE]
+    corbleed/corbleed datasheet [-c CELL] [-s FOLDER] [-w FOLDER] [-r COMMIT] [-o FILE]
     corbleed/corbleed tables [-o FOLDER]
     corbleed/corbleed check-tables [-t FOLDER] [-p FILE] [-d TABLES]
     corbleed/corbleed charts [-t FOLDER] [-o FOLDER]
@@ -217,5 +218,5 @@ The supply current cannot catch the tripled bleed width, because the input mirro
 | signoff/ | the sign-off configuration, the copy of the specification and the list of open items |
 | tests/ | the unit tests, with their cases in tests/cases/, the files they take from sign-off runs in tests/fixtures/, their planted faults in tests/faults/ and the test cases that fail and stay in, each with its reason, in tests/misses.txt |
 | doc/ | the datasheet, the design review table, the noise figure's method, the layout checks and the views |
-| views/ | the xschem symbol of the mixer and its check, the LEF abstract and the Verilog-A model, described in doc/views.rst and doc/lef.rst |
+| views/ | the xschem symbols of the mixer and the hv mixer and their check, the LEF abstracts and the Verilog-A model, described in doc/views.rst and doc/lef.rst |
 | reports/ | reports of sign-off runs, of the device tables, of the bleed sweep and of the noise study |

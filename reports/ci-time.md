@@ -45,3 +45,19 @@ Split into four records, the noise figure keeps its record length (65536 samples
 ## Room for the new blocks
 
 Of the 100 CPU-minutes, the mixer and the shared stages now take 37.5 to 49 minutes, depending on the machine's load and the number of cores. The LO buffer's budget is 18 CPU-minutes, the PA driver's 10 and the hv mixer's 20, 48 in all.
+
+## The hv mixer's first extracted sign-off
+
+The first `signoff run signoff/mixer_hv.toml` on the extracted hv mixer was made on commit 04d735d, held to two cores with `taskset -c 6,7` and timed with `/usr/bin/time -v`, after `make netlist layout lef` had built what it reads. The other six cores ran other work during it. It took 1076.3 s of user and 22.4 s of system time, 18.3 CPU-minutes against the hv mixer's budget of 20, in 9 min 16 s of wall time. It therefore meets its budget, and no bench was made cheaper.
+
+| Part | Runs | Time |
+|---|---|---|
+| DRC, LVS and extraction | one each | 14 s, 2 s and 9 s of wall time |
+| p1db | 17 corners | 484 s, 28.5 s a run |
+| chain, with the LO buffer's schematic | 17 corners | 171 s, 10.1 s a run |
+| gain | 17 corners | 144 s, 8.5 s a run |
+| loft | 40 samples at tt | 91 s, 2.3 s a run |
+| dc, s11 | 17 corners each | 35 s and 33 s |
+| Four planted faults | | 46 s of wall time |
+
+The time of a bench is the sum over its runs of the span from the run's deck to the end of its log, which for a one-thread ngspice run on a core of its own is close to its CPU time. The sums of the benches come to 958 s of the 1099 s. The p1db bench takes half, because each run steps ten IF levels of three IF periods each. When the LO buffer's layout joins the chain row, the chain bench will run on its extracted netlist as well, which is likely to lengthen its runs.
