@@ -380,6 +380,16 @@ The cascode gate tied to VDD is planted in the netlist writer, the committed
 netlist and the layout alike, so LVS passes on the faulted copy and only the
 headroom row catches it.
 
+The clean-clone CI run of commit e98c454, which merged the hv tables' change
+and left the hv netlist and GDS unchanged, signed off the same GDS again with
+the same outcome. Its binding figures agree with those above within 0.1 %,
+except the worst LO feedthrough, 2.77 mV (tt, sample 24) against 2.72 mV,
+and the chain gain, 1.34 dB in both. Magic's RC extraction does not give the
+same network on every run of the same GDS (the nets' pieces are numbered
+differently and single samples move by up to 0.46 mV), so small figures such as
+the differential 2LO without mismatch differ by up to 24 % between the two
+runs.
+
 Results on the schematic
 ------------------------
 
@@ -472,8 +482,9 @@ the cascode and 4.97 mV without.
 netlist of the last whole sign-off run, and the report's last section
 compares it with the run of 04d735d. After extraction the cascode cuts the
 common-mode 2LO from 63.3 to 43.1 mV (median of 40 samples), but the
-differential 2LO is higher with it, 0.092 against 0.066 mV at tt without
-mismatch and 1.31 against 0.65 mV in RMS over the 40 samples. Its cost in
+differential 2LO under mismatch is higher with it, 1.31 against 0.65 mV in
+RMS over the 40 samples. Without mismatch the two differ by less than two
+extractions of the same GDS differ from each other. Its cost in
 gain is 0.13 to 0.63 dB at tt and the cold corners, and it gains up to
 0.42 dB at the hot corners, where the gain row has its worst.
 

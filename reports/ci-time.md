@@ -73,3 +73,21 @@ The first `signoff run signoff/mixer_hv.toml` on the extracted hv mixer was made
 | Four planted faults | | 46 s of wall time |
 
 The time of a bench is the sum over its runs of the span from the run's deck to the end of its log, which for a one-thread ngspice run on a core of its own is close to its CPU time. The sums of the benches come to 958 s of the 1099 s. The p1db bench takes half, because each run steps ten IF levels of three IF periods each. When the LO buffer's layout joins the chain row, the chain bench will run on its extracted netlist as well, which is likely to lengthen its runs.
+
+## A whole CI run with the hv mixer's layout
+
+`bash .ci/run` ran on a clean clone of commit e98c454 with an empty HOME and CI=true, held to two cores with `taskset -c 6,7` and timed with `/usr/bin/time -v`, while other work used the remaining six cores. The branch has no layout of the LO buffer, so the buffer's sign-off ran its benches on the schematic only. Every stage passed, and the three sign-offs ended with SIGNOFF PASS for the mixer and SIGNOFF OPEN for the LO buffer and the hv mixer, whose open rows are those of signoff/pending. The run took 5455.5 s of user and 145.8 s of system time, 93.4 CPU-minutes, in 47 min 33 s of wall time, within the 60 minutes on two cores.
+
+| Stage | Budget | e98c454, 2 cores |
+|---|---|---|
+| Build: tables, netlists, layouts, LEFs, model | | 220 s |
+| Unit tests, every file | | 496 s |
+| check-tables, check-sizing of the three blocks, noise-check, kit rules, model check, charts | | 251 s |
+| Tables, unit tests, the tool's checks and the kit rules, in all | 12 min | 16.1 min |
+| Mixer sign-off, faults included | 40 min | 45.1 min |
+| LO buffer sign-off, on the schematic only | 18 min | 12.5 min |
+| hv mixer sign-off, faults included | 20 min | 19.6 min |
+| Whole run, CPU | | 93.4 min |
+| Whole run, wall | 60 min | 47.5 min |
+
+The hv mixer's sign-off took 19.6 CPU-minutes in this run against 18.3 in its run alone, within its budget in both. Two stages are over their budgets in this run. The shared stages took 16.1 CPU-minutes against 12, of which the build with the hv tables took 220 s, tests/tables.test 112 s, tests/rules.test 105 s and noise-check 117 s. The mixer's sign-off took 45.1 CPU-minutes against 40, 3.7 more than in the run on e34197d, with other work on the machine in both. The LO buffer's sign-off will grow when its layout joins it.

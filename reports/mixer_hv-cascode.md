@@ -31,12 +31,12 @@ The same comparison was repeated on the extracted netlist. The cascoded run is t
 | Output P1dB at tt | 248 mV | 266 mV | -0.6 dB |
 | Output P1dB, least of 17 corners (same corner) | 210 mV | 216 mV | -0.2 dB |
 | Common-mode 2LO at the outputs, median of 40 samples | 43.1 mV | 63.3 mV | -3.3 dB |
-| Differential 2LO without mismatch at tt (gain bench) | 0.092 mV | 0.066 mV | +2.9 dB |
+| Differential 2LO without mismatch at tt (gain bench) | 0.092 mV (0.070 mV in a second extraction) | 0.066 mV | +2.9 dB (+0.6 dB) |
 | Differential 2LO, RMS of 40 samples | 1.31 mV | 0.65 mV | +6.0 dB |
 | Differential 2LO, worst of 40 samples | 3.66 mV | 1.20 mV | +9.7 dB |
 | LO feedthrough, RMS of 40 samples | 1.39 mV | 1.82 mV | -2.3 dB |
 | LO feedthrough, worst of 40 samples | 2.72 mV | 5.23 mV | -5.7 dB |
 
-After extraction the cascode still cuts the common-mode 2LO, by 3.3 dB against 5.2 dB on the schematic. The differential 2LO, however, is higher with the cascode. Without mismatch it is 0.022 to 0.029 mV higher at every one of the 17 corners, where no sample is drawn, so the extracted wiring sets it. On the schematic the same figure was 5.5 uV with the cascode and 6.0 uV without. Under mismatch its RMS is twice that of the shorted run, more than the spread of 40 samples explains. The shorted run's RMS also fell from 2.19 mV on the schematic to 0.65 mV, so part of the change lies in the shorted netlist and not in the cascode alone. What in the layout raises the cascoded block's differential 2LO was not traced in this run. The 2LO rows are stretch rows with no limit.
+After extraction the cascode still cuts the common-mode 2LO, by 3.3 dB against 5.2 dB on the schematic. The differential 2LO under mismatch, however, is higher with the cascode. Its RMS is twice that of the shorted run, more than the spread of 40 samples explains. Without mismatch the cascoded run gave 0.022 to 0.029 mV more than the shorted run at every one of the 17 corners, but that difference is not resolved. Magic's RC extraction of the same GDS gives a slightly different network from run to run, and the clean-clone CI run of e98c454, whose hv GDS is the same file, gave 0.059 to 0.079 mV where the run of 04d735d gave 0.077 to 0.103 mV (0.070 against 0.092 mV at tt). The same two runs agree on the common-mode 2LO (median 43.0 and 43.1 mV) and on the RMS of the differential 2LO under mismatch (1.30 and 1.31 mV). On the schematic the differential 2LO without mismatch was 5.5 uV with the cascode and 6.0 uV without. The shorted run's RMS also fell from 2.19 mV on the schematic to 0.65 mV, so part of the change lies in the shorted netlist and not in the cascode alone. What in the layout raises the cascoded block's differential 2LO was not traced in this run. The 2LO rows are stretch rows with no limit.
 
 The cascode's cost in gain after extraction is 0.13 to 0.63 dB at the cold corners and at tt, and it gains 0.02 to 0.42 dB at the hot corners, the worst corner included. Its cost in P1dB is up to 34 mV at 3.3 V and -40 C and under 6 mV at the 2.0 V, 85 C corners.
