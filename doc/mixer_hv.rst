@@ -345,9 +345,9 @@ Extraction takes 1.7 dB of conversion gain at tt (2.70 against 4.38 dB)
 and 1.84 dB at the worst corner, which leaves that row 0.72 dB. Each RF pin
 carries 10.5 fF of wiring, and by the RF pair's 5.9 dB of gain per unit of
 output capacitance (doc/layout-checks.rst) that accounts for about 1.0 dB.
-The headroom rows lose under 6 mV. The worst supply current falls by 21 uA, and
-the LO feedthrough's worst sample is 2.72 mV against 3.30 mV on the
-schematic, within the spread of 40 samples.
+The headroom rows lose under 6 mV. The worst supply current falls by
+21 uA, and the LO feedthrough's worst sample is 2.72 mV against 3.30 mV on
+the schematic, within the spread of 40 samples.
 
 signoff does not lay out the LO buffer yet (its cell has ``layout = ""``),
 so the chain bench runs the extracted hv mixer with the buffer's schematic.
@@ -383,12 +383,12 @@ headroom row catches it.
 The clean-clone CI run of commit e98c454, which merged the hv tables' change
 and left the hv netlist and GDS unchanged, signed off the same GDS again with
 the same outcome. Its binding figures agree with those above within 0.1 %,
-except the worst LO feedthrough, 2.77 mV (tt, sample 24) against 2.72 mV,
-and the chain gain, 1.34 dB in both. Magic's RC extraction does not give the
-same network on every run of the same GDS (the nets' pieces are numbered
-differently and single samples move by up to 0.46 mV), so small figures such as
-the differential 2LO without mismatch differ by up to 24 % between the two
-runs.
+and the chain gain within 0.3 % (1.34 dB in both), except the worst LO
+feedthrough, 2.77 mV (tt, sample 24) against 2.72 mV. Magic's RC extraction
+does not give the same network on every run of the same GDS (the nets'
+pieces are numbered differently, and single samples move by up to 0.46 mV),
+so small figures such as the differential 2LO without mismatch differ by up
+to 24 % between the two runs.
 
 Results on the schematic
 ------------------------
