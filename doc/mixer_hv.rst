@@ -344,10 +344,11 @@ row waits for the LO buffer's layout.
 Extraction takes 1.7 dB of conversion gain at tt (2.70 against 4.38 dB)
 and 1.84 dB at the worst corner, which leaves that row 0.72 dB. Each RF pin
 carries 10.5 fF of wiring, and by the RF pair's 5.9 dB of gain per unit of
-output capacitance (doc/layout-checks.rst) that accounts for about 1.0 dB.
-The headroom rows lose under 6 mV. The worst supply current falls by
-21 uA, and the LO feedthrough's worst sample is 2.72 mV against 3.30 mV on
-the schematic, within the spread of 40 samples.
+output capacitance (Layout checks, section "Pair symmetry of the hv
+mixer") that accounts for about 1.0 dB. The headroom rows lose under 6 mV.
+The worst supply current falls by 21 uA, and the LO feedthrough's worst
+sample is 2.72 mV against 3.30 mV on the schematic, within the spread of 40
+samples.
 
 signoff does not lay out the LO buffer yet (its cell has ``layout = ""``),
 so the chain bench runs the extracted hv mixer with the buffer's schematic.
