@@ -143,6 +143,18 @@ OUT on the right, and has VDD and IBIAS on top and VSS at the bottom. CELL
 symbol-5.1 and symbol-5.2 check it, and a copy with INP and INN in each
 other's place, which must fail on both nodes.
 
+The hv mixer's symbol
+---------------------
+
+views/mixer_hv.sym is the mixer's symbol for the cell mixer_hv, with the same
+pins in the same places and order, so that the two blocks are placed alike.
+Its VDD is the coin cell's supply, 2.0 to 3.3 V. The check takes the cell
+with ``-k CELL`` (default mixer), so ``tclsh views/check_symbol.tcl -s
+views/mixer_hv.sym -c tests/cases/symbol_mixer_hv.sch -n netlist/mixer_hv.spice
+-k mixer_hv`` checks it against ``.subckt mixer_hv``. Tests symbol-6.1 and
+symbol-6.2 run that check, and the second refuses the mixer's netlist, which
+holds no ``.subckt mixer_hv``.
+
 tests/symbol.test runs the check on the symbol, which must pass, and on
 copies that it writes into its scratch folder, whose first line says that
 they are deliberate test bugs: one with LOP and LON in each other's place,

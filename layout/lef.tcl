@@ -6,6 +6,7 @@ source [file join $root corbleed lib netlist.tcl]
 source [file join $root corbleed lib blocks.tcl]
 source [file join $root corbleed lib blocks lobuf.tcl]
 source [file join $root corbleed lib blocks padriver.tcl]
+source [file join $root corbleed lib blocks mixer_hv.tcl]
 
 namespace eval lef {
     # Magic's class and use of each port of each block
@@ -37,11 +38,22 @@ namespace eval lef {
             OUT   {output signal}
             IBIAS {input signal}
         }
+        mixer_hv {
+            VDD   {bidirectional power}
+            VSS   {bidirectional ground}
+            IFP   {input signal}
+            IFN   {input signal}
+            LOP   {input signal}
+            LON   {input signal}
+            RFP   {output signal}
+            RFN   {output signal}
+            IBIAS {input signal}
+        }
     }
 
     # Ports of each block's netlist, and the folder of its built cells
-    variable netlists [dict create mixer $netlist::ports lobuf $lobuf::ports padriver $padriver::ports]
-    variable folders {mixer {} lobuf lobuf padriver padriver}
+    variable netlists [dict create mixer $netlist::ports lobuf $lobuf::ports padriver $padriver::ports mixer_hv $mixer_hv::ports]
+    variable folders {mixer {} lobuf lobuf padriver padriver mixer_hv mixer_hv}
 }
 
 # Names of the ports of the loaded cell, by index

@@ -16,6 +16,9 @@ testConstraint bufferLefBuilt [expr {[file exists $buffer_lef] && [file exists $
 set driver_lef [file join $root build lef padriver.lef]
 set driver_gds [file join $root build layout padriver.gds]
 testConstraint driverLefBuilt [expr {[file exists $driver_lef] && [file exists $driver_gds]}]
+set hv_lef [file join $root build lef mixer_hv.lef]
+set hv_gds [file join $root build layout mixer_hv.gds]
+testConstraint hvLefBuilt [expr {[file exists $hv_lef] && [file exists $hv_gds]}]
 
 source [file join $root tests klayout.tcl]
 
@@ -238,5 +241,15 @@ test lef-5.2 {the mixer's LEF is refused as the PA driver's} -constraints lefBui
     lassign [klayout_run [file join $root tests cases gds_outline.py] gds $lef_gds] code outline
     leftest::check $lef_built $outline padriver $leftest::driver_ports
 } -returnCodes error -match glob -result {*MACRO is not padriver*PIN IFP is no port*}
+
+test lef-6.1 {the hv mixer's built LEF has its nine pins with their direction and use, on the GDS outline} -constraints hvLefBuilt -body {
+    lassign [klayout_run [file join $root tests cases gds_outline.py] gds $hv_gds] code outline
+    list $code [llength $outline] [leftest::check $hv_lef $outline mixer_hv]
+} -match glob -result {0 4 {9 pins, SIZE * BY *, ORIGIN *}}
+
+test lef-6.2 {the mixer's LEF is refused as the hv mixer's} -constraints lefBuilt -body {
+    lassign [klayout_run [file join $root tests cases gds_outline.py] gds $hv_gds] code outline
+    leftest::check $lef_built $outline mixer_hv
+} -returnCodes error -match glob -result {*MACRO is not mixer_hv*}
 
 cleanupTests

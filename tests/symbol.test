@@ -163,4 +163,15 @@ test symbol-5.2 {the PA driver's symbol with the places of INP and INN exchanged
     check "a driver symbol with its inputs exchanged" padriver_swapped [write [file join $scratch padriver_swapped padriver.sym] $text] {*}$padriver_args
 } -match glob -result {1 * {symbol: MISS node 3:*} {symbol: MISS node 4:*} {symbol: FAIL, 2 of 6 nodes of X1 are out of the port order of .subckt padriver in netlist/padriver.spice}}
 
+set hv_symbol [file join $root views mixer_hv.sym]
+set hv_args [list -c [file join $root tests cases symbol_mixer_hv.sch] -n [file join $root netlist mixer_hv.spice] -k mixer_hv]
+
+test symbol-6.1 {the hv mixer's symbol follows the ports of .subckt mixer_hv, and its pins carry their directions} -body {
+    check "views/mixer_hv.sym" mixer_hv $hv_symbol {*}$hv_args
+} -match glob -result {0 {symbol: views/mixer_hv.sym, pins VDD inout, VSS inout, IFP in, IFN in, LOP in, LON in, RFP out, RFN out, IBIAS in} {symbol: xschem netlisted tests/cases/symbol_mixer_hv.sch into *} {symbol: X1 vdd_rail gnd_rail if_in_p if_in_n lo_in_p lo_in_n rf_out_p rf_out_n iref_10u mixer_hv} {symbol: pass, the nodes of X1 reach VDD VSS IFP IFN LOP LON RFP RFN IBIAS, the port order of .subckt mixer_hv in netlist/mixer_hv.spice}}
+
+test symbol-6.2 {the hv mixer's symbol checked against the mixer's netlist finds no .subckt mixer_hv} -body {
+    check "the hv symbol against the mixer's netlist" mixer_hv_other $hv_symbol {*}[lreplace $hv_args 3 3 [file join $root netlist mixer.spice]]
+} -match glob -result {1 {symbol: error: netlist/mixer.spice holds no .subckt mixer_hv}}
+
 cleanupTests

@@ -1,6 +1,10 @@
 # Pair symmetry of the extracted block
 
 namespace eval symmetry {
+    # Cells with symmetry figures: the mixers' pairs, the LO buffer's
+    # output lines and the PA driver's inputs
+    variable cells {mixer mixer_hv lobuf padriver}
+
     # Pairs whose capacitance is compared, and their nets
     variable pairs {lo {lop lon} rf {rfp rfn}}
 
@@ -169,13 +173,17 @@ proc symmetry::limits {paths} {
     return $result
 }
 
-# Figures of an extracted netlist file, the mixer's pairs, the LO buffer's
-# lines or the PA driver's inputs
+# Figures of an extracted netlist file, the pairs of either mixer, the LO
+# buffer's lines or the PA driver's inputs
 proc symmetry::measure {netlist cell} {
+    variable cells
+    if {$cell ni $cells} {
+        error "no symmetry figures for cell $cell"
+    }
     lassign [noise::subcircuit [noise::contents $netlist] $cell] ports body
     set couplings [couplings [capacitors $body]]
     switch -- $cell {
-        mixer {return [figures $couplings]}
+        mixer - mixer_hv {return [figures $couplings]}
         lobuf {return [line_figures $couplings]}
         padriver {return [input_figures $couplings]}
     }

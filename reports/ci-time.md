@@ -94,3 +94,37 @@ The driver's first extracted sign-off was timed with `/usr/bin/time -v` around `
 In the run on 2fc6fb4 the spec stage took 390 s of wall time, DRC 17 s, LVS and extraction 9 s and the two faults 8 s. Two runs on earlier drafts of the same layout, before the commit, took 10.8 CPU-minutes without the faults and 11.5 with them. The sign-off is over its budget by 1.4 to 3.1 CPU-minutes. Nothing was dropped to save time.
 
 `make test JOBS=2`, held to two cores with `taskset -c 2,3` in the worktree (not a clean clone) while other runs loaded the rest of the machine, started on 8059737 and took 38.1 min of wall time and 76.1 CPU-minutes. Every stage passed. The mixer's sign-off took 42.0 CPU-minutes and ended SIGNOFF PASS, the LO buffer's 12.0 and the PA driver's 12.4, both ending SIGNOFF OPEN. A docs-only commit, 7786bd0, was made while it ran.
+
+## The hv mixer's first extracted sign-off
+
+The first `signoff run signoff/mixer_hv.toml` on the extracted hv mixer was made on commit 04d735d, held to two cores with `taskset -c 6,7` and timed with `/usr/bin/time -v`, after `make netlist layout lef` had built what it reads. The other six cores ran other work during it. It took 1076.3 s of user and 22.4 s of system time, 18.3 CPU-minutes against the hv mixer's budget of 20, in 9 min 16 s of wall time. It therefore meets its budget, and no bench was made cheaper.
+
+| Part | Runs | Time |
+|---|---|---|
+| DRC, LVS and extraction | one each | 14 s, 2 s and 9 s of wall time |
+| p1db | 17 corners | 484 s, 28.5 s a run |
+| chain, with the LO buffer's schematic | 17 corners | 171 s, 10.1 s a run |
+| gain | 17 corners | 144 s, 8.5 s a run |
+| loft | 40 samples at tt | 91 s, 2.3 s a run |
+| dc, s11 | 17 corners each | 35 s and 33 s |
+| Four planted faults | | 46 s of wall time |
+
+The time of a bench is the sum over its runs of the span from the run's deck to the end of its log, which for a one-thread ngspice run on a core of its own is close to its CPU time. The sums of the benches come to 958 s of the 1099 s. The p1db bench takes half, because each run steps ten IF levels of three IF periods each. When the LO buffer's layout joins the chain row, the chain bench will run on its extracted netlist as well, which is likely to lengthen its runs.
+
+## A whole CI run with the hv mixer's layout
+
+`bash .ci/run` ran on a clean clone of commit e98c454 with an empty HOME and CI=true, held to two cores with `taskset -c 6,7` and timed with `/usr/bin/time -v`, while other work used the remaining six cores. The branch has no layout of the LO buffer, so the buffer's sign-off ran its benches on the schematic only. Every stage passed, and the three sign-offs ended with SIGNOFF PASS for the mixer and SIGNOFF OPEN for the LO buffer and the hv mixer, whose open rows are those of signoff/pending. The run took 5455.5 s of user and 145.8 s of system time, 93.4 CPU-minutes, in 47 min 33 s of wall time, within the 60 minutes on two cores.
+
+| Stage | Budget | e98c454, 2 cores |
+|---|---|---|
+| Build: tables, netlists, layouts, LEFs, model | | 220 s |
+| Unit tests, every file | | 496 s |
+| check-tables, check-sizing of the three blocks, noise-check, kit rules, model check, charts | | 251 s |
+| Tables, unit tests, the tool's checks and the kit rules, in all | 12 min | 16.1 min |
+| Mixer sign-off, faults included | 40 min | 45.1 min |
+| LO buffer sign-off, on the schematic only | 18 min | 12.5 min |
+| hv mixer sign-off, faults included | 20 min | 19.6 min |
+| Whole run, CPU | | 93.4 min |
+| Whole run, wall | 60 min | 47.5 min |
+
+The hv mixer's sign-off took 19.6 CPU-minutes in this run against 18.3 in its run alone, within its budget in both. Two stages are over their budgets in this run. The shared stages took 16.1 CPU-minutes against 12, of which the build with the hv tables took 220 s, tests/tables.test 112 s, tests/rules.test 105 s and noise-check 117 s. The mixer's sign-off took 45.1 CPU-minutes against 40, 3.7 more than in the run on e34197d, with other work on the machine in both. The LO buffer's sign-off will grow when its layout joins it.
