@@ -1,7 +1,7 @@
 LO buffer drive at the mixer's LO pins
 * LOIN takes -10 dBm available from 50 ohm, 0.2 V peak open circuit. The
 * record is two whole LO periods after a settle of 16, on a fixed step of
-* 1/48 of the LO period, so the 2.1 GHz line sits on an exact bin. The phase
+* 1/64 of the LO period, so the 2.1 GHz line sits on an exact bin. The phase
 * error takes about 15 LO periods to settle, as the stages' bias shifts
 * under the drive through the 20 kohm gate feeds.
 
@@ -37,7 +37,7 @@ XMIX vddm 0 ifp ifn lop lon rfp rfn ibiasm mixer
 
 .control
 let period = 1/2.1e9
-let step = period/48
+let step = period/64
 let stop = 18*period
 tran $&step $&stop 0 $&step
 linearize v(lop) v(lon)
@@ -45,7 +45,7 @@ linearize v(lop) v(lon)
 * Project the last two periods on the 2.1 GHz line, and print no figure
 * from a record that is shorter than two periods
 let last = length(time) - 2
-let first = last - 95
+let first = last - 127
 if first < 0
   echo "drive: the record holds fewer than two LO periods, so no figure is printed"
 else
