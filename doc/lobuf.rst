@@ -72,13 +72,13 @@ copies of it feed the three gate biases and the tail loop.
   the tail sits near the edge of saturation.
 
 The first and second stages keep their tails in saturation. A tail in triode
-passes common-mode signal, and the first stage's single-ended drive then
-turns into phase error at the outputs: with wider tails (gm/ID 22) the phase
-error reached 3.9 degrees on the schematic. The tails are sized at gm/ID 12,
-so the pairs' sources carry little capacitance. While the design of commit
-bfb5feb was found, ``signoff sim`` on the extracted layout gave 2.64 degrees
-at tt with tails at gm/ID 17 and 0.74 degrees at gm/ID 12, with tail currents
-of 30, 44 and 72 units and the other inputs equal.
+passes common-mode signal, and the first stage's single-ended drive then turns
+into phase error at the outputs: with wider tails (gm/ID 22) the phase error
+reached 3.9 degrees on the schematic. The tails are sized at gm/ID 12, so the
+pairs' sources carry little capacitance. While the design was chosen,
+``signoff sim`` on the extracted layout gave 2.64 degrees at tt with tails at
+gm/ID 17 and 0.74 degrees at gm/ID 12, with tail currents of 30, 44 and 72
+units and the other inputs equal.
 
 Design inputs
 -------------
@@ -145,7 +145,7 @@ Note that the tables carry no body effect, so the predicted sources sit 10 to
 does, then simulates it at tt with the mixer's netlist as load: an operating
 point for each tail current and benches/lobuf/drive.sp for the LO at the
 mixer's pins. Each tail must agree within 10 % and the LO within 1 dB. At the
-design point of commit bfb5feb:
+design point of commit e6c3e10:
 
 .. list-table::
    :header-rows: 1
@@ -154,27 +154,27 @@ design point of commit bfb5feb:
      - Predicted
      - Simulated
    * - Tail of stage 1
-     - 374.8 uA
-     - 379.3 uA
+     - 347.5 uA
+     - 351.6 uA
    * - Tail of stage 2
-     - 531.4 uA
-     - 538.3 uA
+     - 531.3 uA
+     - 538.1 uA
    * - Tail of stage 3
-     - 850.0 uA
-     - 874.7 uA
+     - 801.9 uA
+     - 825.4 uA
    * - LO at the mixer's pins
-     - 0.794 V
      - 0.785 V
+     - 0.774 V
    * - Supply current
-     - 1850.1 uA
-     - 1886.1 uA
+     - 1774.5 uA
+     - 1808.9 uA
    * - Mixer's LO pin, antiphase
      - 45.2 fF in parallel with 4975 ohm
      -
 
-The prediction puts the stages' small-signal gains at 2.1 GHz at 5.0, 2.9
-and 2.8, with poles at 3.3, 2.0 and 3.3 GHz. The third stage's node is
-59.0 fF, of which about 42 fF is the mixer's pin seen through the output
+The prediction puts the stages' small-signal gains at 2.1 GHz at 4.9, 2.9
+and 2.8, with poles at 3.3, 2.1 and 3.2 GHz. The third stage's node is
+58.3 fF, of which about 42 fF is the mixer's pin seen through the output
 capacitor. The prediction carries no wiring, which the extracted results
 below show to be the larger part of each node.
 
@@ -196,7 +196,7 @@ terminated and 50 fF on each RF output.
      - operating point, the buffer's supply and its reference
    * - benches/lobuf/drive.sp
      - ``lo_vpk``, ``imbalance_db``, ``phase_error_deg``
-     - transient of 18 LO periods at 1/48 of the period, the last two
+     - transient of 18 LO periods at 1/64 of the period, the last two
        projected on the 2.1 GHz line at LOP and at LON. The amplitude is the
        peak of LOP less LON, and the imbalance and the phase error from 180
        degrees are magnitudes. A record shorter than two periods prints no
@@ -224,25 +224,31 @@ Results
 
 ``make lobuf-schematic`` runs every bench on the schematic at the 17 corners
 and over the 40 samples and writes reports/lobuf-schematic.md, which gives
-every row with its margin. The amplitude is the row that binds: on the
-schematic of commit 1841859 its worst is 0.689 V, at ff, 85 C and 1.08 V with
-rppd at wcs. ``make test`` runs ``signoff run signoff/lobuf.toml``, where both blocks are
-extracted from their layouts.
+every row with its margin. On the schematic of commit e6c3e10 every row is
+met. The amplitude's worst is 0.687 V, at ff, 85 C and 1.08 V with rppd at
+wcs, and the supply current's 1950 uA at ff, 85 C and 1.32 V. ``make test``
+runs ``signoff run signoff/lobuf.toml``, where both blocks are extracted from
+their layouts.
 
 Layout
 ------
 
 layout/lobuf/ draws the block in Magic Tcl from build/netlist/lobuf.sizes.tcl,
 with the drawing procedures that the mixer uses. From the bottom up, the
-output capacitors XCOP and XCON sit on the axis between XCGND1 on the left
-and XCIN with the termination on the right, then stages 3, 2 and 1 with
-their loads, coupling capacitors and gate feeds beside them, the bias
-references with the lifts and the bypass capacitors XCB2 and XCB3 beside
-them, the bias tracks, and a row of XCGND2, XCTG, XCBP and XCB1. Each pair
-alternates its units along one row with a dummy at each end, so that its two
-devices are mirror images about the axis, and its drain and gate lanes cross
-at the axis. LOP and LON leave the output capacitors straight down to the
-bottom edge. One substrate ring on VSS encloses the core.
+output capacitors XCOP and XCON sit on the axis between XCGND1 on the left and
+XCIN with the termination on the right, then stages 3, 2 and 1 with their
+loads, coupling capacitors and gate feeds beside them, the bias references
+with the lifts and the bypass capacitors XCB2 and XCB3 beside them, the bias
+tracks, and a row of XCGND2, XCTG, XCBP and XCB1. Each pair alternates its
+units along one row with a dummy at each end, so that its two devices are
+mirror images about the axis, and its drain and gate lanes cross at the axis.
+The drain strips of the pairs and of the tails stay on metal1 and drop to
+their lanes below the row on metal1, because a drain strip on metal2 beside
+two source strips couples the node to the sources, which the device model does
+not carry. The opposite-phase lanes of a pair are 2 um apart, and the first
+tail row's source lane is 1.5 um clear of the gate lanes. LOP and LON leave
+the output capacitors straight down to the bottom edge. One substrate ring on
+VSS encloses the core.
 
 .. list-table::
    :header-rows: 1
@@ -258,15 +264,16 @@ bottom edge. One substrate ring on VSS encloses the core.
    * - IBIAS
      - metal3, left edge
 
-The block is 120.70 by 184.92 um inside its ring's outer edge, and signoff
-reads 22438 um2. DRC and LVS pass, and the layout checks of the block are
+The block is 120.70 by 189.32 um inside its ring's outer edge, and signoff
+reads 22972 um2. DRC and LVS pass, and the layout checks of the block are
 described in doc/layout-checks.rst.
 
 Extracted results
 -----------------
 
-The whole sign-off run on the layout and configuration of commit 32bacb3 gave
-the figures below, with the extracted mixer as the load.
+The whole sign-off run on commit e6c3e10 gave the figures below, with the
+extracted mixer as the load. DRC, LVS, the LEF check and both faults pass,
+and the verdict is SIGNOFF OPEN, because the amplitude misses.
 
 .. list-table::
    :header-rows: 1
@@ -278,54 +285,54 @@ the figures below, with the extracted mixer as the load.
      - Margin
    * - supply_current
      - at most 2000 uA
-     - 1767.7 uA
+     - 1854.3 uA
      - ff_hot_high
-     - +232 uA
+     - +145.7 uA
    * - lo_amplitude
      - at least 0.6 V
-     - 0.347 V
-     - tt_hot_low
-     - -0.253 V
+     - 0.416 V
+     - ff_hot_low_res_wcs_cap_bcs
+     - -0.184 V
    * - lo_phase_error
      - at most 3 deg
-     - 3.77 deg
+     - 0.73 deg
      - ss_hot_low_res_wcs_cap_bcs
-     - -0.77 deg
+     - +2.27 deg
    * - lo_phase_error_mismatch
      - at most 3 deg
-     - 4.00 deg
-     - tt sample 22
-     - -1.00 deg
+     - 1.00 deg
+     - tt sample 11
+     - +2.00 deg
    * - lo_amplitude_imbalance
      - at most 0.3 dB
-     - 0.296 dB
-     - ss_cold_high
-     - +0.004 dB
+     - 0.082 dB
+     - ff_hot_low_res_bcs_cap_wcs
+     - +0.218 dB
    * - lo_amplitude_imbalance_mismatch
      - at most 0.3 dB
-     - 0.266 dB
+     - 0.134 dB
      - tt sample 37
-     - +0.034 dB
+     - +0.166 dB
    * - lo_input_s11
      - at most -10 dB
-     - -16.05 dB
+     - -16.13 dB
      - ss_hot_low_res_wcs_cap_bcs
-     - +6.05 dB
+     - +6.13 dB
    * - core_area
      - at most 30000 um2
-     - 22438 um2
+     - 22972 um2
      - the bounding box
-     - +7562 um2
+     - +7028 um2
    * - chain_conversion_gain
      - at least 0 dB
-     - 1.41 dB
+     - 2.06 dB
      - ss_hot_low_res_bcs_cap_wcs
-     - +1.41 dB
+     - +2.06 dB
    * - chain_lo_feedthrough
      - at most 6 mV
-     - 2.75 mV
-     - tt sample 38
-     - +3.25 mV
+     - 2.41 mV
+     - tt sample 40
+     - +3.59 mV
    * - guard_ring
      - at least 1
      - 1
@@ -337,23 +344,27 @@ the figures below, with the extracted mixer as the load.
      -
      - +1.58 fF
 
-The amplitude and the phase error miss, and they stay open in
-signoff/pending. At tt the amplitude falls from 0.794 V on the schematic to
-0.407 V extracted. The wiring of each stage's drain and gate nodes adds 12 to
-20 fF (X1P 12.8 fF, X2P 12.9 fF, X3P 20.5 fF, G2P 12.0 fF, G3P 15.0 fF), and
-at the stages' high load resistance this takes about 5 dB. With the
-schematic mixer at tt, the extracted buffer gave 0.43 V, and the same
-netlist with every wiring capacitor removed gave 0.73 V. Removing the
-capacitors of any one pair of nodes recovered 0.01 to 0.07 V, so the loss is
-spread over every stage. The same runs put 1.2 degrees of the phase error on
-the tails' coupling to the stage outputs. A narrower source lane over the
-pairs took X1P's coupling to its tail from 5.4 to 4.9 fF and changed the
-amplitude by under 0.002 V, so it was not kept. ``make crossings`` on the same layout ran the drive and chain benches at
-the six crossings that the 17 corners leave out (reports/crossings.md). The
-amplitude misses at all six and the phase error at three, as at the
-corners, and the imbalance also misses at ss, -40 C and 1.32 V with rppd and
-MIM at wcs, with 0.321 dB. That crossing is not yet a row of
-signoff/lobuf.toml, because a new row that misses cannot be listed in
-signoff/pending, whose project copy takes only 'tool:' rows. Closing the gap needs either
-stages with more bandwidth, which design/lobuf.tcl would have to buy within
-the 2000 uA limit, or a much more compact drawing of each stage's nodes.
+Over the 40 samples at tt the phase error runs from 0.06 to 1.00 degrees,
+with a median of 0.51 degrees.
+
+The amplitude misses at every corner, from 0.416 V to 0.542 V, and is 0.488 V
+at tt against 0.774 V on the schematic. The wiring capacitance of the stage
+nodes takes most of the difference. On the extracted netlists of e6c3e10's
+predecessor bfb5feb at tt, which differ only in tail currents, the drive bench
+gave 0.493 V as extracted, 0.697 V with every wiring capacitor of the buffer
+removed, and 0.736 V with its wiring resistance shorted as well. So even a
+layout without wiring would leave the stages short of 0.6 V at the worst
+corners, whose amplitude runs about 15 % below that at tt. The stages need more
+gain and bandwidth than three rppd-loaded pairs give within the 2000 uA
+limit, and that needs a change of the circuit, which has not been made.
+
+The layout of bfb5feb and e6c3e10 took the drain strips off metal2 and the
+tails to gm/ID 12. Against the layout and design of 32bacb3, the drain to
+source coupling of each stage node fell from 5.4, 4.3 and 6.6 fF to 4.1, 3.2
+and 3.8 fF, and the phase error at its worst corner fell from 3.77 to 0.73
+degrees. ``make crossings`` on 0279276, whose design and layout are those of
+e6c3e10, ran the drive and chain benches at the six crossings that the 17
+corners leave out (reports/crossings.md). The phase error, the imbalance and
+the chain's gain are met at all six, so the imbalance miss of 32bacb3 at ss,
+-40 C and 1.32 V with rppd and MIM at wcs is mended. The amplitude misses at
+all six (0.406 to 0.556 V), as at the corners.
