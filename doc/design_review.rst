@@ -74,7 +74,7 @@ The review of the later release (R8 to R12) read the plan of the LO buffer, the 
    * - R9. The buffer's amplitude row ignored the passive corners, and rppd at bcs takes about 0.9 dB from a limiting stage whose swing is its tail current times its load.
      - high
      - Every new block's specification has four passive crossings at the low supply and 85 C. Each stage has a gate bias of its own, a replica of its pair device under an rppd lift, and the tails share a loop that holds them at their reference units. The lifts were lowered to 0.20, 0.18 and 0.12 V and the tails set to 20, 36 and 76 units, so the third stage keeps its headroom at the low supply where rppd is at wcs.
-     - reports/lobuf-schematic.md (commit e6c3e10): the amplitude's worst on the schematic is 0.687 V at ff, 85 C, 1.08 V with rppd at wcs and MIM at bcs, 1.2 dB over 0.6 V. On commit 1841859 it was 0.689 V there, against 0.629 V for the feasibility design, and 0.659 V with the extracted mixer as load. With the buffer extracted too (doc/lobuf.rst, run on 32bacb3), its worst was 0.347 V at tt_hot_low, because the wiring of the stage nodes takes about 5 dB, and the phase error reached 3.77 degrees at the corners and 4.00 over the samples. On e6c3e10, with the drain strips off metal2, narrower tails and more tail current, the phase error is at most 0.73 degrees at the corners and 1.00 over the samples, and the amplitude's worst is 0.416 V at ff_hot_low_res_wcs_cap_bcs. With the wiring capacitors removed the extracted buffer gives 0.697 V at tt, so the amplitude row stays open in signoff/pending until the circuit changes.
+     - reports/lobuf-schematic.md (commit e6c3e10): the amplitude's worst on the schematic is 0.687 V at ff, 85 C, 1.08 V with rppd at wcs and MIM at bcs, 1.2 dB over 0.6 V. On commit 1841859 it was 0.689 V there, against 0.629 V for the feasibility design, and 0.659 V with the extracted mixer as load. With the buffer extracted too (doc/lobuf.rst, run on 32bacb3), its worst was 0.347 V at tt_hot_low, because the wiring of the stage nodes takes about 5 dB, and the phase error reached 3.77 degrees at the corners and 4.00 over the samples. On e6c3e10 (sign-off run on 299c454), with the drain strips off metal2, narrower tails and more tail current, the phase error is at most 0.72 degrees at the corners and 0.99 over the samples, and the amplitude's worst is 0.416 V at ff_hot_low_res_wcs_cap_bcs. With the wiring capacitors removed the extracted buffer gives 0.697 V at tt, so the amplitude row stays open in signoff/pending until the circuit changes.
    * - R10. A cascode biased into triode or tied to VDD recovers about 1 dB of gain and passes every binding row of the hv mixer.
      - medium
      - Two binding rows hold the least DC drain-source voltage of the cascodes and of the transconductors to 250 mV with the LO at rest, read from nets labelled in the top cell.
@@ -86,4 +86,4 @@ The review of the later release (R8 to R12) read the plan of the LO buffer, the 
    * - R12. CI cannot hold four blocks as planned: the mixer alone took 30 min on eight cores, mostly one core at a time, and the three new configurations add 45 to 80 CPU-minutes against about 100 on two cores.
      - high
      - Every stage has a CPU budget. ``make test`` runs its stages side by side (the sign-off, each unit test file, the checks, the kit rules, the model check and the charts), each with its own log and a verdict line. The loft, gain and ip3 benches solve with KLU, the noise transient runs as four records side by side, the table faults rebuild only the table they damage, and the datasheet's schematic runs left CI. No row, sample or corner was dropped.
-     - reports/ci-time.md: the mixer's sign-off took 29.9 CPU-minutes against 45.4 before (runs on ab9f839 and d93e2d6), and the shared stages 7 to 9 against their 12. A clean-clone CI run held to two cores took 26 min 37 s on e34197d (31 min 22 s on 894151d, with other runs on the rest of the machine), and one on eight cores took 11 min 48 s on 21e5421. On two cores the sign-off took 41.4 CPU-minutes, 1.4 over its budget. The LO buffer's extracted sign-off took 58.2 CPU-minutes with its faults on 32bacb3, against its budget of 18. With coarser bench steps, each checked against the finer run, it took 20.2 CPU-minutes on bfb5feb and 25.4 on e6c3e10, both held to two cores while other work loaded the machine, so it is still over its budget.
+     - reports/ci-time.md: the mixer's sign-off took 29.9 CPU-minutes against 45.4 before (runs on ab9f839 and d93e2d6), and the shared stages 7 to 9 against their 12. A clean-clone CI run held to two cores took 26 min 37 s on e34197d (31 min 22 s on 894151d, with other runs on the rest of the machine), and one on eight cores took 11 min 48 s on 21e5421. On two cores the sign-off took 41.4 CPU-minutes, 1.4 over its budget. The LO buffer's extracted sign-off took 58.2 CPU-minutes with its faults on 32bacb3, against its budget of 18. With coarser bench steps, each checked against the finer run, it took 20.2 CPU-minutes on bfb5feb and 25.4 on e6c3e10 with the drive bench at 1/48 of the LO period, and 32.4 on 299c454 with the drive bench back at 1/64, each held to two cores while other work loaded the machine, so it is still over its budget.

@@ -271,8 +271,8 @@ described in doc/layout-checks.rst.
 Extracted results
 -----------------
 
-The whole sign-off run on commit e6c3e10 gave the figures below, with the
-extracted mixer as the load. DRC, LVS, the LEF check and both faults pass,
+The whole sign-off run on commit 299c454, whose design and layout are those
+of e6c3e10, gave the figures below, with the extracted mixer as the load. DRC, LVS, the LEF check and both faults pass,
 and the verdict is SIGNOFF OPEN, because the amplitude misses.
 
 .. list-table::
@@ -295,14 +295,14 @@ and the verdict is SIGNOFF OPEN, because the amplitude misses.
      - -0.184 V
    * - lo_phase_error
      - at most 3 deg
-     - 0.73 deg
+     - 0.72 deg
      - ss_hot_low_res_wcs_cap_bcs
-     - +2.27 deg
+     - +2.28 deg
    * - lo_phase_error_mismatch
      - at most 3 deg
-     - 1.00 deg
+     - 0.99 deg
      - tt sample 11
-     - +2.00 deg
+     - +2.01 deg
    * - lo_amplitude_imbalance
      - at most 0.3 dB
      - 0.082 dB
@@ -344,10 +344,10 @@ and the verdict is SIGNOFF OPEN, because the amplitude misses.
      -
      - +1.58 fF
 
-Over the 40 samples at tt the phase error runs from 0.06 to 1.00 degrees,
-with a median of 0.51 degrees.
+Over the 40 samples at tt the phase error runs from 0.05 to 0.99 degrees,
+with a median of 0.50 degrees.
 
-The amplitude misses at every corner, from 0.416 V to 0.542 V, and is 0.488 V
+The amplitude misses at every corner, from 0.416 V to 0.543 V, and is 0.488 V
 at tt against 0.774 V on the schematic. The wiring capacitance of the stage
 nodes takes most of the difference. On the extracted netlists of e6c3e10's
 predecessor bfb5feb at tt, which differ only in tail currents, the drive bench
@@ -361,10 +361,10 @@ limit, and that needs a change of the circuit, which has not been made.
 The layout of bfb5feb and e6c3e10 took the drain strips off metal2 and the
 tails to gm/ID 12. Against the layout and design of 32bacb3, the drain to
 source coupling of each stage node fell from 5.4, 4.3 and 6.6 fF to 4.1, 3.2
-and 3.8 fF, and the phase error at its worst corner fell from 3.77 to 0.73
-degrees. ``make crossings`` on 0279276, whose design and layout are those of
-e6c3e10, ran the drive and chain benches at the six crossings that the 17
+and 3.8 fF, and the phase error at its worst corner fell from 3.77 to 0.72
+degrees. ``make crossings`` on c3f8a20, whose design, layout and benches are
+those of 299c454, ran the drive and chain benches at the six crossings that the 17
 corners leave out (reports/crossings.md). The phase error, the imbalance and
 the chain's gain are met at all six, so the imbalance miss of 32bacb3 at ss,
 -40 C and 1.32 V with rppd and MIM at wcs is mended. The amplitude misses at
-all six (0.406 to 0.556 V), as at the corners.
+all six (0.407 to 0.557 V), as at the corners.

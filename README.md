@@ -21,7 +21,7 @@ The bias is derived from IBIAS. The reference flows into the diode-connected NMO
 
 ## The LO buffer
 
-The LO buffer (cell lobuf) turns a single-ended LO at LOIN into the differential LO that drives the mixer's LO pins, with three NMOS differential pairs in cascade as in Fig. 3 of the paper. design/lobuf.tcl holds its design inputs, `corbleed size design/lobuf.tcl` sizes it against the mixer's LO pin and writes netlist/lobuf.spice, and signoff/lobuf.toml signs it off with the mixer as its load. doc/lobuf.rst describes it, and reports/lobuf-schematic.md gives every row on the schematic. Its layout is drawn by the Magic Tcl scripts in layout/lobuf/, and signoff/lobuf.toml signs it off extracted, with the extracted mixer as its load. After extraction the LO amplitude misses its limit at every corner (0.416 V at worst against 0.6 V, in the sign-off run on e6c3e10), so that row stays open in signoff/pending with its figure and cause. Every other row is met, and both faults are caught.
+The LO buffer (cell lobuf) turns a single-ended LO at LOIN into the differential LO that drives the mixer's LO pins, with three NMOS differential pairs in cascade as in Fig. 3 of the paper. design/lobuf.tcl holds its design inputs, `corbleed size design/lobuf.tcl` sizes it against the mixer's LO pin and writes netlist/lobuf.spice, and signoff/lobuf.toml signs it off with the mixer as its load. doc/lobuf.rst describes it, and reports/lobuf-schematic.md gives every row on the schematic. Its layout is drawn by the Magic Tcl scripts in layout/lobuf/, and signoff/lobuf.toml signs it off extracted, with the extracted mixer as its load. After extraction the LO amplitude misses its limit at every corner (0.416 V at worst against 0.6 V, in the sign-off run on 299c454), so that row stays open in signoff/pending with its figure and cause. Every other row is met, and both faults are caught.
 
 ## Sizing
 

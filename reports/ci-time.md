@@ -52,10 +52,11 @@ The buffer's extracted sign-off was timed with `/usr/bin/time -v` around `signof
 | Second, on 32bacb3, three cores | every row, the LEF and both faults | 58.2 min | 26.7 min | 18 min |
 | Third, on bfb5feb, two cores (`taskset -c 0,1`) | every row, the LEF and both faults | 20.2 min | 11.5 min | 18 min |
 | Fourth, on e6c3e10, two cores (`taskset -c 0,1`) | every row, the LEF and both faults | 25.4 min | 14.3 min | 18 min |
+| Fifth, on 299c454, two cores (`taskset -c 0,1`) | every row, the LEF and both faults | 32.4 min | 18.7 min | 18 min |
 
-The second, third and fourth runs had other work on the rest of the machine. In the third run the spec stage took 539 s of wall time (1104 s in the second) and the faults 147 s (497 s), and in the fourth 681 s and 174 s. The third and fourth runs simulate the same benches on layouts that differ only in the tails' finger counts, so their difference of 26 % is the machine's load.
+The second to fifth runs had other work on the rest of the machine (load average about 6 on eight cores during the fifth). In the third run the spec stage took 539 s of wall time (1104 s in the second) and the faults 147 s (497 s), in the fourth 681 s and 174 s, and in the fifth 875 s and 248 s. The third and fourth runs simulate the same benches on layouts that differ only in the tails' finger counts, so their difference of 26 % is the machine's load. The third and fourth runs read the drive bench at 1/48 of the LO period, and the fifth at 1/64 as committed, which adds about 2 CPU-minutes by the single-run times below.
 
-Part of the fall comes from the machine's load. The single-bench times taken after the second run (54 s for one drive run) were measured at a load average of 9 to 19, and the extracted netlists of bfb5feb are no smaller than those of 32bacb3 (757 capacitors and 2209 resistors in the buffer, against 793 and 2175). The rest comes from coarser steps. Each bench was run alone at tt on the extracted netlists of bfb5feb, one ngspice on one core, before and after the change of its step.
+Part of the fall comes from the machine's load. The single-bench times taken after the second run (54 s for one drive run) were measured at a load average of 9 to 19, and the extracted netlists of bfb5feb are no smaller than those of 32bacb3 (757 capacitors and 2209 resistors in the buffer, against 793 and 2175). The rest comes from coarser steps. Each bench was run alone at tt on the extracted netlists of bfb5feb, one ngspice on one core, before and after the change of its step. The drive bench's 10.8 s was measured while the fifth run held the same two cores, and the others on a quieter machine.
 
 | Bench | Runs in the sign-off | CPU of one run, before | After | What changed |
 |---|---|---|---|---|
@@ -63,9 +64,9 @@ Part of the fall comes from the machine's load. The single-bench times taken aft
 | loft | 40 samples | 11.8 s | 6.8 s | 1/32 of the LO period, against 1/64 |
 | chain | 17 corners | 17.9 s | 10.1 s | 1/256 of the IF period, against 1/512 |
 
-Every figure moved by less than the tolerance of the settled-record tests (0.05 dB, 0.05 degrees, 2 %) against the finer or longer run. The drive bench was compared at tt, at tt_hot_low and at ss_hot_low_res_wcs_cap_bcs, where it moved by at most 0.002 dB in amplitude, 0.034 degrees in phase error and 0.005 dB in imbalance. Its phase error moves by 0.018 degrees when its read window moves from 18 to 19 periods, so its record of 18 periods is settled as tests/settled.test requires. A step of 1/48 was tried too and moved every figure by less than those tolerances, but it read 0.5491 V for the 0.55 V of the synthetic case of tests/lobuf.test (lobuf-1.4), 0.17 % low against the test's 0.1 %, so the drive bench keeps 1/64. The third and fourth runs below the table's first two used that step of 1/48. The chain bench was compared at tt, at tt_hot_low and at ss_hot_low_res_bcs_cap_wcs, its worst corner, and its gain moved by at most 0.032 dB. The feedthrough moved by 0.35 % at tt. The drive and chain comparisons ran on the extracted netlists of bfb5feb. No row, sample or corner was dropped.
+Every figure moved by less than the tolerance of the settled-record tests (0.05 dB, 0.05 degrees, 2 %) against the finer or longer run. The drive bench was compared at tt, at tt_hot_low and at ss_hot_low_res_wcs_cap_bcs, where it moved by at most 0.002 dB in amplitude, 0.034 degrees in phase error and 0.005 dB in imbalance. Its phase error moves by 0.018 degrees when its read window moves from 18 to 19 periods, so its record of 18 periods is settled as tests/settled.test requires. A step of 1/48 was tried too and moved every figure by less than those tolerances, but it read 0.5491 V for the 0.55 V of the synthetic case of tests/lobuf.test (lobuf-1.4), 0.17 % low against the test's 0.1 %, so the drive bench keeps 1/64. The chain bench was compared at tt, at tt_hot_low and at ss_hot_low_res_bcs_cap_wcs, its worst corner, and its gain moved by at most 0.032 dB. The feedthrough moved by 0.35 % at tt. The drive and chain comparisons ran on the extracted netlists of bfb5feb. No row, sample or corner was dropped.
 
-The sign-off is still 2.2 to 7.4 CPU-minutes over its budget. The drive bench's 57 runs take about 8 of the 20 minutes, the feedthrough's 40 runs about 4.5, the chain's 17 runs about 3, and the rest goes to extraction, DRC, dc, s11 and the two faults.
+The sign-off is still over its budget, by 7.4 CPU-minutes in the fourth run and 14.4 in the fifth. By the single-run times, the drive bench's 57 runs take about 10 CPU-minutes, the feedthrough's 40 runs about 4.5 and the chain's 17 runs about 3, and the rest goes to extraction, DRC, dc, s11 and the two faults, whose imbalance fault simulates its row at every corner again. Meeting the budget needs fewer or cheaper drive runs than a step and settle change can give.
 
 ## Room for the new blocks
 
