@@ -2,48 +2,48 @@
 
 # Corner crossings
 
-This report was written by `corbleed crossings` from `signoff sim signoff/crossings.toml dc gain s11` on commit 0279276, whose values are build/signoff/crossings/spec/values.csv. Each cell gives the figure on the extracted netlist, and for a row with a limit its margin in brackets, positive when the row is met. The first three corners are the specification's crossings of slow and cold and of fast and hot at the low supply. The others set rppd (res) and MIM (cap) to their bcs and wcs corners, against ss at 1.08 V and ff at 1.32 V at -40 C and 85 C.
+This report was written by `corbleed crossings` from `signoff sim signoff/crossings.toml dc gain s11` on commit 1425ea0, whose values are build/signoff/crossings/spec/values.csv. Each cell gives the figure on the extracted netlist, and for a row with a limit its margin in brackets, positive when the row is met. The first three corners are the specification's crossings of slow and cold and of fast and hot at the low supply. The others set rppd (res) and MIM (cap) to their bcs and wcs corners, against ss at 1.08 V and ff at 1.32 V at -40 C and 85 C.
 
 | Corner | supply_current (uA, at most 800) | conversion_gain (dB, at least 0) | if_s11 (dB, at most -10) | image_level (dBc, no limit) | lo2_level (mV, no limit) | if_pin_bias (mV, no limit) |
 |---|---|---|---|---|---|---|
-| ss_cold_low | 578.4 (+222) | 5.675 (+5.67) | -13.08 (+3.08) | 1.901 | 0.1474 | 453 |
-| ss_cold_high | 592.4 (+208) | 6.215 (+6.22) | -13.07 (+3.07) | 1.975 | 0.166 | 453.2 |
-| ff_hot_low | 600.7 (+199) | 3.408 (+3.41) | -12.91 (+2.91) | 1.901 | 0.1375 | 348.5 |
-| ss_cold_low_res_bcs_cap_bcs | 578.7 (+221) | 5.621 (+5.62) | -13.01 (+3.01) | 1.828 | 0.1607 | 453 |
-| ss_cold_low_res_bcs_cap_wcs | 578.7 (+221) | 5.681 (+5.68) | -12.97 (+2.97) | 1.829 | 0.1604 | 453 |
-| ss_cold_low_res_wcs_cap_bcs | 578.1 (+222) | 5.554 (+5.55) | -13.06 (+3.06) | 1.944 | 0.1342 | 453 |
-| ss_cold_low_res_wcs_cap_wcs | 578.1 (+222) | 5.617 (+5.62) | -13.01 (+3.01) | 1.944 | 0.134 | 453 |
-| ss_hot_low_res_bcs_cap_bcs | 594.5 (+206) | 2.858 (+2.86) | -13.09 (+3.09) | 1.813 | 0.1387 | 431.5 |
-| ss_hot_low_res_bcs_cap_wcs | 594.5 (+206) | 2.923 (+2.92) | -13.05 (+3.05) | 1.813 | 0.1385 | 431.5 |
-| ss_hot_low_res_wcs_cap_bcs | 593.8 (+206) | 2.883 (+2.88) | -13.24 (+3.24) | 1.932 | 0.1191 | 431.5 |
-| ss_hot_low_res_wcs_cap_wcs | 593.8 (+206) | 2.95 (+2.95) | -13.19 (+3.19) | 1.933 | 0.119 | 431.5 |
-| ff_cold_high_res_bcs_cap_bcs | 596.9 (+203) | 6.292 (+6.29) | -12.71 (+2.71) | 1.87 | 0.1735 | 371.4 |
-| ff_cold_high_res_bcs_cap_wcs | 596.9 (+203) | 6.356 (+6.36) | -12.67 (+2.67) | 1.871 | 0.1732 | 371.4 |
-| ff_cold_high_res_wcs_cap_bcs | 596.4 (+204) | 6.58 (+6.58) | -12.77 (+2.77) | 2.048 | 0.1595 | 371.4 |
-| ff_cold_high_res_wcs_cap_wcs | 596.4 (+204) | 6.644 (+6.64) | -12.73 (+2.73) | 2.048 | 0.1592 | 371.4 |
-| ff_hot_high_res_bcs_cap_bcs | 607.4 (+193) | 3.464 (+3.46) | -12.79 (+2.79) | 1.868 | 0.1489 | 348.6 |
-| ff_hot_high_res_bcs_cap_wcs | 607.4 (+193) | 3.533 (+3.53) | -12.75 (+2.75) | 1.868 | 0.1486 | 348.6 |
-| ff_hot_high_res_wcs_cap_bcs | 606.8 (+193) | 3.756 (+3.76) | -12.95 (+2.95) | 2.039 | 0.1371 | 348.6 |
-| ff_hot_high_res_wcs_cap_wcs | 606.8 (+193) | 3.825 (+3.83) | -12.91 (+2.91) | 2.039 | 0.137 | 348.6 |
+| ss_cold_low | 578.4 (+222) | 5.68 (+5.68) | -13.08 (+3.08) | 1.9 | 0.007586 | 453 |
+| ss_cold_high | 592.4 (+208) | 6.221 (+6.22) | -13.07 (+3.07) | 1.974 | 0.003082 | 453.2 |
+| ff_hot_low | 600.7 (+199) | 3.413 (+3.41) | -12.91 (+2.91) | 1.9 | 0.005037 | 348.5 |
+| ss_cold_low_res_bcs_cap_bcs | 578.7 (+221) | 5.626 (+5.63) | -13.01 (+3.01) | 1.827 | 0.01735 | 453 |
+| ss_cold_low_res_bcs_cap_wcs | 578.7 (+221) | 5.687 (+5.69) | -12.97 (+2.97) | 1.827 | 0.01725 | 453 |
+| ss_cold_low_res_wcs_cap_bcs | 578.1 (+222) | 5.559 (+5.56) | -13.06 (+3.06) | 1.943 | 0.007358 | 453 |
+| ss_cold_low_res_wcs_cap_wcs | 578.1 (+222) | 5.621 (+5.62) | -13.01 (+3.01) | 1.943 | 0.007152 | 453 |
+| ss_hot_low_res_bcs_cap_bcs | 594.5 (+206) | 2.863 (+2.86) | -13.09 (+3.09) | 1.811 | 0.01122 | 431.5 |
+| ss_hot_low_res_bcs_cap_wcs | 594.5 (+206) | 2.929 (+2.93) | -13.05 (+3.05) | 1.812 | 0.01133 | 431.5 |
+| ss_hot_low_res_wcs_cap_bcs | 593.8 (+206) | 2.888 (+2.89) | -13.24 (+3.24) | 1.931 | 0.01399 | 431.5 |
+| ss_hot_low_res_wcs_cap_wcs | 593.8 (+206) | 2.954 (+2.95) | -13.19 (+3.19) | 1.932 | 0.01404 | 431.5 |
+| ff_cold_high_res_bcs_cap_bcs | 596.9 (+203) | 6.299 (+6.3) | -12.71 (+2.71) | 1.869 | 0.01344 | 371.4 |
+| ff_cold_high_res_bcs_cap_wcs | 596.9 (+203) | 6.362 (+6.36) | -12.67 (+2.67) | 1.869 | 0.01328 | 371.4 |
+| ff_cold_high_res_wcs_cap_bcs | 596.4 (+204) | 6.586 (+6.59) | -12.77 (+2.77) | 2.047 | 0.007904 | 371.4 |
+| ff_cold_high_res_wcs_cap_wcs | 596.4 (+204) | 6.65 (+6.65) | -12.73 (+2.73) | 2.047 | 0.00774 | 371.4 |
+| ff_hot_high_res_bcs_cap_bcs | 607.4 (+193) | 3.47 (+3.47) | -12.79 (+2.79) | 1.866 | 0.01333 | 348.6 |
+| ff_hot_high_res_bcs_cap_wcs | 607.4 (+193) | 3.539 (+3.54) | -12.75 (+2.75) | 1.867 | 0.0136 | 348.6 |
+| ff_hot_high_res_wcs_cap_bcs | 606.8 (+193) | 3.762 (+3.76) | -12.95 (+2.95) | 2.038 | 0.01772 | 348.6 |
+| ff_hot_high_res_wcs_cap_wcs | 606.8 (+193) | 3.831 (+3.83) | -12.91 (+2.91) | 2.039 | 0.01787 | 348.6 |
 
 ## LO buffer
 
-The buffer's part comes from `signoff sim signoff/lobuf_crossings.toml drive chain` on commit 0279276, whose values are build/signoff/lobuf_crossings/spec/values.csv. Each corner is ss at -40 C at either supply, or ff at 85 C and 1.08 V, with rppd and MIM both at bcs or both at wcs, which the buffer's 17 corners leave out. Every figure is from the extracted buffer driving the extracted mixer.
+The buffer's part comes from `signoff sim signoff/lobuf_crossings.toml drive chain` on commit 1425ea0, whose values are build/signoff/lobuf_crossings/spec/values.csv. Each corner is ss at -40 C at either supply, or ff at 85 C and 1.08 V, with rppd and MIM both at bcs or both at wcs, which the buffer's 17 corners leave out. Every figure is from the extracted buffer driving the extracted mixer.
 
 | Corner | lo_amplitude (V, at least 0.6) | lo_phase_error (deg, at most 3) | lo_amplitude_imbalance (dB, at most 0.3) | chain_conversion_gain (dB, at least 0) |
 |---|---|---|---|---|
-| ss_cold_low_res_bcs_cap_bcs | 0.4567 (-0.143) | 0.8827 (+2.12) | 0.03031 (+0.27) | 5 (+5) |
-| ss_cold_low_res_wcs_cap_wcs | 0.494 (-0.106) | 0.4 (+2.6) | 0.06875 (+0.231) | 5.487 (+5.49) |
-| ss_cold_high_res_bcs_cap_bcs | 0.508 (-0.092) | 0.8204 (+2.18) | 0.05402 (+0.246) | 5.457 (+5.46) |
-| ss_cold_high_res_wcs_cap_wcs | 0.5562 (-0.0438) | 0.3394 (+2.66) | 0.09155 (+0.208) | 6.039 (+6.04) |
-| ff_hot_low_res_bcs_cap_bcs | 0.4059 (-0.194) | 0.7105 (+2.29) | 0.1045 (+0.195) | 2.118 (+2.12) |
-| ff_hot_low_res_wcs_cap_wcs | 0.4354 (-0.165) | 0.3479 (+2.65) | 0.02128 (+0.279) | 2.726 (+2.73) |
+| ss_cold_low_res_bcs_cap_bcs | 0.4573 (-0.143) | 0.8833 (+2.12) | 0.03035 (+0.27) | 5 (+5) |
+| ss_cold_low_res_wcs_cap_wcs | 0.4946 (-0.105) | 0.4012 (+2.6) | 0.06872 (+0.231) | 5.487 (+5.49) |
+| ss_cold_high_res_bcs_cap_bcs | 0.5086 (-0.0914) | 0.821 (+2.18) | 0.05405 (+0.246) | 5.457 (+5.46) |
+| ss_cold_high_res_wcs_cap_wcs | 0.5569 (-0.0431) | 0.3404 (+2.66) | 0.09153 (+0.208) | 6.039 (+6.04) |
+| ff_hot_low_res_bcs_cap_bcs | 0.4065 (-0.193) | 0.7107 (+2.29) | 0.1044 (+0.196) | 2.118 (+2.12) |
+| ff_hot_low_res_wcs_cap_wcs | 0.4361 (-0.164) | 0.3484 (+2.65) | 0.02122 (+0.279) | 2.726 (+2.73) |
 
 ## Misses
 
-- LO buffer lo_amplitude at ss_cold_low_res_bcs_cap_bcs: 0.4567 V, 0.143 past its limit
-- LO buffer lo_amplitude at ss_cold_low_res_wcs_cap_wcs: 0.494 V, 0.106 past its limit
-- LO buffer lo_amplitude at ss_cold_high_res_bcs_cap_bcs: 0.508 V, 0.092 past its limit
-- LO buffer lo_amplitude at ss_cold_high_res_wcs_cap_wcs: 0.5562 V, 0.0438 past its limit
-- LO buffer lo_amplitude at ff_hot_low_res_bcs_cap_bcs: 0.4059 V, 0.194 past its limit
-- LO buffer lo_amplitude at ff_hot_low_res_wcs_cap_wcs: 0.4354 V, 0.165 past its limit
+- LO buffer lo_amplitude at ss_cold_low_res_bcs_cap_bcs: 0.4573 V, 0.143 past its limit
+- LO buffer lo_amplitude at ss_cold_low_res_wcs_cap_wcs: 0.4946 V, 0.105 past its limit
+- LO buffer lo_amplitude at ss_cold_high_res_bcs_cap_bcs: 0.5086 V, 0.0914 past its limit
+- LO buffer lo_amplitude at ss_cold_high_res_wcs_cap_wcs: 0.5569 V, 0.0431 past its limit
+- LO buffer lo_amplitude at ff_hot_low_res_bcs_cap_bcs: 0.4065 V, 0.193 past its limit
+- LO buffer lo_amplitude at ff_hot_low_res_wcs_cap_wcs: 0.4361 V, 0.164 past its limit
