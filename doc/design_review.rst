@@ -74,7 +74,7 @@ The review of the later release (R8 to R12) read the plan of the LO buffer, the 
    * - R9. The buffer's amplitude row ignored the passive corners, and rppd at bcs takes about 0.9 dB from a limiting stage whose swing is its tail current times its load.
      - high
      - Every new block's specification has four passive crossings at the low supply and 85 C. Each stage has a gate bias of its own, a replica of its pair device under an rppd lift, and the tails share a loop that holds them at their reference units. The lifts were lowered to 0.20, 0.18 and 0.12 V and the tails set to 20, 36 and 76 units, so the third stage keeps its headroom at the low supply where rppd is at wcs.
-     - reports/lobuf-schematic.md (commit e6c3e10): the amplitude's worst on the schematic is 0.687 V at ff, 85 C, 1.08 V with rppd at wcs and MIM at bcs, 1.2 dB over 0.6 V. On commit 1841859 it was 0.689 V there, against 0.629 V for the feasibility design, and 0.659 V with the extracted mixer as load. With the buffer extracted too (doc/lobuf.rst, run on 32bacb3), its worst was 0.347 V at tt_hot_low, because the wiring of the stage nodes takes about 5 dB, and the phase error reached 3.77 degrees at the corners and 4.00 over the samples. On e6c3e10 (sign-off run on 299c454), with the drain strips off metal2, narrower tails and more tail current, the phase error is at most 0.72 degrees at the corners and 0.99 over the samples, and the amplitude's worst is 0.416 V at ff_hot_low_res_wcs_cap_bcs. With the wiring capacitors removed the extracted buffer gives 0.697 V at tt, so the amplitude row stays open in signoff/pending until the circuit changes.
+     - reports/lobuf-schematic.md (commit c06b52a): the amplitude's worst on the schematic is 0.688 V at ff, 85 C, 1.08 V with rppd at wcs and MIM at bcs, 1.2 dB over 0.6 V. On commit 1841859 it was 0.689 V there, against 0.629 V for the feasibility design, and 0.659 V with the extracted mixer as load. With the buffer extracted too (doc/lobuf.rst, run on 32bacb3), its worst was 0.347 V at tt_hot_low, because the wiring of the stage nodes takes about 5 dB, and the phase error reached 3.77 degrees at the corners and 4.00 over the samples. On e6c3e10 (sign-off run on 299c454), with the drain strips off metal2, narrower tails and more tail current, the phase error is at most 0.72 degrees at the corners and 0.99 over the samples, and the amplitude's worst is 0.416 V at ff_hot_low_res_wcs_cap_bcs. With the wiring capacitors removed the extracted buffer gives 0.697 V at tt, so the amplitude row stays open in signoff/pending until the circuit changes.
    * - R10. A cascode biased into triode or tied to VDD recovers about 1 dB of gain and passes every binding row of the hv mixer.
      - medium
      - Two binding rows hold the least DC drain-source voltage of the cascodes and of the transconductors to 250 mV with the LO at rest, read from nets labelled in the top cell.

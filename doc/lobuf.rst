@@ -224,8 +224,8 @@ Results
 
 ``make lobuf-schematic`` runs every bench on the schematic at the 17 corners
 and over the 40 samples and writes reports/lobuf-schematic.md, which gives
-every row with its margin. On the schematic of commit e6c3e10 every row is
-met. The amplitude's worst is 0.687 V, at ff, 85 C and 1.08 V with rppd at
+every row with its margin. On the schematic of commit c06b52a every row is
+met. The amplitude's worst is 0.688 V, at ff, 85 C and 1.08 V with rppd at
 wcs, and the supply current's 1950 uA at ff, 85 C and 1.32 V. ``make test``
 runs ``signoff run signoff/lobuf.toml``, where both blocks are extracted from
 their layouts.

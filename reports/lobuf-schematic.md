@@ -2,16 +2,16 @@
 
 # LO buffer on the schematic
 
-This report was written by `corbleed schematic-report` from `signoff sim signoff/lobuf.toml --schematic` on commit e6c3e10, whose values are build/signoff/lobuf-schematic/spec/values.csv. Every figure is from the schematic netlists of the cells that the configuration holds, at the corners of its specification, and a row with samples draws them at tt. A margin is positive when the row is met.
+This report was written by `corbleed schematic-report` from `signoff sim signoff/lobuf.toml --schematic` on commit c06b52a, whose values are build/signoff/lobuf-schematic/spec/values.csv. Every figure is from the schematic netlists of the cells that the configuration holds, at the corners of its specification, and a row with samples draws them at tt. A margin is positive when the row is met.
 
 | Row | Limit | Unit | Worst | Where | Margin |
 |---|---|---|---|---|---|
 | supply_current | at most 2000 | uA | 1950 | ff_hot_high | +50.2 |
-| lo_amplitude | at least 0.6 | V | 0.6875 | ff_hot_low_res_wcs_cap_bcs | +0.0875 |
-| lo_phase_error | at most 3 | deg | 0.3573 | ff_hot_low_res_bcs_cap_wcs | +2.64 |
-| lo_phase_error_mismatch | at most 3 | deg | 0.6637 | tt sample 14 | +2.34 |
-| lo_amplitude_imbalance | at most 0.3 | dB | 0.03106 | ss_hot_low_res_bcs_cap_wcs | +0.269 |
-| lo_amplitude_imbalance_mismatch | at most 0.3 | dB | 0.09052 | tt sample 4 | +0.209 |
+| lo_amplitude | at least 0.6 | V | 0.6882 | ff_hot_low_res_wcs_cap_bcs | +0.0882 |
+| lo_phase_error | at most 3 | deg | 0.3571 | ff_hot_low_res_bcs_cap_wcs | +2.64 |
+| lo_phase_error_mismatch | at most 3 | deg | 0.663 | tt sample 14 | +2.34 |
+| lo_amplitude_imbalance | at most 0.3 | dB | 0.03113 | ss_hot_low_res_bcs_cap_wcs | +0.269 |
+| lo_amplitude_imbalance_mismatch | at most 0.3 | dB | 0.09066 | tt sample 4 | +0.209 |
 | lo_input_s11 | at most -10 | dB | -26.51 | ff_hot_low_res_bcs_cap_wcs | +16.5 |
 | core_area | at most 30000 | um2 | not measured on the schematic | | |
 | chain_conversion_gain | at least 0 | dB | 4.472 | ss_hot_low_res_bcs_cap_wcs | +4.47 |
@@ -25,30 +25,30 @@ Each cell gives the figure and, in brackets, its margin.
 
 | Corner | supply_current (uA) | lo_amplitude (V) | lo_phase_error (deg) | lo_amplitude_imbalance (dB) | lo_input_s11 (dB) | chain_conversion_gain (dB) |
 |---|---|---|---|---|---|---|
-| tt | 1809 (+191) | 0.7741 (+0.174) | 0.007658 (+2.99) | 0.004867 (+0.295) | -37.83 (+27.8) | 6.393 (+6.39) |
-| tt_cold_low | 1700 (+300) | 0.7123 (+0.112) | 0.02367 (+2.98) | 0.00072 (+0.299) | -38.67 (+28.7) | 7.496 (+7.5) |
-| tt_cold_high | 1813 (+187) | 0.8083 (+0.208) | 0.1063 (+2.89) | 0.001001 (+0.299) | -38.63 (+28.6) | 8.061 (+8.06) |
-| tt_hot_low | 1813 (+187) | 0.6984 (+0.0984) | 0.2401 (+2.76) | 0.01954 (+0.28) | -35.93 (+25.9) | 4.816 (+4.82) |
-| tt_hot_high | 1916 (+83.7) | 0.8247 (+0.225) | 0.0442 (+2.96) | 0.01292 (+0.287) | -35.82 (+25.8) | 5.419 (+5.42) |
-| ss_cold_low | 1657 (+343) | 0.713 (+0.113) | 0.04571 (+2.95) | 0.001137 (+0.299) | -38.76 (+28.8) | 7.272 (+7.27) |
-| ss_cold_high | 1768 (+232) | 0.8027 (+0.203) | 0.1116 (+2.89) | 0.002016 (+0.298) | -38.68 (+28.7) | 7.883 (+7.88) |
-| ss_hot_low | 1777 (+223) | 0.7084 (+0.108) | 0.198 (+2.8) | 0.01851 (+0.281) | -35.94 (+25.9) | 4.607 (+4.61) |
-| ss_hot_high | 1876 (+124) | 0.8241 (+0.224) | 0.01654 (+2.98) | 0.01253 (+0.287) | -35.84 (+25.8) | 5.252 (+5.25) |
-| ff_cold_low | 1738 (+262) | 0.7165 (+0.117) | 0.01637 (+2.98) | 0.00236 (+0.298) | -38.46 (+28.5) | 7.782 (+7.78) |
-| ff_cold_high | 1852 (+148) | 0.8184 (+0.218) | 0.102 (+2.9) | 0.001055 (+0.299) | -38.41 (+28.4) | 8.281 (+8.28) |
-| ff_hot_low | 1846 (+154) | 0.6989 (+0.0989) | 0.2535 (+2.75) | 0.01585 (+0.284) | -35.78 (+25.8) | 5.07 (+5.07) |
-| ff_hot_high | 1950 (+50.2) | 0.833 (+0.233) | 0.05771 (+2.94) | 0.0103 (+0.29) | -35.67 (+25.7) | 5.634 (+5.63) |
-| ss_hot_low_res_bcs_cap_wcs | 1835 (+165) | 0.7011 (+0.101) | 0.3014 (+2.7) | 0.03106 (+0.269) | -26.54 (+16.5) | 4.472 (+4.47) |
-| ss_hot_low_res_wcs_cap_bcs | 1730 (+270) | 0.7042 (+0.104) | 0.1307 (+2.87) | 0.01204 (+0.288) | -32.83 (+22.8) | 4.57 (+4.57) |
-| ff_hot_low_res_bcs_cap_wcs | 1902 (+98.1) | 0.6963 (+0.0963) | 0.3573 (+2.64) | 0.02827 (+0.272) | -26.51 (+16.5) | 4.874 (+4.87) |
-| ff_hot_low_res_wcs_cap_bcs | 1801 (+199) | 0.6875 (+0.0875) | 0.1841 (+2.82) | 0.007132 (+0.293) | -32.76 (+22.8) | 5.124 (+5.12) |
+| tt | 1809 (+191) | 0.7749 (+0.175) | 0.007437 (+2.99) | 0.004978 (+0.295) | -37.83 (+27.8) | 6.393 (+6.39) |
+| tt_cold_low | 1700 (+300) | 0.713 (+0.113) | 0.02396 (+2.98) | 0.0005859 (+0.299) | -38.67 (+28.7) | 7.496 (+7.5) |
+| tt_cold_high | 1813 (+187) | 0.809 (+0.209) | 0.1065 (+2.89) | 0.001165 (+0.299) | -38.63 (+28.6) | 8.061 (+8.06) |
+| tt_hot_low | 1813 (+187) | 0.6991 (+0.0991) | 0.24 (+2.76) | 0.0196 (+0.28) | -35.93 (+25.9) | 4.816 (+4.82) |
+| tt_hot_high | 1916 (+83.7) | 0.8255 (+0.226) | 0.04398 (+2.96) | 0.01301 (+0.287) | -35.82 (+25.8) | 5.419 (+5.42) |
+| ss_cold_low | 1657 (+343) | 0.7137 (+0.114) | 0.04601 (+2.95) | 0.0009624 (+0.299) | -38.76 (+28.8) | 7.272 (+7.27) |
+| ss_cold_high | 1768 (+232) | 0.8034 (+0.203) | 0.1119 (+2.89) | 0.002191 (+0.298) | -38.68 (+28.7) | 7.883 (+7.88) |
+| ss_hot_low | 1777 (+223) | 0.7091 (+0.109) | 0.1978 (+2.8) | 0.01859 (+0.281) | -35.94 (+25.9) | 4.607 (+4.61) |
+| ss_hot_high | 1876 (+124) | 0.8249 (+0.225) | 0.01631 (+2.98) | 0.01261 (+0.287) | -35.84 (+25.8) | 5.252 (+5.25) |
+| ff_cold_low | 1738 (+262) | 0.7172 (+0.117) | 0.01663 (+2.98) | 0.002233 (+0.298) | -38.46 (+28.5) | 7.782 (+7.78) |
+| ff_cold_high | 1852 (+148) | 0.8191 (+0.219) | 0.1022 (+2.9) | 0.0009034 (+0.299) | -38.41 (+28.4) | 8.281 (+8.28) |
+| ff_hot_low | 1846 (+154) | 0.6997 (+0.0997) | 0.2533 (+2.75) | 0.01591 (+0.284) | -35.78 (+25.8) | 5.07 (+5.07) |
+| ff_hot_high | 1950 (+50.2) | 0.8338 (+0.234) | 0.05755 (+2.94) | 0.01037 (+0.29) | -35.67 (+25.7) | 5.634 (+5.63) |
+| ss_hot_low_res_bcs_cap_wcs | 1835 (+165) | 0.7018 (+0.102) | 0.3011 (+2.7) | 0.03113 (+0.269) | -26.54 (+16.5) | 4.472 (+4.47) |
+| ss_hot_low_res_wcs_cap_bcs | 1730 (+270) | 0.705 (+0.105) | 0.1305 (+2.87) | 0.01211 (+0.288) | -32.83 (+22.8) | 4.57 (+4.57) |
+| ff_hot_low_res_bcs_cap_wcs | 1902 (+98.1) | 0.697 (+0.097) | 0.3571 (+2.64) | 0.02833 (+0.272) | -26.51 (+16.5) | 4.874 (+4.87) |
+| ff_hot_low_res_wcs_cap_bcs | 1801 (+199) | 0.6882 (+0.0882) | 0.1841 (+2.82) | 0.00718 (+0.293) | -32.76 (+22.8) | 5.124 (+5.12) |
 
 ## Mismatch samples
 
 | Row | Samples | Least | Median | Worst | Margin of the worst |
 |---|---|---|---|---|---|
-| lo_phase_error_mismatch | 40 | 0.003355 | 0.1648 | 0.6637 (tt sample 14) | +2.34 |
-| lo_amplitude_imbalance_mismatch | 40 | 0.001431 | 0.02431 | 0.09052 (tt sample 4) | +0.209 |
+| lo_phase_error_mismatch | 40 | 0.003748 | 0.1648 | 0.663 (tt sample 14) | +2.34 |
+| lo_amplitude_imbalance_mismatch | 40 | 0.001372 | 0.02441 | 0.09066 (tt sample 4) | +0.209 |
 | chain_lo_feedthrough | 40 | 0.2347 | 1.298 | 3.347 (tt sample 17) | +2.65 |
 
 ## Misses
