@@ -348,7 +348,7 @@ Over the 40 samples at tt the phase error runs from 0.05 to 0.99 degrees,
 with a median of 0.50 degrees.
 
 The amplitude misses at every corner, from 0.416 V to 0.543 V, and is 0.488 V
-at tt against 0.774 V on the schematic. The wiring capacitance of the stage
+at tt against 0.775 V on the schematic. The wiring capacitance of the stage
 nodes takes most of the difference. On the extracted netlists of e6c3e10's
 predecessor bfb5feb at tt, which differ only in tail currents, the drive bench
 gave 0.493 V as extracted, 0.697 V with every wiring capacitor of the buffer
