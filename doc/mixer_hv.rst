@@ -350,10 +350,18 @@ The worst supply current falls by 21 uA, and the LO feedthrough's worst
 sample is 2.72 mV against 3.30 mV on the schematic, within the spread of 40
 samples.
 
-signoff does not lay out the LO buffer yet (its cell has ``layout = ""``),
-so the chain bench runs the extracted hv mixer with the buffer's schematic.
-That row is recorded as met on the schematic and stays open in
-signoff/pending until the buffer's extracted layout joins it.
+In that run the LO buffer had no layout yet, so the chain bench ran the
+extracted hv mixer with the buffer's schematic, and the row was met at
+1.34 dB. signoff/mixer_hv.toml now lays out both cells, and the chain bench
+runs the extracted hv mixer beside the extracted buffer. In
+``signoff run signoff/mixer_hv.toml`` on commit 0232fad, held to two cores,
+the row reached -0.85 dB at ss, 85 C, 2.0 V with rppd at bcs and MIM at wcs,
+and five of the 17 corners, each hot at the low supply, fell below 0 dB
+(-0.65 dB at ss, 85 C, 2.0 V and -0.40 dB at tt, 85 C, 2.0 V). The best
+corner gave 4.40 dB. The extracted buffer gives 0.42 to 0.49 V of LO at the
+1.2 V mixer's pins against the 0.6 V that it is specified for, and its own
+lo_amplitude row is open, so the row stays open in signoff/pending until the
+buffer's amplitude is mended.
 
 The four planted faults were each caught.
 
@@ -489,6 +497,6 @@ extractions of the same GDS differ from each other. Its cost in
 gain is 0.13 to 0.63 dB at tt and the cold corners, and it gains up to
 0.42 dB at the hot corners, where the gain row has its worst.
 
-Only the chain row is open in signoff/pending. It is held to the extracted
-hv mixer with the buffer's schematic by its ``/schematic`` item, which
-``signoff run signoff/mixer_hv.toml`` runs in ``make test``.
+Only the chain row is open in signoff/pending, with its extracted figure.
+``signoff run signoff/mixer_hv.toml`` runs it in ``make test`` with every
+other row.
