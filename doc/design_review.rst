@@ -70,7 +70,7 @@ The review of the later release (R8 to R12) read the plan of the LO buffer, the 
    * - R8. The hv mixer loads the LO buffer with about 100 fF on each LO pin, twice the 1.2 V mixer's pin that the buffer was proven on, and no row measured the buffer driving it.
      - high
      - The hv mixer's specification has the chain row chain_conversion_gain, with the buffer driving from LOIN at -10 dBm at its own supply (corner parameter vdd_lo), and the hv switches are to be sized for the buffer's load.
-     - The chain row of signoff/mixer_hv.toml. The hv switches are four fingers of 3.5 um at 0.45 um, which put 47.4 fF in parallel with 4784 ohm on each LO pin in check-sizing's AC run at tt, against about 45 fF on the 1.2 V mixer's pin. reports/mixer_hv-schematic.md (commit d39da6c): the chain gain with the buffer at its own supply is at least 3.15 dB at the 17 corners (ss, 85 C, 2.0 V, rppd bcs). In the whole sign-off run of commit 04d735d, with the extracted hv mixer and the buffer's schematic, the chain gain is at least 1.34 dB at the same corner. The row stays open in signoff/pending until the buffer's extracted layout joins it.
+     - The chain row of signoff/mixer_hv.toml. The hv switches are four fingers of 3.5 um at 0.45 um, which put 47.4 fF in parallel with 4784 ohm on each LO pin in check-sizing's AC run at tt, against about 45 fF on the 1.2 V mixer's pin. reports/mixer_hv-schematic.md (commit d39da6c): the chain gain with the buffer at its own supply is at least 3.15 dB at the 17 corners (ss, 85 C, 2.0 V, rppd bcs). In the whole sign-off run of commit 04d735d, with the extracted hv mixer and the buffer's schematic, the chain gain is at least 1.34 dB at the same corner. With the extracted buffer beside the extracted hv mixer, in the sign-off run on commit 0232fad, it is -0.85 dB there and below 0 dB at five corners, each hot at 2.0 V, because the extracted buffer drives only 0.42 to 0.49 V of LO. The row stays open in signoff/pending with that figure.
    * - R9. The buffer's amplitude row ignored the passive corners, and rppd at bcs takes about 0.9 dB from a limiting stage whose swing is its tail current times its load.
      - high
      - Every new block's specification has four passive crossings at the low supply and 85 C. Each stage has a gate bias of its own, a replica of its pair device under an rppd lift, and the tails share a loop that holds them at their reference units. The lifts were lowered to 0.20, 0.18 and 0.12 V and the tails set to 20, 36 and 76 units, so the third stage keeps its headroom at the low supply where rppd is at wcs.

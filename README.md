@@ -29,7 +29,7 @@ The PA driver (cell padriver) turns the mixer's differential 2.45 GHz output int
 
 ## The cascoded mixer on sg13_hv
 
-The hv mixer (cell mixer_hv) is the mixer's circuit built from sg13_hv devices, with a common-gate cascode between each transconductor drain and the quad, as in Fig. 2 of the paper. It runs straight from the coin cell, at 3.0 V nominally and from 2.0 to 3.3 V, within the same 800 uA. design/mixer_hv.tcl holds its design inputs, `corbleed size design/mixer_hv.tcl` sizes it from the hv tables and writes netlist/mixer_hv.spice, and signoff/mixer_hv.toml signs it off with the LO buffer driving its LO pins in the chain row. layout/mixer_hv/ draws it from the sizes with the mixer's drawing procedures, and its rows are signed off on the extracted layout. doc/mixer_hv.rst describes it and gives every row before and after extraction, doc/datasheet-mixer_hv.md is its datasheet, reports/mixer_hv-schematic.md gives every row on the schematic, and reports/mixer_hv-cascode.md what the cascode changes. Every row is met on the extracted netlist except the chain row, which waits for the LO buffer's layout in signoff/pending.
+The hv mixer (cell mixer_hv) is the mixer's circuit built from sg13_hv devices, with a common-gate cascode between each transconductor drain and the quad, as in Fig. 2 of the paper. It runs straight from the coin cell, at 3.0 V nominally and from 2.0 to 3.3 V, within the same 800 uA. design/mixer_hv.tcl holds its design inputs, `corbleed size design/mixer_hv.tcl` sizes it from the hv tables and writes netlist/mixer_hv.spice, and signoff/mixer_hv.toml signs it off with the LO buffer driving its LO pins in the chain row. layout/mixer_hv/ draws it from the sizes with the mixer's drawing procedures, and its rows are signed off on the extracted layout. doc/mixer_hv.rst describes it and gives every row before and after extraction, doc/datasheet-mixer_hv.md is its datasheet, reports/mixer_hv-schematic.md gives every row on the schematic, and reports/mixer_hv-cascode.md what the cascode changes. Every row is met on the extracted netlist except the chain row, which reaches only -0.85 dB with the extracted LO buffer driving (commit 0232fad), because the buffer's own amplitude row is open, and stays in signoff/pending.
 
 ## Sizing
 
