@@ -328,8 +328,17 @@ proc driver::draw {design} {
     draw::via_at 3 $x_six $y_vss $span [expr {$v_height - 0.2}]
     draw::via_at 4 $x_six $y_vss $span [expr {$v_height - 0.2}]
     draw::via_at 5 $x_six $y_vss $span 0.62
-    draw::stack 3 6 [expr {-$x_ring - 0.3}] $y_vss 0.8 0.62
     draw::hwire m6 [expr {-$x_ring - 1.2}] [expr {$x_six + $span / 2.0 + 0.4}] $y_vss 3.0
+
+    # Drop the strap onto the ring through via arrays
+    #
+    # A single via stack here read 7.6 ohm, most of XM6's source
+    # resistance, so every level takes an array over the ring's width.
+    set x_drop [expr {-$x_ring - 0.5}]
+    for {set n 1} {$n <= 4} {incr n} {
+        draw::via_at $n $x_drop $y_vss 1.2 2.2
+    }
+    draw::via_at 5 $x_drop $y_vss 0.7 2.2
 
     # Run the balun's VDD lane out to the right VDD bus
     lassign [lsearch -inline -index 0 $balun_lanes VDD] - d_lane d_height - d_outer
@@ -468,7 +477,7 @@ proc driver::draw {design} {
     draw::tap p [expr {-$edge_x}] [expr {$top - $ring_width}] $edge_x $top
     draw::tap p [expr {-$edge_x}] 0 [expr {-$x_ring}] $top
     draw::tap p $x_ring 0 $edge_x $top
-    dict set ports VSS [list [expr {-$edge_x}] $y_vss m1]
+    dict set ports VSS [list [expr {-$edge_x}] $y_vss m6]
 
     # Label the ports on their metal at the edge
     set index 1
