@@ -312,7 +312,7 @@ proc driver::draw {design} {
     # The VSS port sits on the ring beside it.
     set y_tap [expr {$y_balun - 0.15}]
     lassign [lsearch -inline -index 0 $balun_lanes VSS] - v_lane v_height - v_outer
-    set y_vss [expr {$y_balun + $v_lane}]
+    set y_vss [draw::snap [expr {$y_balun + $v_lane}]]
     set x_tie [expr {$v_outer - 0.5}]
     draw::hwire m3 [expr {-$x_ring - 1.0}] $v_outer $y_vss $v_height
     draw::stack 1 3 $x_tie $y_vss
@@ -333,12 +333,14 @@ proc driver::draw {design} {
     # Drop the strap onto the ring through via arrays
     #
     # A single via stack here read 7.6 ohm, most of XM6's source
-    # resistance, so every level takes an array over the ring's width.
+    # resistance, so every level takes an array over the ring's width and
+    # the strap widens to 5.6 um above it.
     set x_drop [expr {-$x_ring - 0.5}]
     for {set n 1} {$n <= 4} {incr n} {
-        draw::via_at $n $x_drop $y_vss 1.2 2.2
+        draw::via_at $n $x_drop $y_vss 1.2 4.6
     }
-    draw::via_at 5 $x_drop $y_vss 0.7 2.2
+    draw::via_at 5 [expr {$x_drop + 0.2}] $y_vss 1.1 4.6
+    draw::rect m6 [expr {-$x_ring - 1.2}] [expr {$y_vss - 2.8}] [expr {-$x_ring + 0.6}] [expr {$y_vss + 2.8}]
 
     # Run the balun's VDD lane out to the right VDD bus
     lassign [lsearch -inline -index 0 $balun_lanes VDD] - d_lane d_height - d_outer
@@ -488,6 +490,14 @@ proc driver::draw {design} {
         draw::pin $net $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] $index
         incr index
     }
+
+    # Label the ring's metal1 as a second shape of the VSS port
+    #
+    # The guard ring check reads a VSS label on the ring's own metal1.
+    draw::rect m1 [expr {-$edge_x}] [expr {$y_vss - 0.15}] [expr {-$edge_x + 0.3}] [expr {$y_vss + 0.15}]
+    label VSS c m1
+    port make
+    port VSS index [expr {[lsearch $padriver::ports VSS] + 1}]
     set area [expr {2 * $edge_x * $top}]
     puts "padriver: block [format %.2f [expr {2 * $edge_x}]] by [format %.2f $top] um, [format %.0f $area] um2"
     return [dict create width [expr {2 * $edge_x}] height $top area $area]
