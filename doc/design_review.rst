@@ -90,8 +90,8 @@ The review of the later release (R8 to R12) read the plan of the LO buffer, the 
    * - R9, PA driver. A stage whose gain and swing follow its rppd load moves with the passive corners, and the driver's pair has rppd loads.
      - high
      - The driver's specification has the four passive crossings. The pair's gate bias is a replica of its device under an rppd lift, and its tail mirrors IBIAS finger for finger, so its current holds at every corner. The balun's current is set by a replica of XM6, not by a resistor.
-     - reports/padriver-schematic.md (commit 2fc6fb4): every padriver row is met on the schematic at the 17 corners. The compression point binds at -7.92 dBm against -10 dBm, at ff, 85 C, 1.08 V with rppd at wcs, and the chain gain is least at 4.30 dB, at ss, 85 C, 1.08 V with rppd at bcs. With loads that dropped 0.50 V the compression point was -8.96 dBm at the same corner (commit 70a4c75). On the extracted layout of commit 2fc6fb4 (PA driver, section Sign-off) the same two corners bind, and both rows miss: -10.43 dBm and -1.78 dB. They stay open in signoff/pending with their cause, about 35 fF of wiring and plate on each pair drain and the resistance that the extraction puts in the balun's source and XRS. reports/crossings.md gives the driver at the six crossings that its corners leave out.
+     - reports/padriver-schematic.md (commit 2fc6fb4): every padriver row is met on the schematic at the 17 corners. The compression point binds at -7.92 dBm against -10 dBm, at ff, 85 C, 1.08 V with rppd at wcs, and the chain gain is least at 4.30 dB, at ss, 85 C, 1.08 V with rppd at bcs. With loads that dropped 0.50 V the compression point was -8.96 dBm at the same corner (commit 70a4c75). On the extracted layout of commit 2fc6fb4 (PA driver, section Sign-off) both rows missed: -10.43 dBm and -1.78 dB. Commit 4ceda70 meets both on the extracted layout at the 17 corners, with a lower VSS resistance at the balun and a pair of 120 tail units at gm/ID 8.6: -9.78 dBm and 0.13 dB, both at ss, 85 C, 1.08 V. reports/crossings.md gives the driver at the six crossings that its corners leave out.
    * - Noted for the designers. The PA driver's 3000 uA leaves little for a first stage beside a 2 mA balun.
      - medium
      - The balun takes 1.75 mA and the pair 0.94 mA at tt, with 41 uA of bias. ``corbleed size`` prints each stage's current against the budget of 2800 uA and refuses a design whose predicted supply current exceeds it, and refuses a pair whose predicted input capacitance exceeds the design's input limit of 40 fF.
-     - The supply_current row, 2909 uA worst on the schematic and 2667 uA on the extracted layout, both at ff, 85 C, 1.32 V (commit 2fc6fb4). The pair's tail was raised from 80 to 100 units for the extracted chain gain, which leaves 91 uA of margin on the schematic. check-sizing of the driver in every ``make test`` holds each branch current within 10 % and each input capacitance within 10 % of the prediction. Unit tests padriver-6.4 and padriver-6.5 refuse a pair of about 59 fF and size one of about 49 fF, and padriver-6.6 refuses a balun current that the budget cannot hold.
+     - The supply_current row, 2940 uA on the extracted layout at ff, 85 C, 1.32 V (commit 4ceda70), 60 uA inside the limit. The pair's tail was raised from 80 to 120 units for the extracted chain gain, and the schematic of the same commit draws 3112 uA at that corner, so the row is met only with the layout's resistance in the balun's path. check-sizing of the driver in every ``make test`` holds each branch current within 10 % and each input capacitance within 10 % of the prediction. Unit tests padriver-6.4 and padriver-6.5 refuse a pair of about 59 fF and size one of about 49 fF, and padriver-6.6 refuses a balun current that the budget cannot hold.

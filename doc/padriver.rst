@@ -46,9 +46,9 @@ Circuit
 -------
 
 The input pair XM1P and XM1N has an rppd load on each drain and a tail XMT of
-100 reference units, 0.94 mA. Its gates are fed their bias VB1 through 20 kohm
+120 reference units, 1.12 mA. Its gates are fed their bias VB1 through 20 kohm
 rppd bars. VB1 is a replica of one pair device at the pair's current density,
-carrying the reference, under an rppd lift of 0.3 V, so the pair's sources
+carrying the reference, under an rppd lift of 0.2 V, so the pair's sources
 sit about the lift above VSS at every corner. The tail takes the finger of
 the reference diode XMB0, so it mirrors IBIAS finger for finger.
 
@@ -129,7 +129,7 @@ tt, and the predicted X sits about 50 mV above the simulated one.
 does, then simulates it at tt: an operating point for the branch currents and
 benches/padriver/zin.sp for the gain and the input capacitance. Each current
 and each input capacitance must agree within 10 %, and the gain within 1 dB.
-At the design point of commit 2fc6fb4:
+At the design point of commit 4ceda70:
 
 .. list-table::
    :header-rows: 1
@@ -138,41 +138,45 @@ At the design point of commit 2fc6fb4:
      - Predicted
      - Simulated
    * - Tail XMT
-     - 941.7 uA
-     - 910.6 uA
+     - 1117.2 uA
+     - 1107.5 uA
    * - Each pair device
-     - 470.8 uA
-     - 455.3 uA
+     - 558.6 uA
+     - 553.7 uA
    * - Balun, XM5 and XM6
      - 1745.0 uA
      - 1697.1 uA
    * - Gain from the differential input to 50 ohm
-     - -5.06 dB
-     - -4.76 dB
+     - -2.90 dB
+     - -2.75 dB
    * - Input capacitance of INP
-     - 14.5 fF
-     - 13.9 fF
+     - 32.7 fF
+     - 31.3 fF
    * - Input capacitance of INN
-     - 17.1 fF
-     - 16.6 fF
+     - 38.8 fF
+     - 38.1 fF
    * - OUT S22
      - -14.8 dB
      - -15.5 dB
    * - Supply current
-     - 2727.9 uA
-     - 2649.6 uA
+     - 2904.4 uA
+     - 2846.7 uA
 
-``corbleed size`` gives each stage's current against the budget of 2800 uA:
-41 uA for the reference and the gate biases, 942 uA for the pair and
+``corbleed size`` gives each stage's current against the budget of 2920 uA:
+42 uA for the reference and the gate biases, 1117 uA for the pair and
 1745 uA for the balun. The simulated S22 is that of the s22 bench at tt in
 reports/padriver-schematic.md. INN's capacitance is the larger. Its device
 drains into DP, which drives the follower's light gate and swings further
 than DN, which carries XM6's gate, so its Cgd takes a larger Miller share.
 
-The tail was 80 units (0.75 mA) up to commit e86477a. It was raised to 100,
-and the budget from 2700 to 2800 uA, because the extracted layout loads each
-pair drain with about 35 fF more than the schematic (see Sign-off), and more
-current in the pair gains back part of that.
+The tail was 80 units (0.75 mA) up to commit e86477a and 100 units at a
+gm/ID of 6.2 up to commit 2fc6fb4. The extracted layout loads each pair drain
+with about 35 fF more than the schematic (see Sign-off), so the pair now runs
+at 120 units and a gm/ID of 8.6, and the budget is 2920 uA. The higher gm/ID
+lowers the pair's input compression point, because the pair's overdrive sets
+it. The lift was lowered from 0.3 to 0.2 V to give the pair's drains more
+headroom, which raised the output compression point on trial runs by about
+0.3 dB.
 
 Testbenches
 -----------
@@ -227,7 +231,7 @@ Results on the schematic
 
 ``make padriver-schematic`` runs every bench on the schematic at the 17
 corners and writes reports/padriver-schematic.md. On the schematic of commit
-2fc6fb4 every row is met:
+4ceda70 every row is met except the supply current:
 
 .. list-table::
    :header-rows: 1
@@ -239,34 +243,40 @@ corners and writes reports/padriver-schematic.md. On the schematic of commit
      - Margin
    * - Supply current
      - at most 3000 uA
-     - 2909 uA
+     - 3112 uA
      - ff, 85 C, 1.32 V
-     - 91 uA
+     - -112 uA, over
    * - Input capacitance, the larger side
      - at most 50 fF
-     - 17.6 fF
+     - 40.6 fF
      - ff, -40 C, 1.08 V
-     - 32.4 fF
+     - 9.4 fF
    * - OUT \|S22\|
      - at most -10 dB
      - -13.4 dB
      - ss, 85 C, 1.08 V, rppd wcs, MIM bcs
-     - 3.37 dB
+     - 3.44 dB
    * - Output 1 dB compression
      - at least -10 dBm
-     - -7.92 dBm
-     - ff, 85 C, 1.08 V, rppd wcs, MIM bcs
-     - 2.08 dB
+     - -7.69 dBm
+     - ss, 85 C, 1.08 V, rppd wcs, MIM bcs
+     - 2.31 dB
    * - Chain power gain
      - at least 0 dB
-     - 4.30 dB
+     - 5.40 dB
      - ss, 85 C, 1.08 V, rppd bcs, MIM wcs
-     - 4.30 dB
+     - 5.40 dB
 
-The compression point is lowest at 1.08 V and 85 C with rppd at wcs, where
-the pair's loads drop the most and its drains come nearest its triode edge.
-A drop of 0.50 V put it at -8.96 dBm (commit 70a4c75), so the drop is
-0.45 V.
+Note that the binding rows hold on the extracted netlist, where the supply
+current is 2940 uA at the same corner (see Sign-off). The extracted wiring of
+XM6's source and of XRS lowers the balun's current by about 170 uA, so the
+supply row is met only with the layout's resistance. On commit 2fc6fb4 the
+schematic drew 2909 uA at that corner.
+
+The compression point of the schematic of commit 2fc6fb4 was lowest at 1.08 V
+and 85 C with rppd at wcs, where the pair's loads drop the most and its
+drains come nearest its triode edge. A drop of 0.50 V put it at -8.96 dBm
+(commit 70a4c75), so the drop is 0.45 V.
 
 Layout
 ------
@@ -275,9 +285,9 @@ layout/padriver/ draws the driver in Magic Tcl from the sizes that
 ``corbleed size design/padriver.tcl`` writes (build/netlist/padriver.sizes.tcl),
 with the drawing procedures that every block shares. ``make layout`` builds
 build/layout/padriver.gds beside the mixer's, and ``make lef`` writes its LEF
-abstract (LEF abstract, section PA driver). On commit 2fc6fb4 the ring
-measures 110.98 by 162.03 um (17982 um2), and the extraction reads the area
-as 18042 um2.
+abstract (LEF abstract, section PA driver). On commit 4ceda70 the ring
+measures 110.98 by 164.75 um (18284 um2), and the extraction reads the area
+as 18345 um2.
 
 The inputs enter at the bottom edge, the side that faces the mixer's RF pins
 when the driver sits above the mixer, and OUT leaves at the top. The drawing
@@ -300,7 +310,7 @@ bottom up:
      - the pair as six units of one finger, XM1P and XM1N alternating with a
        dummy at each end, its gate lanes crossing at the axis so that GP
        leaves on the left and GN on the right, its drain lanes above the row,
-       and the tail XMT in five rows of 20 fingers. The cell is placed upside
+       and the tail XMT in five rows of 24 fingers. The cell is placed upside
        down, so the gate lanes face the inputs and the drain lanes the balun.
    * - Gate feeds, loads
      - padriver.tcl
@@ -329,13 +339,23 @@ VDD, IBIAS, VB1 and VB2 run on metal4 buses inside the ring on the left, and
 VDD on one on the right. One substrate ring on VSS encloses the core, lined
 with metal1 on its sides. The ports are labelled on their metal at the edge:
 INP and INN on metal4 at the bottom, OUT on TopMetal1 at the top, VDD on
-metal3 at the right, IBIAS on metal3 and VSS on the ring's metal1 at the left.
+metal3 at the right, IBIAS on metal3 at the left, and VSS at the left on the
+ring's metal1 and on the TopMetal1 strap of the balun's source current above
+it, as two shapes of one port.
 
 Some parts are drawn against the resistance that the RC extraction reads, not
 only the layout rules:
 
 - XM6's source current leaves on its lane of metal3 and on a TopMetal1 strap
-  above it to the ring, where the VSS port sits at the same height.
+  above it to the ring. The strap widens to 5.6 um over the ring and drops
+  onto it through via arrays 4.6 um tall on every level. With one via stack
+  there (commit 2fc6fb4), the extraction read 5.9 ohm from XM6's source
+  strips to the port, 5.2 ohm of it in the drop to the ring, which took about
+  230 uA from the balun. On commit 4ceda70 it reads 2.3 ohm, with the current
+  shared equally between the strips. The extraction takes the port's
+  reference on the ring's metal1, so the drop still counts. With the port
+  labelled on the strap alone it read 1.5 ohm (commit 5b22ac3), but the ring
+  then carried no VSS label, which the guard ring check needs.
 - X and S5 reach XRS on wide risers with via arrays, and each strip of XRS
   takes stubs straight down to the lane below it. Drawn as one bar of 20 um,
   XRS read 9 and 5 ohm between its ends and their wiring, against its own
@@ -353,82 +373,73 @@ extracted netlists at the 17 corners, and reads the guard ring and the input
 symmetry from the layout and the extracted netlist (Layout checks, section
 PA driver).
 The chain bench takes the extracted mixer as the driver's source. The run
-of commit 2fc6fb4 passed DRC, LVS, the LEF and the rebuilt views, caught
-both planted faults, and gave:
+of commit 4ceda70 passed DRC, LVS, the LEF and the rebuilt views, caught
+both planted faults, and met every row at the 17 corners:
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Schematic
-     - Extracted
-     - Corner of the extracted worst
+     - Extracted worst
+     - Corner
      - Margin
    * - Supply current
      - at most 3000 uA
-     - 2909 uA
-     - 2667 uA
+     - 2940 uA
      - ff, 85 C, 1.32 V
-     - 333 uA
+     - 60 uA
    * - Input capacitance, the larger side
      - at most 50 fF
-     - 17.6 fF
-     - 28.3 fF
-     - ff, -40 C, 1.32 V
-     - 21.7 fF
+     - 45.8 fF
+     - ff, -40 C, 1.08 V
+     - 4.2 fF
    * - OUT \|S22\|
      - at most -10 dB
-     - -13.4 dB
-     - -10.6 dB
+     - -10.95 dB
      - ss, 85 C, 1.08 V, rppd wcs, MIM bcs
-     - 0.58 dB
+     - 0.95 dB
    * - Output 1 dB compression
      - at least -10 dBm
-     - -7.92 dBm
-     - -10.43 dBm
-     - ff, 85 C, 1.08 V, rppd wcs, MIM bcs
-     - -0.43 dB, missed
+     - -9.78 dBm
+     - ss, 85 C, 1.08 V, rppd wcs, MIM bcs
+     - 0.22 dB
    * - Chain power gain
      - at least 0 dB
-     - 4.30 dB
-     - -1.78 dB
+     - 0.13 dB
      - ss, 85 C, 1.08 V, rppd bcs, MIM wcs
-     - -1.78 dB, missed
+     - 0.13 dB
    * - Core area
      - at most 20000 um2
+     - 18345 um2
      -
-     - 18042 um2
-     -
-     - 1958 um2
+     - 1655 um2
    * - Guard ring
      - 1
-     -
      - 1
      -
      - met
    * - Difference of INP and INN
      - at most 1.0 fF
+     - 0 fF to the printed precision
      -
-     - 0.069 fF
-     -
-     - 0.93 fF
+     - 1.0 fF
 
-The stretch rows read a 2LO level of -12.9 to -7.2 dBc and an image of +2.7
-to +3.1 dBc over the corners. The two missed rows stay open in
-signoff/pending with these figures. ``corbleed datasheet -c padriver`` (in
+The stretch rows read a 2LO level of -12.4 to -8.1 dBc and an image of +2.7
+to +3.0 dBc over the corners. ``corbleed datasheet -c padriver`` (in
 ``make datasheet``) gives every row before and after extraction in
-doc/datasheet-padriver.md, from the same two runs.
+doc/datasheet-padriver.md.
 
 ``make crossings`` also runs the driver's benches at the six corners of
 signoff/padriver_crossings.toml, which the 17 corners leave out, and
-reports/crossings.md gives them. On the extracted layout of commit 2fc6fb4
-the supply current, the input capacitance and S22 are met at all six. The
-compression point misses at three, worst -10.32 dBm at ff, 85 C, 1.08 V with
-rppd and MIM at wcs, and the chain gain at one, -0.96 dB at ff, 85 C, 1.08 V
-with both at bcs, which is not below the worst of the 17 corners.
+reports/crossings.md gives them. That study was run on commit 2fc6fb4 and not
+on commit 4ceda70. On 2fc6fb4 the supply current, the input capacitance and
+S22 were met at all six, and the compression point and the chain gain missed
+as they did at the 17 corners.
 
-The extraction costs the driver 3.6 dB of gain at tt. An AC run of
+On commit 2fc6fb4 the output compression point (-10.43 dBm at ff, 85 C,
+1.08 V, rppd wcs, MIM bcs) and the chain gain (-1.78 dB at ss, 85 C, 1.08 V,
+rppd bcs, MIM wcs) missed. The extraction costs the driver 3.6 dB of gain at tt. An AC run of
 benches/padriver/zin.sp at tt on the schematic and on the extracted netlist
 of commit 2fc6fb4, printing the internal nodes, gave the loss stage by stage:
 
@@ -455,13 +466,65 @@ of commit 2fc6fb4, printing the internal nodes, gave the loss stage by stage:
      - the output capacitors' bottom plates, 61 fF from X to the substrate
 
 An operating point of the same two netlists at tt gave a supply current of
-2423 uA against 2650 uA. The extraction puts XM6's sources 9.2 mV above the
-VSS port, through about 28 ohm between each source strip and its lane, which
-takes about 230 uA from the balun and costs the compression point. The
-figures of the two misses depend on these parasitics, so closing them needs
-a driver that keeps its gain with 35 fF more on the pair's drains, such as a
-lower load with more pair current, and a balun that carries more current
-within the supply row. That redesign is not made here.
+2423 uA against 2650 uA. The extraction put XM6's sources 9.2 mV above the
+VSS port, which took about 230 uA from the balun and cost the compression
+point.
+
+Commits 5b22ac3 and 4ceda70 close both rows. Runs of ``signoff sim`` on the
+extracted layouts at the worst corners gave, step by step (the gain at ss,
+85 C, 1.08 V, rppd bcs, MIM wcs, and the least compression point of the
+corners run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Chain gain
+     - Output compression
+   * - As drawn on commit 2fc6fb4
+     - -1.78 dB
+     - -10.43 dBm
+   * - Via arrays between the VSS strap and the ring
+     - -1.56 dB
+     - -10.19 dBm
+   * - The VSS port on the strap alone
+     - -1.38 dB
+     - -10.05 dBm
+   * - Pair gm/ID 8.0
+     - -0.05 dB
+     - -11.00 dBm
+   * - Pair gm/ID 7.0, tail 110 units
+     - -0.28 dB
+     - -10.14 dBm
+   * - The same with balun gm/ID 8.0
+     - -0.17 dB
+     - -10.71 dBm
+   * - Pair gm/ID 7.0, tail 110 units, lift 0.25 V
+     - -0.38 dB
+     - -9.80 dBm
+   * - Pair gm/ID 8.2, tail 110 units, lift 0.2 V (commit 5b22ac3)
+     - +0.07 dB
+     - -9.85 dBm
+   * - A VSS label on the ring's metal1, which the guard ring row needs
+     - -0.14 dB
+     - -9.88 dBm
+   * - Via arrays 4.6 um tall
+     - -0.06 dB
+     - -9.81 dBm
+   * - Pair gm/ID 8.6
+     - +0.00 dB
+     - -9.89 dBm
+   * - Tail 120 units (commit 4ceda70)
+     - +0.13 dB
+     - -9.79 dBm
+
+The balun at gm/ID 8.0 also took S22 to -10.45 dB, so it was not kept. A trial
+at pair gm/ID 9.0 with a lift of 0.18 V was stopped after Magic's extraction
+had run for 10 minutes without an end. The capacitance on the pair's drains
+is not cut by the layout. The coupling capacitors' bottom plates add about
+9 fF to each drain, and moving them to the gate side would only move that
+charge to the balun's gate, behind 940 fF. Both rows pass with little margin,
+and the supply current keeps 60 uA.
 
 The chain beside the paper
 --------------------------

@@ -25,7 +25,7 @@ The LO buffer (cell lobuf) turns a single-ended LO at LOIN into the differential
 
 ## The PA driver
 
-The PA driver (cell padriver) turns the mixer's differential 2.45 GHz output into a single-ended 50 ohm port. A small NMOS differential pair takes RFP and RFN and drives the common-drain common-source balun of the paper's Fig. 2 (M5 and M6 with the series resistor at the source of M5), which drives OUT through a coupling capacitor. The pair keeps each mixer output's load at 28 fF or less on the extracted layout, within the 50 fF that the mixer's rows assume. design/padriver.tcl holds its design inputs, `corbleed size design/padriver.tcl` sizes it and writes netlist/padriver.spice with the predicted current of each stage against the budget, layout/padriver/ draws it, and signoff/padriver.toml signs it off on the extracted layout with the extracted mixer as its source. doc/padriver.rst describes it and its sign-off, and reports/padriver-schematic.md gives every row on the schematic. On the extracted layout of commit 2fc6fb4 the driver meets its supply, input capacitance, S22, area, guard ring and input symmetry rows. Its output compression point (-10.43 dBm) and the chain gain (-1.78 dB) miss, because the layout adds about 35 fF to each pair drain, and both stay open in signoff/pending.
+The PA driver (cell padriver) turns the mixer's differential 2.45 GHz output into a single-ended 50 ohm port. A small NMOS differential pair takes RFP and RFN and drives the common-drain common-source balun of the paper's Fig. 2 (M5 and M6 with the series resistor at the source of M5), which drives OUT through a coupling capacitor. The pair keeps each mixer output's load at 46 fF or less on the extracted layout, within the 50 fF that the mixer's rows assume. design/padriver.tcl holds its design inputs, `corbleed size design/padriver.tcl` sizes it and writes netlist/padriver.spice with the predicted current of each stage against the budget, layout/padriver/ draws it, and signoff/padriver.toml signs it off on the extracted layout with the extracted mixer as its source. doc/padriver.rst describes it and its sign-off, and reports/padriver-schematic.md gives every row on the schematic. On the extracted layout of commit 4ceda70 the driver meets every row at the 17 corners: the chain gain by 0.13 dB, the output compression point by 0.22 dB (-9.78 dBm) and the supply current by 60 uA (2940 uA). On the schematic the same design draws 3112 uA at ff, 85 C, 1.32 V, over the 3000 uA that the extracted row holds, because the layout's wiring lowers the balun's current.
 
 ## Sizing
 

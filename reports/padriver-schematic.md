@@ -2,18 +2,18 @@
 
 # PA driver on the schematic
 
-This report was written by `corbleed schematic-report` from `signoff sim signoff/padriver.toml --schematic` on commit 2fc6fb4, whose values are build/signoff/padriver-schematic/spec/values.csv. Every figure is from the schematic netlists of the cells that the configuration holds, at the corners of its specification, and a row with samples draws them at tt. A margin is positive when the row is met.
+This report was written by `corbleed schematic-report` from `signoff sim signoff/padriver.toml --schematic` on commit 4ceda70 with uncommitted changes, whose values are build/signoff/padriver-schematic/spec/values.csv. Every figure is from the schematic netlists of the cells that the configuration holds, at the corners of its specification, and a row with samples draws them at tt. A margin is positive when the row is met.
 
 | Row | Limit | Unit | Worst | Where | Margin |
 |---|---|---|---|---|---|
-| supply_current | at most 3000 | uA | 2909 | ff_hot_high | +91.2 |
-| input_capacitance | at most 50 | fF | 17.58 | ff_cold_low | +32.4 |
-| output_s22 | at most -10 | dB | -13.37 | ss_hot_low_res_wcs_cap_bcs | +3.37 |
-| output_p1db | at least -10 | dBm | -7.922 | ff_hot_low_res_wcs_cap_bcs | +2.08 |
-| chain_power_gain | at least 0 | dB | 4.297 | ss_hot_low_res_bcs_cap_wcs | +4.3 |
+| supply_current | at most 3000 | uA | 3112 | ff_hot_high | -112 |
+| input_capacitance | at most 50 | fF | 40.63 | ff_cold_low | +9.37 |
+| output_s22 | at most -10 | dB | -13.44 | ss_hot_low_res_wcs_cap_bcs | +3.44 |
+| output_p1db | at least -10 | dBm | -7.69 | ss_hot_low_res_wcs_cap_bcs | +2.31 |
+| chain_power_gain | at least 0 | dB | 5.397 | ss_hot_low_res_bcs_cap_wcs | +5.4 |
 | core_area | at most 20000 | um2 | not measured on the schematic | | |
-| chain_lo2_level | no limit | dBc | -9.591 | ss_hot_low_res_bcs_cap_wcs |  |
-| chain_image_level | no limit | dBc | 1.641 | ss_cold_low |  |
+| chain_lo2_level | no limit | dBc | -12.14 | ss_hot_low_res_bcs_cap_wcs |  |
+| chain_image_level | no limit | dBc | 1.853 | ss_cold_low |  |
 | guard_ring | at least 1 |  | not measured on the schematic | | |
 | input_cap_symmetry | at most 1.0 | fF | not measured on the schematic | | |
 
@@ -23,24 +23,24 @@ Each cell gives the figure and, in brackets, its margin.
 
 | Corner | supply_current (uA) | input_capacitance (fF) | output_s22 (dB) | output_p1db (dBm) | chain_power_gain (dB) | chain_lo2_level (dBc) | chain_image_level (dBc) |
 |---|---|---|---|---|---|---|---|
-| tt | 2650 (+350) | 16.59 (+33.4) | -15.49 (+5.49) | -5.863 (+4.14) | 8.888 (+8.89) | -14.19 | 1.499 |
-| tt_cold_low | 2401 (+599) | 17.04 (+33) | -15.09 (+5.09) | -6.978 (+3.02) | 9.755 (+9.76) | -14.7 | 1.616 |
-| tt_cold_high | 2763 (+237) | 17.11 (+32.9) | -16.69 (+6.69) | -4.838 (+5.16) | 11.67 (+11.7) | -16.28 | 1.561 |
-| tt_hot_low | 2490 (+510) | 15.9 (+34.1) | -14.02 (+4.02) | -7.58 (+2.42) | 5.748 (+5.75) | -11.21 | 1.448 |
-| tt_hot_high | 2848 (+152) | 16.01 (+34) | -15.33 (+5.33) | -5.173 (+4.83) | 7.457 (+7.46) | -13.06 | 1.491 |
-| ss_cold_low | 2355 (+645) | 16.59 (+33.4) | -15.15 (+5.15) | -7.377 (+2.62) | 9.392 (+9.39) | -14.03 | 1.641 |
-| ss_cold_high | 2736 (+264) | 16.76 (+33.2) | -16.75 (+6.75) | -4.942 (+5.06) | 11.53 (+11.5) | -16.07 | 1.545 |
-| ss_hot_low | 2410 (+590) | 15.4 (+34.6) | -13.74 (+3.74) | -7.779 (+2.22) | 5.165 (+5.16) | -10.39 | 1.487 |
-| ss_hot_high | 2794 (+206) | 15.64 (+34.4) | -15.04 (+5.04) | -5.319 (+4.68) | 7.125 (+7.13) | -12.81 | 1.482 |
-| ff_cold_low | 2469 (+531) | 17.58 (+32.4) | -15.47 (+5.47) | -6.666 (+3.33) | 10.35 (+10.3) | -15.21 | 1.588 |
-| ff_cold_high | 2815 (+185) | 17.58 (+32.4) | -17 (+7) | -4.657 (+5.34) | 12.04 (+12) | -16.54 | 1.583 |
-| ff_hot_low | 2572 (+428) | 16.4 (+33.6) | -14.49 (+4.49) | -7.471 (+2.53) | 6.342 (+6.34) | -11.87 | 1.426 |
-| ff_hot_high | 2909 (+91.2) | 16.43 (+33.6) | -15.76 (+5.76) | -5.053 (+4.95) | 7.879 (+7.88) | -13.29 | 1.509 |
-| ss_hot_low_res_bcs_cap_wcs | 2402 (+598) | 15.21 (+34.8) | -14.09 (+4.09) | -7.866 (+2.13) | 4.297 (+4.3) | -9.591 | 1.312 |
-| ss_hot_low_res_wcs_cap_bcs | 2416 (+584) | 15.53 (+34.5) | -13.37 (+3.37) | -7.858 (+2.14) | 5.741 (+5.74) | -11.12 | 1.635 |
-| ff_hot_low_res_bcs_cap_wcs | 2555 (+445) | 16.13 (+33.9) | -14.87 (+4.87) | -7.315 (+2.69) | 5.393 (+5.39) | -10.78 | 1.298 |
-| ff_hot_low_res_wcs_cap_bcs | 2583 (+417) | 16.58 (+33.4) | -14.08 (+4.08) | -7.922 (+2.08) | 6.937 (+6.94) | -12.78 | 1.494 |
+| tt | 2847 (+153) | 38.07 (+11.9) | -15.49 (+5.49) | -5.295 (+4.71) | 9.143 (+9.14) | -15.51 | 1.768 |
+| tt_cold_low | 2605 (+395) | 39.49 (+10.5) | -15.11 (+5.11) | -6.514 (+3.49) | 10.14 (+10.1) | -16.47 | 1.841 |
+| tt_cold_high | 2955 (+44.7) | 39.52 (+10.5) | -16.63 (+6.63) | -4.352 (+5.65) | 11.81 (+11.8) | -16.96 | 1.826 |
+| tt_hot_low | 2713 (+287) | 36.49 (+13.5) | -14.07 (+4.07) | -7.113 (+2.89) | 6.283 (+6.28) | -13.37 | 1.701 |
+| tt_hot_high | 3046 (-46.1) | 36.43 (+13.6) | -15.34 (+5.34) | -4.699 (+5.3) | 7.722 (+7.72) | -14.33 | 1.756 |
+| ss_cold_low | 2562 (+438) | 38.81 (+11.2) | -15.17 (+5.17) | -7.02 (+2.98) | 10.03 (+10) | -16.27 | 1.853 |
+| ss_cold_high | 2922 (+77.8) | 38.96 (+11) | -16.68 (+6.68) | -4.605 (+5.39) | 11.88 (+11.9) | -16.78 | 1.814 |
+| ss_hot_low | 2646 (+354) | 35.77 (+14.2) | -13.81 (+3.81) | -7.421 (+2.58) | 6.044 (+6.04) | -12.94 | 1.717 |
+| ss_hot_high | 2987 (+13.3) | 35.84 (+14.2) | -15.06 (+5.06) | -4.991 (+5.01) | 7.639 (+7.64) | -14.05 | 1.748 |
+| ff_cold_low | 2672 (+328) | 40.63 (+9.37) | -15.48 (+5.48) | -6.122 (+3.88) | 10.58 (+10.6) | -16.66 | 1.838 |
+| ff_cold_high | 3013 (-12.8) | 40.57 (+9.43) | -16.93 (+6.93) | -4.057 (+5.94) | 12.07 (+12.1) | -17.19 | 1.848 |
+| ff_hot_low | 2788 (+212) | 37.49 (+12.5) | -14.53 (+4.53) | -6.878 (+3.12) | 6.701 (+6.7) | -13.76 | 1.707 |
+| ff_hot_high | 3112 (-112) | 37.36 (+12.6) | -15.78 (+5.78) | -4.444 (+5.56) | 8.033 (+8.03) | -14.65 | 1.778 |
+| ss_hot_low_res_bcs_cap_wcs | 2639 (+361) | 35.38 (+14.6) | -14.14 (+4.14) | -7.418 (+2.58) | 5.397 (+5.4) | -12.14 | 1.579 |
+| ss_hot_low_res_wcs_cap_bcs | 2651 (+349) | 35.93 (+14.1) | -13.44 (+3.44) | -7.69 (+2.31) | 6.409 (+6.41) | -13.66 | 1.815 |
+| ff_hot_low_res_bcs_cap_wcs | 2778 (+222) | 37.05 (+12.9) | -14.92 (+4.92) | -6.608 (+3.39) | 6.011 (+6.01) | -12.9 | 1.591 |
+| ff_hot_low_res_wcs_cap_bcs | 2796 (+204) | 37.65 (+12.3) | -14.11 (+4.11) | -7.537 (+2.46) | 7.096 (+7.1) | -14.49 | 1.765 |
 
 ## Misses
 
-Every row with a limit that the schematic can show is met.
+- supply_current at ff_hot_high: 3112 uA, 112 past its limit
