@@ -55,6 +55,7 @@ The driver's first extracted sign-off was timed with `/usr/bin/time -v` around `
 | On the layout and configuration of 2fc6fb4 | every row, the LEF, the rebuilt views and both faults | 13.1 min | 6.6 min | 10 min |
 | Again on 8059737, the same layout with the misses listed in signoff/pending | the same, ending SIGNOFF OPEN | 11.4 min | 5.8 min | 10 min |
 | On 4ceda70, with the tail at 120 units and the wider VSS drop | every row, the LEF, the rebuilt views and both faults, every row met, ending SIGNOFF FAIL only because signoff/pending still listed the two rows that it met | 11.6 min | 5.9 min | 10 min |
+| Again on 51f9dd9, the same design with those two rows dropped | the same, ending SIGNOFF PASS | 11.5 min | 6.5 min | 10 min |
 
 In the run on 4ceda70 the spec stage took 346 s of wall time, DRC 16 s, LVS and extraction 11 s and the two faults 7 s. In the run on 2fc6fb4 the spec stage took 390 s of wall time, DRC 17 s, LVS and extraction 9 s and the two faults 8 s. Two runs on earlier drafts of the same layout, before the commit, took 10.8 CPU-minutes without the faults and 11.5 with them. The sign-off is over its budget by 1.4 to 3.1 CPU-minutes. Nothing was dropped to save time.
 
