@@ -432,10 +432,12 @@ doc/datasheet-padriver.md.
 
 ``make crossings`` also runs the driver's benches at the six corners of
 signoff/padriver_crossings.toml, which the 17 corners leave out, and
-reports/crossings.md gives them. That study was run on commit 2fc6fb4 and not
-on commit 4ceda70. On 2fc6fb4 the supply current, the input capacitance and
-S22 were met at all six, and the compression point and the chain gain missed
-as they did at the 17 corners.
+reports/crossings.md gives them. On commit 093c30e, whose driver is that of
+4ceda70, every driver row was met at all six. The least margins were 0.36 dB
+of compression point (-9.64 dBm at ss, -40 C, 1.08 V with rppd and MIM at
+bcs), 0.45 dB of chain gain (ff, 85 C, 1.08 V at bcs), 263 uA of supply
+current and 4.5 fF of input capacitance. On commit 2fc6fb4 the compression
+point and the chain gain had missed there as they did at the 17 corners.
 
 On commit 2fc6fb4 the output compression point (-10.43 dBm at ff, 85 C,
 1.08 V, rppd wcs, MIM bcs) and the chain gain (-1.78 dB at ss, 85 C, 1.08 V,

@@ -2,7 +2,7 @@
 
 # Corner crossings
 
-This report was written by `corbleed crossings` from `signoff sim signoff/crossings.toml dc gain s11` on commit 1425ea0, whose values are build/signoff/crossings/spec/values.csv. Each cell gives the figure on the extracted netlist, and for a row with a limit its margin in brackets, positive when the row is met. The first three corners are the specification's crossings of slow and cold and of fast and hot at the low supply. The others set rppd (res) and MIM (cap) to their bcs and wcs corners, against ss at 1.08 V and ff at 1.32 V at -40 C and 85 C.
+This report was written by `corbleed crossings` from `signoff sim signoff/crossings.toml dc gain s11` on commit 093c30e, whose values are build/signoff/crossings/spec/values.csv. Each cell gives the figure on the extracted netlist, and for a row with a limit its margin in brackets, positive when the row is met. The first three corners are the specification's crossings of slow and cold and of fast and hot at the low supply. The others set rppd (res) and MIM (cap) to their bcs and wcs corners, against ss at 1.08 V and ff at 1.32 V at -40 C and 85 C.
 
 | Corner | supply_current (uA, at most 800) | conversion_gain (dB, at least 0) | if_s11 (dB, at most -10) | image_level (dBc, no limit) | lo2_level (mV, no limit) | if_pin_bias (mV, no limit) |
 |---|---|---|---|---|---|---|
@@ -28,29 +28,29 @@ This report was written by `corbleed crossings` from `signoff sim signoff/crossi
 
 ## LO buffer
 
-The buffer's part comes from `signoff sim signoff/lobuf_crossings.toml drive chain` on commit 1425ea0, whose values are build/signoff/lobuf_crossings/spec/values.csv. Each corner is ss at -40 C at either supply, or ff at 85 C and 1.08 V, with rppd and MIM both at bcs or both at wcs, which the buffer's 17 corners leave out. Every figure is from the extracted buffer driving the extracted mixer.
+The buffer's part comes from `signoff sim signoff/lobuf_crossings.toml drive chain` on commit 093c30e, whose values are build/signoff/lobuf_crossings/spec/values.csv. Each corner is ss at -40 C at either supply, or ff at 85 C and 1.08 V, with rppd and MIM both at bcs or both at wcs, which the buffer's 17 corners leave out. Every figure is from the extracted buffer driving the extracted mixer.
 
 | Corner | lo_amplitude (V, at least 0.6) | lo_phase_error (deg, at most 3) | lo_amplitude_imbalance (dB, at most 0.3) | chain_conversion_gain (dB, at least 0) |
 |---|---|---|---|---|
-| ss_cold_low_res_bcs_cap_bcs | 0.4573 (-0.143) | 0.8833 (+2.12) | 0.03035 (+0.27) | 5 (+5) |
+| ss_cold_low_res_bcs_cap_bcs | 0.4573 (-0.143) | 0.8834 (+2.12) | 0.03036 (+0.27) | 5 (+5) |
 | ss_cold_low_res_wcs_cap_wcs | 0.4946 (-0.105) | 0.4012 (+2.6) | 0.06872 (+0.231) | 5.487 (+5.49) |
-| ss_cold_high_res_bcs_cap_bcs | 0.5086 (-0.0914) | 0.821 (+2.18) | 0.05405 (+0.246) | 5.457 (+5.46) |
-| ss_cold_high_res_wcs_cap_wcs | 0.5569 (-0.0431) | 0.3404 (+2.66) | 0.09153 (+0.208) | 6.039 (+6.04) |
+| ss_cold_high_res_bcs_cap_bcs | 0.5086 (-0.0914) | 0.821 (+2.18) | 0.05406 (+0.246) | 5.457 (+5.46) |
+| ss_cold_high_res_wcs_cap_wcs | 0.5569 (-0.0431) | 0.3404 (+2.66) | 0.09154 (+0.208) | 6.039 (+6.04) |
 | ff_hot_low_res_bcs_cap_bcs | 0.4065 (-0.193) | 0.7107 (+2.29) | 0.1044 (+0.196) | 2.118 (+2.12) |
 | ff_hot_low_res_wcs_cap_wcs | 0.4361 (-0.164) | 0.3484 (+2.65) | 0.02122 (+0.279) | 2.726 (+2.73) |
 
 ## PA driver
 
-The driver's part comes from `signoff sim signoff/padriver_crossings.toml dc zin s22 p1db chain` on commit 2fc6fb4, whose values are build/signoff/padriver_crossings/spec/values.csv. Each corner is ss at -40 C at either supply, or ff at 85 C and 1.08 V, with rppd and MIM both at bcs or both at wcs, which the driver's 17 corners leave out. Every figure is from the extracted driver, with the extracted mixer as its source in the chain bench.
+The driver's part comes from `signoff sim signoff/padriver_crossings.toml dc zin s22 p1db chain` on commit 093c30e, whose values are build/signoff/padriver_crossings/spec/values.csv. Each corner is ss at -40 C at either supply, or ff at 85 C and 1.08 V, with rppd and MIM both at bcs or both at wcs, which the driver's 17 corners leave out. Every figure is from the extracted driver, with the extracted mixer as its source in the chain bench.
 
 | Corner | supply_current (uA, at most 3000) | input_capacitance (fF, at most 50) | output_s22 (dB, at most -10) | output_p1db (dBm, at least -10) | chain_power_gain (dB, at least 0) |
 |---|---|---|---|---|---|
-| ss_cold_low_res_bcs_cap_bcs | 2142 (+858) | 27.49 (+22.5) | -11.44 (+1.44) | -10.22 (-0.217) | 2.196 (+2.2) |
-| ss_cold_low_res_wcs_cap_wcs | 2147 (+853) | 27.94 (+22.1) | -11.74 (+1.74) | -9.843 (+0.157) | 3.303 (+3.3) |
-| ss_cold_high_res_bcs_cap_bcs | 2472 (+528) | 27.59 (+22.4) | -12.27 (+2.27) | -8.594 (+1.41) | 3.892 (+3.89) |
-| ss_cold_high_res_wcs_cap_wcs | 2487 (+513) | 28.09 (+21.9) | -12.67 (+2.67) | -8.004 (+2) | 5.533 (+5.53) |
-| ff_hot_low_res_bcs_cap_bcs | 2355 (+645) | 27.38 (+22.6) | -11.1 (+1.1) | -10.04 (-0.0404) | -0.9568 (-0.957) |
-| ff_hot_low_res_wcs_cap_wcs | 2378 (+622) | 27.94 (+22.1) | -11.38 (+1.38) | -10.32 (-0.323) | 0.5695 (+0.569) |
+| ss_cold_low_res_bcs_cap_bcs | 2385 (+615) | 43.84 (+6.16) | -11.83 (+1.83) | -9.641 (+0.359) | 3.83 (+3.83) |
+| ss_cold_low_res_wcs_cap_wcs | 2392 (+608) | 45.33 (+4.67) | -12.21 (+2.21) | -9.216 (+0.784) | 4.988 (+4.99) |
+| ss_cold_high_res_bcs_cap_bcs | 2725 (+275) | 43.91 (+6.09) | -12.66 (+2.66) | -8.086 (+1.91) | 5.223 (+5.22) |
+| ss_cold_high_res_wcs_cap_wcs | 2737 (+263) | 45.48 (+4.52) | -13.16 (+3.16) | -7.428 (+2.57) | 6.835 (+6.83) |
+| ff_hot_low_res_bcs_cap_bcs | 2625 (+375) | 43.18 (+6.82) | -11.49 (+1.49) | -9.183 (+0.817) | 0.4484 (+0.448) |
+| ff_hot_low_res_wcs_cap_wcs | 2639 (+361) | 44.84 (+5.16) | -11.83 (+1.83) | -9.549 (+0.451) | 1.936 (+1.94) |
 
 ## Misses
 
@@ -60,7 +60,3 @@ The driver's part comes from `signoff sim signoff/padriver_crossings.toml dc zin
 - LO buffer lo_amplitude at ss_cold_high_res_wcs_cap_wcs: 0.5569 V, 0.0431 past its limit
 - LO buffer lo_amplitude at ff_hot_low_res_bcs_cap_bcs: 0.4065 V, 0.193 past its limit
 - LO buffer lo_amplitude at ff_hot_low_res_wcs_cap_wcs: 0.4361 V, 0.164 past its limit
-- PA driver output_p1db at ss_cold_low_res_bcs_cap_bcs: -10.22 dBm, 0.217 past its limit
-- PA driver output_p1db at ff_hot_low_res_bcs_cap_bcs: -10.04 dBm, 0.0404 past its limit
-- PA driver chain_power_gain at ff_hot_low_res_bcs_cap_bcs: -0.9568 dB, 0.957 past its limit
-- PA driver output_p1db at ff_hot_low_res_wcs_cap_wcs: -10.32 dBm, 0.323 past its limit
