@@ -86,7 +86,7 @@ The review of the later release (R8 to R12) read the plan of the LO buffer, the 
    * - R12. CI cannot hold four blocks as planned: the mixer alone took 30 min on eight cores, mostly one core at a time, and the three new configurations add 45 to 80 CPU-minutes against about 100 on two cores.
      - high
      - Every stage has a CPU budget. ``make test`` runs its stages side by side (the sign-off, each unit test file, the checks, the kit rules, the model check and the charts), each with its own log and a verdict line. The loft, gain and ip3 benches solve with KLU, the noise transient runs as four records side by side, the table faults rebuild only the table they damage, and the datasheet's schematic runs left CI. No row, sample or corner was dropped.
-     - reports/ci-time.md: the mixer's sign-off took 29.9 CPU-minutes against 45.4 before (runs on ab9f839 and d93e2d6), and the shared stages 7 to 9 against their 12. A clean-clone CI run held to two cores took 26 min 37 s on e34197d (31 min 22 s on 894151d, with other runs on the rest of the machine), and one on eight cores took 11 min 48 s on 21e5421. On two cores the sign-off took 41.4 CPU-minutes, 1.4 over its budget. The LO buffer's extracted sign-off took 58.2 CPU-minutes with its faults on 32bacb3, against its budget of 18. With coarser bench steps, each checked against the finer run, it took 20.2 CPU-minutes on bfb5feb and 25.4 on e6c3e10 with the drive bench at 1/48 of the LO period, and 32.4 on 299c454 with the drive bench back at 1/64, each held to two cores while other work loaded the machine, so it is still over its budget. The PA driver's first extracted sign-off took 13.1 CPU-minutes on commit 2fc6fb4, 3.1 over its budget of 10. The hv mixer's first extracted sign-off took 18.3 CPU-minutes against its 20, held to two cores on 04d735d. A clean-clone CI run of e98c454 on two cores, with the hv mixer's layout and the LO buffer on its schematic, took 93.4 CPU-minutes in 47 min 33 s, with the hv mixer's sign-off at 19.6 CPU-minutes, the mixer's at 45.1 and the shared stages at 16.1 against their 12.
+     - reports/ci-time.md: the mixer's sign-off took 29.9 CPU-minutes against 45.4 before (runs on ab9f839 and d93e2d6), and the shared stages 7 to 9 against their 12. A clean-clone CI run held to two cores took 26 min 37 s on e34197d (31 min 22 s on 894151d, with other runs on the rest of the machine), and one on eight cores took 11 min 48 s on 21e5421. On two cores the sign-off took 41.4 CPU-minutes, 1.4 over its budget. The LO buffer's extracted sign-off took 58.2 CPU-minutes with its faults on 32bacb3, against its budget of 18. With coarser bench steps, each checked against the finer run, it took 20.2 CPU-minutes on bfb5feb and 25.4 on e6c3e10 with the drive bench at 1/48 of the LO period, and 32.4 on 299c454 with the drive bench back at 1/64, each held to two cores while other work loaded the machine, so it is still over its budget. The PA driver's first extracted sign-off took 13.1 CPU-minutes on commit 2fc6fb4, 3.1 over its budget of 10. The hv mixer's first extracted sign-off took 18.3 CPU-minutes against its 20, held to two cores on 04d735d. A clean-clone CI run of e98c454 on two cores, with the hv mixer's layout and the LO buffer on its schematic, took 93.4 CPU-minutes in 47 min 33 s, with the hv mixer's sign-off at 19.6 CPU-minutes, the mixer's at 45.1 and the shared stages at 16.1 against their 12. With the four blocks, clean-clone CI runs took 133.5 CPU-minutes in 19 min 23 s on eight cores (c4603ea) and 134.0 in 24 min 25 s on six (fa0c97b), every stage passing, so the whole run cannot end within 60 minutes on two cores, and every sign-off is over its budget there (mixer 43.3, LO buffer 34.0, PA driver 14.3, hv mixer 25.2, shared stages 16.7 CPU-minutes). The finding stays open.
    * - R9, PA driver. A stage whose gain and swing follow its rppd load moves with the passive corners, and the driver's pair has rppd loads.
      - high
      - The driver's specification has the four passive crossings. The pair's gate bias is a replica of its device under an rppd lift, and its tail mirrors IBIAS finger for finger, so its current holds at every corner. The balun's current is set by a replica of XM6, not by a resistor.

@@ -82,7 +82,7 @@ The sign-off is still over its budget, by 7.4 CPU-minutes in the fourth run and 
 
 ## Room for the new blocks
 
-Of the 100 CPU-minutes, the mixer and the shared stages now take 37.5 to 49 minutes, depending on the machine's load and the number of cores. The LO buffer's budget is 18 CPU-minutes, the PA driver's 10 and the hv mixer's 20, 48 in all.
+Before the three blocks were added, the mixer and the shared stages took 37.5 to 49 CPU-minutes of the 100, depending on the machine's load and the number of cores. The LO buffer's budget is 18 CPU-minutes, the PA driver's 10 and the hv mixer's 20, 48 in all. The section on CI with the four blocks gives what they take.
 
 ## PA driver sign-off
 
@@ -132,3 +132,22 @@ The time of a bench is the sum over its runs of the span from the run's deck to 
 | Whole run, wall | 60 min | 47.5 min |
 
 The hv mixer's sign-off took 19.6 CPU-minutes in this run against 18.3 in its run alone, within its budget in both. Two stages are over their budgets in this run. The shared stages took 16.1 CPU-minutes against 12, of which the build with the hv tables took 220 s, tests/tables.test 112 s, tests/rules.test 105 s and noise-check 117 s. The mixer's sign-off took 45.1 CPU-minutes against 40, 3.7 more than in the run on e34197d, with other work on the machine in both. The LO buffer's sign-off will grow when its layout joins it.
+
+## CI with the four blocks
+
+`bash .ci/run` ran on clean clones of commits fa0c97b and c4603ea with an empty HOME, each timed with `/usr/bin/time -v`. Both hold the four blocks with their layouts. The run on fa0c97b was held to six cores with `taskset -c 0,1,4,5,6,7` while a sign-off of the PA driver used the other two. The run on c4603ea had all eight cores and the machine to itself. Every stage passed in both. On c4603ea the mixer and the PA driver ended with SIGNOFF PASS, and the LO buffer and the hv mixer with SIGNOFF OPEN, whose open rows are the two of signoff/pending.
+
+| Stage | Budget | fa0c97b, 6 cores | c4603ea, 8 cores |
+|---|---|---|---|
+| Build: tables, netlists, layouts, LEFs, model | | 217 s | 192 s |
+| Unit tests, every file | | 565 s | 551 s |
+| check-tables, check-sizing of the four blocks, noise-check, kit rules, model check, charts | | 251 s | 257 s |
+| Tables, unit tests, the tool's checks and the kit rules, in all | 12 min | 17.2 min | 16.7 min |
+| Mixer sign-off, faults included | 40 min | 43.7 min | 43.3 min |
+| LO buffer sign-off with the mixer as load | 18 min | 33.9 min | 34.0 min |
+| PA driver sign-off with the mixer as source | 10 min | 13.6 min | 14.3 min |
+| hv mixer sign-off with the LO buffer in its chain row | 20 min | 25.6 min | 25.2 min |
+| Whole run, CPU | about 100 min | 134.0 min | 133.5 min |
+| Whole run, wall | 60 min on two cores | 24.4 min | 19.4 min |
+
+The whole run takes about 134 CPU-minutes, so it cannot end within 60 minutes on two cores, which give at most 120. No run on two cores was made with the four blocks. The run on e98c454 above, with three blocks and the buffer on its schematic only, took 47.5 min on two cores. Every sign-off is over its budget in these runs. The hv mixer's took 18.3 CPU-minutes alone on two cores and 25.2 here, so part of each excess is the load of the other stages. The LO buffer's sign-off is nearly twice its budget even alone (32.4 CPU-minutes on 299c454), because its 57 drive runs simulate both extracted blocks for 18 LO periods. No row, sample or corner was dropped to save time.
