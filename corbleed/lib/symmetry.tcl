@@ -105,42 +105,45 @@ proc symmetry::figures {couplings} {
     return $figures
 }
 
-# Figures of the LO buffer's output lines: their mean and the difference of
-# their totals in fF
+# Mean of two nets' totals and the magnitude of their difference in fF,
+# under the names given for each
+proc symmetry::two_nets {couplings nets mean difference} {
+    lassign [lmap net $nets {total $couplings $net}] first second
+    return [dict create $mean [expr {($first + $second) / 2.0}] \
+                $difference [expr {abs($first - $second)}]]
+}
+
+# Largest value of a row in the sign-off files
+proc symmetry::row_max {paths row} {
+    set limits [crossings::limits $paths]
+    if {![dict exists $limits $row max] || [dict get $limits $row max] eq ""} {
+        error "no row $row with a max in [join $paths {, }]"
+    }
+    return [dict get $limits $row max]
+}
+
+# Figures of the LO buffer's output lines
 proc symmetry::line_figures {couplings} {
     variable lines
-    lassign [lmap net $lines {total $couplings $net}] first second
-    return [dict create out_cap_ff [expr {($first + $second) / 2.0}] \
-                out_cap_difference_ff [expr {abs($first - $second)}]]
+    return [two_nets $couplings $lines out_cap_ff out_cap_difference_ff]
 }
 
-# Limit of the output lines' difference from the rows of the sign-off files
+# Limit of the output lines' difference
 proc symmetry::line_limit {paths} {
     variable line_row
-    set limits [crossings::limits $paths]
-    if {![dict exists $limits $line_row max] || [dict get $limits $line_row max] eq ""} {
-        error "no row $line_row with a max in [join $paths {, }]"
-    }
-    return [dict get $limits $line_row max]
+    return [row_max $paths $line_row]
 }
 
-# Figures of the PA driver's inputs: their mean and the difference of their
-# totals in fF
+# Figures of the PA driver's inputs
 proc symmetry::input_figures {couplings} {
     variable inputs
-    lassign [lmap net $inputs {total $couplings $net}] first second
-    return [dict create in_cap_ff [expr {($first + $second) / 2.0}] \
-                in_cap_difference_ff [expr {abs($first - $second)}]]
+    return [two_nets $couplings $inputs in_cap_ff in_cap_difference_ff]
 }
 
-# Limit of the inputs' difference from the rows of the sign-off files
+# Limit of the inputs' difference
 proc symmetry::input_limit {paths} {
     variable input_row
-    set limits [crossings::limits $paths]
-    if {![dict exists $limits $input_row max] || [dict get $limits $input_row max] eq ""} {
-        error "no row $input_row with a max in [join $paths {, }]"
-    }
-    return [dict get $limits $input_row max]
+    return [row_max $paths $input_row]
 }
 
 # Pair with the larger mismatch against its limit, from pairs of name,
@@ -187,7 +190,6 @@ proc symmetry::measure {netlist cell} {
         lobuf {return [line_figures $couplings]}
         padriver {return [input_figures $couplings]}
     }
-    error "no symmetry figures for cell $cell"
 }
 
 package provide corbleed::symmetry 0.1
