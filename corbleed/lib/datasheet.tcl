@@ -24,26 +24,6 @@ namespace eval datasheet {
         IBIAS in "10 uA reference current into the block"
     }
 
-    # Ports of the LO buffer in the subcircuit's order
-    variable buffer_ports {
-        VDD inout "1.2 V supply"
-        VSS inout "ground and substrate"
-        LOIN in "LO input, 2.1 GHz, single-ended, terminated in 50 ohm inside the block"
-        LOP out "LO output to the mixer's LOP, AC coupled inside the block"
-        LON out "LO output to the mixer's LON, the other side"
-        IBIAS in "10 uA reference current into the block"
-    }
-
-    # Ports of the PA driver in the subcircuit's order
-    variable driver_ports {
-        VDD inout "1.2 V supply"
-        VSS inout "ground and substrate"
-        INP in "RF input from the mixer's RFP, AC coupled inside the block"
-        INN in "RF input from the mixer's RFN, the other side"
-        OUT out "RF output, single-ended, for 50 ohm, AC coupled inside the block"
-        IBIAS in "10 uA reference current into the block"
-    }
-
     # Title, description, supply, conditions, runs, command, row of the LO
     # feedthrough plot and the rows that the whole run may take from a
     # schematic, with the reason, of each block
@@ -69,6 +49,44 @@ namespace eval datasheet {
             partial {
                 chain_conversion_gain "on the extracted hv mixer with the LO buffer's schematic, because the buffer has no layout yet"
             }
+        }
+    }
+
+    # Generator, runs, title, description, ports in the subcircuit's order,
+    # conditions and the meaning of the typical value of each block whose
+    # datasheet has no plots
+    variable sheets {
+        lobuf {
+            generator "corbleed datasheet -c lobuf (make datasheet)"
+            runs "the whole sign-off run in build/signoff/lobuf and the schematic run in build/signoff/lobuf-schematic"
+            title "LO buffer datasheet"
+            about "The block turns a single-ended 2.1 GHz LO into the differential LO that drives the mixer's LO pins, on IHP SG13G2. Three NMOS differential pairs with rppd loads are coupled through cap_cmim capacitors, the first of them converting to differential, and cap_cmim capacitors inside the block couple the third to LOP and LON. The figures below are those of the testbenches in benches/lobuf/, run by signoff with the mixer as the load, on the schematics and on the RC-extracted layouts of both blocks."
+            ports {
+                VDD inout "1.2 V supply"
+                VSS inout "ground and substrate"
+                LOIN in "LO input, 2.1 GHz, single-ended, terminated in 50 ohm inside the block"
+                LOP out "LO output to the mixer's LOP, AC coupled inside the block"
+                LON out "LO output to the mixer's LON, the other side"
+                IBIAS in "10 uA reference current into the block"
+            }
+            conditions "Every row holds at each of the 17 corners below. The benches drive LOIN at -10 dBm available from 50 ohm, feed the mixer from its own supply and reference, terminate its IF pins and load each RF output with 50 fF. The reference is 10 uA."
+            typical "The typical value is the one at tt, or the median of the 40 mismatch samples at tt. The worst is the greatest under a maximum and the least above a minimum, over every corner and sample. The margin is that of the worst on the extracted layout, positive when the row is met."
+        }
+        padriver {
+            generator "corbleed datasheet -c padriver (make datasheet)"
+            runs "the whole sign-off run in build/signoff/padriver and the schematic run in build/signoff/padriver-schematic"
+            title "PA driver datasheet"
+            about "The block turns the mixer's differential 2.45 GHz output into a single-ended 50 ohm output, on IHP SG13G2. An NMOS differential pair with rppd loads takes the inputs through cap_cmim capacitors and drives a common-drain common-source balun through two more, and a cap_cmim capacitor inside the block couples the balun to OUT. The figures below are those of the testbenches in benches/padriver/, run by signoff with the mixer as the source in the chain bench, on the schematics and on the RC-extracted layouts of both blocks."
+            ports {
+                VDD inout "1.2 V supply"
+                VSS inout "ground and substrate"
+                INP in "RF input from the mixer's RFP, AC coupled inside the block"
+                INN in "RF input from the mixer's RFN, the other side"
+                OUT out "RF output, single-ended, for 50 ohm, AC coupled inside the block"
+                IBIAS in "10 uA reference current into the block"
+            }
+            conditions "Every row holds at each of the 17 corners below. The dc, zin, s22 and p1db benches drive the inputs from ideal sources and load OUT with 50 ohm. The chain bench feeds the mixer -30 dBm of IF at 350 MHz from 200 ohm differential and 0.6 V peak differential of LO at 2.1 GHz, and gives the mixer and the driver a supply and a reference each. The reference is 10 uA."
+            typical "The typical value is the one at tt. The worst is the greatest under a maximum and the least above a minimum, over every corner. The margin is that of the worst on the extracted layout, positive when the row is met."
         }
     }
 }
@@ -361,71 +379,42 @@ proc datasheet::text {corners table plots commit {block mixer}} {
     return [join $lines \n]
 }
 
-# Text of the LO buffer's datasheet
-proc datasheet::buffer_text {corners table commit} {
-    variable buffer_ports
-    set lines [list "Generated by corbleed datasheet -c lobuf (make datasheet) from the whole sign-off run in build/signoff/lobuf and the schematic run in build/signoff/lobuf-schematic, both made on commit $commit. Do not edit." "" \
-                   "# LO buffer datasheet" "" \
-                   "The block turns a single-ended 2.1 GHz LO into the differential LO that drives the mixer's LO pins, on IHP SG13G2. Three NMOS differential pairs with rppd loads are coupled through cap_cmim capacitors, the first of them converting to differential, and cap_cmim capacitors inside the block couple the third to LOP and LON. The figures below are those of the testbenches in benches/lobuf/, run by signoff with the mixer as the load, on the schematics and on the RC-extracted layouts of both blocks." "" \
+# Text of the datasheet of a block without plots
+proc datasheet::sheet_text {block corners table commit} {
+    variable sheets
+    set info [dict get $sheets $block]
+    set lines [list "Generated by [dict get $info generator] from [dict get $info runs], both made on commit $commit. Do not edit." "" \
+                   "# [dict get $info title]" "" [dict get $info about] "" \
                    "## Ports" "" "| Port | Direction | Meaning |" "|---|---|---|"]
-    foreach {name direction meaning} $buffer_ports {
+    foreach {name direction meaning} [dict get $info ports] {
         lappend lines "| $name | $direction | $meaning |"
     }
-    lappend lines "" "## Operating conditions" "" \
-        "Every row holds at each of the 17 corners below. The benches drive LOIN at -10 dBm available from 50 ohm, feed the mixer from its own supply and reference, terminate its IF pins and load each RF output with 50 fF. The reference is 10 uA." "" \
+    lappend lines "" "## Operating conditions" "" [dict get $info conditions] "" \
         "| Corner | Process | Supply (V) | Temperature (C) |" "|---|---|---|---|"
     dict for {name corner} $corners {
         lappend lines "| $name | [dict get $corner process] | [dict get $corner vdd] | [dict get $corner temp] |"
     }
-    lappend lines "" "## Figures" "" \
-        "The typical value is the one at tt, or the median of the 40 mismatch samples at tt. The worst is the greatest under a maximum and the least above a minimum, over every corner and sample. The margin is that of the worst on the extracted layout, positive when the row is met." "" \
-        $table
+    lappend lines "" "## Figures" "" [dict get $info typical] "" $table
     return [join $lines \n]
 }
 
-# Text of the PA driver's datasheet
-proc datasheet::driver_text {corners table commit} {
-    variable driver_ports
-    set lines [list "Generated by corbleed datasheet -c padriver (make datasheet) from the whole sign-off run in build/signoff/padriver and the schematic run in build/signoff/padriver-schematic, both made on commit $commit. Do not edit." "" \
-                   "# PA driver datasheet" "" \
-                   "The block turns the mixer's differential 2.45 GHz output into a single-ended 50 ohm output, on IHP SG13G2. An NMOS differential pair with rppd loads takes the inputs through cap_cmim capacitors and drives a common-drain common-source balun through two more, and a cap_cmim capacitor inside the block couples the balun to OUT. The figures below are those of the testbenches in benches/padriver/, run by signoff with the mixer as the source in the chain bench, on the schematics and on the RC-extracted layouts of both blocks." "" \
-                   "## Ports" "" "| Port | Direction | Meaning |" "|---|---|---|"]
-    foreach {name direction meaning} $driver_ports {
-        lappend lines "| $name | $direction | $meaning |"
+# Build the datasheet of a block without plots, the LO buffer or the PA driver
+proc datasheet::build_sheet {block limit_files schematic_dir layout_dir output commit} {
+    variable sheets
+    if {![dict exists $sheets $block]} {
+        error "no datasheet without plots of cell $block; the cells are [dict keys $sheets]"
     }
-    lappend lines "" "## Operating conditions" "" \
-        "Every row holds at each of the 17 corners below. The dc, zin, s22 and p1db benches drive the inputs from ideal sources and load OUT with 50 ohm. The chain bench feeds the mixer -30 dBm of IF at 350 MHz from 200 ohm differential and 0.6 V peak differential of LO at 2.1 GHz, and gives the mixer and the driver a supply and a reference each. The reference is 10 uA." "" \
-        "| Corner | Process | Supply (V) | Temperature (C) |" "|---|---|---|---|"
-    dict for {name corner} $corners {
-        lappend lines "| $name | [dict get $corner process] | [dict get $corner vdd] | [dict get $corner temp] |"
-    }
-    lappend lines "" "## Figures" "" \
-        "The typical value is the one at tt. The worst is the greatest under a maximum and the least above a minimum, over every corner. The margin is that of the worst on the extracted layout, positive when the row is met." "" \
-        $table
-    return [join $lines \n]
-}
-
-# Build the PA driver's datasheet
-proc datasheet::build_driver {limit_files schematic_dir layout_dir output commit} {
     set limits [crossings::limits $limit_files]
     set corners [corners [lindex $limit_files 0]]
     set schematic [crossings::values [file join $schematic_dir values.csv] "run make datasheet" schematic]
     set layout [crossings::values [file join $layout_dir values.csv] "run a whole sign-off first" layout]
     set table [figures_table $limits $schematic $layout]
-    netlist::save "[driver_text $corners $table $commit]\n" $output
+    netlist::save "[sheet_text $block $corners $table $commit]\n" $output
     return $output
 }
 
-# Build the LO buffer's datasheet
-proc datasheet::build_buffer {limit_files schematic_dir layout_dir output commit} {
-    set limits [crossings::limits $limit_files]
-    set corners [corners [lindex $limit_files 0]]
-    set schematic [crossings::values [file join $schematic_dir values.csv] "run make datasheet" schematic]
-    set layout [crossings::values [file join $layout_dir values.csv] "run a whole sign-off first" layout]
-    set table [figures_table $limits $schematic $layout]
-    netlist::save "[buffer_text $corners $table $commit]\n" $output
-    return $output
-}
+
+
 
 # Values of the whole sign-off run, each from the layout unless its row is
 # one that the block lets come from a schematic
